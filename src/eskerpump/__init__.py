@@ -1,0 +1,1 @@
+"""Sizing tool and generator of the eskerpump converter."""

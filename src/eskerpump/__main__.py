@@ -1,0 +1,5 @@
+"""eskerpump entry point"""
+
+from eskerpump.cli import main
+
+raise SystemExit(main())

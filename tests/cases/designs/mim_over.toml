@@ -1,0 +1,33 @@
+# Design point with total MIM area just over the limit
+# flying 13.26 pF is 2 units of 66.48 um (8839.1808 um2 a phase)
+# output 235.66 pF is 28 units of 74.91 um (157122.2268 um2)
+# total drawn MIM area 174800.5884 um2, 0.59 um2 over 174800 um2
+
+[switch.s1]
+width = "120 um"
+length = "0.45 um"
+finger_width = "5 um"
+
+[switch.s2]
+width = "120 um"
+length = "0.45 um"
+finger_width = "5 um"
+
+[switch.s3]
+width = "120 um"
+length = "0.45 um"
+finger_width = "5 um"
+
+[switch.s4]
+width = "120 um"
+length = "0.45 um"
+finger_width = "5 um"
+
+[capacitor]
+flying = "13.26 pF"
+output = "235.66 pF"
+unit_side_max = "75 um"
+
+[timing]
+t_on = "3 ns"
+t_dead = "0.4 ns"

@@ -1,0 +1,30 @@
+# Design point whose switch.s2.width is a time
+
+[switch.s1]
+width = "120 um"
+length = "0.45 um"
+finger_width = "5 um"
+
+[switch.s2]
+width = "120 ns"
+length = "0.45 um"
+finger_width = "5 um"
+
+[switch.s3]
+width = "120 um"
+length = "0.45 um"
+finger_width = "5 um"
+
+[switch.s4]
+width = "120 um"
+length = "0.45 um"
+finger_width = "5 um"
+
+[capacitor]
+flying = "13 pF"  # each phase
+output = "200 pF"
+unit_side_max = "75 um"
+
+[timing]
+t_on = "3 ns"
+t_dead = "0.4 ns"

@@ -1,0 +1,140 @@
+"""Layout tests"""
+
+import dataclasses
+import re
+
+import klayout.db as db
+import numpy as np
+import pytest
+from laygo2.object.database import Design
+
+from eskerpump import design, layout, netlist
+from eskerpump.design import DesignError
+from eskerpump.layout import gds, tech
+from conftest import CASES
+
+MIM = tech.LAYERS["MIM"]["drawing"]
+UNIT_LIMIT_NM = 75000
+DENSITY_FF_PER_UM2 = 1.5
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory, default_target):
+    folder = tmp_path_factory.mktemp("layout")
+    loaded = design.load(design.DEFAULT, default_target)
+    print("building netlists and layouts into", folder)
+    netlists = {p.stem: p for p in netlist.write(loaded, default_target, folder / "netlist")}
+    layouts = {p.stem: p for p in layout.build(loaded, default_target, folder / "gds")}
+    return loaded, netlists, layouts
+
+
+def read(path):
+    loaded = db.Layout()
+    loaded.read(str(path))
+    tops = list(loaded.top_cells())
+    assert len(tops) == 1, f"{path} has {len(tops)} top cells"
+    return loaded, tops[0]
+
+
+def ports(path):
+    header = next(line for line in path.read_text().splitlines() if line.startswith(".subckt"))
+    return header.split()[2:]
+
+
+def labels(loaded, top):
+    """Port labels of the top cell, each with whether a drawn shape of its metal lies under it."""
+    found = {}
+    metals = {tech.LAYERS[m]["text"]: tech.LAYERS[m]["drawing"] for m in tech.METALS}
+    for index in loaded.layer_indexes():
+        info = loaded.get_info(index)
+        key = (info.layer, info.datatype)
+        if key not in metals:
+            continue
+        drawn = db.Region(top.begin_shapes_rec(loaded.layer(*metals[key])))
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                point = db.Point(shape.text.x, shape.text.y)
+                on_metal = not drawn.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty()
+                found.setdefault(shape.text.string, []).append(on_metal)
+    return found
+
+
+def mim_units(path):
+    loaded, top = read(path)
+    region = db.Region(top.begin_shapes_rec(loaded.layer(*MIM))).merged()
+    return [polygon.bbox() for polygon in region.each()], region.area() * loaded.dbu**2
+
+
+@pytest.mark.parametrize("cell", layout.CELLS)
+def test_ports_are_labelled_on_metal(built, cell):
+    _, netlists, layouts = built
+    expected = set(ports(netlists[cell]))
+    found = labels(*read(layouts[cell]))
+    print(cell, "labels", sorted(found))
+    assert set(found) == expected
+    for name, places in found.items():
+        assert all(places), f"label {name} of {cell} is not on its metal"
+
+
+@pytest.mark.parametrize("cell", ["esk_capbank", "esk_phase"])
+def test_mim_units_within_limit(built, cell):
+    loaded, _, layouts = built
+    units, _ = mim_units(layouts[cell])
+    print(cell, len(units), "MIM units")
+    assert len(units) == loaded.flying.units
+    for box in units:
+        assert box.width() <= UNIT_LIMIT_NM and box.height() <= UNIT_LIMIT_NM, f"{cell} unit {box} exceeds 75 um"
+
+
+def test_capbank_capacitance_matches_drawn_area(built):
+    _, netlists, layouts = built
+    line = next(l for l in netlists["esk_capbank"].read_text().splitlines() if "cap_cmim" in l)
+    values = dict(re.findall(r"(\w+)=([\d.]+)u?", line))
+    netlist_ff = float(values["w"]) * float(values["l"]) * int(values["m"]) * DENSITY_FF_PER_UM2
+    _, area_um2 = mim_units(layouts["esk_capbank"])
+    drawn_ff = area_um2 * DENSITY_FF_PER_UM2
+    print(f"netlist {netlist_ff:.1f} fF, drawn {drawn_ff:.1f} fF")
+    assert drawn_ff == pytest.approx(netlist_ff, rel=1e-4)
+
+
+def test_layout_refuses_mim_just_over_limit(default_target, tmp_path):
+    loaded = design.load(CASES / "designs" / "mim_under.toml", default_target)
+    tighter = dataclasses.replace(default_target, mim_area_max_um2=loaded.mim_area_um2 - 0.5)
+    print(f"drawn MIM {loaded.mim_area_um2:.1f} um2 against a limit of {tighter.mim_area_max_um2:.1f} um2")
+    with pytest.raises(DesignError, match="MIM area"):
+        layout.build(loaded, tighter, tmp_path / "gds")
+    assert not (tmp_path / "gds").exists()
+
+
+def test_layout_accepts_mim_just_under_limit(default_target, tmp_path):
+    loaded = design.load(CASES / "designs" / "mim_under.toml", default_target)
+    print(f"drawn MIM {loaded.mim_area_um2:.1f} um2 against {default_target.mim_area_max_um2:.1f} um2")
+    written = layout.build(loaded, default_target, tmp_path / "gds")
+    assert [p.name for p in written] == [f"{cell}.gds" for cell in layout.CELLS]
+
+
+def test_writer_refuses_unknown_layer(tmp_path):
+    cell = Design(name="bad", libname=tech.LIBRARY)
+    tech.rect(cell, "Metal9", (0, 0, 100, 100))
+    writer = gds.Writer()
+    with pytest.raises(ValueError, match="Metal9"):
+        writer.add(cell)
+
+
+def test_cut_array_refuses_small_box():
+    cell = Design(name="small", libname=tech.LIBRARY)
+    with pytest.raises(ValueError, match="too small"):
+        tech.cut_array(cell, "Via1", (0, 0, 200, 200))
+
+
+def test_cut_array_keeps_enclosure():
+    cell = Design(name="array", libname=tech.LIBRARY)
+    instance = tech.cut_array(cell, "Via2", (0, 0, 2000, 3000))
+    columns, rows = (int(v) for v in instance.shape)
+    x, y = (int(v) for v in instance.xy)
+    pitch = int(instance.pitch[0])
+    assert (columns, rows) == (4, 6)
+    assert x >= 60 and y >= 60
+    assert x + (columns - 1) * pitch + 190 <= 2000 - 60
+    assert y + (rows - 1) * pitch + 190 <= 3000 - 60
+    assert np.all(instance.pitch == 480)

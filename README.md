@@ -1,0 +1,54 @@
+# eskerpump
+
+eskerpump is a sizing tool and the converter it produces on IHP SG13G2: a fully integrated two-phase 2:1 switched-capacitor converter that feeds low-voltage SRAM from a 2.4 V rail. This release draws the power stage. You get the hv power switch, the flying-capacitor bank and one phase of the stage, each as a SPICE netlist from Jinja2 templates and a layout from laygo2, and an open-loop bench of two phases.
+
+On a fresh machine these two commands set everything up. The first builds every netlist and layout from the embedded default target (`targets/default.toml`) and the committed design point (`designs/esk_conv.toml`). The second passes the tests.
+
+    make build
+    make test
+
+## What you need
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with venv | the tool; `make` installs its pinned packages into `.venv` |
+| IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` | device models and the kit's PCells, loaded at run time |
+| ngspice, Magic, Netgen, KLayout | simulation, extraction and the kit's rule decks |
+| `signoff` | the project's sign-off command |
+
+`signoff run signoff/eskerpump.toml` judges what `make build` wrote. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, which you read for what is still open.
+
+## Cells
+
+| Cell | Ports | Content |
+|---|---|---|
+| `esk_sw` | D G S VSS | one multi-finger `sg13_hv_nmos` switch with its substrate ring, at the sizes of S1 |
+| `esk_capbank` | TOP BOT | the flying capacitor of one phase, an array of `cap_cmim` units of at most 75 x 75 um, top plates on TopMetal2 and the Metal5 bottom plate shared |
+| `esk_phase` | VIN VOUT VSS CT CB G1 G2 G3 G4 | S1 to S4 and Cf of one phase |
+
+S1 joins VIN and CT, S2 joins CT and VOUT, S3 joins CB and VOUT, S4 joins CB and VSS, and Cf sits between CT (top plate) and CB (bottom plate). Every switch has its bulk on VSS.
+
+`make build` writes the netlists to `build/netlist/` and the layouts to `build/gds/`. The committed copies in `netlist/` must equal the rebuilt ones, which the sign-off checks. Both generators refuse a design point whose total MIM area exceeds the target's limit, and the error gives the area.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make build` | netlists and layouts from source into `build/` |
+| `make test` | the tests (pytest) |
+| `make signoff` | build, then `signoff run signoff/eskerpump.toml` |
+| `make clean` | removes `build/` |
+| `.ci/run` | what CI runs on a clean clone |
+
+You can also call the tool as `.venv/bin/eskerpump build --target T --design D --out DIR`.
+
+## Open-loop bench
+
+`benches/phase.sp` clocks two phases 180 degrees apart into a `cap_cmim` output bank with ideal floating gate sources. It prints the output resistance at t_OFF = t_DEAD and at t_OFF = t_ON, the mean output and its ripple. `doc/phase_bench.rst` gives its results over corners and drive choices.
+
+## Documents
+
+| Document | Content |
+|---|---|
+| `doc/design_review.rst` | the project's review table, one row per finding with the test or run that covers it |
+| `doc/phase_bench.rst` | the open-loop bench and its recorded runs |
