@@ -45,21 +45,6 @@ CUTS = [
     ("TopVia2", 900, 1060, 500),
 ]
 
-# minimum width and space of each metal
-RULES = {
-    "Metal1": (160, 180),
-    "Metal2": (200, 210),
-    "Metal3": (200, 210),
-    "Metal4": (200, 210),
-    "Metal5": (200, 210),
-    "TopMetal1": (1640, 1640),
-    "TopMetal2": (2000, 2000),
-}
-
-# wide-metal spacing of Metal2 to Metal5 above 0.39 um width
-WIDE_SPACE = 240
-
-
 def rect(design, layer, box, purpose="drawing"):
     x0, y0, x1, y1 = (int(round(v)) for v in box)
     if x1 <= x0 or y1 <= y0:
@@ -84,8 +69,7 @@ def cut_cell(layer):
     )
 
 
-def cut_array(design, layer, box, name=None):
-    """Fill box with cuts on the array pitch, keeping the enclosure margin of both metals."""
+def _array(layer, box):
     _, size, space, margin = next(c for c in CUTS if c[0] == layer)
     x0, y0, x1, y1 = box
     pitch = size + space
@@ -93,10 +77,14 @@ def cut_array(design, layer, box, name=None):
     rows = int((y1 - y0 - 2 * margin - size) // pitch) + 1
     if columns < 1 or rows < 1:
         raise ValueError(f"box {box} is too small for one {layer}")
-    used_x = (columns - 1) * pitch + size
-    used_y = (rows - 1) * pitch + size
-    start_x = x0 + ((x1 - x0 - used_x) // 2) // 5 * 5
-    start_y = y0 + ((y1 - y0 - used_y) // 2) // 5 * 5
+    start_x = x0 + ((x1 - x0 - (columns - 1) * pitch - size) // 2) // 5 * 5
+    start_y = y0 + ((y1 - y0 - (rows - 1) * pitch - size) // 2) // 5 * 5
+    return size, pitch, columns, rows, start_x, start_y
+
+
+def cut_array(design, layer, box, name=None):
+    """Fill box with cuts on the array pitch, keeping the enclosure margin of both metals."""
+    _, pitch, columns, rows, start_x, start_y = _array(layer, box)
     instance = cut_cell(layer).generate(
         name=name, shape=np.array([columns, rows]), pitch=np.array([pitch, pitch])
     )
@@ -189,24 +177,9 @@ def primitive_shapes(cellname):
 
 
 def _array_shapes(layer, box):
-    _, size, space, margin = next(c for c in CUTS if c[0] == layer)
-    x0, y0, x1, y1 = box
-    pitch = size + space
-    columns = int((x1 - x0 - 2 * margin - size) // pitch) + 1
-    rows = int((y1 - y0 - 2 * margin - size) // pitch) + 1
-    if columns < 1 or rows < 1:
-        raise ValueError(f"box {box} is too small for one {layer}")
-    start_x = x0 + ((x1 - x0 - (columns - 1) * pitch - size) // 2) // 5 * 5
-    start_y = y0 + ((y1 - y0 - (rows - 1) * pitch - size) // 2) // 5 * 5
+    size, pitch, columns, rows, start_x, start_y = _array(layer, box)
     return [
         (layer, (start_x + i * pitch, start_y + j * pitch, start_x + i * pitch + size, start_y + j * pitch + size))
         for i in range(columns)
         for j in range(rows)
     ]
-
-
-def metal_grid(metal):
-    """Minimum-pitch track grid of one metal, for signal wires."""
-    width, space = RULES[metal]
-    pitch = width + space
-    return grid_1d(f"{metal}_tracks", pitch + (-pitch) % 5, [0])
