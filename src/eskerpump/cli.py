@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from eskerpump import design, netlist, target
+from eskerpump import design, netlist, openloop, target
 from eskerpump.design import DesignError
 from eskerpump.target import TargetError
 from eskerpump.units import UnitError
@@ -18,6 +18,10 @@ def parser():
     build_parser.add_argument("--design", type=Path, default=design.DEFAULT, help="design point file")
     build_parser.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
     build_parser.add_argument("--netlist-only", action="store_true", help="write the netlists only")
+    record_parser = commands.add_parser("record", help="collect the runs of the open-loop bench into a CSV record")
+    record_parser.add_argument("folder", type=Path, help="output folder of signoff sim")
+    record_parser.add_argument("--command", dest="made_by", required=True, help="the signoff sim command that made the runs")
+    record_parser.add_argument("--out", type=Path, required=True, help="CSV file to write")
     return main_parser
 
 
@@ -35,12 +39,20 @@ def build(arguments):
     layout.build(design_point, converter_target, arguments.out / "gds")
 
 
+def record(arguments):
+    text = openloop.collect(arguments.folder, arguments.made_by)
+    arguments.out.write_text(text)
+    print(f"record {arguments.out}: {len(text.splitlines()) - 2} runs", flush=True)
+
+
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         if arguments.command == "build":
             build(arguments)
-    except (TargetError, DesignError, UnitError) as exception:
+        elif arguments.command == "record":
+            record(arguments)
+    except (TargetError, DesignError, UnitError, openloop.RecordError) as exception:
         print(f"eskerpump: error: {exception}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,186 @@
+Design review
+=============
+
+This page is the project's record of what two reviews of the plan found. The first
+review is "Design review of the first plan", with findings R1 to R12. The second review
+found cases S1 and S2 by reading the plan and simulated nothing. For each finding you
+get the case that fails, its severity and the fix that the plan now carries. The last
+column names the test or run that covers the finding in this release, or else the step
+of the plan (section "Order of work") that will cover it.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 14 30 8 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 Ripple, regulation and efficiency in the fast limit
+     - A fast-limit sizing with 250 um switches, Cf 160 pF, Cout 330 pF and t_ON 2 ns
+       spread R_eff,full from 117 ohm at ss_cold, VIN 2.2 V to 17.9 ohm at ff_cold,
+       VIN 2.6 V, which left about 89 mV of ripple at ff_cold and 1.5 mA and only 0.886 V
+       at ss_cold, while a wider S1 reached 0.971 V at ss_cold at the price of 112 mV of
+       ripple and 45.8 % efficiency at tt, 1 mA.
+     - high
+     - Size for the slow-switching limit with Cf near a tenth of Cout, which makes the
+       ripple independent of the switch corner and ties R_eff,full to the rppd resistor
+       that times t_ON.
+     - Partly, by the stretch rows phase_reff_full, phase_reff, phase_vout and
+       phase_ripple of the open-loop bench ``benches/phase.sp`` in the sign-off
+       configuration, run at tt, ss_cold, ss_hot and ff_cold with both drive choices and
+       recorded on the open-loop bench page. Step 2 (device tables and model) brings the
+       model's ripple and R_eff,full against the load runs, and steps 5 and 6 bring the
+       binding rows.
+   * - R2 MIM area cap of the kit
+     - The kit's deck with its recommended rules flagged MIM.gR on 36 units of 75 x 75 um
+       (202,500 um2) and passed 30 units (168,750 um2), while the plan's Cout of 250 to
+       330 pF and Cf of 80 to 160 pF needed at least 247,000 um2.
+     - high
+     - Hold all ``cap_cmim`` of a layout to the rule's 174,800 um2 as a hard limit in
+       the sizing and the area model, and make bootstrap and rail decoupling capacitors
+       from hv MOS.
+     - The sign-off's DRC of ``esk_capbank`` and ``esk_phase`` with the kit's deck,
+       MIM.gR included, in ``signoff run``, and the tests in ``tests/test_design.py``,
+       ``tests/test_netlist.py`` and ``tests/test_layout.py`` that refuse a design point
+       just over the limit and accept one just under. DRC of ``esk_conv`` comes with
+       step 5.
+   * - R3 S1 bootstrap too low
+     - At VIN 2.2 V and ss_cold, a bootstrap of VIN - VOUT with S1's source at VIN above
+       its bulk gave about 37 kohm um against 4.8 kohm um without body bias, so with a
+       bootstrap of 10 times the gate charge VOUT at 1.5 mA stayed between 0.919 and
+       0.929 V for switches of 600 to 1,500 um.
+     - high
+     - Charge S1's bootstrap from the pumped rail VP while CT = VOUT so that V_B1
+       reaches about VIN + 0.2 V, give every bootstrap at least 30 times its gate
+       charge, and let the model read on-resistance at the voltage left after charge
+       sharing.
+     - Partly, by the open-loop bench, which drives S1 at the old and at the new
+       bootstrap voltage on the slow and fast corners (open-loop bench page). The
+       gate-drive bench for this case comes with step 3, and vout_heavy with steps 5
+       and 6.
+   * - R4 VDRV from an NMOS follower
+     - A follower with its gate on VIN = 2.2 V at ss, -40 C and 1 mA gave only 1.05 V
+       (100 um) or 1.18 V (500 um) instead of 1.2 V, and S3's resistance rose about 2.5
+       times at that drive.
+     - high
+     - Make VDRV with an hv PMOS pass regulator referenced to VREF, and let the model
+       take VDRV as a function of VIN and corner.
+     - Not covered yet. Step 3 brings the VDRV regulator bench over corners.
+   * - R5 Device voltages in the S1 domain
+     - At VIN 2.6 V the S1 domain reaches 4.2 V above VSS in steady state and 5.2 V during
+       start-up, so one hv NMOS pulling down into it from VSS takes the whole span, and
+       ``signoff`` does not judge device voltages.
+     - high
+     - Reach the domain in two steps or through cascoded pull-downs, clamp each
+       bootstrap during start-up, and add the project's own stress check against the
+       3.3 V hv and 1.5 V lv ratings.
+     - Not covered yet. Step 5 brings the project's stress check, held open by the
+       pending row release:check:stress.
+   * - R6 Load step with the OTA alone
+     - At 0.2 mA a period lasts about 230 to 315 ns while the extra 0.8 mA drains the
+       40.5 pC that 150 mV holds on 270 pF in about 91 ns, so a step just after a pulse
+       droops about 200 to 290 mV and even a continuous loop crossing over at 3 MHz leaves
+       about 157 mV.
+     - high
+     - Add a droop comparator that ends t_OFF as soon as VOUT falls 30 mV below VREF,
+       so that the next pulse follows within 20 ns, and report the worst of several
+       step starting points in one period.
+     - Not covered yet. Step 4 brings the droop comparator delay bench, and steps 5
+       and 6 the step rows.
+   * - R7 VCO range
+     - Full power puts t_OFF at t_DEAD, about 70 to 200 MHz, so a VCO capped at 50 MHz
+       leaves 0.636 V at ss_cold, VIN 2.2 V, 1.5 mA, and at ff_cold, VIN 2.6 V and 0.1 mA
+       a t_OFF ceiling of 165 ns leaves 1.203 V where about 500 ns is needed.
+     - high
+     - Let the VCO's t_OFF span from t_DEAD up to the ceiling that light load needs,
+       derived from the sizing.
+     - Not covered yet. Step 4 brings the VCO range bench, and the vout rows follow.
+   * - R8 Quarter Cf
+     - In the fast-limit sizing, cutting Cf from 120 to 30 pF moved VOUT at ss_cold,
+       VIN 2.2 V only from 0.927 to 0.922 V, which vout_heavy catches only where its
+       margin is under 20 mV, while the switching rate at 1 mA rose about 70 %, enough to
+       fail the efficiency row.
+     - medium
+     - Register the fault on spec:efficiency once the model has predicted the faulted
+       design, where the slow limit roughly quadruples the rate, and add an entry on
+       spec:vout_heavy only if the model predicts a failure there.
+     - Not covered yet. Step 6 plants the fault quarter_cfly on spec:efficiency, held
+       open by the pending row release:fault:quarter_cfly.
+   * - R9 No dead time
+     - The dead time acts only as the floor of t_OFF, and at 1 mA t_OFF/t_ON stays at 1.8
+       or more even at ss_cold, so removing the floor leaves efficiency as it was and
+       start-up still following the soft start.
+     - medium
+     - Register the fault on spec:vout_heavy at VIN 2.2 V on the slow corners,
+       where the loop runs at the floor, add the gate-timing bench as a command entry,
+       and keep the fault as a listed miss if nothing catches it.
+     - Not covered yet. Step 6 brings the fault no_dead_time on spec:vout_heavy and the
+       gate-timing bench as a command fault, held open by the pending rows
+       release:fault:no_dead_time and release:check:timing.
+   * - R10 Swap of slow- and fast-limit terms
+     - Both limits scale with t_ON + t_OFF, so a symmetric combination such as the root of
+       the sum of squares is blind to a swap, and the exact settling form moves by only
+       about 4 % (60.3 against 62.2 ohm for terms of 60 and 20 ohm).
+     - medium
+     - Compare each limit on its own in ``make check-model``, against a run with
+       negligible switch resistance for the slow limit and one with a very large Cf for
+       the fast limit, on a slow-limit and a fast-limit sizing.
+     - Not covered yet. Step 2 brings the per-limit comparisons, held open by the
+       pending rows release:model:agreement and release:fault:swap_ssl_fsl.
+   * - R11 Pattern row never at the lowest output
+     - At tt, VIN 2.2 V and 1.5 mA the loop holds VOUT near 1.0 V, so the pattern Monte
+       Carlo never runs the macro close to the 0.95 V floor.
+     - medium
+     - Set VREF at the floor so that the mean VOUT sits there with the converter's own
+       ripple, and print vout_v beside pass.
+     - Not covered yet. Step 7 brings the pattern bench with VREF at the floor printing
+       vout_v, held open by the pending row eskerpump:spec:sram_pattern.
+   * - R12 CI time
+     - A probe cost 178 s per simulated microsecond with 64 idle 6T cells beside an
+       8-switch stage, which puts 40 pattern samples of 1.5 us at about 156 core-minutes
+       and the whole of CI with fault rebuilds at 380 to 500 core-minutes, or 48 to 62
+       minutes on 8 cores and 3 to 4 hours on 2 against a limit of 60 minutes.
+     - high
+     - Shorten the bench windows, pick fault targets with short rows, count the fault
+       builds, and measure the cost per microsecond as each netlist is first built,
+       keeping a 2-core machine as a recorded risk.
+     - Partly. The cost per simulated microsecond of the extracted two-phase stage is
+       measured and recorded on the open-loop bench page, and CI's wall time goes into
+       each issue's closing note. The cost of the converter with the macro comes with
+       step 7.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 14 30 8 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1 Decoder that ignores two address bits
+     - If a wiring error leaves A1 and A2 unused in the 3-to-8 decoder, word lines 0, 2, 4
+       and 6 rise as one and 1, 3, 5 and 7 as another, so the macro stores only two words
+       while a checkerboard and its inverse still read back, and LVS of a later layout
+       would agree with the faulty schematic.
+     - high
+     - Keep the checkerboard runs and add one typical run on an ideal supply in which
+       the pattern bench writes a different byte to each word and reads them all back.
+     - Not built yet. Step 7 brings the macro and the pattern bench, and the rule
+       stands in the pending rows release:cell:esk_sram8x8 and
+       eskerpump:spec:sram_pattern.
+   * - S2 Ripple that trips the droop comparator
+     - At VIN 2.6 V, 1.5 mA, Cf 25 pF, Cout 210 pF and t_ON 3 ns the plan's ripple
+       relation gives about 55 mV, which with the allowed 20 mV static error puts the mean
+       at 0.98 V and the trough near 0.953 V, under the 0.97 V threshold, so a comparator
+       with 6 ns of delay adds a pulse right after the regular one and lifts VOUT to about
+       1.04 V and the ripple to about 90 mV against the 60 mV row.
+     - high
+     - Put the droop threshold below the worst ripple trough with both offsets included
+       while still meeting the undershoot row, ignore comparator decisions older than
+       the latest pulse, and check ripple at that input with mismatch.
+     - Not built yet. Step 4 (control) and steps 5 and 6 (the ripple row) will cover
+       it, and the rule stands in the pending row eskerpump:spec:ripple. The ripple
+       arithmetic is checked against an open-loop run in doc/phase_bench.rst.

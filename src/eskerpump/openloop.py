@@ -1,0 +1,137 @@
+"""Open-loop bench records"""
+
+import csv
+import math
+import re
+from pathlib import Path
+
+KEYS = ("corner", "vdd", "s1_boost")
+FIGURES = (
+    "reff_full_ohm",
+    "reff_ohm",
+    "vout_v",
+    "ripple_mv",
+    "vout_long_v",
+    "ripple_long_mv",
+)
+COLUMNS = KEYS + FIGURES
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+TOLERANCE = 0.15
+
+
+class RecordError(ValueError):
+    pass
+
+
+class MissError(AssertionError):
+    pass
+
+
+def _run(folder):
+    """Corner, parameters and printed figures of one run folder that signoff sim left."""
+    deck = (folder / "run.sp").read_text().splitlines() if (folder / "run.sp").is_file() else []
+    log = (folder / "run.log").read_text().splitlines() if (folder / "run.log").is_file() else []
+    if not deck or not log:
+        raise RecordError(f"{folder}: no run.sp or run.log")
+    corner = next((name for name in CORNERS if folder.name.startswith(name + "_")), None)
+    if corner is None:
+        raise RecordError(f"{folder}: the folder's name begins with no corner of {', '.join(CORNERS)}")
+    parameters = dict(re.findall(r"^\.param (\w+)=(\S+)$", "\n".join(deck), re.M))
+    failed = [line.strip() for line in log if re.search(r"aborted|Timestep too small|^\s*Error", line)]
+    if failed:
+        raise RecordError(f"{folder}: ngspice failed: {failed[0]}")
+    figures = {}
+    for line in log:
+        found = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        if found and found.group(1) in FIGURES:
+            if found.group(1) in figures:
+                raise RecordError(f"{folder}: {found.group(1)} is printed twice")
+            figures[found.group(1)] = found.group(2)
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise RecordError(f"{folder}: run.log prints no {', '.join(missing)}")
+    for name in ("vdd", "s1_boost", "off_ratio"):
+        if name not in parameters:
+            raise RecordError(f"{folder}: the deck sets no parameter {name}")
+    return corner, parameters, figures
+
+
+def collect(folder, command):
+    """CSV text of the runs of bench phase under a signoff sim output folder, first line the command."""
+    runs = sorted(Path(folder, "spec", "phase").glob("*/"))
+    if not runs:
+        raise RecordError(f"{folder}: no runs of bench phase")
+    rows = []
+    for run in runs:
+        corner, parameters, figures = _run(run)
+        if float(parameters["off_ratio"]) != 1.0:
+            raise RecordError(f"{run}: off_ratio {parameters['off_ratio']} is not 1, so reff_ohm is not at t_OFF = t_ON")
+        boost = int(float(parameters["s1_boost"]))
+        rows.append((CORNERS.index(corner), float(parameters["vdd"]), -boost,
+                     [corner, parameters["vdd"], str(boost)] + [figures[name] for name in FIGURES]))
+    lines = [f"# {command}", ",".join(COLUMNS)]
+    lines += [",".join(row[-1]) for row in sorted(rows)]
+    return "\n".join(lines) + "\n"
+
+
+def read_runs(path):
+    """Recorded runs of the phase bench, keyed by corner, VIN and S1 drive choice."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no recorded runs, the file is missing")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# ") or len(lines[0].strip()) < 3:
+        raise RecordError(f"{path}: the first line must be a comment naming the command that made the runs")
+    reader = csv.DictReader(lines[1:])
+    header = reader.fieldnames or []
+    missing = [column for column in COLUMNS if column not in header]
+    if missing:
+        raise RecordError(f"{path}: missing column {', '.join(missing)}")
+    runs = {}
+    for line_number, row in enumerate(reader, start=3):
+        values = {}
+        for column in COLUMNS[1:]:
+            text = row[column]
+            try:
+                value = float(text)
+            except (TypeError, ValueError):
+                value = math.nan
+            if not math.isfinite(value):
+                raise RecordError(f"{path} line {line_number}: {column} reads {text!r}, not a number")
+            values[column] = value
+        if values["s1_boost"] not in (0, 1):
+            raise RecordError(f"{path} line {line_number}: s1_boost reads {row['s1_boost']!r}, not 0 or 1")
+        key = (row["corner"], values["vdd"], int(values["s1_boost"]))
+        if key in runs:
+            raise RecordError(f"{path} line {line_number}: a second run at {key}")
+        runs[key] = {figure: values[figure] for figure in FIGURES}
+    if not runs:
+        raise RecordError(f"{path}: no runs below the header")
+    return runs
+
+
+def hand_reff_full_ohm(point):
+    """(t_ON + t_DEAD) / (2 Cf) in ohm, Cf being the flying capacitance of both phases."""
+    flying_pf = 2 * point.flying.capacitance_pf
+    return (point.t_on_ns + point.t_dead_ns) / (2 * flying_pf) * 1e3
+
+
+def scaled_reff_ohm(reff_full_ohm, point, t_off_ns):
+    """Output resistance at t_OFF from the one measured at t_OFF = t_DEAD."""
+    # The relation (1 + t_OFF/t_ON) R_eff,full takes R_eff,full at t_OFF = 0,
+    # so first take the figure at t_DEAD back by t_ON / (t_ON + t_DEAD).
+    at_zero = reff_full_ohm * point.t_on_ns / (point.t_on_ns + point.t_dead_ns)
+    return (1 + t_off_ns / point.t_on_ns) * at_zero
+
+
+def compare(name, measured, predicted, tolerance=TOLERANCE):
+    """Relative deviation of a measured figure from its prediction, or MissError past the tolerance."""
+    if not (math.isfinite(measured) and math.isfinite(predicted) and predicted > 0):
+        raise MissError(f"{name}: cannot compare measured {measured!r} with predicted {predicted!r}")
+    deviation = (measured - predicted) / predicted
+    if abs(deviation) > tolerance:
+        raise MissError(
+            f"{name}: measured {measured:.4g}, predicted {predicted:.4g}, "
+            f"{deviation:+.1%} is outside {tolerance:.0%}"
+        )
+    return deviation

@@ -1,0 +1,197 @@
+"""Phase bench against the hand calculation"""
+
+import math
+
+import pytest
+
+from eskerpump import design, target
+from eskerpump.openloop import MissError, RecordError, collect, compare, hand_reff_full_ohm, read_runs, scaled_reff_ohm
+from conftest import CASES
+
+RECORD = CASES / "phase" / "extracted.csv"
+
+
+@pytest.fixture(scope="module")
+def point():
+    return design.load(design.DEFAULT, target.load())
+
+
+@pytest.fixture(scope="module")
+def runs():
+    return read_runs(RECORD)
+
+
+# Mark a listed miss as a strict expected failure
+def case(vdd, s1_boost, miss=None):
+    marks = [pytest.mark.xfail(raises=MissError, strict=True, reason=miss)] if miss else []
+    return pytest.param(vdd, s1_boost, marks=marks, id=f"tt-{vdd}V-s1_boost{s1_boost}")
+
+
+REFF_FULL_CASES = [
+    case(
+        2.2,
+        1,
+        miss="reff_full_ohm 78.27 against the hand 65.38 (+19.7%): S2 and S3 at 1.2 V drive "
+        "do not settle the flying capacitors within t_ON",
+    ),
+    case(2.6, 1),
+    case(
+        2.2,
+        0,
+        miss="reff_full_ohm 128.08 against the hand 65.38 (+95.9%): every switch at 1.2 V drive "
+        "leaves the slow-switching limit",
+    ),
+    case(2.6, 0),
+]
+
+REFF_CASES = [
+    case(2.2, 1),
+    case(2.6, 1),
+    case(
+        2.2,
+        0,
+        miss="reff_ohm 283.78 against 226.02 scaled from reff_full_ohm 128.08 (+25.6%): "
+        "outside the slow-switching limit R_eff does not scale with t_ON + t_OFF",
+    ),
+    case(2.6, 0),
+]
+
+
+@pytest.mark.parametrize("vdd, s1_boost", REFF_FULL_CASES)
+def test_reff_full_against_hand(point, runs, vdd, s1_boost):
+    measured = runs[("tt", vdd, s1_boost)]["reff_full_ohm"]
+    predicted = hand_reff_full_ohm(point)
+    print(f"phase: tt {vdd} V s1_boost {s1_boost}: reff_full {measured:.4g} ohm, hand {predicted:.4g} ohm")
+    compare("reff_full_ohm", measured, predicted)
+
+
+@pytest.mark.parametrize("vdd, s1_boost", REFF_CASES)
+def test_reff_against_scaled_reff_full(point, runs, vdd, s1_boost):
+    run = runs[("tt", vdd, s1_boost)]
+    predicted = scaled_reff_ohm(run["reff_full_ohm"], point, point.t_on_ns)
+    print(f"phase: tt {vdd} V s1_boost {s1_boost}: reff {run['reff_ohm']:.4g} ohm, scaled {predicted:.4g} ohm")
+    compare("reff_ohm", run["reff_ohm"], predicted)
+
+
+def test_hand_calculation_of_design_point(point):
+    print(f"phase: flying {2 * point.flying.capacitance_pf:.2f} pF in all, t_ON {point.t_on_ns} ns")
+    assert 2 * point.flying.capacitance_pf == pytest.approx(26.0, rel=1e-3)
+    assert hand_reff_full_ohm(point) == pytest.approx(3.4e-9 / (2 * 26.0e-12), rel=1e-3)
+    assert scaled_reff_ohm(hand_reff_full_ohm(point), point, point.t_on_ns) == pytest.approx(
+        6e-9 / (2 * 26.0e-12), rel=1e-3
+    )
+
+
+def test_record_holds_every_run():
+    print(f"phase: {RECORD.name} holds four corners, two VIN and two drive choices")
+    recorded = read_runs(RECORD)
+    expected = {
+        (corner, vdd, s1_boost)
+        for corner in ("tt", "ss_cold", "ss_hot", "ff_cold")
+        for vdd in (2.2, 2.6)
+        for s1_boost in (0, 1)
+    }
+    assert set(recorded) == expected
+
+
+@pytest.mark.parametrize(
+    "measured, passes",
+    [(114.9, True), (115.1, False), (85.1, True), (84.9, False)],
+    ids=["inside-above", "past-above", "inside-below", "past-below"],
+)
+def test_compare_limits(measured, passes):
+    print(f"compare: measured {measured} against 100 at 15 %")
+    if passes:
+        assert compare("figure", measured, 100.0) == pytest.approx(measured / 100 - 1)
+    else:
+        with pytest.raises(MissError, match=r"figure: measured .* is outside 15%"):
+            compare("figure", measured, 100.0)
+
+
+@pytest.mark.parametrize("measured, predicted", [(math.nan, 100.0), (100.0, 0.0), (math.inf, 100.0)])
+def test_compare_refuses_unreadable_figures(measured, predicted):
+    print(f"compare: measured {measured} against {predicted}")
+    with pytest.raises(MissError, match="cannot compare"):
+        compare("figure", measured, predicted)
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("absent.csv", "the file is missing"),
+        ("missing_column.csv", "missing column reff_ohm"),
+        ("garbled_number.csv", r"line 4: ripple_mv reads '12\.3x', not a number"),
+        ("no_command.csv", "first line must be a comment naming the command"),
+        ("duplicate_run.csv", "a second run at"),
+        ("no_runs.csv", "no runs below the header"),
+    ],
+)
+def test_read_runs_refuses_bad_records(name, message):
+    print(f"read_runs: {name}")
+    with pytest.raises(RecordError, match=message):
+        read_runs(CASES / "phase" / name)
+
+
+RUN_DECK = """* run at tt, {vdd} V, 27 C
+.param vdd={vdd}
+.param iload=1.5m
+.param off_ratio={ratio}
+.param s1_boost={boost}
+"""
+RUN_LOG = """reff_full_ohm = 70.1
+vout_v = 1.15
+ripple_mv = 10.2
+reff_ohm = 130.4
+vout_long_v = 1.10
+ripple_long_mv = 25.0
+vout_long_min_v = 1.08
+"""
+
+
+def make_run(root, corner="tt", vdd=2.2, ratio=1, boost=1.0, log=RUN_LOG):
+    folder = root / "spec" / "phase" / f"{corner}_iload_1.5m_off_ratio_{ratio}_s1_boost_{boost}_vdd_{vdd}"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(RUN_DECK.format(corner=corner, vdd=vdd, ratio=ratio, boost=boost))
+    (folder / "run.log").write_text(log)
+    return folder
+
+
+def test_collect_orders_runs_and_reads_back(tmp_path):
+    print("collect: two runs written in reverse order")
+    make_run(tmp_path, corner="tt", vdd=2.2, boost=1.0)
+    make_run(tmp_path, corner="ss_cold", vdd=2.6, boost=0.0)
+    text = collect(tmp_path, "signoff sim example")
+    lines = text.splitlines()
+    assert lines[0] == "# signoff sim example"
+    assert [line.split(",")[:3] for line in lines[2:]] == [["tt", "2.2", "1"], ["ss_cold", "2.6", "0"]]
+    record = tmp_path / "record.csv"
+    record.write_text(text)
+    assert read_runs(record)[("ss_cold", 2.6, 0)]["reff_ohm"] == 130.4
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        ({"log": RUN_LOG.replace("ripple_mv = 10.2\n", "")}, "prints no ripple_mv"),
+        ({"log": RUN_LOG + "vout_v = 1.2\n"}, "vout_v is printed twice"),
+        ({"ratio": 2.67}, "off_ratio 2.67 is not 1"),
+        ({"log": RUN_LOG + "tran simulation(s) aborted\n"}, "ngspice failed: tran simulation"),
+        ({"log": "Error: incomplete or empty netlist\n" + RUN_LOG}, "ngspice failed: Error"),
+    ],
+)
+def test_collect_refuses_bad_runs(tmp_path, change, message):
+    print(f"collect: {message}")
+    make_run(tmp_path, **change)
+    with pytest.raises(RecordError, match=message):
+        collect(tmp_path, "signoff sim example")
+
+
+def test_collect_refuses_unknown_corner(tmp_path):
+    make_run(tmp_path, corner="nominal")
+    with pytest.raises(RecordError, match="begins with no corner"):
+        collect(tmp_path, "signoff sim example")
+
+
+def test_collect_refuses_empty_folder(tmp_path):
+    with pytest.raises(RecordError, match="no runs of bench phase"):
+        collect(tmp_path, "signoff sim example")
