@@ -30,7 +30,7 @@ of the plan (section "Order of work") that will cover it.
      - Partly, by the stretch rows phase_reff_full, phase_reff, phase_vout and
        phase_ripple of the open-loop bench ``benches/phase.sp`` in the sign-off
        configuration, run at tt, ss_cold, ss_hot and ff_cold with both drive choices and
-       recorded on the open-loop bench page. Step 2 (device tables and model) brings the
+       recorded on the page "Open-loop phase bench". Step 2 (device tables and model) brings the
        model's ripple and R_eff,full against the load runs, and steps 5 and 6 bring the
        binding rows.
    * - R2 MIM area cap of the kit
@@ -57,8 +57,11 @@ of the plan (section "Order of work") that will cover it.
        charge, and let the model read on-resistance at the voltage left after charge
        sharing.
      - Partly, by the open-loop bench, which drives S1 at the old and at the new
-       bootstrap voltage on the slow and fast corners (open-loop bench page). The
-       gate-drive bench for this case comes with step 3, and vout_heavy with steps 5
+       bootstrap voltage on the slow and fast corners (page "Open-loop phase bench"). Those
+       runs also show that at VIN 2.2 V the drive of VIN - VOUT on S2 and S3 keeps the
+       output resistance at tt about a fifth above the slow-switching value even with
+       S1 boosted, so step 3 gives S2 its drive from VP and S3 a bootstrap from VIN.
+       The gate-drive bench for this case comes with step 3, and vout_heavy with steps 5
        and 6.
    * - R4 VDRV from an NMOS follower
      - A follower with its gate on VIN = 2.2 V at ss, -40 C and 1 mA gave only 1.05 V
@@ -147,7 +150,7 @@ of the plan (section "Order of work") that will cover it.
        builds, and measure the cost per microsecond as each netlist is first built,
        keeping a 2-core machine as a recorded risk.
      - Partly. The cost per simulated microsecond of the extracted two-phase stage is
-       measured and recorded on the open-loop bench page, and CI's wall time goes into
+       measured and recorded on the page "Open-loop phase bench", and CI's wall time goes into
        each issue's closing note. The cost of the converter with the macro comes with
        step 7.
 
@@ -182,5 +185,7 @@ of the plan (section "Order of work") that will cover it.
        while still meeting the undershoot row, ignore comparator decisions older than
        the latest pulse, and check ripple at that input with mismatch.
      - Not built yet. Step 4 (control) and steps 5 and 6 (the ripple row) will cover
-       it, and the rule stands in the pending row eskerpump:spec:ripple. The ripple
-       arithmetic is checked against an open-loop run in doc/phase_bench.rst.
+       it, and the rule stands in the pending row eskerpump:spec:ripple. An open-loop
+       run of the extracted stage at tt with the mean set to 0.98 V shows 58.6 mV of
+       ripple and a trough of 0.946 V, so the case holds (page "Open-loop phase bench",
+       section "Ripple trough at a regulated mean").

@@ -374,6 +374,58 @@ A drive of VIN - VOUT on S2 and S3 therefore does not reach the slow-switching l
 VIN 2.2 V, while 2.4 V does. The plan's drive of S2 from VP gives about that much. A
 bootstrap of S3 from VIN gives about 2.2 V and has not been run.
 
+Ripple trough at a regulated mean
+---------------------------------
+
+You can set off_ratio so that the second transient sits where the loop would hold VOUT.
+The second review's case on the droop comparator asks where the ripple trough lies when
+the mean sits 20 mV under the 1.0 V reference at VIN 2.6 V and 1.5 mA. On the extracted
+netlist at tt with s1_boost = 1, off_ratio 2.4 (t_OFF = 7.2 ns) gives that mean.
+
+.. code-block:: sh
+
+   signoff sim signoff/eskerpump.toml phase --corner tt --at vdd=2.6 --at iload=1.5m --at s1_boost=1 --at off_ratio=2.4 -j 1 --out /tmp/lead_trough_2.4
+
+.. list-table:: Extracted, tt, VIN 2.6 V, 1.5 mA, s1_boost = 1
+   :header-rows: 1
+   :widths: 16 20 20 22 22
+
+   * - off_ratio
+     - vout_long_v
+     - ripple_long_mv
+     - vout_long_min_v
+     - reff_ohm
+   * - 2.4
+     - 0.980
+     - 58.6
+     - 0.946
+     - 213.3
+   * - 2.45
+     - 0.975
+     - 59.7
+     - 0.941
+     - 216.6
+   * - 2.5
+     - 0.970
+     - 60.8
+     - 0.935
+     - 219.9
+   * - 2.67
+     - 0.953
+     - 64.4
+     - 0.917
+     - 231.0
+
+The other rows came from the same command with the ratio changed. The trough lies
+34 mV under the mean, below the 0.97 V threshold of a droop comparator set 30 mV under
+the reference, so the case holds for this design point. The ripple at this point is
+close to the 60 mV row and above the plan's 45 mV design target.
+
+Two ratios, 2.35 and 2.39, stopped the second transient near 965 ns with "Timestep too
+small" at the gate source of S4 in phase 2. The record reader refuses such a run. Every
+row runs at off_ratio 1, where none of the 16 runs failed, but a study at another ratio
+may need a second try at a nearby value.
+
 Checks of the bench itself
 --------------------------
 
@@ -396,7 +448,16 @@ and matching added about 1 s. The command was
 
    /usr/bin/time -v signoff sim signoff/eskerpump.toml phase --corner tt --at vdd=2.2 --at iload=1.5m --at s1_boost=1 -j 1 --out /tmp/phase_bench_cost
 
-and reported 434.9 s user and 2.6 s system time at 100 % of one core. The machine has 8
+and reported 434.9 s user and 2.6 s system time at 100 % of one core. It ran the deck
+before off_ratio became a parameter, whose runs are the same as those at off_ratio 1. The machine has 8
 cores, and its one-minute load average stayed between 1.0 and 1.9 during the run. The
 schematic costs about 8 core-seconds per simulated microsecond, from the user and system
 time of its 16-run sweep.
+
+In CI the sign-off runs this bench 20 times, at five corners, two VIN and two drive
+choices. On a clean clone with an empty HOME, ``bash .ci/run`` took 22 min 9 s of wall
+time and 7,147 core-seconds in all, and the sign-off's spec check took 1,266 s of that.
+Two single-thread simulations of the trough study ran beside it for about its first
+12 minutes. At the ff_hot corner, which the table above leaves out, that run gave
+reff_full_ohm 77.6 ohm at VIN 2.2 V and 63.3 ohm at 2.6 V with s1_boost = 1, and 106.5
+and 69.4 ohm with s1_boost = 0.

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from eskerpump.target import REPOSITORY, read_toml, shown
-from eskerpump.units import UnitError, number, quantity
+from eskerpump.units import number, table
 
 DEFAULT = REPOSITORY / "designs" / "esk_conv.toml"
 MIM_DENSITY_PF_PER_UM2 = 1.5e-3
@@ -86,30 +86,6 @@ def check_mim(design, target):
         )
 
 
-def read_table(data, section, fields, where):
-    """Return the quantities of a dotted table, each in its unit and above zero."""
-    table = data
-    for part in section.split("."):
-        table = table.get(part) if isinstance(table, dict) else None
-    if not isinstance(table, dict):
-        raise DesignError(f"{where}: missing table [{section}] with keys {', '.join(fields)}")
-    for key in table:
-        if key not in fields:
-            raise DesignError(f"{where}: unknown key {section}.{key}")
-    values = {}
-    for key, unit in fields.items():
-        dotted = f"{section}.{key}"
-        if key not in table:
-            raise DesignError(f"{where}: missing key {dotted} (a quantity in {unit})")
-        try:
-            values[key] = quantity(table[key], unit, dotted)
-        except UnitError as exception:
-            raise DesignError(f"{where}: {exception}") from None
-        if values[key] <= 0:
-            raise DesignError(f"{where}: {dotted} must be above 0 {unit}, read \"{table[key]}\"")
-    return values
-
-
 def load(path, target):
     """Read and check a design point against a target."""
     where = f"design point {shown(path)}"
@@ -129,7 +105,7 @@ def load(path, target):
     switches = {}
     for name in SWITCHES:
         section = f"switch.{name}"
-        values = read_table(data, section, SWITCH_FIELDS, where)
+        values = table(data, section, SWITCH_FIELDS, where, DesignError)
         if values["length"] < LENGTH_MINIMUM_UM:
             raise DesignError(
                 f"{where}: {section}.length {number(values['length'])} um is below "
@@ -144,8 +120,8 @@ def load(path, target):
         switches[name] = Switch(values["width"], values["length"], values["finger_width"], fingers)
 
     # capacitors and timing
-    capacitor = read_table(data, "capacitor", CAPACITOR_FIELDS, where)
-    timing = read_table(data, "timing", TIMING_FIELDS, where)
+    capacitor = table(data, "capacitor", CAPACITOR_FIELDS, where, DesignError)
+    timing = table(data, "timing", TIMING_FIELDS, where, DesignError)
     if capacitor["unit_side_max"] > UNIT_SIDE_LIMIT_UM:
         raise DesignError(
             f"{where}: capacitor.unit_side_max {number(capacitor['unit_side_max'])} um exceeds "

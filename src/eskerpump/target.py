@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from eskerpump.units import UnitError, number, quantity
+from eskerpump.units import number, table
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 DEFAULT = REPOSITORY / "targets" / "default.toml"
@@ -95,22 +95,9 @@ def load(path=DEFAULT):
     if not isinstance(data["kit"], str):
         raise TargetError(f"{where}: kit must be a name such as \"{KITS[0]}\", read {data['kit']!r}")
     for section, fields in FIELDS.items():
-        table = data.get(section)
-        if not isinstance(table, dict):
-            raise TargetError(f"{where}: missing table [{section}] with keys {', '.join(fields)}")
-        for key in table:
-            if key not in fields:
-                raise TargetError(f"{where}: unknown key {section}.{key}")
-        for key, (field, unit) in fields.items():
-            dotted = f"{section}.{key}"
-            if key not in table:
-                raise TargetError(f"{where}: missing key {dotted} (a quantity in {unit})")
-            try:
-                values[field] = quantity(table[key], unit, dotted)
-            except UnitError as exception:
-                raise TargetError(f"{where}: {exception}") from None
-            if values[field] <= 0:
-                raise TargetError(f"{where}: {dotted} must be above 0 {unit}, read \"{table[key]}\"")
+        read = table(data, section, {key: unit for key, (_, unit) in fields.items()}, where, TargetError)
+        for key, (field, _) in fields.items():
+            values[field] = read[key]
 
     check_kit(data["kit"], where)
     target = Target(kit=data["kit"], path=Path(path), **values)

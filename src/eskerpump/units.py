@@ -44,3 +44,27 @@ def quantity(text, unit, key):
 def number(value):
     """Format a number for a message, to at most four decimals and without float noise."""
     return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def table(data, section, units, where, error):
+    """Quantities of one dotted table, each in its unit and above zero; error is the exception to raise."""
+    found = data
+    for part in section.split("."):
+        found = found.get(part) if isinstance(found, dict) else None
+    if not isinstance(found, dict):
+        raise error(f"{where}: missing table [{section}] with keys {', '.join(units)}")
+    for key in found:
+        if key not in units:
+            raise error(f"{where}: unknown key {section}.{key}")
+    values = {}
+    for key, unit in units.items():
+        dotted = f"{section}.{key}"
+        if key not in found:
+            raise error(f"{where}: missing key {dotted} (a quantity in {unit})")
+        try:
+            values[key] = quantity(found[key], unit, dotted)
+        except UnitError as exception:
+            raise error(f"{where}: {exception}") from None
+        if values[key] <= 0:
+            raise error(f"{where}: {dotted} must be above 0 {unit}, read \"{found[key]}\"")
+    return values

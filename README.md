@@ -40,7 +40,7 @@ S1 joins VIN and CT, S2 joins CT and VOUT, S3 joins CB and VOUT, S4 joins CB and
 | `make clean` | removes `build/` |
 | `.ci/run` | what CI runs on a clean clone |
 
-You can also call the tool as `.venv/bin/eskerpump build --target T --design D --out DIR`.
+You can also call the tool as `.venv/bin/eskerpump build --target T --design D --out DIR`, and collect the runs of the open-loop bench that `signoff sim` left in a folder into a CSV record with `.venv/bin/eskerpump record FOLDER --command "the signoff sim command" --out FILE`.
 
 ## Open-loop bench
 
