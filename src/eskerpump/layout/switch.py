@@ -39,12 +39,7 @@ class SwitchLayout:
 
 def generate(name, switch):
     """One multi-finger sg13_hv_nmos with its bars, buses and substrate ring, origin at the ring's corner."""
-    values = {
-        "w": round(switch.width_um, 4),
-        "l": round(switch.length_um, 4),
-        "ng": int(switch.fingers),
-    }
-    values = {"w": float(values["w"]), "l": float(values["l"]), "ng": values["ng"]}
+    values = {"w": round(float(switch.width_um), 4), "l": round(float(switch.length_um), 4), "ng": int(switch.fingers)}
     _, shapes = kit.geometry("nmosHV", values)
     activ = shapes[tech.LAYERS["Activ"]["drawing"]]
     strips = shapes[tech.LAYERS["Metal1"]["drawing"]]
