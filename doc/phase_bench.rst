@@ -455,9 +455,9 @@ schematic costs about 8 core-seconds per simulated microsecond, from the user an
 time of its 16-run sweep.
 
 In CI the sign-off runs this bench 20 times, at five corners, two VIN and two drive
-choices. On a clean clone with an empty HOME, ``bash .ci/run`` took 22 min 9 s of wall
-time and 7,147 core-seconds in all, and the sign-off's spec check took 1,266 s of that.
-Two single-thread simulations of the trough study ran beside it for about its first
-12 minutes. At the ff_hot corner, which the table above leaves out, that run gave
+choices. On a clean clone with an empty HOME and nothing else running, ``bash .ci/run``
+took 19 min 5 s of wall time and 7,355 core-seconds in all, and the sign-off's spec check
+took 1,097 s of that. At the ff_hot corner, which the table above leaves out, the
+sign-off gave
 reff_full_ohm 77.6 ohm at VIN 2.2 V and 63.3 ohm at 2.6 V with s1_boost = 1, and 106.5
 and 69.4 ohm with s1_boost = 0.
