@@ -435,6 +435,8 @@ s1_boost = 0, with 150 settling periods in place of 100 moved every figure by le
 still drifting through the window, so the bench settles for 100. A run of the schematic
 at tt, VIN 2.2 V and s1_boost = 1 with a time step limit of 5 ps in place of 20 ps moved
 every figure by less than 0.05 %. That run used the deck with 60 settling periods.
+These three runs used edited copies of the deck, run through ngspice by hand on the
+netlists that ``signoff sim`` had written, and the copies are not kept.
 
 Simulation cost
 ---------------

@@ -1,12 +1,13 @@
 """Phase bench against the hand calculation"""
 
 import math
+import re
 
 import pytest
 
 from eskerpump import design, target
 from eskerpump.openloop import MissError, RecordError, collect, compare, hand_reff_full_ohm, read_runs, scaled_reff_ohm
-from conftest import CASES
+from conftest import CASES, REPOSITORY
 
 RECORD = CASES / "phase" / "extracted.csv"
 
@@ -195,3 +196,22 @@ def test_collect_refuses_unknown_corner(tmp_path):
 def test_collect_refuses_empty_folder(tmp_path):
     with pytest.raises(RecordError, match="no runs of bench phase"):
         collect(tmp_path, "signoff sim example")
+
+
+def bench_parameters():
+    text = (REPOSITORY / "benches" / "phase.sp").read_text()
+    values = dict(re.findall(r"^\.param (\w+) = ([\d.]+[pnu]?)\s*$", text, re.M))
+    output = re.search(r"^XCOUT VOUT 0 cap_cmim w=([\d.]+)u l=([\d.]+)u m=(\d+)\s*$", text, re.M)
+    assert output, "the bench has no XCOUT cap_cmim line"
+    return values, output.groups()
+
+
+def test_bench_holds_the_design_point(point):
+    values, (width, length, units) = bench_parameters()
+    scale = {"p": 1e-3, "n": 1.0, "u": 1e3}
+    print(f"phase bench: {values}, Cout {units} x {width} um x {length} um")
+    assert float(values["t_on"][:-1]) * scale[values["t_on"][-1]] == pytest.approx(point.t_on_ns)
+    assert float(values["t_dead"][:-1]) * scale[values["t_dead"][-1]] == pytest.approx(point.t_dead_ns)
+    assert float(values["cf_total"][:-1]) == pytest.approx(2 * point.flying.capacitance_pf_requested)
+    assert float(width) == float(length) == point.output.side_um
+    assert int(units) == point.output.units
