@@ -1,12 +1,13 @@
 Design review
 =============
 
-This page is the project's record of what two reviews of the plan found. The first
+This page is the project's record of what the reviews of the plan found. The first
 review is "Design review of the first plan", with findings R1 to R12. The second review
-found cases S1 and S2 by reading the plan and simulated nothing. For each finding you
-get the case that fails, its severity and the fix that the plan now carries. The last
-column names the test or run that covers the finding in this release, or else the step
-of the plan (section "Order of work") that will cover it.
+found cases S1 and S2 by reading the plan and simulated nothing. The third is "Review of
+the second plan", with findings T1 to T5. For each finding you get the case that fails,
+its severity and the fix that the plan now carries. The last column names the test or
+run that covers the finding in this release, or else the step of the plan (section
+"Order of work") that will cover it.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -27,12 +28,12 @@ of the plan (section "Order of work") that will cover it.
      - Size for the slow-switching limit with Cf near a tenth of Cout, which makes the
        ripple independent of the switch corner and ties R_eff,full to the rppd resistor
        that times t_ON.
-     - Partly, by the stretch rows phase_reff_full, phase_reff, phase_vout and
+     - Partly, by the stretch rows phase_reff_dead, phase_reff, phase_vout and
        phase_ripple of the open-loop bench ``benches/phase.sp`` in the sign-off
-       configuration, run at tt, ss_cold, ss_hot and ff_cold with both drive choices and
-       recorded on the page "Open-loop phase bench". Step 2 (device tables and model) brings the
-       model's ripple and R_eff,full against the load runs, and steps 5 and 6 bring the
-       binding rows.
+       configuration, run at every corner and both VIN with the plan's drive, and by
+       its record over three drive choices on the page "Open-loop phase bench". Step 2
+       (device tables and model) brings the model's ripple and R_eff,full against the
+       load runs, and steps 6 and 7 bring the binding rows.
    * - R2 MIM area cap of the kit
      - The kit's deck with its recommended rules flagged MIM.gR on 36 units of 75 x 75 um
        (202,500 um2) and passed 30 units (168,750 um2), while the plan's Cout of 250 to
@@ -45,7 +46,7 @@ of the plan (section "Order of work") that will cover it.
        MIM.gR included, in ``signoff run``, and the tests in ``tests/test_design.py``,
        ``tests/test_netlist.py`` and ``tests/test_layout.py`` that refuse a design point
        just over the limit and accept one just under. DRC of ``esk_conv`` comes with
-       step 5.
+       step 6.
    * - R3 S1 bootstrap too low
      - At VIN 2.2 V and ss_cold, a bootstrap of VIN - VOUT with S1's source at VIN above
        its bulk gave about 37 kohm um against 4.8 kohm um without body bias, so with a
@@ -57,12 +58,11 @@ of the plan (section "Order of work") that will cover it.
        charge, and let the model read on-resistance at the voltage left after charge
        sharing.
      - Partly, by the open-loop bench, which drives S1 at the old and at the new
-       bootstrap voltage on the slow and fast corners (page "Open-loop phase bench"). Those
-       runs also show that at VIN 2.2 V the drive of VIN - VOUT on S2 and S3 keeps the
-       output resistance at tt about a fifth above the slow-switching value even with
-       S1 boosted, so step 3 gives S2 its drive from VP and S3 a bootstrap from VIN.
-       The gate-drive bench for this case comes with step 3, and vout_heavy with steps 5
-       and 6.
+       bootstrap voltage and now also runs the plan's whole drive, S2 from VP and S3 from
+       a bootstrap of VIN. With that drive the extracted stage at VIN 2.2 V stays within
+       3.8 % of the slow-switching value at every corner, 75.4 ohm and 0.987 V at the
+       worst, ss_hot (page "Open-loop phase bench"). The gate-drive bench for this case
+       comes with step 4, and vout_heavy with steps 6 and 7.
    * - R4 VDRV from an NMOS follower
      - A follower with its gate on VIN = 2.2 V at ss, -40 C and 1 mA gave only 1.05 V
        (100 um) or 1.18 V (500 um) instead of 1.2 V, and S3's resistance rose about 2.5
@@ -70,7 +70,7 @@ of the plan (section "Order of work") that will cover it.
      - high
      - Make VDRV with an hv PMOS pass regulator referenced to VREF, and let the model
        take VDRV as a function of VIN and corner.
-     - Not covered yet. Step 3 brings the VDRV regulator bench over corners.
+     - Not covered yet. Step 4 brings the VDRV regulator bench over corners.
    * - R5 Device voltages in the S1 domain
      - At VIN 2.6 V the S1 domain reaches 4.2 V above VSS in steady state and 5.2 V during
        start-up, so one hv NMOS pulling down into it from VSS takes the whole span, and
@@ -79,7 +79,7 @@ of the plan (section "Order of work") that will cover it.
      - Reach the domain in two steps or through cascoded pull-downs, clamp each
        bootstrap during start-up, and add the project's own stress check against the
        3.3 V hv and 1.5 V lv ratings.
-     - Not covered yet. Step 5 brings the project's stress check, held open by the
+     - Not covered yet. Step 6 brings the project's stress check, held open by the
        pending row release:check:stress.
    * - R6 Load step with the OTA alone
      - At 0.2 mA a period lasts about 230 to 315 ns while the extra 0.8 mA drains the
@@ -90,8 +90,8 @@ of the plan (section "Order of work") that will cover it.
      - Add a droop comparator that ends t_OFF as soon as VOUT falls 30 mV below VREF,
        so that the next pulse follows within 20 ns, and report the worst of several
        step starting points in one period.
-     - Not covered yet. Step 4 brings the droop comparator delay bench, and steps 5
-       and 6 the step rows.
+     - Not covered yet. Step 5 brings the droop comparator delay bench, and steps 6
+       and 7 the step rows.
    * - R7 VCO range
      - Full power puts t_OFF at t_DEAD, about 70 to 200 MHz, so a VCO capped at 50 MHz
        leaves 0.636 V at ss_cold, VIN 2.2 V, 1.5 mA, and at ff_cold, VIN 2.6 V and 0.1 mA
@@ -99,7 +99,7 @@ of the plan (section "Order of work") that will cover it.
      - high
      - Let the VCO's t_OFF span from t_DEAD up to the ceiling that light load needs,
        derived from the sizing.
-     - Not covered yet. Step 4 brings the VCO range bench, and the vout rows follow.
+     - Not covered yet. Step 5 brings the VCO range bench, and the vout rows follow.
    * - R8 Quarter Cf
      - In the fast-limit sizing, cutting Cf from 120 to 30 pF moved VOUT at ss_cold,
        VIN 2.2 V only from 0.927 to 0.922 V, which vout_heavy catches only where its
@@ -109,7 +109,7 @@ of the plan (section "Order of work") that will cover it.
      - Register the fault on spec:efficiency once the model has predicted the faulted
        design, where the slow limit roughly quadruples the rate, and add an entry on
        spec:vout_heavy only if the model predicts a failure there.
-     - Not covered yet. Step 6 plants the fault quarter_cfly on spec:efficiency, held
+     - Not covered yet. Step 7 plants the fault quarter_cfly on spec:efficiency, held
        open by the pending row release:fault:quarter_cfly.
    * - R9 No dead time
      - The dead time acts only as the floor of t_OFF, and at 1 mA t_OFF/t_ON stays at 1.8
@@ -119,7 +119,7 @@ of the plan (section "Order of work") that will cover it.
      - Register the fault on spec:vout_heavy at VIN 2.2 V on the slow corners,
        where the loop runs at the floor, add the gate-timing bench as a command entry,
        and keep the fault as a listed miss if nothing catches it.
-     - Not covered yet. Step 6 brings the fault no_dead_time on spec:vout_heavy and the
+     - Not covered yet. Step 7 brings the fault no_dead_time on spec:vout_heavy and the
        gate-timing bench as a command fault, held open by the pending rows
        release:fault:no_dead_time and release:check:timing.
    * - R10 Swap of slow- and fast-limit terms
@@ -138,7 +138,7 @@ of the plan (section "Order of work") that will cover it.
      - medium
      - Set VREF at the floor so that the mean VOUT sits there with the converter's own
        ripple, and print vout_v beside pass.
-     - Not covered yet. Step 7 brings the pattern bench with VREF at the floor printing
+     - Not covered yet. Step 8 brings the pattern bench with VREF at the floor printing
        vout_v, held open by the pending row eskerpump:spec:sram_pattern.
    * - R12 CI time
      - A probe cost 178 s per simulated microsecond with 64 idle 6T cells beside an
@@ -150,9 +150,10 @@ of the plan (section "Order of work") that will cover it.
        builds, and measure the cost per microsecond as each netlist is first built,
        keeping a 2-core machine as a recorded risk.
      - Partly. The cost per simulated microsecond of the extracted two-phase stage is
-       measured and recorded on the page "Open-loop phase bench", and CI's wall time goes into
-       each issue's closing note. The cost of the converter with the macro comes with
-       step 7.
+       measured and recorded on the page "Open-loop phase bench", 210 core-seconds before
+       and 34 after the switches got 20 um fingers and the benches left the step to
+       ngspice. CI's wall time on 8 and on 2 cores is recorded there too. The cost of the
+       converter with the macro comes with step 8.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -171,7 +172,7 @@ of the plan (section "Order of work") that will cover it.
      - high
      - Keep the checkerboard runs and add one typical run on an ideal supply in which
        the pattern bench writes a different byte to each word and reads them all back.
-     - Not built yet. Step 7 brings the macro and the pattern bench, and the rule
+     - Not built yet. Step 8 brings the macro and the pattern bench, and the rule
        stands in the pending rows release:cell:esk_sram8x8 and
        eskerpump:spec:sram_pattern.
    * - S2 Ripple that trips the droop comparator
@@ -184,8 +185,79 @@ of the plan (section "Order of work") that will cover it.
      - Put the droop threshold below the worst ripple trough with both offsets included
        while still meeting the undershoot row, ignore comparator decisions older than
        the latest pulse, and check ripple at that input with mismatch.
-     - Not built yet. Step 4 (control) and steps 5 and 6 (the ripple row) will cover
+     - Not built yet. Step 5 (control) and steps 6 and 7 (the ripple row) will cover
        it, and the rule stands in the pending row eskerpump:spec:ripple. An open-loop
        run of the extracted stage at tt with the mean set to 0.98 V shows 58.6 mV of
        ripple and a trough of 0.946 V, so the case holds (page "Open-loop phase bench",
        section "Ripple trough at a regulated mean").
+
+.. list-table:: Findings of the review of the second plan
+   :header-rows: 1
+   :widths: 14 30 8 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1 Gate loss has a floor that width does not remove
+     - At 1 mA and VIN 2.4 V a narrower switch makes the loop switch faster, from 49 MHz
+       at 120 um and tt to 107 MHz at 25 um and ss, 125 C, so the gate loss of all eight
+       switches stays between 0.30 and 0.35 mW at VIN per coulomb, and at 25 um only
+       0.11 mW of the 55 % allowance is left for buffers, level shifters and the pump.
+     - high
+     - Count gate loss at every corner from the rate that the sizing sets and from each
+       rail's input cost per coulomb, and search Cf, t_ON, each switch's drive rail and
+       the pump's input ratio. Segments serve vout_heavy only.
+     - Not covered yet. Step 3 (sizing study and optimiser) brings the study over
+       corners, held open by the pending rows release:tool:optimiser and
+       eskerpump:spec:efficiency.
+   * - T2 S2 and S3 domains past the hv rating
+     - At VIN 2.6 V, VP reaches 3.8 V, so an NMOS pulling the S2 domain down from VSS
+       holds 3.8 V when off, the S3 domain tops out near 3.5 V, and during start-up and
+       after EN falls S2's gate sees VP against a VOUT near 0 V.
+     - high
+     - Reach both domains in two steps or through cascoded pull-downs, hold the pump off
+       with VP tied to VIN while EN is low and until VOUT passes about 0.6 V, add an
+       EN-falling stress bench, and specify the floating shifters for a 2.6 V step.
+     - Not built yet. The rule stands in the pending row release:check:stress. The
+       open-loop bench now drives S2 from VP and S3 from a bootstrap of VIN and prints
+       how far CT and CB swing (page "Open-loop phase bench", section "Node
+       excursions"), which the stress check must also cover.
+   * - T3 Ideal gate sources hide the drive loss
+     - At 50 um, tt, 1 mA and 55.6 MHz the net energy of ideal floating gate sources
+       gives 0.102 mW and 74.7 % efficiency, while the charge pushed times the drive
+       gives 0.317 mW, and the drive through VDRV and a VIN + VDRV pump about 0.38 mW and
+       62 %.
+     - high
+     - Switch each gate between its domain's low side and a DC rail at its planned drive,
+       weight each rail's energy by its input cost per coulomb, and check the model's
+       gate term once against the rail's delivered charge.
+     - Not covered yet. Step 2 (model agreement) brings the rail-driven comparison, held
+       open by the pending row release:model:agreement. The open-loop bench prints no
+       efficiency, so its ideal sources mislead no loss figure.
+   * - T4 CI time on the serial path and on 2 cores
+     - 335 core-minutes end in 42 minutes on 8 cores only if everything runs at once.
+       The serial path of install, build, pytest, DRC, LVS and extraction before the
+       extracted benches gives about 64 minutes, several required runs were not counted,
+       and 2 cores need 168 minutes.
+     - high on 2 cores
+     - Budget about 110 core-minutes with the serial path counted, set windows in
+       switching periods, start from the analytic steady state, and record CI's wall time
+       on a clean clone with 8 cores and with 2 for every issue that adds a bench.
+     - Partly. The switches now have 20 um fingers and every bench leaves the time
+       step to ngspice, which cut the extracted stage from 210 to 34 core-seconds per
+       simulated microsecond. The page "Open-loop phase bench" (section "Simulation
+       cost") records CI's wall time before and after on 8 and on 2 cores. The whole
+       converter's cost comes with step 6.
+   * - T5 R_eff,full margin and definition
+     - The loop's floor is t_DEAD, so VOUT = 1.1 V - 1.5 mA x 80 ohm x (1 + t_DEAD/t_ON)
+       gives 0.962 V at 3 and 0.45 ns (12 mV of margin, not 20) and 0.951 V at 2.5 and
+       0.6 ns, and the plan used R_eff,full both at t_OFF = 0 and at t_DEAD.
+     - medium
+     - Constrain R_eff at t_OFF = t_DEAD to at most 86.7 ohm at ss_cold and ss_hot, VIN
+       2.2 V and 1.5 mA, and keep R_eff,full for the reference's value at t_OFF = 0.
+     - Partly. The open-loop bench's figure at the floor is now reff_dead_ohm, its row
+       phase_reff_dead, and the hand calculation holds it to (t_ON + t_DEAD) / (2 Cf) in
+       ``tests/test_phase_bench.py``. The sizing constraint comes with step 3, held open by
+       release:tool:optimiser.

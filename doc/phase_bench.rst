@@ -3,10 +3,11 @@ Open-loop phase bench
 
 The bench ``benches/phase.sp`` runs the converter's power stage without its control. Two
 ``esk_phase`` cells switch 180 degrees apart into a ``cap_cmim`` output bank at a fixed
-load, driven by ideal floating pulse sources. You use it to see whether the stage works
-in the slow-switching limit that the plan chose, where the output resistance follows the
-flying capacitance and the timing alone. The sign-off command runs it for the stretch
-rows phase_reff_full, phase_reff, phase_vout and phase_ripple, which gate nothing.
+load, and ideal sources drive their gates as the plan's gate drive will. You use it to
+see whether the stage works in the slow-switching limit that the plan chose, where the
+output resistance follows the flying capacitance and the timing alone. The sign-off
+command runs it for the stretch rows phase_reff_dead, phase_reff, phase_vout and
+phase_ripple, which gate nothing.
 
 The circuit
 -----------
@@ -30,13 +31,20 @@ The circuit
    * - ILOAD
      - VOUT to ground
      - DC ``{iload}``
-   * - VG11 to VG24
-     - each gate and its switch's domain
-     - ideal floating pulse sources
+   * - VA, VB
+     - timing nodes A and B
+     - unit pulses of states A and B
+   * - BG11 to BG24
+     - each gate and its switch's reference
+     - ideal sources that scale A or B to the drive of the switch
+   * - VMARK
+     - node MARK and ground
+     - a pulse whose edges lie 20 ps before every gate edge, loaded by 1 kohm
 
 The sign-off command supplies the models, the temperature, the cells and the parameters
-``vdd``, ``iload``, ``s1_boost`` and ``off_ratio``. The deck holds the design point's t_ON of 3 ns and
-t_DEAD of 0.4 ns in ``.param`` lines.
+``vdd``, ``iload``, ``drive`` and ``off_ratio``. The deck holds the design point's t_ON of
+3 ns and t_DEAD of 0.4 ns in ``.param`` lines, and a test holds them to
+``designs/esk_conv.toml``.
 
 Switching and gate drive
 ------------------------
@@ -46,48 +54,60 @@ and all off for t_OFF, so the period is T = 2 (t_ON + t_OFF). Phase 2 is in B wh
 phase 1 is in A. Each pulse rises and falls in 50 ps inside its t_ON, so the switches of
 one phase are all off for the whole t_OFF.
 
-Every gate source sits on its switch's own domain and swings from 0 V to the drive above
-it. The parameter ``s1_boost`` picks the drive of S1.
+The parameter ``drive`` picks the gate drive. Drive 2 is the plan's (section "Gate
+drive"). Drives 0 and 1 are the earlier bench's drive of VIN - VOUT, kept so that you can
+compare with the runs recorded before the plan's drive existed.
 
-.. list-table:: Gate drive
+.. list-table:: Gate drive in the on state
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 12 22 22 22 22
 
    * - Switch
-     - Source referenced to
-     - Drive at s1_boost = 0
-     - Drive at s1_boost = 1
+     - Low side
+     - drive 0
+     - drive 1
+     - drive 2
    * - S1
      - CT
-     - VIN - 1.0 V
-     - VIN + 0.2 V
+     - CT + VIN - 1.0 V
+     - CT + VIN + 0.2 V
+     - CT + VIN + 0.2 V, the bootstrap charged from VP
    * - S2
      - VOUT
-     - VIN - 1.0 V
-     - VIN - 1.0 V
+     - VOUT + VIN - 1.0 V
+     - VOUT + VIN - 1.0 V
+     - VP = VIN + 1.2 V
    * - S3
      - CB
-     - VIN - 1.0 V
-     - VIN - 1.0 V
+     - CB + VIN - 1.0 V
+     - CB + VIN - 1.0 V
+     - CB + VIN, the bootstrap charged from VIN
    * - S4
      - ground
      - VIN - 1.0 V
      - VIN - 1.0 V
+     - VDRV = 1.2 V
 
-The drive of VIN - 1.0 V stands for VIN - VOUT at the 1.0 V output. With s1_boost = 1,
-S1 gets the bootstrap of the plan, charged from the pumped rail.
+S4 takes VDRV and not VIN. Its source sits on ground with no body effect, so 1.2 V
+already drives it hard, and the gate charge it draws from VDRV is about half of what a
+drive from VIN would draw. Efficiency at 1 mA is the row most at risk, and on the
+schematic at tt and VIN 2.2 V a drive of 2.4 V on S4 lowered the output resistance only
+from 63.5 to 61.5 ohm (section "Why VIN 2.2 V missed before").
 
 Runs and figures
 ----------------
 
-One deck holds two transients. The first runs at t_OFF = t_DEAD, the second at
-t_OFF = off_ratio t_ON after ``alterparam`` and ``reset``. Every row sets off_ratio to 1,
-so the second transient runs at t_OFF = t_ON unless you give another ratio. Each starts from the node voltages of
-the slow-switching steady state, set by ``.ic`` from ``vdd``, ``iload`` and
-R_eff,full = (t_ON + t_OFF) / (2 Cf) with Cf = 26 pF for both phases. Each then runs
-100 periods to settle and measures the 10 periods after them. The output time constant
-is Cout R_eff, tens of ns, and a whole number of periods keeps the mean free of the
-switching phase.
+One deck holds two transients. The first runs at t_OFF = t_DEAD, the dead-time floor of
+the loop, and the second at t_OFF = off_ratio t_ON after ``alterparam`` and ``reset``.
+Every row sets off_ratio to 1. Each transient starts from the node voltages of the
+slow-switching steady state, set by ``.ic`` from ``vdd``, ``iload`` and
+(t_ON + t_OFF) / (2 Cf) with Cf = 26 pF for both phases. It settles for 30 periods at
+drive 2 and for 100 periods at drives 0 and 1, whose output resistance lies far from the
+start, and then measures 10 periods.
+
+ngspice chooses the time step, up to t_ON / 10, with breakpoints at the pulse edges.
+VMARK puts one more breakpoint 20 ps ahead of every gate edge, so that the step is short
+when an edge begins (section "Time step too small").
 
 .. list-table:: Printed figures
    :header-rows: 1
@@ -96,9 +116,10 @@ switching phase.
    * - Figure
      - Unit
      - Meaning
-   * - reff_full_ohm
+   * - reff_dead_ohm
      - ohm
-     - (vdd / 2 - mean VOUT) / iload at t_OFF = t_DEAD
+     - (vdd / 2 - mean VOUT) / iload at t_OFF = t_DEAD, the output resistance at the
+       dead-time floor
    * - reff_ohm
      - ohm
      - the same at t_OFF = off_ratio t_ON
@@ -108,6 +129,12 @@ switching phase.
    * - ripple_mv
      - mV
      - peak-to-peak VOUT at t_OFF = t_DEAD
+   * - cb_min_v
+     - V
+     - lowest voltage of CB1 and CB2 at t_OFF = t_DEAD
+   * - ct_max_v
+     - V
+     - highest voltage of CT1 and CT2 at t_OFF = t_DEAD
    * - vout_long_v
      - V
      - mean VOUT at t_OFF = off_ratio t_ON
@@ -118,8 +145,7 @@ switching phase.
      - V
      - lowest VOUT at t_OFF = off_ratio t_ON
 
-The deck also prints the raw measures vout_mean, vout_max and vout_min of each
-transient, which no row reads.
+The deck also prints the raw measures of each transient, which no row reads.
 
 Running the bench
 -----------------
@@ -128,12 +154,12 @@ Run from the project's root. For one point on the schematic:
 
 .. code-block:: sh
 
-   signoff sim signoff/eskerpump.toml phase --schematic --corner tt --at vdd=2.2 --at iload=1.5m --at s1_boost=1 --at off_ratio=1
+   signoff sim signoff/eskerpump.toml phase --schematic --corner tt --at vdd=2.2 --at iload=1.5m --at drive=2 --at off_ratio=1
 
 Leave out ``--schematic`` to run on the netlist that the sign-off command extracts from
 ``build/gds/esk_phase.gds``. Give ``--out`` a folder of your own when you run several at
-once, because each run empties its output folder first. A run on the extracted netlist
-takes minutes, one on the schematic seconds.
+once, because each run empties its output folder first. ``eskerpump record`` collects the
+runs of such a folder into a CSV record.
 
 Hand calculation
 ----------------
@@ -143,222 +169,110 @@ give
 
     R_eff = (t_ON + t_OFF) / (2 Cf)
 
-with Cf the flying capacitance of both phases together. The design point's 2 x 13.0 pF
-gives 65.4 ohm at t_OFF = t_DEAD and 115.4 ohm at t_OFF = t_ON, at the typical MIM
-density. The ss corners use the kit's bcs MIM density, 0.9 times typical, and ff_cold
-its wcs density, 1.1 times typical, which scales these values by 1/0.9 and 1/1.1.
+with Cf the flying capacitance of both phases together. At the dead-time floor the design
+point's 2 x 13.0 pF gives 65.4 ohm at the typical MIM density. The ss corners use the
+kit's bcs MIM density, 0.9 times typical, and the ff corners its wcs density, 1.1 times
+typical, which scales this value by 1/0.9 and 1/1.1.
 
 The reference's relation R_eff = (1 + t_OFF / t_ON) R_eff,full takes R_eff,full at
-t_OFF = 0. The bench measures reff_full_ohm at t_OFF = t_DEAD instead, so you predict
-reff_ohm from it as reff_full_ohm (t_ON + t_ON) / (t_ON + t_DEAD), 1.765 times
-reff_full_ohm. Doubling reff_full_ohm would overstate it by (t_ON + t_DEAD) / t_ON, or
-13 %.
+t_OFF = 0. You get R_eff,full from reff_dead_ohm as reff_dead_ohm t_ON / (t_ON + t_DEAD),
+and predict reff_ohm at off_ratio 1 as 2 R_eff,full, 1.765 times reff_dead_ohm.
 
 Results on the extracted netlist
 --------------------------------
 
 These runs used the netlist that the sign-off command extracted from
-``build/gds/esk_phase.gds`` as built from this commit. The command was
+``build/gds/esk_phase.gds`` with 20 um fingers. The command was
 
 .. code-block:: sh
 
-   signoff sim signoff/eskerpump.toml phase --corner tt,ss_cold,ss_hot,ff_cold --at vdd=2.2,2.6 --at iload=1.5m --at s1_boost=0,1 --at off_ratio=1 -j 4 --out /tmp/lead_ext16
+   signoff sim signoff/eskerpump.toml phase --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2,2.6 --at iload=1.5m --at drive=0,1,2 --at off_ratio=1 -j 4 --out /tmp/rec30
 
 and ``tests/cases/phase/extracted.csv`` holds its figures as printed, written by
-``eskerpump record /tmp/lead_ext16 --command "..." --out tests/cases/phase/extracted.csv``. The load is 1.5 mA
-throughout.
+``eskerpump record``. The load is 1.5 mA throughout.
 
-=======  =======  ========  =============  ========  ======  =========  ===========  ==============
-Corner   VIN (V)  s1_boost  reff_full_ohm  reff_ohm  vout_v  ripple_mv  vout_long_v  ripple_long_mv
-=======  =======  ========  =============  ========  ======  =========  ===========  ==============
-tt       2.2      1         78.3           144.0     0.983   8.3        0.884        24.4
-tt       2.2      0         128.1          283.8     0.908   6.5        0.674        24.0
-tt       2.6      1         65.9           122.1     1.201   12.3       1.117        29.4
-tt       2.6      0         69.8           127.9     1.195   11.5       1.108        28.1
-ss_cold  2.2      1         86.3           164.4     0.971   9.0        0.853        26.4
-ss_cold  2.2      0         246.9          413.9     0.730   7.2        0.479        26.5
-ss_cold  2.6      1         71.4           133.3     1.193   15.4       1.100        34.8
-ss_cold  2.6      0         74.6           137.8     1.188   14.3       1.093        32.8
-ss_hot   2.2      1         112.6          220.3     0.931   6.7        0.770        25.6
-ss_hot   2.2      0         280.8          494.6     0.679   6.1        0.358        26.4
-ss_hot   2.6      1         78.9           144.2     1.182   11.1       1.084        29.4
-ss_hot   2.6      0         89.9           163.3     1.165   10.1       1.055        28.1
-ff_cold  2.2      1         62.6           115.4     1.006   9.7        0.927        24.8
-ff_cold  2.2      0         75.5           143.9     0.987   8.2        0.884        22.5
-ff_cold  2.6      1         58.1           108.8     1.213   12.9       1.137        28.9
-ff_cold  2.6      0         59.6           110.6     1.211   12.4       1.134        28.1
-=======  =======  ========  =============  ========  ======  =========  ===========  ==============
+=======  =======  =====  =============  ========  ======  =========  ========  ========
+Corner   VIN (V)  drive  reff_dead_ohm  reff_ohm  vout_v  ripple_mv  cb_min_v  ct_max_v
+=======  =======  =====  =============  ========  ======  =========  ========  ========
+tt       2.2      2      64.8           121.4     1.003   15.1       -0.63     3.01
+tt       2.2      1      81.5           150.8     0.978   8.2        -0.54     2.92
+tt       2.2      0      156.7          332.8     0.865   6.2        -0.51     2.58
+tt       2.6      2      64.4           121.0     1.203   15.8       -0.65     3.45
+tt       2.6      1      66.4           123.1     1.200   12.9       -0.61     3.41
+tt       2.6      0      70.8           130.0     1.194   11.5       -0.56     3.29
+ss_cold  2.2      2      70.9           133.4     0.994   18.1       -0.65     3.01
+ss_cold  2.2      1      96.6           197.4     0.955   8.0        -0.54     2.92
+ss_cold  2.2      0      309.3          484.1     0.636   6.8        -0.53     2.14
+ss_cold  2.6      2      70.6           133.2     1.194   18.8       -0.67     3.45
+ss_cold  2.6      1      72.2           134.6     1.192   15.6       -0.62     3.41
+ss_cold  2.6      0      76.6           141.6     1.185   13.6       -0.57     3.30
+ss_hot   2.2      2      75.4           139.4     0.987   14.4       -0.66     3.06
+ss_hot   2.2      1      116.4          233.1     0.925   6.8        -0.54     2.97
+ss_hot   2.2      0      305.2          519.9     0.642   6.0        -0.53     2.22
+ss_hot   2.6      2      74.3           138.1     1.188   15.4       -0.69     3.51
+ss_hot   2.6      1      79.3           145.0     1.181   11.7       -0.62     3.47
+ss_hot   2.6      0      90.8           165.6     1.164   10.2       -0.59     3.32
+ff_cold  2.2      2      57.7           108.9     1.013   15.2       -0.60     2.96
+ff_cold  2.2      1      64.8           119.1     1.003   9.5        -0.53     2.89
+ff_cold  2.2      0      85.7           173.9     0.971   7.3        -0.50     2.74
+ff_cold  2.6      2      57.5           108.8     1.214   15.8       -0.62     3.39
+ff_cold  2.6      1      58.6           109.7     1.212   13.4       -0.59     3.37
+ff_cold  2.6      0      60.4           112.1     1.209   12.3       -0.55     3.29
+ff_hot   2.2      2      60.9           112.8     1.009   12.0       -0.61     2.99
+ff_hot   2.2      1      78.5           142.4     0.982   7.1        -0.52     2.93
+ff_hot   2.2      0      110.9          224.3     0.934   5.8        -0.48     2.71
+ff_hot   2.6      2      60.1           111.8     1.210   12.8       -0.63     3.43
+ff_hot   2.6      1      63.5           116.3     1.205   10.1       -0.59     3.41
+ff_hot   2.6      0      69.7           126.3     1.195   8.9        -0.54     3.30
+=======  =======  =====  =============  ========  ======  =========  ========  ========
 
-Against the stretch rows, reff_full_ohm is over 80 ohm at 6 of the 16 points, reff_ohm
-over 160 ohm at 6 and vout_v under 0.95 V at 4, all at VIN 2.2 V except ss_hot with
-s1_boost = 0 at 2.6 V. The ripple stays under the 60 mV row everywhere.
-
-Results on the schematic
-------------------------
-
-The command was
-
-.. code-block:: sh
-
-   signoff sim signoff/eskerpump.toml phase --schematic --corner tt,ss_cold,ss_hot,ff_cold --at vdd=2.2,2.6 --at iload=1.5m --at s1_boost=0,1 --at off_ratio=1 -j 2 --out /tmp/lead_sch16
-
-and ``tests/cases/phase/schematic.csv`` holds its figures.
-
-=======  =======  ========  =============  ========  ======  =========  ===========  ==============
-Corner   VIN (V)  s1_boost  reff_full_ohm  reff_ohm  vout_v  ripple_mv  vout_long_v  ripple_long_mv
-=======  =======  ========  =============  ========  ======  =========  ===========  ==============
-tt       2.2      1         77.3           142.8     0.984   8.1        0.886        24.2
-tt       2.2      0         122.6          275.3     0.916   6.2        0.687        23.5
-tt       2.6      1         64.9           121.1     1.203   11.9       1.118        29.0
-tt       2.6      0         68.2           126.4     1.198   11.2       1.110        27.7
-ss_cold  2.2      1         85.3           163.0     0.972   8.9        0.856        26.3
-ss_cold  2.2      0         239.0          406.7     0.742   6.8        0.490        26.0
-ss_cold  2.6      1         70.6           132.7     1.194   15.0       1.101        34.4
-ss_cold  2.6      0         73.1           136.6     1.190   14.0       1.095        32.5
-ss_hot   2.2      1         110.1          215.0     0.935   6.5        0.778        24.9
-ss_hot   2.2      0         268.1          483.0     0.698   5.5        0.375        25.6
-ss_hot   2.6      1         77.4           142.7     1.184   10.6       1.086        28.9
-ss_hot   2.6      0         87.2           160.3     1.169   9.7        1.060        27.5
-ff_cold  2.2      1         62.0           114.8     1.007   9.5        0.928        24.7
-ff_cold  2.2      0         73.7           141.3     0.989   7.9        0.888        22.2
-ff_cold  2.6      1         57.2           107.9     1.214   12.6       1.138        28.6
-ff_cold  2.6      0         58.4           109.5     1.212   12.1       1.136        27.7
-=======  =======  ========  =============  ========  ======  =========  ===========  ==============
-
-The extracted netlist reads up to 5 % more output resistance than the schematic, the
-most at VIN 2.2 V with s1_boost = 0.
+With the plan's drive the stage meets all four stretch rows at every corner and both
+VIN. The worst case is ss_hot at VIN 2.2 V with 75.4 ohm at the floor and 0.987 V. With
+the earlier drives reff_dead_ohm is over 80 ohm at 9 of the 20 points, all at VIN 2.2 V
+but ss_hot with drive 0 at 2.6 V, and vout_v is under 0.95 V at 5, all at VIN 2.2 V.
 
 Against the hand calculation
 ----------------------------
 
-The table gives the deviation of each extracted figure from the hand calculation at the
-corner's MIM density. The reff_full_ohm column compares with the slow-switching value,
-the reff_ohm column with reff_full_ohm scaled by 1.765.
+With the plan's drive reff_dead_ohm lies within -3.3 % and +3.8 % of the hand calculation
+at the corner's MIM density at all ten points, and reff_ohm lies 4.8 % to 7.3 % above
+the value scaled from reff_dead_ohm.
 
-.. list-table:: Deviation from the hand calculation, extracted netlist
-   :header-rows: 1
-   :widths: 20 16 16 24 24
-
-   * - Corner
-     - VIN (V)
-     - s1_boost
-     - reff_full_ohm
-     - reff_ohm
-   * - tt
-     - 2.2
-     - 1
-     - +19.7 %
-     - +4.3 %
-   * - tt
-     - 2.2
-     - 0
-     - +95.9 %
-     - +25.6 %
-   * - tt
-     - 2.6
-     - 1
-     - +0.7 %
-     - +5.0 %
-   * - tt
-     - 2.6
-     - 0
-     - +6.7 %
-     - +3.9 %
-   * - ss_cold
-     - 2.2
-     - 1
-     - +18.8 %
-     - +8.0 %
-   * - ss_cold
-     - 2.2
-     - 0
-     - +239.9 %
-     - -5.0 %
-   * - ss_cold
-     - 2.6
-     - 1
-     - -1.7 %
-     - +5.7 %
-   * - ss_cold
-     - 2.6
-     - 0
-     - +2.6 %
-     - +4.7 %
-   * - ss_hot
-     - 2.2
-     - 1
-     - +55.0 %
-     - +10.9 %
-   * - ss_hot
-     - 2.2
-     - 0
-     - +286.5 %
-     - -0.2 %
-   * - ss_hot
-     - 2.6
-     - 1
-     - +8.7 %
-     - +3.5 %
-   * - ss_hot
-     - 2.6
-     - 0
-     - +23.7 %
-     - +3.0 %
-   * - ff_cold
-     - 2.2
-     - 1
-     - +5.4 %
-     - +4.4 %
-   * - ff_cold
-     - 2.2
-     - 0
-     - +27.0 %
-     - +8.0 %
-   * - ff_cold
-     - 2.6
-     - 1
-     - -2.3 %
-     - +6.2 %
-   * - ff_cold
-     - 2.6
-     - 0
-     - +0.3 %
-     - +5.1 %
-
-The test ``tests/test_phase_bench.py`` reads the extracted tt runs and holds each
-comparison to 15 %. The cases with s1_boost = 1 gate, those with s1_boost = 0 run
-beside them. Three cases miss and stand as strict expected failures.
+The test ``tests/test_phase_bench.py`` reads the tt runs of the record and holds each
+comparison to 15 %. Four cases miss and stand as strict expected failures, each on the
+pending list. All four run at an earlier drive.
 
 .. list-table:: Listed misses of the test
    :header-rows: 1
-   :widths: 60 40
+   :widths: 58 42
 
    * - Test case
      - Deviation
-   * - ``test_reff_full_against_hand[tt-2.2V-s1_boost1]``
-     - +19.7 %
-   * - ``test_reff_full_against_hand[tt-2.2V-s1_boost0]``
-     - +95.9 %
-   * - ``test_reff_against_scaled_reff_full[tt-2.2V-s1_boost0]``
-     - +25.6 %
+   * - ``test_reff_dead_against_hand[tt-2.2V-drive1]``
+     - 81.5 against 65.4 ohm, +24.7 %
+   * - ``test_reff_dead_against_hand[tt-2.2V-drive0]``
+     - 156.7 against 65.4 ohm, +139.7 %
+   * - ``test_reff_against_scaled_reff_dead[tt-2.2V-drive0]``
+     - 332.8 against 276.5 ohm, +20.4 %
+   * - ``test_earlier_drives_against_earlier_record[0-2.2]``
+     - 156.7 against 128.1 ohm, +22.3 %
 
-Why VIN 2.2 V misses
---------------------
+Why VIN 2.2 V missed before
+---------------------------
 
-At VIN 2.2 V the drive of S2 and S3 is 1.2 V above a source that sits at VOUT, about 1 V
-above the bulk, and the body effect leaves too little overdrive to settle the flying
-capacitors within t_ON. The stage then works between the slow- and fast-switching
-limits, and its output resistance no longer scales with t_ON + t_OFF alone. Three runs
-of the schematic at tt, VIN 2.2 V and s1_boost = 1 show where the resistance comes from.
-Each ran an edited copy of the deck with 60 settling periods, which settles this case
-fully, and with some drives raised to 2.4 V. Those copies are not kept.
+At VIN 2.2 V the earlier drive of S2 and S3 is 1.2 V above a source that sits at VOUT,
+about 1 V above the bulk, and the body effect leaves too little overdrive to settle the
+flying capacitors within t_ON. Three runs of the schematic with 5 um fingers at tt,
+VIN 2.2 V and S1 boosted showed where the resistance came from. Each ran an edited copy
+of the earlier deck with 60 settling periods and some drives raised to 2.4 V. Those
+copies are not kept.
 
-.. list-table:: Schematic, tt, VIN 2.2 V, s1_boost = 1, drives raised
+.. list-table:: Schematic, tt, VIN 2.2 V, S1 boosted, drives raised
    :header-rows: 1
    :widths: 40 30 30
 
    * - Drive raised to 2.4 V
-     - reff_full_ohm
+     - reff_dead_ohm
      - reff_ohm
    * - S2 and S3
      - 63.5
@@ -370,96 +284,248 @@ fully, and with some drives raised to 2.4 V. Those copies are not kept.
      - 61.5
      - 117.0
 
-A drive of VIN - VOUT on S2 and S3 therefore does not reach the slow-switching limit at
-VIN 2.2 V, while 2.4 V does. The plan's drive of S2 from VP gives about that much. A
-bootstrap of S3 from VIN gives about 2.2 V and has not been run.
+The plan's drive of S2 from VP and S3 from a bootstrap of VIN is what drive 2 now runs,
+and it gives 64.8 ohm on the extracted netlist.
+
+Earlier drives against the earlier record
+-----------------------------------------
+
+``tests/cases/phase/earlier_extracted.csv`` holds the runs of the earlier bench, with 5 um
+fingers, a time step of at most 20 ps, and s1_boost in place of drive. The reader takes
+its s1_boost 0 and 1 as drives 0 and 1 and its reff_full_ohm as reff_dead_ohm, because
+the earlier bench printed the same quantity under that name.
+``tests/cases/phase/earlier_schematic.csv`` holds the same runs on the schematic.
+
+At tt the new runs at drive 1 and at drive 0 with VIN 2.6 V lie 0.8 % to 4.7 % above the
+earlier ones. Drive 0 at VIN 2.2 V lies 22.3 % above, and the slow corners at VIN 2.2 V
+move by up to 25 %. There the switches barely conduct, the stage leaves the slow limit
+and its output resistance follows the switches. The finger width changes the switch near
+threshold. An operating point of 120 um at tt, 10 mV across it and its source 1 V above
+the bulk gave the on-resistances below (``/tmp/ron/ron.sp``, not kept).
+
+.. list-table:: On-resistance of 120 um, tt, source 1 V above the bulk
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Gate to source
+     - 24 fingers of 5 um
+     - 6 fingers of 20 um
+   * - 1.2 V
+     - 59.7 ohm
+     - 65.8 ohm
+   * - 2.4 V
+     - 16.1 ohm
+     - 16.0 ohm
+
+At the plan's drive the two widths agree, so the change to 20 um fingers costs nothing
+there.
+
+Node excursions
+---------------
+
+The flying capacitor's nodes float during t_OFF, so the charge that the switches move at
+their edges shifts CT and CB together. With the plan's drive CB falls to between 0.60 and
+0.69 V below ground and CT rises to between 0.76 and 0.91 V above VIN. The earlier drives
+with their smaller gate swings give 0.48 to 0.62 V below ground. So the junctions of S3
+and S4 at CB are forward-biased by up to 0.69 V in every t_OFF, and S1 has its drain up
+to 0.91 V below its source with its gate on the source. Neither shows in the output
+figures at this load. The gate-drive benches of step 4 and the stress check must show
+whether any switch or junction conducts there, and the pending row release:check:stress
+carries this.
 
 Ripple trough at a regulated mean
 ---------------------------------
 
 You can set off_ratio so that the second transient sits where the loop would hold VOUT.
 The second review's case on the droop comparator asks where the ripple trough lies when
-the mean sits 20 mV under the 1.0 V reference at VIN 2.6 V and 1.5 mA. On the extracted
-netlist at tt with s1_boost = 1, off_ratio 2.4 (t_OFF = 7.2 ns) gives that mean.
+the mean sits about 20 mV under the 1.0 V reference at VIN 2.6 V and 1.5 mA.
 
 .. code-block:: sh
 
-   signoff sim signoff/eskerpump.toml phase --corner tt --at vdd=2.6 --at iload=1.5m --at s1_boost=1 --at off_ratio=2.4 -j 1 --out /tmp/lead_trough_2.4
+   signoff sim signoff/eskerpump.toml phase --corner tt --at vdd=2.6 --at iload=1.5m --at drive=1,2 --at off_ratio=2.35,2.39 -j 4 --out /tmp/trough_new
 
-.. list-table:: Extracted, tt, VIN 2.6 V, 1.5 mA, s1_boost = 1
+.. list-table:: Extracted, tt, VIN 2.6 V, 1.5 mA
    :header-rows: 1
-   :widths: 16 20 20 22 22
+   :widths: 14 14 18 18 18 18
 
-   * - off_ratio
+   * - drive
+     - off_ratio
      - vout_long_v
      - ripple_long_mv
      - vout_long_min_v
      - reff_ohm
-   * - 2.4
-     - 0.980
-     - 58.6
+   * - 1
+     - 2.35
+     - 0.983
+     - 58.4
+     - 0.950
+     - 211.3
+   * - 1
+     - 2.39
+     - 0.979
+     - 59.3
      - 0.946
-     - 213.3
-   * - 2.45
-     - 0.975
-     - 59.7
-     - 0.941
-     - 216.6
-   * - 2.5
-     - 0.970
-     - 60.8
-     - 0.935
-     - 219.9
-   * - 2.67
+     - 214.0
+   * - 2
+     - 2.35
+     - 0.987
+     - 62.2
      - 0.953
-     - 64.4
-     - 0.917
-     - 231.0
+     - 208.6
+   * - 2
+     - 2.39
+     - 0.983
+     - 63.1
+     - 0.948
+     - 211.2
 
-The other rows came from the same command with the ratio changed. The trough lies
-34 mV under the mean, below the 0.97 V threshold of a droop comparator set 30 mV under
-the reference, so the case holds for this design point. The ripple at this point is
-close to the 60 mV row and above the plan's 45 mV design target.
+The trough lies 33 to 35 mV under the mean, below the 0.97 V threshold of a droop
+comparator set 30 mV under the reference, so the case holds. With the plan's drive the
+ripple at this point is over the 60 mV row, because that drive settles each packet more
+fully. The loop will regulate here, so the ripple row needs a smaller Cf or a larger Cout from the
+sizing of step 3.
 
-Two ratios, 2.35 and 2.39, stopped the second transient near 965 ns with "Timestep too
-small" at the gate source of S4 in phase 2. The record reader refuses such a run. Every
-row runs at off_ratio 1, where none of the 16 runs failed, but a study at another ratio
-may need a second try at a nearby value.
+The earlier bench on 5 um fingers gave 0.980 V, 58.6 mV and a 0.946 V trough at
+off_ratio 2.4 with S1 boosted, recorded before this change.
+
+Time step too small
+-------------------
+
+The earlier bench stopped with "Timestep too small" at off_ratio 2.35 and 2.39 (tt,
+VIN 2.6 V, S1 boosted, extracted). Both runs stopped at the start of a rising gate edge,
+at 964.8 ns (A rising, 48 periods of 20.1 ns) and 966.15 ns (B rising). The same happened
+far more often once the step was left to ngspice. With a limit of t_ON / 10 and no
+marker, 2 of 6 schematic points at tt stopped (``--out /tmp/sch_new``), and with 20 ohm
+in series with each gate 7 of 30 points over all corners (``--out /tmp/sch_m3``). Each
+stopped at the first step after the breakpoint where a gate edge begins, at 17.0 ns or
+492 ns.
+
+The cause is how ngspice enters an edge. Across the quiet t_OFF the step grows to the
+limit, and the last step is cut to land on the edge's first breakpoint. From there
+Newton did not converge even at steps of 4e-22 s, while CB sat about 0.4 V below ground
+with the junctions at CB forward-biased. Edited copies of the deck, not kept, tried
+other mends on the three points that stopped first. A higher iteration limit
+(itl4 = 100), the KLU solver and a 1e12 ohm shunt at every node left all three stopping.
+Gear integration alone, an edge of 51 ps and a 100 ps limit each left one or two, and
+100 ohm in series with each gate left one. Gear integration with 20 ohm passed these
+three but left 28 of 90 points of a wider sweep stopping (``--out /tmp/sch_m2``). A
+breakpoint 20 ps before each edge, which makes ngspice approach the edge in short steps,
+passed every point, and the deck now carries it as VMARK. No tolerance of the sign-off
+runs was changed.
+
+.. list-table:: Runs with the marker
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Run
+     - Result
+   * - schematic, 5 corners, both VIN, drives 0 to 2, off_ratio 1, 2.35 and 2.39
+       (``--out /tmp/sch_m4``)
+     - 90 of 90 ran through
+   * - extracted, the record above (``--out /tmp/rec30``)
+     - 30 of 30 ran through
+   * - extracted, tt, VIN 2.6 V, drives 1 and 2, off_ratio 2.35 and 2.39
+       (``--out /tmp/trough_new``)
+     - 4 of 4 ran through
+   * - the earlier bench and layout with VMARK added, tt, VIN 2.6 V, S1 boosted,
+       off_ratio 2.35 and 2.39 (``--out /tmp/old_trough_mark``)
+     - 2 of 2 ran through, where the same runs without it (``--out /tmp/old_trough``)
+       stopped at 964.8 and 966.15 ns
+
+The last two runs used a copy of the project at the earlier commit with its own build,
+one of them with VMARK added to its deck. Those copies are not kept.
 
 Checks of the bench itself
 --------------------------
 
-A run of the slowest case on the extracted netlist, ss_hot at VIN 2.2 V with
-s1_boost = 0, with 150 settling periods in place of 100 moved every figure by less than
-0.05 %. With 60 settling periods the same case read ripple_mv 4 % high, because VOUT was
-still drifting through the window, so the bench settles for 100. A run of the schematic
-at tt, VIN 2.2 V and s1_boost = 1 with a time step limit of 5 ps in place of 20 ps moved
-every figure by less than 0.05 %. That run used the deck with 60 settling periods.
-These three runs used edited copies of the deck, run through ngspice by hand on the
-netlists that ``signoff sim`` had written, and the copies are not kept.
+The same extracted deck at tt, VIN 2.2 V and drive 1 ran once with the earlier step
+(``tran 10p`` with a 20 ps limit) and once with the step left to ngspice, both by hand
+from the files that ``signoff sim --out /tmp/cost_new`` wrote.
+
+.. list-table:: Step limit 20 ps against t_ON / 10, extracted, tt, VIN 2.2 V, drive 1
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - 20 ps
+     - t_ON / 10
+     - Change
+   * - reff_dead_ohm
+     - 81.594
+     - 81.498
+     - -0.12 %
+   * - reff_ohm
+     - 150.956
+     - 150.834
+     - -0.08 %
+   * - vout_v
+     - 0.97761
+     - 0.97775
+     - +0.01 %
+   * - ripple_mv
+     - 8.228
+     - 8.188
+     - -0.49 %
+   * - cb_min_v
+     - -0.53738
+     - -0.53735
+     - 0.00 %
+   * - ct_max_v
+     - 2.91802
+     - 2.91803
+     - 0.00 %
+   * - vout_long_v
+     - 0.87357
+     - 0.87375
+     - +0.02 %
+   * - ripple_long_mv
+     - 24.334
+     - 24.312
+     - -0.09 %
+
+Every figure moves by less than 0.5 %.
+
+Edited copies of the deck on the schematic with drive 2 settled for 100, 40 and 25
+periods at ss_hot and ss_cold with VIN 2.2 V and ff_cold with VIN 2.6 V. Against 100
+periods, 25 moved reff_dead_ohm and reff_ohm by at most 0.02 %, ripple_mv by at most
+0.4 % and ripple_long_mv by at most 0.2 %. The deck settles for 30. These copies are not
+kept.
 
 Simulation cost
 ---------------
 
-One run of the extracted stage at tt, VIN 2.2 V and s1_boost = 1 on one thread took
-434 core-seconds in ngspice for 2.068 us of simulated time, 748 ns at t_OFF = t_DEAD and
-1,320 ns at t_OFF = t_ON. That is 210 core-seconds per simulated microsecond. Extraction
-and matching added about 1 s. The command was
+The extraction gives each finger its own device. With 20 um fingers the two phases hold
+48 switch devices, where 5 um fingers gave 192.
 
-.. code-block:: sh
+.. list-table:: One run on one thread, extracted, tt, VIN 2.2 V
+   :header-rows: 1
+   :widths: 34 18 16 16 16
 
-   /usr/bin/time -v signoff sim signoff/eskerpump.toml phase --corner tt --at vdd=2.2 --at iload=1.5m --at s1_boost=1 -j 1 --out /tmp/phase_bench_cost
+   * - Bench and layout
+     - Simulated
+     - User time
+     - Per microsecond
+     - Command
+   * - earlier, 5 um fingers, 20 ps limit, S1 boosted
+     - 2.068 us
+     - 434.9 s
+     - 210 s
+     - recorded before this change
+   * - 20 um fingers, 20 ps limit, drive 1
+     - 2.068 us
+     - 211.4 s
+     - 102 s
+     - ngspice by hand, ``/tmp/step_old``
+   * - 20 um fingers, step to ngspice, drive 1
+     - 2.068 us
+     - 70.9 s
+     - 34 s
+     - ``signoff sim ... -j 1 --out /tmp/cost_new``
+   * - 20 um fingers, step to ngspice, drive 2
+     - 0.752 us
+     - 25.3 s
+     - 34 s
+     - ``signoff sim ... -j 1 --out /tmp/cost_plan``
 
-and reported 434.9 s user and 2.6 s system time at 100 % of one core. It ran the deck
-before off_ratio became a parameter, whose runs are the same as those at off_ratio 1. The machine has 8
-cores, and its one-minute load average stayed between 1.0 and 1.9 during the run. The
-schematic costs about 8 core-seconds per simulated microsecond, from the user and system
-time of its 16-run sweep.
-
-In CI the sign-off runs this bench 20 times, at five corners, two VIN and two drive
-choices. On a clean clone with an empty HOME and nothing else running, ``bash .ci/run``
-took 19 min 5 s of wall time and 7,355 core-seconds in all, and the sign-off's spec check
-took 1,097 s of that. At the ff_hot corner, which the table above leaves out, the
-sign-off gave
-reff_full_ohm 77.6 ohm at VIN 2.2 V and 63.3 ohm at 2.6 V with s1_boost = 1, and 106.5
-and 69.4 ohm with s1_boost = 0.
+The signoff sim runs were timed with ``/usr/bin/time -v`` and include the extraction and
+matching. ngspice alone took 66.3 s for the drive-1 run.

@@ -35,8 +35,8 @@ def test_default_matches_file(default_target):
         values = raw["switch"][name]
         assert switch.width_um == plain(values["width"], "um") == 120
         assert switch.length_um == plain(values["length"], "um") == 0.45
-        assert switch.finger_width_um == plain(values["finger_width"], "um") == 5
-        assert switch.fingers == 24
+        assert switch.finger_width_um == plain(values["finger_width"], "um") == 20
+        assert switch.fingers == 6
     assert loaded.flying.capacitance_pf_requested == plain(raw["capacitor"]["flying"], "pF") == 13
     assert loaded.output.capacitance_pf_requested == plain(raw["capacitor"]["output"], "pF") == 200
     assert loaded.t_on_ns == plain(raw["timing"]["t_on"], "ns") == 3
@@ -198,9 +198,9 @@ def test_length_minimum(default_target, write_edited, value, accepted):
             design.load(path, default_target)
 
 
-@pytest.mark.parametrize("value", ['"121 um"', '"119.999 um"', '"4 um"'])
+@pytest.mark.parametrize("value", ['"121 um"', '"119.999 um"', '"10 um"'])
 def test_width_not_whole_fingers(default_target, write_edited, value):
-    print(f"design: switch.s3.width = {value} with 5 um fingers")
+    print(f"design: switch.s3.width = {value} with 20 um fingers")
     path = write_edited(design.DEFAULT, "switch.s3", "width", value)
     with pytest.raises(DesignError, match=r"switch\.s3\.width .* not a whole number of switch\.s3\.finger_width"):
         design.load(path, default_target)

@@ -89,7 +89,7 @@ def test_esk_sw(written):
     assert list(devices) == ["XM1"]
     assert devices["XM1"]["nodes"] == ["D", "G", "S", "VSS"]
     check_switch(devices["XM1"], loaded.switches["s1"], raw["switch"]["s1"])
-    assert "XM1 D G S VSS sg13_hv_nmos w=120u l=0.45u ng=24 m=1" in paths["esk_sw"].read_text()
+    assert "XM1 D G S VSS sg13_hv_nmos w=120u l=0.45u ng=6 m=1" in paths["esk_sw"].read_text()
 
 
 def test_esk_capbank(written):

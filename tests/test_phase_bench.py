@@ -6,10 +6,21 @@ import re
 import pytest
 
 from eskerpump import design, target
-from eskerpump.openloop import MissError, RecordError, collect, compare, hand_reff_full_ohm, read_runs, scaled_reff_ohm
+from eskerpump.openloop import (
+    CORNERS,
+    DRIVES,
+    MissError,
+    RecordError,
+    collect,
+    compare,
+    hand_reff_dead_ohm,
+    read_runs,
+    scaled_reff_ohm,
+)
 from conftest import CASES, REPOSITORY
 
 RECORD = CASES / "phase" / "extracted.csv"
+EARLIER = CASES / "phase" / "earlier_extracted.csv"
 
 
 @pytest.fixture(scope="module")
@@ -23,76 +34,94 @@ def runs():
 
 
 # Mark a listed miss as a strict expected failure
-def case(vdd, s1_boost, miss=None):
+def case(vdd, drive, miss=None):
     marks = [pytest.mark.xfail(raises=MissError, strict=True, reason=miss)] if miss else []
-    return pytest.param(vdd, s1_boost, marks=marks, id=f"tt-{vdd}V-s1_boost{s1_boost}")
+    return pytest.param(vdd, drive, marks=marks, id=f"tt-{vdd}V-drive{drive}")
 
 
-REFF_FULL_CASES = [
-    case(
-        2.2,
-        1,
-        miss="reff_full_ohm 78.27 against the hand 65.38 (+19.7%): S2 and S3 at 1.2 V drive "
-        "do not settle the flying capacitors within t_ON",
-    ),
+REFF_DEAD_CASES = [
+    case(2.2, 2),
+    case(2.6, 2),
+    case(2.2, 1, miss="S2 and S3 at VIN - VOUT drive do not settle the flying capacitors within t_ON"),
     case(2.6, 1),
-    case(
-        2.2,
-        0,
-        miss="reff_full_ohm 128.08 against the hand 65.38 (+95.9%): every switch at 1.2 V drive "
-        "leaves the slow-switching limit",
-    ),
+    case(2.2, 0, miss="every switch at VIN - VOUT drive leaves the slow-switching limit"),
     case(2.6, 0),
 ]
 
 REFF_CASES = [
+    case(2.2, 2),
+    case(2.6, 2),
     case(2.2, 1),
     case(2.6, 1),
-    case(
-        2.2,
-        0,
-        miss="reff_ohm 283.78 against 226.02 scaled from reff_full_ohm 128.08 (+25.6%): "
-        "outside the slow-switching limit R_eff does not scale with t_ON + t_OFF",
-    ),
+    case(2.2, 0, miss="outside the slow-switching limit R_eff does not scale with t_ON + t_OFF"),
     case(2.6, 0),
 ]
 
 
-@pytest.mark.parametrize("vdd, s1_boost", REFF_FULL_CASES)
-def test_reff_full_against_hand(point, runs, vdd, s1_boost):
-    measured = runs[("tt", vdd, s1_boost)]["reff_full_ohm"]
-    predicted = hand_reff_full_ohm(point)
-    print(f"phase: tt {vdd} V s1_boost {s1_boost}: reff_full {measured:.4g} ohm, hand {predicted:.4g} ohm")
-    compare("reff_full_ohm", measured, predicted)
+@pytest.mark.parametrize("vdd, drive", REFF_DEAD_CASES)
+def test_reff_dead_against_hand(point, runs, vdd, drive):
+    measured = runs[("tt", vdd, drive)]["reff_dead_ohm"]
+    predicted = hand_reff_dead_ohm(point)
+    print(f"phase: tt {vdd} V drive {drive}: reff_dead {measured:.4g} ohm, hand {predicted:.4g} ohm")
+    compare("reff_dead_ohm", measured, predicted)
 
 
-@pytest.mark.parametrize("vdd, s1_boost", REFF_CASES)
-def test_reff_against_scaled_reff_full(point, runs, vdd, s1_boost):
-    run = runs[("tt", vdd, s1_boost)]
-    predicted = scaled_reff_ohm(run["reff_full_ohm"], point, point.t_on_ns)
-    print(f"phase: tt {vdd} V s1_boost {s1_boost}: reff {run['reff_ohm']:.4g} ohm, scaled {predicted:.4g} ohm")
+@pytest.mark.parametrize("vdd, drive", REFF_CASES)
+def test_reff_against_scaled_reff_dead(point, runs, vdd, drive):
+    run = runs[("tt", vdd, drive)]
+    predicted = scaled_reff_ohm(run["reff_dead_ohm"], point, point.t_on_ns)
+    print(f"phase: tt {vdd} V drive {drive}: reff {run['reff_ohm']:.4g} ohm, scaled {predicted:.4g} ohm")
     compare("reff_ohm", run["reff_ohm"], predicted)
+
+
+EARLIER_CASES = [
+    pytest.param(
+        0,
+        2.2,
+        marks=pytest.mark.xfail(
+            raises=MissError,
+            strict=True,
+            reason="near threshold 20 um fingers conduct about a tenth less than 5 um fingers, "
+            "and outside the slow limit R_eff follows the switches",
+        ),
+        id="0-2.2",
+    ),
+    pytest.param(0, 2.6, id="0-2.6"),
+    pytest.param(1, 2.2, id="1-2.2"),
+    pytest.param(1, 2.6, id="1-2.6"),
+]
+
+
+@pytest.mark.parametrize("drive, vdd", EARLIER_CASES)
+def test_earlier_drives_against_earlier_record(runs, vdd, drive):
+    earlier = read_runs(EARLIER)[("tt", vdd, drive)]
+    now = runs[("tt", vdd, drive)]
+    for figure in ("reff_dead_ohm", "reff_ohm"):
+        print(f"phase: tt {vdd} V drive {drive}: {figure} {now[figure]:.4g} now, {earlier[figure]:.4g} before")
+        compare(figure, now[figure], earlier[figure])
 
 
 def test_hand_calculation_of_design_point(point):
     print(f"phase: flying {2 * point.flying.capacitance_pf:.2f} pF in all, t_ON {point.t_on_ns} ns")
     assert 2 * point.flying.capacitance_pf == pytest.approx(26.0, rel=1e-3)
-    assert hand_reff_full_ohm(point) == pytest.approx(3.4e-9 / (2 * 26.0e-12), rel=1e-3)
-    assert scaled_reff_ohm(hand_reff_full_ohm(point), point, point.t_on_ns) == pytest.approx(
+    assert hand_reff_dead_ohm(point) == pytest.approx(3.4e-9 / (2 * 26.0e-12), rel=1e-3)
+    assert scaled_reff_ohm(hand_reff_dead_ohm(point), point, point.t_on_ns) == pytest.approx(
         6e-9 / (2 * 26.0e-12), rel=1e-3
     )
 
 
 def test_record_holds_every_run():
-    print(f"phase: {RECORD.name} holds four corners, two VIN and two drive choices")
-    recorded = read_runs(RECORD)
-    expected = {
-        (corner, vdd, s1_boost)
-        for corner in ("tt", "ss_cold", "ss_hot", "ff_cold")
-        for vdd in (2.2, 2.6)
-        for s1_boost in (0, 1)
-    }
-    assert set(recorded) == expected
+    print(f"phase: {RECORD.name} holds five corners, two VIN and three drive choices")
+    expected = {(corner, vdd, drive) for corner in CORNERS for vdd in (2.2, 2.6) for drive in DRIVES}
+    assert set(read_runs(RECORD)) == expected
+
+
+def test_earlier_record_reads_as_drives_zero_and_one():
+    print(f"phase: {EARLIER.name} keyed by drive 0 and 1, with reff_dead_ohm")
+    earlier = read_runs(EARLIER)
+    assert {key[2] for key in earlier} == {0, 1}
+    assert earlier[("tt", 2.2, 1)]["reff_dead_ohm"] == 78.2719
+    assert "cb_min_v" not in earlier[("tt", 2.2, 1)]
 
 
 @pytest.mark.parametrize(
@@ -121,7 +150,10 @@ def test_compare_refuses_unreadable_figures(measured, predicted):
     [
         ("absent.csv", "the file is missing"),
         ("missing_column.csv", "missing column reff_ohm"),
+        ("earlier_missing_column.csv", "missing column reff_ohm"),
         ("garbled_number.csv", r"line 4: ripple_mv reads '12\.3x', not a number"),
+        ("short_row.csv", "line 4: 10 cells under a header of 11"),
+        ("drive_three.csv", "line 4: drive reads '3', not one of 0, 1 and 2"),
         ("no_command.csv", "first line must be a comment naming the command"),
         ("duplicate_run.csv", "a second run at"),
         ("no_runs.csv", "no runs below the header"),
@@ -137,11 +169,13 @@ RUN_DECK = """* run at tt, {vdd} V, 27 C
 .param vdd={vdd}
 .param iload=1.5m
 .param off_ratio={ratio}
-.param s1_boost={boost}
+.param drive={drive}
 """
-RUN_LOG = """reff_full_ohm = 70.1
+RUN_LOG = """reff_dead_ohm = 70.1
 vout_v = 1.15
 ripple_mv = 10.2
+cb_min_v = -0.7
+ct_max_v = 3.4
 reff_ohm = 130.4
 vout_long_v = 1.10
 ripple_long_mv = 25.0
@@ -149,31 +183,34 @@ vout_long_min_v = 1.08
 """
 
 
-def make_run(root, corner="tt", vdd=2.2, ratio=1, boost=1.0, log=RUN_LOG):
-    folder = root / "spec" / "phase" / f"{corner}_iload_1.5m_off_ratio_{ratio}_s1_boost_{boost}_vdd_{vdd}"
+def make_run(root, corner="tt", vdd=2.2, ratio=1, drive=2.0, log=RUN_LOG):
+    folder = root / "spec" / "phase" / f"{corner}_drive_{drive}_iload_1.5m_off_ratio_{ratio}_vdd_{vdd}"
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(RUN_DECK.format(corner=corner, vdd=vdd, ratio=ratio, boost=boost))
+    (folder / "run.sp").write_text(RUN_DECK.format(corner=corner, vdd=vdd, ratio=ratio, drive=drive))
     (folder / "run.log").write_text(log)
     return folder
 
 
 def test_collect_orders_runs_and_reads_back(tmp_path):
-    print("collect: two runs written in reverse order")
-    make_run(tmp_path, corner="tt", vdd=2.2, boost=1.0)
-    make_run(tmp_path, corner="ss_cold", vdd=2.6, boost=0.0)
+    print("collect: three runs written out of order")
+    make_run(tmp_path, corner="tt", vdd=2.2, drive=1.0)
+    make_run(tmp_path, corner="ss_cold", vdd=2.6, drive=0.0)
+    make_run(tmp_path, corner="tt", vdd=2.2, drive=2.0)
     text = collect(tmp_path, "signoff sim example")
     lines = text.splitlines()
     assert lines[0] == "# signoff sim example"
-    assert [line.split(",")[:3] for line in lines[2:]] == [["tt", "2.2", "1"], ["ss_cold", "2.6", "0"]]
+    assert [line.split(",")[:3] for line in lines[2:]] == [["tt", "2.2", "2"], ["tt", "2.2", "1"], ["ss_cold", "2.6", "0"]]
     record = tmp_path / "record.csv"
     record.write_text(text)
     assert read_runs(record)[("ss_cold", 2.6, 0)]["reff_ohm"] == 130.4
+    assert read_runs(record)[("tt", 2.2, 2)]["cb_min_v"] == -0.7
 
 
 @pytest.mark.parametrize(
     "change, message",
     [
         ({"log": RUN_LOG.replace("ripple_mv = 10.2\n", "")}, "prints no ripple_mv"),
+        ({"log": RUN_LOG.replace("cb_min_v = -0.7\n", "")}, "prints no cb_min_v"),
         ({"log": RUN_LOG + "vout_v = 1.2\n"}, "vout_v is printed twice"),
         ({"ratio": 2.67}, "off_ratio 2.67 is not 1"),
         ({"log": RUN_LOG + "tran simulation(s) aborted\n"}, "ngspice failed: tran simulation"),
@@ -198,8 +235,12 @@ def test_collect_refuses_empty_folder(tmp_path):
         collect(tmp_path, "signoff sim example")
 
 
+def bench_text():
+    return (REPOSITORY / "benches" / "phase.sp").read_text()
+
+
 def bench_parameters():
-    text = (REPOSITORY / "benches" / "phase.sp").read_text()
+    text = bench_text()
     values = dict(re.findall(r"^\.param (\w+) = ([\d.]+[pnu]?)\s*$", text, re.M))
     output = re.search(r"^XCOUT VOUT 0 cap_cmim w=([\d.]+)u l=([\d.]+)u m=(\d+)\s*$", text, re.M)
     assert output, "the bench has no XCOUT cap_cmim line"
@@ -215,3 +256,11 @@ def test_bench_holds_the_design_point(point):
     assert float(values["cf_total"][:-1]) == pytest.approx(2 * point.flying.capacitance_pf_requested)
     assert float(width) == float(length) == point.output.side_um
     assert int(units) == point.output.units
+
+
+def test_bench_leaves_the_step_to_ngspice():
+    text = bench_text()
+    lines = re.findall(r"^tran .*$", text, re.M)
+    print(f"phase bench: {lines}")
+    assert lines and all(line == "tran $&step_value $&t_stop" for line in lines)
+    assert re.search(r"^\.csparam step_value = \{t_on/10\}$", text, re.M)

@@ -5,16 +5,23 @@ import math
 import re
 from pathlib import Path
 
-KEYS = ("corner", "vdd", "s1_boost")
+KEYS = ("corner", "vdd", "drive")
 FIGURES = (
-    "reff_full_ohm",
+    "reff_dead_ohm",
     "reff_ohm",
     "vout_v",
     "ripple_mv",
+    "cb_min_v",
+    "ct_max_v",
     "vout_long_v",
     "ripple_long_mv",
 )
 COLUMNS = KEYS + FIGURES
+# The bench before the plan's drive printed the same figure as reff_full_ohm and took
+# s1_boost 0 and 1, which are drive 0 and 1 now, and printed no node excursions.
+EARLIER_NAMES = {"s1_boost": "drive", "reff_full_ohm": "reff_dead_ohm"}
+EARLIER_COLUMNS = tuple(name for name in COLUMNS if name not in ("cb_min_v", "ct_max_v"))
+DRIVES = (0, 1, 2)
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 TOLERANCE = 0.15
 
@@ -50,7 +57,7 @@ def _run(folder):
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise RecordError(f"{folder}: run.log prints no {', '.join(missing)}")
-    for name in ("vdd", "s1_boost", "off_ratio"):
+    for name in ("vdd", "drive", "off_ratio"):
         if name not in parameters:
             raise RecordError(f"{folder}: the deck sets no parameter {name}")
     return corner, parameters, figures
@@ -66,62 +73,68 @@ def collect(folder, command):
         corner, parameters, figures = _run(run)
         if float(parameters["off_ratio"]) != 1.0:
             raise RecordError(f"{run}: off_ratio {parameters['off_ratio']} is not 1, so reff_ohm is not at t_OFF = t_ON")
-        boost = int(float(parameters["s1_boost"]))
-        rows.append((CORNERS.index(corner), float(parameters["vdd"]), -boost,
-                     [corner, parameters["vdd"], str(boost)] + [figures[name] for name in FIGURES]))
+        drive = int(float(parameters["drive"]))
+        rows.append((CORNERS.index(corner), float(parameters["vdd"]), -drive,
+                     [corner, parameters["vdd"], str(drive)] + [figures[name] for name in FIGURES]))
     lines = [f"# {command}", ",".join(COLUMNS)]
     lines += [",".join(row[-1]) for row in sorted(rows)]
     return "\n".join(lines) + "\n"
 
 
 def read_runs(path):
-    """Recorded runs of the phase bench, keyed by corner, VIN and S1 drive choice."""
+    """Recorded runs of the phase bench, keyed by corner, VIN and drive choice."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no recorded runs, the file is missing")
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith("# ") or len(lines[0].strip()) < 3:
         raise RecordError(f"{path}: the first line must be a comment naming the command that made the runs")
-    reader = csv.DictReader(lines[1:])
-    header = reader.fieldnames or []
-    missing = [column for column in COLUMNS if column not in header]
+    reader = csv.reader(lines[1:])
+    header = next(reader, [])
+    earlier = "s1_boost" in header
+    header = [EARLIER_NAMES.get(name, name) if earlier else name for name in header]
+    expected = EARLIER_COLUMNS if earlier else COLUMNS
+    missing = [column for column in expected if column not in header]
     if missing:
         raise RecordError(f"{path}: missing column {', '.join(missing)}")
     runs = {}
-    for line_number, row in enumerate(reader, start=3):
+    for line_number, cells in enumerate(reader, start=3):
+        if len(cells) != len(header):
+            raise RecordError(f"{path} line {line_number}: {len(cells)} cells under a header of {len(header)}")
+        row = dict(zip(header, cells))
         values = {}
-        for column in COLUMNS[1:]:
+        for column in expected[1:]:
             text = row[column]
             try:
                 value = float(text)
-            except (TypeError, ValueError):
+            except ValueError:
                 value = math.nan
             if not math.isfinite(value):
                 raise RecordError(f"{path} line {line_number}: {column} reads {text!r}, not a number")
             values[column] = value
-        if values["s1_boost"] not in (0, 1):
-            raise RecordError(f"{path} line {line_number}: s1_boost reads {row['s1_boost']!r}, not 0 or 1")
-        key = (row["corner"], values["vdd"], int(values["s1_boost"]))
+        if values["drive"] not in DRIVES:
+            raise RecordError(f"{path} line {line_number}: drive reads {row['drive']!r}, not one of 0, 1 and 2")
+        key = (row["corner"], values["vdd"], int(values["drive"]))
         if key in runs:
             raise RecordError(f"{path} line {line_number}: a second run at {key}")
-        runs[key] = {figure: values[figure] for figure in FIGURES}
+        runs[key] = {figure: values[figure] for figure in expected[len(KEYS):]}
     if not runs:
         raise RecordError(f"{path}: no runs below the header")
     return runs
 
 
-def hand_reff_full_ohm(point):
+def hand_reff_dead_ohm(point):
     """(t_ON + t_DEAD) / (2 Cf) in ohm, Cf being the flying capacitance of both phases."""
     flying_pf = 2 * point.flying.capacitance_pf
     return (point.t_on_ns + point.t_dead_ns) / (2 * flying_pf) * 1e3
 
 
-def scaled_reff_ohm(reff_full_ohm, point, t_off_ns):
-    """Output resistance at t_OFF from the one measured at t_OFF = t_DEAD."""
+def scaled_reff_ohm(reff_dead_ohm, point, t_off_ns):
+    """Output resistance at t_OFF from the one measured at the dead-time floor."""
     # The relation (1 + t_OFF/t_ON) R_eff,full takes R_eff,full at t_OFF = 0,
     # so first take the figure at t_DEAD back by t_ON / (t_ON + t_DEAD).
-    at_zero = reff_full_ohm * point.t_on_ns / (point.t_on_ns + point.t_dead_ns)
-    return (1 + t_off_ns / point.t_on_ns) * at_zero
+    reff_full = reff_dead_ohm * point.t_on_ns / (point.t_on_ns + point.t_dead_ns)
+    return (1 + t_off_ns / point.t_on_ns) * reff_full
 
 
 def compare(name, measured, predicted, tolerance=TOLERANCE):

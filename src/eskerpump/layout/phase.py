@@ -9,6 +9,7 @@ SWITCH_GAP = 3000
 TRUNK = 3000
 TRUNK_GAP = 1500
 STRAP = 2000
+STRAP_GAP = 1000
 STRAPS_PER_BUS = 3
 STACK = 5000
 STACK_CLEARANCE = 3000
@@ -88,15 +89,17 @@ def generate(name, design_point):
         source, drain = at(placed.source_bus), at(placed.drain_bus)
         upper_bus, lower_bus = (source, drain) if mirrored else (drain, source)
         # interleave the straps of both buses, which would merge where they overlap in x
+        count = max(1, min(STRAPS_PER_BUS, (upper_bus[2] - upper_bus[0]) // (2 * (STRAP + STRAP_GAP))))
         for bus, net, slot in ((upper_bus, upper, 0), (lower_bus, lower, 1)):
             span = bus[2] - bus[0]
-            for index in range(STRAPS_PER_BUS):
+            for index in range(count):
                 position = 2 * index + slot
-                centre_x = (bus[0] + span * (2 * position + 1) // (4 * STRAPS_PER_BUS)) // 5 * 5
+                centre_x = (bus[0] + span * (2 * position + 1) // (4 * count)) // 5 * 5
                 bus_centre = (bus[1] + bus[3]) // 2 // 5 * 5
                 trunk_centre = trunk_y[net] + TRUNK // 2
                 layout.route(grid=straps, mn=[[centre_x // 5, bus_centre // 5], [centre_x // 5, trunk_centre // 5]],
                              via_tag=[False, True])
+                rect(layout, "Metal3", (centre_x - STRAP // 2, bus[1], centre_x + STRAP // 2, bus[3]))
                 cut_array(layout, "Via2", (centre_x - STRAP // 2, bus[1], centre_x + STRAP // 2, bus[3]))
         pin(layout, gate, "Metal2", at(placed.gate_bar))
 

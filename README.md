@@ -44,7 +44,7 @@ You can also call the tool as `.venv/bin/eskerpump build --target T --design D -
 
 ## Open-loop bench
 
-`benches/phase.sp` clocks two phases 180 degrees apart into a `cap_cmim` output bank with ideal floating gate sources. It prints the output resistance at t_OFF = t_DEAD and at t_OFF = t_ON, the mean output and its ripple. `doc/phase_bench.rst` gives its results over corners and drive choices.
+`benches/phase.sp` clocks two phases 180 degrees apart into a `cap_cmim` output bank. Ideal sources drive the gates as the plan's gate drive will (the parameter `drive`, 2 for the plan's drive, 0 and 1 for the earlier drive of VIN - VOUT). It prints the output resistance at the dead-time floor and at t_OFF = off_ratio t_ON, the mean output, its ripple and how far the flying capacitors' nodes swing. `doc/phase_bench.rst` gives its results over corners and drive choices.
 
 ## Documents
 
@@ -52,3 +52,4 @@ You can also call the tool as `.venv/bin/eskerpump build --target T --design D -
 |---|---|
 | `doc/design_review.rst` | the project's review table, one row per finding with the test or run that covers it |
 | `doc/phase_bench.rst` | the open-loop bench and its recorded runs |
+| `doc/layout.rst` | the power-stage layout and the finger rule of every switch |
