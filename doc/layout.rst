@@ -72,10 +72,10 @@ Extracted size and cost
 -----------------------
 
 The sign-off's extraction gives each finger its own PSP device, so the two phases of
-the open-loop bench hold 48 switch devices. The page "Open-loop phase bench" gives the
-cost per simulated microsecond.
+the open-loop bench hold 48 switch devices where 5 um fingers gave 192. The page
+"Open-loop phase bench" gives the cost per simulated microsecond.
 
-.. list-table:: Drawn cells, from the sign-off run on this commit
+.. list-table:: Drawn cells, from the sign-off in ``bash .ci/run`` on a clean clone of commit 347340b
    :header-rows: 1
    :widths: 25 25 25 25
 
@@ -90,11 +90,14 @@ cost per simulated microsecond.
    * - ``esk_capbank``
      - 9,579 um2
      - 99.3 fF
-     - 1
+     - 2
    * - ``esk_phase``
      - 16,443 um2
      - 238.6 fF
-     - 25
+     - 26
+
+The extracted devices are the PSP devices and MIM units of the netlist that the sign-off
+wrote to ``build/signoff/eskerpump/netlists/``. Each MIM unit is its own device.
 
 A switch of 20 um fingers is narrow, so its two buses have room for one Metal3 strap
 each, where the 5 um fingers had three. Each strap covers its whole bus in Metal3 over

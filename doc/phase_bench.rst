@@ -54,8 +54,8 @@ and all off for t_OFF, so the period is T = 2 (t_ON + t_OFF). Phase 2 is in B wh
 phase 1 is in A. Each pulse rises and falls in 50 ps inside its t_ON, so the switches of
 one phase are all off for the whole t_OFF.
 
-The parameter ``drive`` picks the gate drive. Drive 2 is the plan's (section "Gate
-drive"). Drives 0 and 1 are the earlier bench's drive of VIN - VOUT, kept so that you can
+The parameter ``drive`` picks the gate drive. Drive 2 is the plan's, from section "Gate
+drive" of "eskerpump architecture". Drives 0 and 1 are the earlier bench's drive of VIN - VOUT, kept so that you can
 compare with the runs recorded before the plan's drive existed.
 
 .. list-table:: Gate drive in the on state
@@ -427,6 +427,9 @@ runs was changed.
    * - extracted, tt, VIN 2.6 V, drives 1 and 2, off_ratio 2.35 and 2.39
        (``--out /tmp/trough_new``)
      - 4 of 4 ran through
+   * - extracted, ss_cold, ss_hot, ff_cold and ff_hot, both VIN, drive 2, off_ratio 2.35
+       and 2.39 (``--out /tmp/trough_corners``)
+     - 16 of 16 ran through
    * - the earlier bench and layout with VMARK added, tt, VIN 2.6 V, S1 boosted,
        off_ratio 2.35 and 2.39 (``--out /tmp/old_trough_mark``)
      - 2 of 2 ran through, where the same runs without it (``--out /tmp/old_trough``)
@@ -494,8 +497,7 @@ kept.
 Simulation cost
 ---------------
 
-The extraction gives each finger its own device. With 20 um fingers the two phases hold
-48 switch devices, where 5 um fingers gave 192.
+The page "Power-stage layout" gives the device count of the extracted stage.
 
 .. list-table:: One run on one thread, extracted, tt, VIN 2.2 V
    :header-rows: 1
@@ -529,3 +531,50 @@ The extraction gives each finger its own device. With 20 um fingers the two phas
 
 The signoff sim runs were timed with ``/usr/bin/time -v`` and include the extraction and
 matching. ngspice alone took 66.3 s for the drive-1 run.
+
+CI's wall time
+--------------
+
+Each row below is ``bash .ci/run`` on a clean clone of main with an empty HOME, timed with
+``/usr/bin/time -v``. A run limited to 2 cores ran under ``taskset``.
+
+.. list-table:: CI before and after this change
+   :header-rows: 1
+   :widths: 22 16 16 16 30
+
+   * - Commit and cores
+     - Wall time
+     - Core time
+     - Spec check
+     - Beside it on the machine
+   * - 27dc9bc, 8 cores
+     - 21 min 24 s
+     - 8,179 s
+     - 1,228 s
+     - nothing, recorded when 27dc9bc landed
+   * - 27dc9bc, 2 cores (``taskset -c 6,7``)
+     - 2 h 14 min 51 s
+     - 15,517 s
+     - 7,965 s
+     - the other runs on this page, on cores 0 to 5
+   * - 347340b, 8 cores
+     - 2 min 32 s
+     - 362 s
+     - 51 s
+     - the 2-core run of 27dc9bc, on cores 6 and 7
+   * - 347340b, 2 cores (``taskset -c 0,1``)
+     - 4 min 24 s
+     - 381 s
+     - 144 s
+     - the 2-core run of 27dc9bc, on cores 6 and 7
+
+Before this change CI missed the 60-minute limit on 2 cores by 75 minutes. That run's
+core time is nearly twice that of the 8-core run of the same commit, so the runs beside
+it slowed it, but even its 8-core core time of 8,179 s is 68 minutes on 2 cores. The spec
+check now runs the bench 10 times, with the plan's drive at five corners and
+both VIN, where it ran 20 times before. Ten runs like the drive-2 run above cost about
+250 core-seconds, under a twentieth of the plan's CI budget of 110 core-minutes, and the
+spec check took 144 s on 2 cores, 4 % of the 60-minute limit. They are still a third of
+today's CI on 8 cores (51 of 152 s) and over half of it on 2 (144 of 264 s), because
+little else is built yet.
+
