@@ -317,8 +317,8 @@ the bulk gave the on-resistances below (``/tmp/ron/ron.sp``, not kept).
      - 16.1 ohm
      - 16.0 ohm
 
-At the plan's drive the two widths agree, so the change to 20 um fingers costs nothing
-there.
+At a gate drive of 2.4 V the two widths agree, and with the plan's drive the stage stays
+in the slow limit, where the switches hardly set the output resistance.
 
 Node excursions
 ---------------
