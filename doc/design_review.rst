@@ -60,7 +60,7 @@ run that covers the finding in this release, or else the step of the plan (secti
      - Partly, by the open-loop bench, which drives S1 at the old and at the new
        bootstrap voltage and now also runs the plan's whole drive, S2 from VP and S3 from
        a bootstrap of VIN. With that drive the extracted stage at VIN 2.2 V stays within
-       3.8 % of the slow-switching value at every corner, 75.4 ohm and 0.987 V at the
+       3.9 % of the slow-switching value at every corner, 75.4 ohm and 0.987 V at the
        worst, ss_hot (page "Open-loop phase bench"). The gate-drive bench for this case
        comes with step 4, and vout_heavy with steps 6 and 7.
    * - R4 VDRV from an NMOS follower

@@ -29,42 +29,51 @@ time from ``$PDK_ROOT``. Everything above a device is drawn by the generators in
 Switch fingers
 --------------
 
-Each switch has the fewest fingers that its own gate resistance allows. The gate poly
-of a finger is contacted at one end only, on the bar above the fingers, so its
-resistance is R_sh W / (3 L). The rule is that this resistance times the finger's gate
-capacitance stays under a tenth of the drive edge. The bench ``benches/phase.sp`` drives
-the gates with 50 ps edges, which puts the limit at 5 ps.
+Each switch has the fewest fingers that its own gate resistance allows. The rule is that
+a finger's gate resistance times its gate capacitance stays under a tenth of the drive
+edge. The bench ``benches/phase.sp`` drives the gates with 50 ps edges, which puts the
+limit at 5 ps.
 
-.. list-table:: Gate time constant of one 20 um finger, L = 0.45 um
+The gate poly of every finger is contacted at both ends, on a bar above and a bar below
+the fingers, joined by Metal1 beside the outer strips. The kit's subcircuit of
+``sg13_hv_nmos`` models the gate the same way (ngcon = 2), with a gate sheet resistance
+rshg of 20 ohm/sq and a contact resistance rgo of 35 ohm in its PSP parameters. The kit
+also gives 7.0 ohm/sq (7.98 ohm/sq at res_wcs) for salicided poly in its ``rsil``
+resistor. A gate contacted at both ends has R_sh W / (12 L) of poly resistance.
+
+.. list-table:: Gate time constant of one 20 um finger, L = 0.45 um, contacted at both ends
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 46 18 18 18
 
-   * - Quantity
-     - Typical
-     - Worst case
-   * - Sheet resistance of salicided poly (kit model ``rsil``, res_typ and res_wcs)
-     - 7.0 ohm/sq
-     - 7.98 ohm/sq
-   * - Gate resistance R_sh W / (3 L)
-     - 103.7 ohm
-     - 118.2 ohm
-   * - Gate capacitance for a 2.8 V swing
+   * - Source of the resistance
+     - Resistance
+     - Capacitance
+     - Time constant
+   * - the kit's model, real part of the gate impedance at 1 to 10 GHz
+     - 107.2 ohm
      - 43.7 fF
+     - 4.7 ps
+   * - rshg and rgo by hand, 20 W / (12 L) + 35
+     - 109.1 ohm
      - 43.7 fF
-   * - Time constant
-     - 4.5 ps
-     - 5.2 ps
+     - 4.8 ps
+   * - ``rsil`` at res_wcs, 7.98 W / (12 L)
+     - 29.6 ohm
+     - 43.7 fF
+     - 1.3 ps
 
 The gate capacitance is the charge that ngspice delivers into the gate of one
 ``sg13_hv_nmos`` with W = 20 um and L = 0.45 um, drain and source grounded, over a
 1 ns ramp to 2.8 V at tt, divided by 2.8 V. The ramp to 2.4 V gave 42.4 fF. A swing of
 2.8 V is the largest that the plan gives a gate, S2's from VOUT to VP at VIN 2.6 V. The
-models and the extraction carry no gate resistance, so the time constant is a hand
-calculation only.
+impedance came from an AC run of the same device at 2.4 V on the gate, which also gave
+51.1 fF of small-signal gate capacitance. Both runs used one-device decks run by hand,
+which are not kept. The rshg of the model has no corner, and the extraction adds no wire
+resistance.
 
-A 120 um switch is therefore drawn as 6 fingers of 20 um. At the worst-case sheet
-resistance the time constant lies 4 % past a tenth of a 50 ps edge. The gate drivers
-must give edges of at least 52 ps, or the switches go to 15 um fingers (2.9 ps).
+A 120 um switch is therefore drawn as 6 fingers of 20 um. The first drawing contacted
+each gate at the top only. With the model's rshg that gives 20 W / (3 L) + 35 = 331 ohm
+and 14.5 ps, three times the limit, and it did not match the model's ngcon = 2.
 
 Every cell that draws transistors uses the same rule for its own fingers.
 
@@ -75,7 +84,7 @@ The sign-off's extraction gives each finger its own PSP device, so the two phase
 the open-loop bench hold 48 switch devices where 5 um fingers gave 192. The page
 "Open-loop phase bench" gives the cost per simulated microsecond.
 
-.. list-table:: Drawn cells, from the sign-off in ``bash .ci/run`` on a clean clone of commit 347340b
+.. list-table:: Drawn cells, from ``signoff run signoff/eskerpump.toml --only drc,lvs,pex`` after ``make build``
    :header-rows: 1
    :widths: 25 25 25 25
 
@@ -84,16 +93,16 @@ the open-loop bench hold 48 switch devices where 5 um fingers gave 192. The page
      - Wiring capacitance
      - Extracted devices
    * - ``esk_sw``
-     - 189.3 um2
-     - 27.1 fF
+     - 191.5 um2
+     - 42.0 fF
      - 6
    * - ``esk_capbank``
      - 9,579 um2
      - 99.3 fF
      - 2
    * - ``esk_phase``
-     - 16,443 um2
-     - 238.6 fF
+     - 16,484 um2
+     - 301.5 fF
      - 26
 
 The extracted devices are the PSP devices and MIM units of the netlist that the sign-off
@@ -101,4 +110,5 @@ wrote to ``build/signoff/eskerpump/netlists/``. Each MIM unit is its own device.
 
 A switch of 20 um fingers is narrow, so its two buses have room for one Metal3 strap
 each, where the 5 um fingers had three. Each strap covers its whole bus in Metal3 over
-the Via2 array.
+the Via2 array. The Metal1 that joins the two gate bars adds gate wiring, 42.0 fF in
+``esk_sw`` where the top bar alone gave 27.1 fF.

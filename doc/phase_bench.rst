@@ -182,11 +182,11 @@ Results on the extracted netlist
 --------------------------------
 
 These runs used the netlist that the sign-off command extracted from
-``build/gds/esk_phase.gds`` with 20 um fingers. The command was
+``build/gds/esk_phase.gds`` with 20 um fingers contacted at both ends. The command was
 
 .. code-block:: sh
 
-   signoff sim signoff/eskerpump.toml phase --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2,2.6 --at iload=1.5m --at drive=0,1,2 --at off_ratio=1 -j 4 --out /tmp/rec30
+   signoff sim signoff/eskerpump.toml phase --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2,2.6 --at iload=1.5m --at drive=0,1,2 --at off_ratio=1 -j 7 --out /tmp/rec30b
 
 and ``tests/cases/phase/extracted.csv`` holds its figures as printed, written by
 ``eskerpump record``. The load is 1.5 mA throughout.
@@ -194,36 +194,36 @@ and ``tests/cases/phase/extracted.csv`` holds its figures as printed, written by
 =======  =======  =====  =============  ========  ======  =========  ========  ========
 Corner   VIN (V)  drive  reff_dead_ohm  reff_ohm  vout_v  ripple_mv  cb_min_v  ct_max_v
 =======  =======  =====  =============  ========  ======  =========  ========  ========
-tt       2.2      2      64.8           121.4     1.003   15.1       -0.63     3.01
-tt       2.2      1      81.5           150.8     0.978   8.2        -0.54     2.92
-tt       2.2      0      156.7          332.8     0.865   6.2        -0.51     2.58
-tt       2.6      2      64.4           121.0     1.203   15.8       -0.65     3.45
-tt       2.6      1      66.4           123.1     1.200   12.9       -0.61     3.41
-tt       2.6      0      70.8           130.0     1.194   11.5       -0.56     3.29
-ss_cold  2.2      2      70.9           133.4     0.994   18.1       -0.65     3.01
-ss_cold  2.2      1      96.6           197.4     0.955   8.0        -0.54     2.92
-ss_cold  2.2      0      309.3          484.1     0.636   6.8        -0.53     2.14
-ss_cold  2.6      2      70.6           133.2     1.194   18.8       -0.67     3.45
-ss_cold  2.6      1      72.2           134.6     1.192   15.6       -0.62     3.41
-ss_cold  2.6      0      76.6           141.6     1.185   13.6       -0.57     3.30
-ss_hot   2.2      2      75.4           139.4     0.987   14.4       -0.66     3.06
-ss_hot   2.2      1      116.4          233.1     0.925   6.8        -0.54     2.97
-ss_hot   2.2      0      305.2          519.9     0.642   6.0        -0.53     2.22
-ss_hot   2.6      2      74.3           138.1     1.188   15.4       -0.69     3.51
-ss_hot   2.6      1      79.3           145.0     1.181   11.7       -0.62     3.47
-ss_hot   2.6      0      90.8           165.6     1.164   10.2       -0.59     3.32
-ff_cold  2.2      2      57.7           108.9     1.013   15.2       -0.60     2.96
-ff_cold  2.2      1      64.8           119.1     1.003   9.5        -0.53     2.89
-ff_cold  2.2      0      85.7           173.9     0.971   7.3        -0.50     2.74
-ff_cold  2.6      2      57.5           108.8     1.214   15.8       -0.62     3.39
-ff_cold  2.6      1      58.6           109.7     1.212   13.4       -0.59     3.37
-ff_cold  2.6      0      60.4           112.1     1.209   12.3       -0.55     3.29
-ff_hot   2.2      2      60.9           112.8     1.009   12.0       -0.61     2.99
-ff_hot   2.2      1      78.5           142.4     0.982   7.1        -0.52     2.93
-ff_hot   2.2      0      110.9          224.3     0.934   5.8        -0.48     2.71
-ff_hot   2.6      2      60.1           111.8     1.210   12.8       -0.63     3.43
-ff_hot   2.6      1      63.5           116.3     1.205   10.1       -0.59     3.41
-ff_hot   2.6      0      69.7           126.3     1.195   8.9        -0.54     3.30
+tt       2.2      2      65.0           121.5     1.003   15.2       -0.66     3.03
+tt       2.2      1      81.8           151.2     0.977   8.2        -0.56     2.95
+tt       2.2      0      158.0          333.8     0.863   6.3        -0.55     2.62
+tt       2.6      2      64.6           121.1     1.203   15.9       -0.69     3.49
+tt       2.6      1      66.6           123.3     1.200   13.0       -0.63     3.45
+tt       2.6      0      71.1           130.2     1.193   11.6       -0.59     3.35
+ss_cold  2.2      2      71.1           133.7     0.993   18.1       -0.68     3.03
+ss_cold  2.2      1      97.2           198.6     0.954   8.0        -0.57     2.95
+ss_cold  2.2      0      310.5          484.9     0.634   6.9        -0.56     2.17
+ss_cold  2.6      2      70.9           133.5     1.194   18.9       -0.70     3.49
+ss_cold  2.6      1      72.5           134.9     1.191   15.6       -0.65     3.45
+ss_cold  2.6      0      77.0           141.9     1.185   13.7       -0.60     3.34
+ss_hot   2.2      2      75.4           139.3     0.987   14.5       -0.69     3.07
+ss_hot   2.2      1      117.0          234.1     0.925   6.8        -0.58     3.00
+ss_hot   2.2      0      306.7          520.7     0.640   6.1        -0.56     2.25
+ss_hot   2.6      2      74.4           137.9     1.188   15.4       -0.72     3.53
+ss_hot   2.6      1      79.5           145.1     1.181   11.8       -0.64     3.50
+ss_hot   2.6      0      91.2           165.9     1.163   10.2       -0.63     3.37
+ff_cold  2.2      2      57.9           109.1     1.013   15.2       -0.63     2.99
+ff_cold  2.2      1      65.0           119.3     1.002   9.5        -0.55     2.92
+ff_cold  2.2      0      86.1           174.5     0.971   7.4        -0.52     2.78
+ff_cold  2.6      2      57.7           108.9     1.213   16.0       -0.64     3.41
+ff_cold  2.6      1      58.9           109.9     1.212   13.5       -0.61     3.40
+ff_cold  2.6      0      60.6           112.3     1.209   12.2       -0.57     3.33
+ff_hot   2.2      2      61.0           112.8     1.009   12.1       -0.64     2.99
+ff_hot   2.2      1      78.7           142.5     0.982   7.1        -0.55     2.95
+ff_hot   2.2      0      111.4          224.9     0.933   5.9        -0.51     2.74
+ff_hot   2.6      2      60.2           111.8     1.210   12.8       -0.66     3.42
+ff_hot   2.6      1      63.6           116.3     1.205   10.1       -0.62     3.42
+ff_hot   2.6      0      69.9           126.4     1.195   8.9        -0.56     3.33
 =======  =======  =====  =============  ========  ======  =========  ========  ========
 
 With the plan's drive the stage meets all four stretch rows at every corner and both
@@ -231,11 +231,16 @@ VIN. The worst case is ss_hot at VIN 2.2 V with 75.4 ohm at the floor and 0.987 
 the earlier drives reff_dead_ohm is over 80 ohm at 9 of the 20 points, all at VIN 2.2 V
 but ss_hot with drive 0 at 2.6 V, and vout_v is under 0.95 V at 5, all at VIN 2.2 V.
 
+The other extracted runs on this page, unless a section says otherwise, ran on the layout
+of commit 347340b, whose gates were contacted at the top only. The same 30 points on that
+layout (``--out /tmp/rec30``) differ from the record above by at most 0.8 % in
+reff_dead_ohm, 0.6 % in reff_ohm, 1.5 % in ripple_mv and 7.5 % in cb_min_v.
+
 Against the hand calculation
 ----------------------------
 
-With the plan's drive reff_dead_ohm lies within -3.3 % and +3.8 % of the hand calculation
-at the corner's MIM density at all ten points, and reff_ohm lies 4.8 % to 7.3 % above
+With the plan's drive reff_dead_ohm lies within -2.9 % and +3.9 % of the hand calculation
+at the corner's MIM density at all ten points, and reff_ohm lies 4.6 % to 6.9 % above
 the value scaled from reff_dead_ohm.
 
 The test ``tests/test_phase_bench.py`` reads the tt runs of the record and holds each
@@ -249,13 +254,13 @@ pending list. All four run at an earlier drive.
    * - Test case
      - Deviation
    * - ``test_reff_dead_against_hand[tt-2.2V-drive1]``
-     - 81.5 against 65.4 ohm, +24.7 %
+     - 81.8 against 65.4 ohm, +25.1 %
    * - ``test_reff_dead_against_hand[tt-2.2V-drive0]``
-     - 156.7 against 65.4 ohm, +139.7 %
+     - 158.0 against 65.4 ohm, +141.6 %
    * - ``test_reff_against_scaled_reff_dead[tt-2.2V-drive0]``
-     - 332.8 against 276.5 ohm, +20.4 %
+     - 333.8 against 278.7 ohm, +19.8 %
    * - ``test_earlier_drives_against_earlier_record[0-2.2]``
-     - 156.7 against 128.1 ohm, +22.3 %
+     - 158.0 against 128.1 ohm, +23.3 %
 
 Why VIN 2.2 V missed before
 ---------------------------
@@ -285,7 +290,7 @@ copies are not kept.
      - 117.0
 
 The plan's drive of S2 from VP and S3 from a bootstrap of VIN is what drive 2 now runs,
-and it gives 64.8 ohm on the extracted netlist.
+and it gives 65.0 ohm on the extracted netlist.
 
 Earlier drives against the earlier record
 -----------------------------------------
@@ -296,9 +301,9 @@ its s1_boost 0 and 1 as drives 0 and 1 and its reff_full_ohm as reff_dead_ohm, b
 the earlier bench printed the same quantity under that name.
 ``tests/cases/phase/earlier_schematic.csv`` holds the same runs on the schematic.
 
-At tt the new runs at drive 1 and at drive 0 with VIN 2.6 V lie 0.8 % to 4.7 % above the
-earlier ones. Drive 0 at VIN 2.2 V lies 22.3 % above, and the slow corners at VIN 2.2 V
-move by up to 25 %. There the switches barely conduct, the stage leaves the slow limit
+At tt the new runs at drive 1 and at drive 0 with VIN 2.6 V lie 1.0 % to 5.0 % above the
+earlier ones. Drive 0 at VIN 2.2 V lies 23.3 % above, and the slow corners at VIN 2.2 V
+move by up to 26 %. There the switches barely conduct, the stage leaves the slow limit
 and its output resistance follows the switches. The finger width changes the switch near
 threshold. An operating point of 120 um at tt, 10 mV across it and its source 1 V above
 the bulk gave the on-resistances below (``/tmp/ron/ron.sp``, not kept).
@@ -324,11 +329,11 @@ Node excursions
 ---------------
 
 The flying capacitor's nodes float during t_OFF, so the charge that the switches move at
-their edges shifts CT and CB together. With the plan's drive CB falls to between 0.60 and
-0.69 V below ground and CT rises to between 0.76 and 0.91 V above VIN. The earlier drives
-with their smaller gate swings give 0.48 to 0.62 V below ground. So the junctions of S3
-and S4 at CB are forward-biased by up to 0.69 V in every t_OFF, and S1 has its drain up
-to 0.91 V below its source with its gate on the source. Neither shows in the output
+their edges shifts CT and CB together. With the plan's drive CB falls to between 0.63 and
+0.72 V below ground and CT rises to between 0.79 and 0.93 V above VIN. The earlier drives
+with their smaller gate swings give 0.51 to 0.65 V below ground. So the junctions of S3
+and S4 at CB are forward-biased by up to 0.72 V in every t_OFF, and S1 has its drain up
+to 0.93 V below its source with its gate on the source. Neither shows in the output
 figures at this load. The gate-drive benches of step 4 and the stress check must show
 whether any switch or junction conducts there, and the pending row release:check:stress
 carries this.
@@ -422,8 +427,9 @@ runs was changed.
    * - schematic, 5 corners, both VIN, drives 0 to 2, off_ratio 1, 2.35 and 2.39
        (``--out /tmp/sch_m4``)
      - 90 of 90 ran through
-   * - extracted, the record above (``--out /tmp/rec30``)
-     - 30 of 30 ran through
+   * - extracted, the record above (``--out /tmp/rec30b``), and the same 30 points on the
+       layout of 347340b (``--out /tmp/rec30``)
+     - 30 of 30 ran through, both times
    * - extracted, tt, VIN 2.6 V, drives 1 and 2, off_ratio 2.35 and 2.39
        (``--out /tmp/trough_new``)
      - 4 of 4 ran through
@@ -528,6 +534,11 @@ The page "Power-stage layout" gives the device count of the extracted stage.
      - 25.3 s
      - 34 s
      - ``signoff sim ... -j 1 --out /tmp/cost_plan``
+   * - the same with gates contacted at both ends
+     - 0.752 us
+     - 23.2 s
+     - 31 s
+     - ``signoff sim ... -j 1 --out /tmp/cost_plan2``
 
 The signoff sim runs were timed with ``/usr/bin/time -v`` and include the extraction and
 matching. ngspice alone took 66.3 s for the drive-1 run.

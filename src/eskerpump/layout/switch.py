@@ -21,6 +21,7 @@ GATE_BAR = (100, 480)
 GATE_CONTACT = (250, 410)
 GATE_METAL = (200, 460)
 TGO_ABOVE = 800
+METAL1_SPACE = 220
 
 
 @dataclass
@@ -50,7 +51,7 @@ def generate(name, switch):
     finger = ay1 - ay0
 
     # ring of substrate taps around the thick-oxide area
-    inner = (ax0 - TGO_OVER_ACTIV - TGO_TO_TAP, ay0 - 520 - TGO_TO_TAP,
+    inner = (ax0 - TGO_OVER_ACTIV - TGO_TO_TAP, ay0 - TGO_ABOVE - TGO_TO_TAP,
              ax1 + TGO_OVER_ACTIV + TGO_TO_TAP, ay1 + TGO_ABOVE + TGO_TO_TAP)
     outer = (inner[0] - TAP_WIDTH, inner[1] - TAP_WIDTH, inner[2] + TAP_WIDTH, inner[3] + TAP_WIDTH)
     shift_x, shift_y = -outer[0], -outer[1]
@@ -84,20 +85,33 @@ def generate(name, switch):
     rect(design, "Metal2", source_bus)
     rect(design, "Metal2", drain_bus)
 
-    # gate bar above the fingers
+    # Contact the gate poly at both ends of the fingers, as the kit's model assumes
+    # (ngcon = 2). Metal1 beside the outer strips joins the two bars below.
     gx0, gx1 = gates[0][0], gates[-1][2]
-    rect(design, "GatPoly", moved((gx0, ay1 + GATE_BAR[0], gx1, ay1 + GATE_BAR[1])))
     centres = [(g[0] + g[2]) // 2 for g in gates]
-    for centre in centres:
-        rect(design, "Cont", moved((centre - 80, ay1 + GATE_CONTACT[0], centre + 80, ay1 + GATE_CONTACT[1])))
-    gate_bar = moved((centres[0] - 80 - 50, ay1 + GATE_METAL[0], centres[-1] + 80 + 50, ay1 + GATE_METAL[1]))
-    rect(design, "Metal1", gate_bar)
-    rect(design, "Metal2", gate_bar)
-    middle = (ay1 + GATE_METAL[0] + ay1 + GATE_METAL[1]) // 2
-    for first, second in zip(centres, centres[1:]):
-        between = (first + second) // 2
-        rect(design, "Via1", moved((between - 95, middle - 95, between + 95, middle + 95)))
-    rect(design, "ThickGateOx", moved((ax0 - TGO_OVER_ACTIV, ay0 - 520, ax1 + TGO_OVER_ACTIV, ay1 + TGO_ABOVE)))
+    bars = []
+    for edge, sign in ((ay1, 1), (ay0, -1)):
+
+        def span(offsets):
+            first, second = edge + sign * offsets[0], edge + sign * offsets[1]
+            return min(first, second), max(first, second)
+
+        bar_low, bar_high = span(GATE_BAR)
+        rect(design, "GatPoly", moved((gx0, bar_low, gx1, bar_high)))
+        contact_low, contact_high = span(GATE_CONTACT)
+        for centre in centres:
+            rect(design, "Cont", moved((centre - 80, contact_low, centre + 80, contact_high)))
+        metal_low, metal_high = span(GATE_METAL)
+        bar = moved((centres[0] - 80 - 50, metal_low, centres[-1] + 80 + 50, metal_high))
+        rect(design, "Metal1", bar)
+        rect(design, "Metal2", bar)
+        middle = (metal_low + metal_high) // 2
+        for first, second in zip(centres, centres[1:]):
+            between = (first + second) // 2
+            rect(design, "Via1", moved((between - 95, middle - 95, between + 95, middle + 95)))
+        bars.append(bar)
+    gate_bar = bars[0]
+    rect(design, "ThickGateOx", moved((ax0 - TGO_OVER_ACTIV, ay0 - TGO_ABOVE, ax1 + TGO_OVER_ACTIV, ay1 + TGO_ABOVE)))
 
     # substrate ring from four kit taps, joined at the corners
     width_x = outer[2] - outer[0]
@@ -123,6 +137,14 @@ def generate(name, switch):
         mx0, my0, mx1, my1 = metal[side_piece]
         rect(design, "Metal1", (mx0, metal["tap_bottom"][1], mx1, my0 + 200))
         rect(design, "Metal1", (mx0, my1 - 200, mx1, metal["tap_top"][3]))
+
+    # gate bars joined on both sides
+    sides = ((metal["tap_left"][2] + METAL1_SPACE, strip_boxes[0][0] - METAL1_SPACE),
+             (strip_boxes[-1][2] + METAL1_SPACE, metal["tap_right"][0] - METAL1_SPACE))
+    for x0, x1 in sides:
+        rect(design, "Metal1", (x0, bars[1][1], x1, bars[0][3]))
+        for bar in bars:
+            rect(design, "Metal1", (min(x0, bar[0]), bar[1], max(x1, bar[2]), bar[3]))
 
     width, height = outer[2] - outer[0], outer[3] - outer[1]
     rect(design, "prBoundary", (0, 0, width, height))
