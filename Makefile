@@ -6,7 +6,7 @@ PYTHON = $(VENV)/bin/python
 # fault runs make) builds from its own files and not from the editable install.
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all build test signoff clean
+.PHONY: all build model test signoff clean
 
 all: build
 
@@ -17,6 +17,9 @@ $(VENV)/installed: pyproject.toml
 
 build: $(VENV)/installed
 	$(PYTHON) -m eskerpump build --out build
+
+model: $(VENV)/installed
+	$(PYTHON) -m eskerpump model
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q

@@ -31,9 +31,10 @@ run that covers the finding in this release, or else the step of the plan (secti
      - Partly, by the stretch rows phase_reff_dead, phase_reff, phase_vout and
        phase_ripple of the open-loop bench ``benches/phase.sp`` in the sign-off
        configuration, run at every corner and both VIN with the plan's drive, and by
-       its record over three drive choices on the page "Open-loop phase bench". Step 2
-       (device tables and model) brings the model's ripple and R_eff,full against the
-       load runs, and steps 6 and 7 bring the binding rows.
+       its record over three drive choices on the page "Open-loop phase bench". The
+       model of the page "Converter model" predicts ripple and R_eff,full at every corner
+       from ngspice device tables. Its agreement with ngspice comes with the rest of
+       step 2, and steps 6 and 7 bring the binding rows.
    * - R2 MIM area cap of the kit
      - The kit's deck with its recommended rules flagged MIM.gR on 36 units of 75 x 75 um
        (202,500 um2) and passed 30 units (168,750 um2), while the plan's Cout of 250 to
@@ -62,7 +63,9 @@ run that covers the finding in this release, or else the step of the plan (secti
        a bootstrap of VIN. With that drive the extracted stage at VIN 2.2 V stays within
        3.9 % of the slow-switching value at every corner, 75.4 ohm and 0.987 V at the
        worst, ss_hot (page "Open-loop phase bench"). The gate-drive bench for this case
-       comes with step 4, and vout_heavy with steps 6 and 7.
+       comes with step 4, and vout_heavy with steps 6 and 7. The model reads S1's
+       on-resistance at the ideal bootstrap voltage until the bootstraps are sized, which
+       the pending row release:model:devices holds open.
    * - R4 VDRV from an NMOS follower
      - A follower with its gate on VIN = 2.2 V at ss, -40 C and 1 mA gave only 1.05 V
        (100 um) or 1.18 V (500 um) instead of 1.2 V, and S3's resistance rose about 2.5
@@ -70,7 +73,9 @@ run that covers the finding in this release, or else the step of the plan (secti
      - high
      - Make VDRV with an hv PMOS pass regulator referenced to VREF, and let the model
        take VDRV as a function of VIN and corner.
-     - Not covered yet. Step 4 brings the VDRV regulator bench over corners.
+     - Not covered yet. The model takes VDRV as 1.2 V at every corner and VIN, which the
+       pending row release:model:devices holds open. Step 4 brings the VDRV regulator
+       bench over corners.
    * - R5 Device voltages in the S1 domain
      - At VIN 2.6 V the S1 domain reaches 4.2 V above VSS in steady state and 5.2 V during
        start-up, so one hv NMOS pulling down into it from VSS takes the whole span, and

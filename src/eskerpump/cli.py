@@ -4,9 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from eskerpump import design, netlist, openloop, target
+import time
+
+from eskerpump import design, devices, netlist, openloop, target
 from eskerpump.design import DesignError
-from eskerpump.target import TargetError
+from eskerpump.model import ModelError
+from eskerpump.target import TargetError, shown
 from eskerpump.units import UnitError
 
 
@@ -22,6 +25,12 @@ def parser():
     record_parser.add_argument("folder", type=Path, help="output folder of signoff sim")
     record_parser.add_argument("--command", dest="made_by", required=True, help="the signoff sim command that made the runs")
     record_parser.add_argument("--out", type=Path, required=True, help="CSV file to write")
+    model_parser = commands.add_parser("model", help="print the converter model at every corner of the specification")
+    model_parser.add_argument("--target", type=Path, default=target.DEFAULT, help="target file")
+    model_parser.add_argument("--design", type=Path, default=design.DEFAULT, help="design point file")
+    model_parser.add_argument("--tables", type=Path, default=devices.BUILD, help="device table folder (default build/devices)")
+    model_parser.add_argument("--corner", action="append", help="a corner of the specification (default all)")
+    model_parser.add_argument("-j", "--workers", type=int, default=None, help="ngspice runs at once (default one per core)")
     return main_parser
 
 
@@ -45,6 +54,32 @@ def record(arguments):
     print(f"record {arguments.out}: {len(text.splitlines()) - 2} runs", flush=True)
 
 
+def model(arguments):
+    from eskerpump import model as converter
+
+    converter_target = target.load(arguments.target)
+    design_point = design.load(arguments.design, converter_target)
+    names = arguments.corner or list(devices.corners())
+    for name in names:
+        devices.corner(name)
+    print(f"device tables -> {arguments.tables}", flush=True)
+    start = time.monotonic()
+    tables, ran, count = devices.load(design_point, names, arguments.tables, workers=arguments.workers)
+    print(f"device tables: {ran} of {count} sweeps run in ngspice, {count - ran} from the cache, "
+          f"{time.monotonic() - start:.1f} s", flush=True)
+    shapes = converter.outlines(design_point)
+    start = time.monotonic()
+    results = converter.run(design_point, converter_target, tables, shapes=shapes)
+    took = time.monotonic() - start
+    print(f"model of {shown(design_point.path)} at {', '.join(names)}: {took * 1e3:.1f} ms")
+    for (row, vin, load), by_corner in results.items():
+        print(f"\n{row}: VIN {vin:g} V, load {load * 1e3:g} mA")
+        print(converter.table(by_corner, names))
+    print("\nareas of the design point")
+    for name, value in converter.areas(design_point, shapes).items():
+        print(f"  {name} = {value:,.0f}")
+
+
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
@@ -52,7 +87,9 @@ def main(argv=None):
             build(arguments)
         elif arguments.command == "record":
             record(arguments)
-    except (TargetError, DesignError, UnitError, openloop.RecordError) as exception:
+        elif arguments.command == "model":
+            model(arguments)
+    except (TargetError, DesignError, UnitError, openloop.RecordError, devices.DeviceError, ModelError) as exception:
         print(f"eskerpump: error: {exception}", file=sys.stderr)
         return 2
     return 0

@@ -27,20 +27,32 @@ class CapBankLayout:
     mim_area_um2: float
 
 
-def generate(name, bank):
-    """Units of cap_cmim on a square-ish array; Metal5 bottoms merged, tops joined on TopMetal2."""
-    side = int(round(bank.side_um * 1000))
-    side_um = side / 1000.0
+def unit_array(bank):
+    """Unit values, MIM and top-plate shapes, columns, rows and pitch of a bank, from the kit's cmim."""
+    side_um = int(round(bank.side_um * 1000)) / 1000.0
     values = {"w": side_um, "l": side_um}
     _, shapes = kit.geometry("cmim", values)
     mim = shapes[tech.LAYERS["MIM"]["drawing"]]
     top = shapes[tech.LAYERS["TopMetal1"]["drawing"]]
     if len(mim) != 1 or len(top) != 1:
         raise ValueError(f"unexpected cmim geometry for {values}")
-    mx0, my0, mx1, my1 = mim[0]
     columns = math.ceil(math.sqrt(bank.units))
     rows = math.ceil(bank.units / columns)
-    pitch = (mx1 - mx0) + UNIT_GAP
+    pitch = (mim[0][2] - mim[0][0]) + UNIT_GAP
+    return values, mim[0], top, columns, rows, pitch
+
+
+def outline_um(bank):
+    """Width and height of the bank's bottom plate in um, as generate draws it."""
+    _, _, _, columns, rows, pitch = unit_array(bank)
+    width = columns * pitch - UNIT_GAP + 2 * PLATE_MARGIN
+    height = TAB + rows * pitch - UNIT_GAP + 2 * PLATE_MARGIN
+    return width / 1000.0, height / 1000.0
+
+
+def generate(name, bank):
+    """Units of cap_cmim on a square-ish array; Metal5 bottoms merged, tops joined on TopMetal2."""
+    values, (mx0, my0, mx1, my1), top, columns, rows, pitch = unit_array(bank)
 
     design = Design(name=name, libname=tech.LIBRARY)
     placement = tech.placement_grid()
@@ -78,7 +90,7 @@ def generate(name, bank):
         rect(design, "TopMetal2", strip)
     rect(design, "TopMetal2", top_plate)
     rect(design, "prBoundary", (0, 0, width, height))
-    area = bank.units * side_um * side_um
+    area = bank.units * values["w"] * values["l"]
     return CapBankLayout(design, width, height, bottom_plate, bottom_tab, top_plate, area)
 
 

@@ -38,8 +38,8 @@ class SwitchLayout:
     strips: list
 
 
-def generate(name, switch):
-    """One multi-finger sg13_hv_nmos with its bars, buses and substrate ring, origin at the ring's corner."""
+def ring(switch):
+    """Kit values, active box, strips, gates and the substrate ring's inner and outer boxes of a switch."""
     values = {"w": round(float(switch.width_um), 4), "l": round(float(switch.length_um), 4), "ng": int(switch.fingers)}
     _, shapes = kit.geometry("nmosHV", values)
     activ = shapes[tech.LAYERS["Activ"]["drawing"]]
@@ -48,12 +48,25 @@ def generate(name, switch):
     if len(activ) != 1 or len(strips) != values["ng"] + 1 or len(gates) != values["ng"]:
         raise ValueError(f"unexpected nmosHV geometry for {values}: {len(strips)} strips, {len(gates)} gates")
     ax0, ay0, ax1, ay1 = activ[0]
-    finger = ay1 - ay0
 
     # ring of substrate taps around the thick-oxide area
     inner = (ax0 - TGO_OVER_ACTIV - TGO_TO_TAP, ay0 - TGO_ABOVE - TGO_TO_TAP,
              ax1 + TGO_OVER_ACTIV + TGO_TO_TAP, ay1 + TGO_ABOVE + TGO_TO_TAP)
     outer = (inner[0] - TAP_WIDTH, inner[1] - TAP_WIDTH, inner[2] + TAP_WIDTH, inner[3] + TAP_WIDTH)
+    return values, activ[0], strips, gates, inner, outer
+
+
+def outline_um(switch):
+    """Width and height of the switch's ring in um, as generate draws it."""
+    outer = ring(switch)[-1]
+    return (outer[2] - outer[0]) / 1000.0, (outer[3] - outer[1]) / 1000.0
+
+
+def generate(name, switch):
+    """One multi-finger sg13_hv_nmos with its bars, buses and substrate ring, origin at the ring's corner."""
+    values, activ, strips, gates, inner, outer = ring(switch)
+    ax0, ay0, ax1, ay1 = activ
+    finger = ay1 - ay0
     shift_x, shift_y = -outer[0], -outer[1]
 
     def moved(box):

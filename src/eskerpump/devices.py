@@ -1,0 +1,513 @@
+"""Device tables from ngspice"""
+
+import hashlib
+import math
+import os
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from eskerpump.target import REPOSITORY, check_kit, shown
+
+LIMITS = REPOSITORY / "signoff" / "eskerpump.limits.toml"
+BUILD = REPOSITORY / "build" / "devices"
+KIT = "ihp-sg13g2"
+# Bias of the channel sweep, small enough that the switch sits deep in its linear region
+CHANNEL_VDS = 0.01
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+TIME_LIMIT_S = 300
+
+
+class DeviceError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    library: str
+    sign: int
+    length_um: float
+    finger_width_um: float
+    volts: float
+    step_v: float
+    body_step_v: float
+
+
+DEVICES = {
+    "sg13_hv_nmos": Device("sg13_hv_nmos", "cornerMOShv.lib", 1, 0.45, 20.0, 3.3, 0.05, 0.25),
+    "sg13_hv_pmos": Device("sg13_hv_pmos", "cornerMOShv.lib", -1, 0.4, 10.0, 3.3, 0.05, 0.25),
+    "sg13_lv_nmos": Device("sg13_lv_nmos", "cornerMOSlv.lib", 1, 0.13, 1.0, 1.5, 0.025, 0.125),
+    "sg13_lv_pmos": Device("sg13_lv_pmos", "cornerMOSlv.lib", -1, 0.13, 2.0, 1.5, 0.025, 0.125),
+}
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    res: str
+    cap: str
+
+
+def corners(path=LIMITS):
+    """Corners of the specification, in the order the limits file names them."""
+    try:
+        with open(path, "rb") as file:
+            data = tomllib.load(file)
+    except (OSError, tomllib.TOMLDecodeError) as exception:
+        raise DeviceError(f"limits {shown(path)}: cannot be read ({exception})") from None
+    found = {}
+    for entry in data.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["temp"]),
+                            entry.get("res", "typ"), entry.get("cap", "typ"))
+        except (KeyError, TypeError, ValueError) as exception:
+            raise DeviceError(f"limits {shown(path)}: a corner without {exception}") from None
+        found[corner.name] = corner
+    if not found:
+        raise DeviceError(f"limits {shown(path)}: no [[corner]] tables")
+    return found
+
+
+def corner(name, path=LIMITS):
+    known = corners(path)
+    if name not in known:
+        raise DeviceError(f"unknown corner {name!r} (the specification names {', '.join(known)})")
+    return known[name]
+
+
+def device(name):
+    if name not in DEVICES:
+        raise DeviceError(f"unknown device {name!r} (tables are made for {', '.join(DEVICES)})")
+    return DEVICES[name]
+
+
+def kit_root(kit=KIT):
+    """The kit's ngspice folder, or an error that names what is missing."""
+    try:
+        check_kit(kit, "device tables")
+    except ValueError as exception:
+        raise DeviceError(str(exception)) from None
+    root = Path(os.environ["PDK_ROOT"]) / kit / "libs.tech" / "ngspice"
+    if not (root / "models").is_dir():
+        raise DeviceError(f"kit {kit}: no ngspice models under {root}")
+    return root
+
+
+def model_hash(kit=KIT):
+    """Hash of every model and OSDI file of the kit's ngspice folder."""
+    root = kit_root(kit)
+    digest = hashlib.sha256()
+    for path in sorted((root / "models").glob("*")) + sorted((root / "osdi").glob("*")):
+        digest.update(path.name.encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def header(corner_entry, libraries, kit=KIT):
+    models = kit_root(kit) / "models"
+    lines = [f"* {corner_entry.name}: {corner_entry.process}, {corner_entry.temp:g} C, "
+             f"res {corner_entry.res}, cap {corner_entry.cap}"]
+    for library in libraries:
+        if library == "cornerCAP.lib":
+            lines.append(f".lib {models / library} cap_{corner_entry.cap}")
+        else:
+            lines.append(f".lib {models / library} mos_{corner_entry.process}")
+    lines.append(f".temp {corner_entry.temp:g}")
+    return lines
+
+
+def grid(stop, step):
+    count = int(round(stop / step))
+    return np.round(np.arange(count + 1) * step, 9)
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """One ngspice deck and the columns that it writes."""
+
+    kind: str
+    device: str
+    corner: str
+    deck: str
+    columns: tuple
+    shape: tuple
+
+    @property
+    def key(self):
+        return hashlib.sha256(self.deck.encode()).hexdigest()
+
+
+def _instance(entry, width_um, fingers):
+    return (f"XM1 d g s b {entry.name} w={width_um:g}u l={entry.length_um:g}u ng={fingers}")
+
+
+def _control(sweep_line, columns):
+    names = " ".join(columns)
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"save {names}",
+        sweep_line,
+        f"wrdata table.txt {names}",
+        ".endc",
+        ".end",
+    ]
+
+
+def _body_sweep(kind, device_name, corner_name, width_um, fingers, limits, kit):
+    """One terminal swept against VSB, the gate's for the channel sweep and the drain's for the Miller sweep."""
+    entry = device(device_name)
+    corner_entry = corner(corner_name, limits)
+    width = width_um or entry.finger_width_um
+    s = entry.sign
+    swept = grid(entry.volts, entry.step_v)
+    bodies = grid(entry.volts - 0.3, entry.body_step_v)
+    op = f"@n.xm1.n{entry.name}"
+    if kind == "channel":
+        source, drain = "vg", s * CHANNEL_VDS
+        columns = ("v(g)", "v(b)", "i(vd)", f"{op}[cgg]", f"{op}[cgsol]", f"{op}[cgdol]", f"{op}[cgb]")
+    else:
+        source, drain = "vd", 0
+        columns = ("v(d)", "v(b)", f"{op}[cgd]", f"{op}[cgdol]")
+    lines = header(corner_entry, [entry.library], kit) + [
+        f"VD d 0 {drain:g}",
+        "VG g 0 0",
+        "VS s 0 0",
+        "VB b 0 0",
+        _instance(entry, width, fingers),
+    ]
+    sweep = (f"dc {source} 0 {s * swept[-1]:g} {s * entry.step_v:g} "
+             f"vb 0 {-s * bodies[-1]:g} {-s * entry.body_step_v:g}")
+    deck = "\n".join([f"* {kind} sweep of {entry.name}, {width:g} um in {fingers} fingers"]
+                     + lines + _control(sweep, columns))
+    return Sweep(f"{kind}-{width:g}-{fingers}", entry.name, corner_entry.name, deck + "\n", columns,
+                 (len(bodies), len(swept)))
+
+
+def channel_sweep(device_name, corner_name, width_um=None, fingers=1, limits=LIMITS, kit=KIT):
+    """Terminal current and gate capacitances against VGS and VSB at small VDS."""
+    return _body_sweep("channel", device_name, corner_name, width_um, fingers, limits, kit)
+
+
+def miller_sweep(device_name, corner_name, width_um=None, fingers=1, limits=LIMITS, kit=KIT):
+    """Gate-to-drain capacitance of the off device against VDS and VSB."""
+    return _body_sweep("miller", device_name, corner_name, width_um, fingers, limits, kit)
+
+
+def junction_sweep(device_name, corner_name, width_um, fingers, limits=LIMITS, kit=KIT):
+    """Drain and source junction capacitance of the off device against reverse bias."""
+    entry = device(device_name)
+    corner_entry = corner(corner_name, limits)
+    s = entry.sign
+    biases = grid(entry.volts, entry.step_v)
+    op = f"@n.xm1.n{entry.name}"
+    columns = ("v(b)", f"{op}[cjd]", f"{op}[cjs]")
+    lines = header(corner_entry, [entry.library], kit) + [
+        "VD d 0 0",
+        "VG g 0 0",
+        "VS s 0 0",
+        "VB b 0 0",
+        _instance(entry, width_um, fingers),
+    ]
+    sweep = f"dc vb 0 {-s * biases[-1]:g} {-s * entry.step_v:g}"
+    deck = "\n".join([f"* junction sweep of {entry.name}, {width_um:g} um in {fingers} fingers"]
+                     + lines + _control(sweep, columns))
+    return Sweep(f"junction-{width_um:g}-{fingers}", entry.name, corner_entry.name, deck + "\n",
+                 columns, (len(biases),))
+
+
+def mim_sweep(corner_name, sides_um=(75.0, 25.0), limits=LIMITS, kit=KIT):
+    """Small-signal capacitance of two square cap_cmim units, for the area and edge parts."""
+    corner_entry = corner(corner_name, limits)
+    columns = tuple(f"c{index}" for index in range(len(sides_um)))
+    lines = header(corner_entry, ["cornerCAP.lib"], kit)
+    lets = []
+    for index, side in enumerate(sides_um):
+        lines.append(f"V{index} t{index} 0 DC 0 AC 1")
+        lines.append(f"XC{index} t{index} 0 cap_cmim w={side:g}u l={side:g}u")
+        lets.append(f"let c{index} = -imag(i(v{index})) / (2 * pi * 1e6)")
+    control = [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "ac lin 1 1e6 1e6",
+        *lets,
+        f"wrdata table.txt {' '.join(columns)}",
+        ".endc",
+        ".end",
+    ]
+    sides = ", ".join(f"{side:g}" for side in sides_um)
+    deck = "\n".join([f"* cap_cmim units of {sides} um"] + lines + control)
+    return Sweep("mim", "cap_cmim", corner_entry.name, deck + "\n", columns, (1,))
+
+
+def spiceinit(kit=KIT):
+    root = kit_root(kit)
+    return "".join(f"osdi '{root / 'osdi' / name}'\n" for name in OSDI)
+
+
+def read_table(path, sweep):
+    """Columns of an ngspice wrdata file, each an array of the sweep's shape."""
+    path = Path(path)
+    if not path.is_file():
+        raise DeviceError(f"{sweep.kind} sweep of {sweep.device} at {sweep.corner}: no ngspice output {path}")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise DeviceError(f"{path}: empty ngspice output")
+    names = lines[0].split()
+    # wrdata writes the sweep's scale first
+    if names[1:] != list(sweep.columns):
+        raise DeviceError(f"{path}: header {' '.join(names)!r}, expected the columns {' '.join(sweep.columns)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        cells = line.split()
+        if len(cells) != len(names):
+            raise DeviceError(f"{path} line {number}: {len(cells)} values under {len(names)} columns")
+        try:
+            values = [float(cell) for cell in cells]
+        except ValueError:
+            raise DeviceError(f"{path} line {number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise DeviceError(f"{path} line {number}: a value that is not finite in {line.strip()!r}")
+        rows.append(values)
+    count = int(np.prod(sweep.shape))
+    if len(rows) != count:
+        raise DeviceError(f"{path}: {len(rows)} rows, the sweep has {count} points")
+    data = np.array(rows)[:, 1:]
+    return {name: data[:, index].reshape(sweep.shape) for index, name in enumerate(sweep.columns)}
+
+
+def cached(sweep, build=BUILD, kit=KIT, models=None):
+    """Path of the sweep's table in the cache, keyed by the model files, the corner and the deck."""
+    models = models or model_hash(kit)
+    key = hashlib.sha256((models + sweep.key).encode()).hexdigest()[:16]
+    return Path(build) / sweep.corner / f"{sweep.device}-{sweep.kind}-{key}.txt"
+
+
+def simulate(sweep, build=BUILD, kit=KIT, models=None):
+    """Run one sweep in its own folder unless its table is cached, and return the table."""
+    table_path = cached(sweep, build, kit, models)
+    if table_path.is_file():
+        return read_table(table_path, sweep), False
+    folder = Path(build) / "runs" / f"{sweep.corner}-{sweep.device}-{sweep.kind}"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(sweep.deck)
+    (folder / ".spiceinit").write_text(spiceinit(kit))
+    if shutil.which("ngspice") is None:
+        raise DeviceError("ngspice is not on PATH")
+    try:
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                             timeout=TIME_LIMIT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except subprocess.TimeoutExpired:
+        raise DeviceError(f"{folder}: ngspice ran past {TIME_LIMIT_S} s") from None
+    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
+    failed = [line.strip() for line in (run.stdout + run.stderr).splitlines()
+              if line.strip().lower().startswith("error") or "could not find" in line.lower()]
+    if run.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit status {run.returncode}"
+        raise DeviceError(f"{folder}: ngspice failed ({reason})")
+    table = read_table(folder / "table.txt", sweep)
+    table_path.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(folder / "table.txt", table_path)
+    return table, True
+
+
+def simulate_all(sweeps, build=BUILD, kit=KIT, workers=None):
+    """Tables of several sweeps, run in parallel with one thread per ngspice run."""
+    models = model_hash(kit)
+    workers = workers or max(1, min(len(sweeps), os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda sweep: simulate(sweep, build, kit, models), sweeps))
+    return [table for table, _ in results], sum(1 for _, ran in results if ran)
+
+
+def cumulative(values, step):
+    """Running trapezoid integral along the last axis, starting at zero."""
+    increments = (values[..., 1:] + values[..., :-1]) * step / 2
+    start = np.zeros(values.shape[:-1] + (1,))
+    return np.concatenate([start, np.cumsum(increments, axis=-1)], axis=-1)
+
+
+def interpolate(axis, values, point, what):
+    if point < axis[0] - 1e-9 or point > axis[-1] + 1e-9:
+        raise DeviceError(f"{what}: {point:.4g} V lies outside the table's {axis[0]:g} to {axis[-1]:g} V")
+    return float(np.interp(point, axis, values))
+
+
+def interpolate2(rows, columns, values, row, column, what):
+    """Bilinear value of a table at (row, column)."""
+    row_values = [interpolate(columns, values[index], column, what) for index in range(len(rows))]
+    return interpolate(rows, np.array(row_values), row, what)
+
+
+@dataclass
+class Tables:
+    """Per-um tables of one device geometry at one corner."""
+
+    device: str
+    corner: str
+    width_um: float
+    fingers: int
+    gates: np.ndarray
+    bodies: np.ndarray
+    drains: np.ndarray
+    resistance: np.ndarray
+    gate_charge: np.ndarray
+    body_charge: np.ndarray
+    miller_charge: np.ndarray
+
+    def on_resistance_ohm_um(self, vgs, vsb):
+        """On-resistance times width at small VDS."""
+        return interpolate2(self.bodies, self.gates, self.resistance, vsb, vgs,
+                            f"{self.device} at {self.corner}, on-resistance")
+
+    def gate_charge_c_per_um(self, vgs_on, vsb_on, vds_off, vsb_off):
+        """Charge into the gate per um of width from the off state to the on state."""
+        what = f"{self.device} at {self.corner}, gate charge"
+        miller = interpolate2(self.bodies, self.drains, self.miller_charge, vsb_off, vds_off, what)
+        body = (interpolate(self.bodies, self.body_charge, vsb_on, what)
+                - interpolate(self.bodies, self.body_charge, vsb_off, what))
+        gate = interpolate2(self.bodies, self.gates, self.gate_charge, vsb_on, vgs_on, what)
+        return miller + body + gate
+
+
+def device_tables(channel, miller, device_name, corner_name, width_um, fingers):
+    entry = device(device_name)
+    gates = np.abs(channel["v(g)"][0])
+    bodies = np.abs(channel["v(b)"][:, 0])
+    drains = np.abs(miller["v(d)"][0])
+    op = f"@n.xm1.n{entry.name}"
+    current = np.abs(channel["i(vd)"])
+    # A device that is off conducts femtoamperes, so its resistance is set to infinity
+    with np.errstate(divide="ignore"):
+        resistance = np.where(current > 0, CHANNEL_VDS / current * width_um, np.inf)
+    per_um = 1.0 / width_um
+    total = (channel[f"{op}[cgg]"] + channel[f"{op}[cgsol]"] + channel[f"{op}[cgdol]"]) * per_um
+    gate_charge = cumulative(total, entry.step_v)
+    body_charge = cumulative(channel[f"{op}[cgb]"][:, 0] * per_um, entry.body_step_v)
+    miller_charge = cumulative((miller[f"{op}[cgd]"] + miller[f"{op}[cgdol]"]) * per_um, entry.step_v)
+    return Tables(entry.name, corner_name, width_um, fingers, gates, bodies, drains,
+                  resistance, gate_charge, body_charge, miller_charge)
+
+
+@dataclass
+class Junction:
+    """Junction charge of one switch geometry, per um of width, against reverse bias."""
+
+    device: str
+    corner: str
+    width_um: float
+    fingers: int
+    biases: np.ndarray
+    drain: np.ndarray
+    source: np.ndarray
+
+    def charge_c_per_um(self, terminal, low, high):
+        """Charge per um that a junction takes when its reverse bias rises from low to high."""
+        values = self.drain if terminal == "drain" else self.source
+        what = f"{self.device} at {self.corner}, {terminal} junction"
+        return interpolate(self.biases, values, high, what) - interpolate(self.biases, values, low, what)
+
+
+def junction_tables(table, device_name, corner_name, width_um, fingers):
+    entry = device(device_name)
+    op = f"@n.xm1.n{entry.name}"
+    biases = np.abs(table["v(b)"])
+    return Junction(entry.name, corner_name, width_um, fingers, biases,
+                    cumulative(table[f"{op}[cjd]"] / width_um, entry.step_v),
+                    cumulative(table[f"{op}[cjs]"] / width_um, entry.step_v))
+
+
+@dataclass(frozen=True)
+class Mim:
+    """cap_cmim capacitance from its area and edge parts."""
+
+    corner: str
+    area_f_per_um2: float
+    edge_f_per_um: float
+
+    def capacitance_f(self, side_um, units=1):
+        return units * (self.area_f_per_um2 * side_um**2 + self.edge_f_per_um * 4 * side_um)
+
+
+def mim_tables(table, corner_name, sides_um=(75.0, 25.0)):
+    big, small = (float(table[name].reshape(-1)[0]) for name in ("c0", "c1"))
+    (a_big, a_small), (p_big, p_small) = [s**2 for s in sides_um], [4 * s for s in sides_um]
+    determinant = a_big * p_small - a_small * p_big
+    area = (big * p_small - small * p_big) / determinant
+    edge = (a_big * small - a_small * big) / determinant
+    if not (area > 0 and edge >= 0):
+        raise DeviceError(f"cap_cmim at {corner_name}: area part {area:.4g} F/um2 and edge part "
+                          f"{edge:.4g} F/um, expected both positive")
+    return Mim(corner_name, area, edge)
+
+
+@dataclass
+class CornerTables:
+    corner: str
+    switches: dict
+    junctions: dict
+    mim: Mim
+    others: dict
+
+
+def switch_geometries(design):
+    return sorted({(switch.width_um, switch.fingers) for switch in design.switches.values()})
+
+
+def sweeps_for(design, corner_names, limits=LIMITS, kit=KIT, others=True):
+    sweeps = []
+    for name in corner_names:
+        for width, fingers in switch_geometries(design):
+            sweeps.append(channel_sweep("sg13_hv_nmos", name, width, fingers, limits, kit))
+            sweeps.append(miller_sweep("sg13_hv_nmos", name, width, fingers, limits, kit))
+            sweeps.append(junction_sweep("sg13_hv_nmos", name, width, fingers, limits, kit))
+        sweeps.append(mim_sweep(name, limits=limits, kit=kit))
+        if others:
+            for other, entry in DEVICES.items():
+                if other != "sg13_hv_nmos":
+                    sweeps.append(channel_sweep(other, name, entry.finger_width_um, 1, limits, kit))
+                    sweeps.append(miller_sweep(other, name, entry.finger_width_um, 1, limits, kit))
+    return sweeps
+
+
+def load(design, corner_names, build=BUILD, limits=LIMITS, kit=KIT, workers=None, others=True):
+    """Tables of every corner named, made by ngspice where the cache does not hold them."""
+    sweeps = sweeps_for(design, corner_names, limits, kit, others)
+    tables, ran = simulate_all(sweeps, build, kit, workers)
+    by_key = {(sweep.corner, sweep.device, sweep.kind): table for sweep, table in zip(sweeps, tables)}
+    result = {}
+    for name in corner_names:
+        switches, junctions = {}, {}
+        for width, fingers in switch_geometries(design):
+            shape = f"{width:g}-{fingers}"
+            switches[(width, fingers)] = device_tables(
+                by_key[(name, "sg13_hv_nmos", f"channel-{shape}")], by_key[(name, "sg13_hv_nmos", f"miller-{shape}")],
+                "sg13_hv_nmos", name, width, fingers)
+            junctions[(width, fingers)] = junction_tables(
+                by_key[(name, "sg13_hv_nmos", f"junction-{shape}")], "sg13_hv_nmos", name, width, fingers)
+        mim = mim_tables(by_key[(name, "cap_cmim", "mim")], name)
+        other_tables = {}
+        if others:
+            for other, entry in DEVICES.items():
+                if other != "sg13_hv_nmos":
+                    shape = f"{entry.finger_width_um:g}-1"
+                    other_tables[other] = device_tables(
+                        by_key[(name, other, f"channel-{shape}")], by_key[(name, other, f"miller-{shape}")],
+                        other, name, entry.finger_width_um, 1)
+        result[name] = CornerTables(name, switches, junctions, mim, other_tables)
+    return result, ran, len(sweeps)

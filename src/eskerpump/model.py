@@ -1,0 +1,412 @@
+"""Converter model"""
+
+import math
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+# The plan's VDRV and the clamp of VP above VIN (section "Gate drive")
+VDRV_V = 1.2
+VP_CLAMP_V = 1.3
+# The plan's budget for the control, the VDRV regulator and the bias (section "Budgets")
+CONTROL_ALLOWANCE_W = 0.10e-3
+# Coulombs drawn from VIN for each coulomb that a rail delivers: VDRV is a linear
+# regulator from VIN, and VP comes from a VIN + VDRV pump.
+RAIL_COST = {"VIN": 1.0, "VDRV": 1.0, "VP": 2.0}
+# A coulomb returned into VOUT saves half a coulomb from VIN in a 2:1 converter
+VOUT_WORTH = 0.5
+# Bisection steps for the output on the dead-time floor, to well under a microvolt
+FLOOR_STEPS = 40
+RIPPLE_POINTS = 400
+SWITCHES = ("s1", "s2", "s3", "s4")
+OPERATING_POINTS = (
+    ("efficiency", 2.4, 1.0e-3),
+    ("efficiency_light", 2.4, 0.1e-3),
+    ("vout_heavy, ripple", 2.2, 1.5e-3),
+    ("vout_heavy, ripple", 2.6, 1.5e-3),
+    ("vout_light", 2.2, 0.1e-3),
+    ("vout_light", 2.6, 0.1e-3),
+)
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Drive:
+    """Gate drive of one switch, from the plan's table in section "Gate drive"."""
+
+    rail: str
+    vgs_on: float
+    vsb_on: float
+    vds_off: float
+    vsb_off: float
+    recovered: float
+
+
+def drives(vin, vout, vdrv=VDRV_V):
+    """The plan's drive of each switch at an input and output voltage."""
+    vp = vin + min(vdrv, VP_CLAMP_V)
+    bootstrap = vp - vout
+    return {
+        # S1: bootstrap charged from VP while CT = VOUT, source at VIN when on
+        "s1": Drive("VP", bootstrap, vin, vin - vout, vout, 0.0),
+        # S2: driver between VOUT and VP; its gate charge returns into VOUT
+        "s2": Drive("VP", vp - vout, vout, vin - vout, vout, VOUT_WORTH),
+        # S3: bootstrap charged from VIN while CB = 0
+        "s3": Drive("VIN", vin, vout, vout, 0.0, 0.0),
+        "s4": Drive("VDRV", vdrv, 0.0, vout, 0.0, 0.0),
+    }
+
+
+@dataclass(frozen=True)
+class Parasitics:
+    """Bottom-plate capacitance of Metal5 to the substrate, from the kit's extraction rules."""
+
+    area_f_per_um2: float
+    edge_f_per_um: float
+    source: str
+
+
+def read_parasitics(path=None):
+    """Metal5 area and edge capacitance to the substrate from the first style of the kit's Magic rules."""
+    if path is None:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise ModelError("PDK_ROOT is not set, so the kit's extraction rules cannot be read")
+        path = Path(root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no extraction rules at {path}")
+    text = path.read_text(errors="replace")
+    area = re.search(r"^\s*defaultareacap\s+allm5\s+metal5\s+(\S+)\s*$", text, re.M)
+    edge = re.search(r"^\s*defaultperimeter\s+allm5\s+metal5\s+(\S+)\s*$", text, re.M)
+    if not area or not edge:
+        raise ModelError(f"{path}: no defaultareacap or defaultperimeter line for Metal5")
+    try:
+        values = float(area.group(1)), float(edge.group(1))
+    except ValueError:
+        raise ModelError(f"{path}: Metal5 capacitance {area.group(1)!r}, {edge.group(1)!r} is not a number") from None
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ModelError(f"{path}: Metal5 capacitance {values} is not positive")
+    # Magic gives aF/um2 and aF/um
+    return Parasitics(values[0] * 1e-18, values[1] * 1e-18, str(path))
+
+
+@dataclass
+class Outlines:
+    """Drawn outlines in um of the capacitor banks and of one switch each."""
+
+    flying: tuple
+    output: tuple
+    switches: dict
+
+
+def outlines(design):
+    """Outlines as the layout generators draw them, from the kit's PCell geometry."""
+    from eskerpump.layout import capbank, switch
+
+    return Outlines(capbank.outline_um(design.flying), capbank.outline_um(design.output),
+                    {name: switch.outline_um(design.switches[name]) for name in SWITCHES})
+
+
+def areas(design, shapes):
+    """MIM area and the area of the drawn parts, routing, drivers and control left out."""
+    mim = sum(bank.units * bank.side_um**2 for bank in (design.flying, design.flying, design.output))
+    banks = 2 * shapes.flying[0] * shapes.flying[1] + shapes.output[0] * shapes.output[1]
+    switches = 2 * sum(width * height for width, height in shapes.switches.values())
+    return {"mim_area_um2": mim, "bank_area_um2": banks, "switch_area_um2": switches,
+            "total_area_um2": banks + switches}
+
+
+def settled_fractions(t_on, tau_a, tau_b):
+    """exp(-t_ON/tau) of the two states."""
+    return math.exp(-t_on / tau_a), math.exp(-t_on / tau_b)
+
+
+def ssl_full(t_on, flying):
+    """Slow-limit output resistance of two phases at t_OFF = 0, Cf per phase."""
+    return t_on / (4 * flying)
+
+
+def fsl_full(resistance_a, resistance_b):
+    """Fast-limit output resistance of two phases at t_OFF = 0."""
+    return (resistance_a + resistance_b) / 4
+
+
+def combined_full(ssl, fsl, share_a, t_on, flying):
+    """R_eff,full of exponential charge transfer in both states, which tends to each limit.
+
+    share_a is the part of the fast-limit resistance that lies in state A."""
+    if not (math.isfinite(ssl) and math.isfinite(fsl) and ssl > 0 and fsl > 0 and 0 < share_a < 1):
+        raise ModelError(f"R_SSL,full {ssl} ohm, R_FSL,full {fsl} ohm and the share {share_a} of state A "
+                         f"must be positive numbers, the share below 1")
+    tau_a = 4 * fsl * share_a * flying
+    tau_b = 4 * fsl * (1 - share_a) * flying
+    a, b = settled_fractions(t_on, tau_a, tau_b)
+    return ssl * (1 - a * b) / ((1 - a) * (1 - b))
+
+
+def scaled(r_full, t_on, t_off):
+    """R_eff at t_OFF by the reference's relation (1 + t_OFF/t_ON) R_eff,full."""
+    return (1 + t_off / t_on) * r_full
+
+
+def loop_t_off(vin, vout, load, r_full, t_on, t_dead):
+    """t_OFF that the loop settles at, and whether it sits on the dead-time floor."""
+    headroom = vin / 2 - vout
+    if load <= 0:
+        raise ModelError(f"load {load} A must be above 0")
+    if headroom <= 0:
+        return t_dead, True
+    t_off = t_on * (headroom / (load * r_full) - 1)
+    if t_off < t_dead:
+        return t_dead, True
+    return t_off, False
+
+
+def ripple(charge, load, t_on, tau_a, tau_b, c_out):
+    """Peak-to-peak output ripple when both phases deliver their packets in one t_ON."""
+    times = np.linspace(0.0, t_on, RIPPLE_POINTS + 1)
+    a, b = settled_fractions(t_on, tau_a, tau_b)
+    delivered = charge * ((1 - np.exp(-times / tau_a)) / (1 - a) + (1 - np.exp(-times / tau_b)) / (1 - b))
+    return float(np.max(delivered - load * times)) / c_out
+
+
+@dataclass
+class Result:
+    corner: str
+    vin: float
+    load: float
+    terms: dict = field(default_factory=dict)
+
+    def add(self, name, value):
+        self.terms[name] = value
+
+
+def evaluate(design, tables, vin, load, vout_target, parasitics, shapes):
+    """Every term of the model at one corner, input voltage and load."""
+    t_on = design.t_on_ns * 1e-9
+    t_dead = design.t_dead_ns * 1e-9
+    mim = tables.mim
+    flying = mim.capacitance_f(design.flying.side_um, design.flying.units)
+    c_out = mim.capacitance_f(design.output.side_um, design.output.units)
+
+    def switch_tables(name):
+        return tables.switches[(design.switches[name].width_um, design.switches[name].fingers)]
+
+    def resistances(vout):
+        drive = drives(vin, vout)
+        values = {}
+        for name in SWITCHES:
+            per_um = switch_tables(name).on_resistance_ohm_um(drive[name].vgs_on, drive[name].vsb_on)
+            values[name] = per_um / design.switches[name].width_um
+        return values
+
+    def full(vout):
+        r = resistances(vout)
+        r_a, r_b = r["s1"] + r["s3"], r["s2"] + r["s4"]
+        ssl = ssl_full(t_on, flying)
+        fsl = fsl_full(r_a, r_b)
+        r_full = combined_full(ssl, fsl, r_a / (r_a + r_b), t_on, flying)
+        if not math.isfinite(r_full) or r_full <= 0:
+            raise ModelError(f"{tables.corner}: R_eff,full {r_full} ohm is not a positive number")
+        return r, r_a, r_b, ssl, fsl, r_full
+
+    # loop
+    vout = vout_target
+    r, r_a, r_b, ssl, fsl, r_full = full(vout)
+    t_off, floor = loop_t_off(vin, vout_target, load, r_full, t_on, t_dead)
+
+    # Bisect for the output on the floor, where the drive of S1 and S2 follows VOUT.
+    # A lower VOUT only lowers R_eff, so the output reached is the one root below the target.
+    if floor:
+        def excess(v):
+            return vin / 2 - load * scaled(full(v)[-1], t_on, t_dead) - v
+
+        # Keep S1's and S2's drive, VP - VOUT, inside the tables
+        reach = min(switch_tables(name).gates[-1] for name in SWITCHES)
+        low, high = max(0.0, drives(vin, 0.0)["s2"].vgs_on - reach), vout_target
+        if excess(low) <= 0:
+            raise ModelError(f"{tables.corner}: the stage cannot carry {load * 1e3:g} mA at VIN {vin:g} V "
+                             f"even with VOUT at {low:.3f} V")
+        for _ in range(FLOOR_STEPS):
+            middle = (low + high) / 2
+            low, high = (middle, high) if excess(middle) > 0 else (low, middle)
+        vout = (low + high) / 2
+        r, r_a, r_b, ssl, fsl, r_full = full(vout)
+
+    period = 2 * (t_on + t_off)
+    rate = 1 / period
+    tau_a, tau_b = r_a * flying, r_b * flying
+    a, b = settled_fractions(t_on, tau_a, tau_b)
+    swing = (1 - a) * (1 - b) * (vin - 2 * vout) / (1 - a * b)
+    packet = flying * swing
+
+    result = Result(tables.corner, vin, load)
+    result.add("c_flying_pf", flying * 1e12)
+    result.add("c_output_pf", c_out * 1e12)
+    for name in SWITCHES:
+        result.add(f"r_{name}_ohm", r[name])
+    result.add("tau_a_ns", tau_a * 1e9)
+    result.add("tau_b_ns", tau_b * 1e9)
+    result.add("r_ssl_full_ohm", ssl)
+    result.add("r_fsl_full_ohm", fsl)
+    result.add("r_full_ohm", r_full)
+    result.add("r_dead_ohm", scaled(r_full, t_on, t_dead))
+    result.add("t_off_ns", t_off * 1e9)
+    result.add("on_floor", 1.0 if floor else 0.0)
+    result.add("vout_v", vout)
+    result.add("r_eff_ohm", scaled(r_full, t_on, t_off))
+    result.add("r_ssl_ohm", scaled(ssl, t_on, t_off))
+    result.add("r_fsl_ohm", scaled(fsl, t_on, t_off))
+    result.add("rate_mhz", rate * 1e-6)
+    result.add("ripple_mv", ripple(packet, load, t_on, tau_a, tau_b, c_out) * 1e3)
+
+    # gate charge of each switch per turn-on, and its cost at the rail
+    drive = drives(vin, vout)
+    gate_power = {}
+    for name in SWITCHES:
+        d = drive[name]
+        per_um = switch_tables(name).gate_charge_c_per_um(d.vgs_on, d.vsb_on, d.vds_off, d.vsb_off)
+        charge = per_um * design.switches[name].width_um
+        result.add(f"q_{name}_pc", charge * 1e12)
+        gate_power[name] = 2 * charge * rate * vin * (RAIL_COST[d.rail] - d.recovered)
+
+    # junctions of the switch nodes and the flying capacitor's bottom plate
+    def junction(name, terminal, low, high):
+        geometry = (design.switches[name].width_um, design.switches[name].fingers)
+        return tables.junctions[geometry].charge_c_per_um(terminal, low, high) * design.switches[name].width_um
+
+    top_node = junction("s1", "source", vout, vin) + junction("s2", "drain", vout, vin)
+    bottom_node = junction("s3", "drain", 0.0, vout) + junction("s4", "drain", 0.0, vout)
+    width, height = shapes.flying
+    plate = parasitics.area_f_per_um2 * width * height + parasitics.edge_f_per_um * 2 * (width + height)
+
+    p_out = vout * load
+    p_conduction = load * (vin / 2 - vout)
+    p_junction = rate * vin * (top_node + bottom_node)
+    p_bottom = rate * vin * plate * vout
+    p_gate = sum(gate_power.values())
+    p_in = vin * load / 2 + p_junction + p_bottom + p_gate + CONTROL_ALLOWANCE_W
+    result.add("p_conduction_uw", p_conduction * 1e6)
+    for name in SWITCHES:
+        result.add(f"p_gate_{name}_uw", gate_power[name] * 1e6)
+    result.add("p_junction_uw", p_junction * 1e6)
+    result.add("p_bottom_plate_uw", p_bottom * 1e6)
+    result.add("p_control_uw", CONTROL_ALLOWANCE_W * 1e6)
+    result.add("p_out_uw", p_out * 1e6)
+    result.add("p_in_uw", p_in * 1e6)
+    result.add("efficiency_pct", 100 * p_out / p_in)
+    return result
+
+
+def worst(values, sense):
+    """Corner and value of the worst of {corner: value}; sense 'max' takes the largest."""
+    if not values:
+        raise ModelError("no values to pick the worst from")
+    if sense not in ("max", "min"):
+        raise ModelError(f"sense {sense!r} is neither max nor min")
+    for corner_name, value in values.items():
+        if not math.isfinite(value):
+            raise ModelError(f"{corner_name}: value {value!r} is not a number")
+    pick = max if sense == "max" else min
+    name = pick(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+# Terms as printed: name, unit, description, and the sense of the worst where it has one
+TERMS = (
+    ("c_flying_pf", "pF", "flying capacitance per phase", "min"),
+    ("c_output_pf", "pF", "output capacitance", "min"),
+    ("r_s1_ohm", "ohm", "S1 on-resistance", "max"),
+    ("r_s2_ohm", "ohm", "S2 on-resistance", "max"),
+    ("r_s3_ohm", "ohm", "S3 on-resistance", "max"),
+    ("r_s4_ohm", "ohm", "S4 on-resistance", "max"),
+    ("tau_a_ns", "ns", "settling time constant, state A", "max"),
+    ("tau_b_ns", "ns", "settling time constant, state B", "max"),
+    ("r_ssl_full_ohm", "ohm", "slow-limit R at t_OFF = 0", "max"),
+    ("r_fsl_full_ohm", "ohm", "fast-limit R at t_OFF = 0", "max"),
+    ("r_full_ohm", "ohm", "R_eff,full", "max"),
+    ("r_dead_ohm", "ohm", "R_eff at t_OFF = t_DEAD", "max"),
+    ("t_off_ns", "ns", "t_OFF of the loop", None),
+    ("on_floor", "", "1 where the loop sits at t_DEAD", "max"),
+    ("vout_v", "V", "output voltage", "min"),
+    ("r_eff_ohm", "ohm", "R_eff at the loop's t_OFF", None),
+    ("r_ssl_ohm", "ohm", "slow-limit R at the loop's t_OFF", None),
+    ("r_fsl_ohm", "ohm", "fast-limit R at the loop's t_OFF", None),
+    ("rate_mhz", "MHz", "switching rate 1/T", "max"),
+    ("ripple_mv", "mV", "output ripple, peak to peak", "max"),
+    ("q_s1_pc", "pC", "S1 gate charge per turn-on", "max"),
+    ("q_s2_pc", "pC", "S2 gate charge per turn-on", "max"),
+    ("q_s3_pc", "pC", "S3 gate charge per turn-on", "max"),
+    ("q_s4_pc", "pC", "S4 gate charge per turn-on", "max"),
+    ("p_conduction_uw", "uW", "conduction loss I (VIN/2 - VOUT)", "max"),
+    ("p_gate_s1_uw", "uW", "S1 gate loss, from VP", "max"),
+    ("p_gate_s2_uw", "uW", "S2 gate loss, from VP less VOUT's return", "max"),
+    ("p_gate_s3_uw", "uW", "S3 gate loss, from VIN", "max"),
+    ("p_gate_s4_uw", "uW", "S4 gate loss, from VDRV", "max"),
+    ("p_junction_uw", "uW", "junction loss of CT and CB", "max"),
+    ("p_bottom_plate_uw", "uW", "bottom-plate loss", "max"),
+    ("p_control_uw", "uW", "control allowance (plan, Budgets)", None),
+    ("p_out_uw", "uW", "output power", None),
+    ("p_in_uw", "uW", "input power", "max"),
+    ("efficiency_pct", "%", "efficiency", "min"),
+)
+
+
+def value_text(value, unit=""):
+    if unit == "V":
+        return f"{value:.3f}"
+    if value == 0:
+        return "0"
+    magnitude = abs(value)
+    if magnitude >= 1000:
+        return f"{value:,.0f}"
+    if magnitude >= 100:
+        return f"{value:.1f}"
+    if magnitude >= 1:
+        return f"{value:.3g}" if magnitude < 10 else f"{value:.2f}"
+    return f"{value:.3g}"
+
+
+def table(results, corner_names):
+    """Text table of the terms at one operating point, one column per corner and the worst."""
+    rows = [["term", "unit", *corner_names, "worst"]]
+    for name, unit, description, sense in TERMS:
+        values = {corner_name: results[corner_name].terms[name] for corner_name in corner_names}
+        if sense:
+            worst_corner, worst_value = worst(values, sense)
+            worst_text = f"{value_text(worst_value, unit)} {worst_corner}"
+        else:
+            worst_text = ""
+        rows.append([name, unit, *(value_text(values[c], unit) for c in corner_names), worst_text])
+    widths = [max(len(row[index]) for row in rows) for index in range(len(rows[0]))]
+    lines = []
+    for number, row in enumerate(rows):
+        cells = [row[0].ljust(widths[0]), row[1].ljust(widths[1])]
+        cells += [cell.rjust(width) for cell, width in zip(row[2:-1], widths[2:-1])]
+        cells.append(row[-1].ljust(widths[-1]))
+        lines.append("  ".join(cells).rstrip())
+        if number == 0:
+            lines.append("  ".join("-" * width for width in widths))
+    return "\n".join(lines)
+
+
+def run(design, target, corner_tables, parasitics=None, shapes=None, points=OPERATING_POINTS):
+    """Model results at every operating point and corner: {(row, vin, load): {corner: Result}}."""
+    parasitics = parasitics or read_parasitics()
+    shapes = shapes or outlines(design)
+    results = {}
+    for row, vin, load in points:
+        results[(row, vin, load)] = {
+            name: evaluate(design, tables, vin, load, target.vout_v, parasitics, shapes)
+            for name, tables in corner_tables.items()
+        }
+    return results
+

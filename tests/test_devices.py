@@ -1,0 +1,243 @@
+"""Device table tests"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from eskerpump import design, devices, target
+from eskerpump.devices import DeviceError
+from conftest import CASES
+
+OP = "@n.xm1.nsg13_hv_nmos"
+CASE_SWEEP = devices.Sweep("junction-case", "sg13_hv_nmos", "tt", "", ("v(b)", f"{OP}[cjd]", f"{OP}[cjs]"), (3,))
+SWITCH = "sg13_hv_nmos w=120u l=0.45u ng=6 m=1"
+WIDTH_UM = 120.0
+FINGERS = 6
+GATE_CURRENT_A = 10e-6
+MIM_SIDE_UM = 65.83
+
+
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory):
+    point = design.load(design.DEFAULT, target.load())
+    build = tmp_path_factory.mktemp("devices")
+    loaded, ran, count = devices.load(point, ["tt"], build=build, workers=2, others=False)
+    print(f"devices: {ran} of {count} sweeps run at tt into {build}")
+    return loaded["tt"]
+
+
+def models():
+    return devices.kit_root() / "models"
+
+
+def run_deck(folder, title, lines, control):
+    """Run one deck in its own folder and return what ngspice printed, failing on any error."""
+    folder.mkdir()
+    deck = [f"* {title}", *lines, ".control", "set num_threads=1", "set numdgt=9", *control, ".endc", ".end"]
+    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
+    (folder / ".spiceinit").write_text(devices.spiceinit())
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                         timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    output = run.stdout + run.stderr
+    (folder / "ngspice.log").write_text(output)
+    errors = [line for line in output.splitlines() if "error" in line.lower() or "failed" in line.lower()]
+    assert run.returncode == 0 and not errors, f"{folder}: ngspice failed ({errors or run.returncode})"
+    return output
+
+
+def printed(output, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
+    assert match, f"ngspice printed no {name}"
+    value = float(match.group(1))
+    assert math.isfinite(value), f"{name} reads {value}"
+    return value
+
+
+class MissError(AssertionError):
+    pass
+
+
+def within(measured, table, tolerance):
+    error = measured / table - 1
+    if not abs(error) < tolerance:
+        raise MissError(f"measured {measured:.4g} lies {error:+.1%} from the table's {table:.4g}")
+
+
+# Refusals
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("absent.txt", "no ngspice output"),
+        ("empty.txt", "empty ngspice output"),
+        ("garbled_header.txt", r"header .*expected the columns"),
+        ("garbled_number.txt", "line 3: not a number"),
+        ("short_row.txt", "line 3: 3 values under 4 columns"),
+        ("too_few_rows.txt", "2 rows, the sweep has 3 points"),
+        ("nan_value.txt", "line 4: a value that is not finite"),
+    ],
+)
+def test_read_table_refuses_bad_output(name, message):
+    print(f"read_table: {name}")
+    with pytest.raises(DeviceError, match=message):
+        devices.read_table(CASES / "devices" / name, CASE_SWEEP)
+
+
+def test_read_table_reads_good_output():
+    print("read_table: good.txt")
+    table = devices.read_table(CASES / "devices" / "good.txt", CASE_SWEEP)
+    assert list(table["v(b)"]) == [0.0, -0.05, -0.1]
+    assert list(table[f"{OP}[cjs]"]) == [2.79e-14, 2.74e-14, 2.69e-14]
+
+
+@pytest.mark.parametrize(
+    "call, message",
+    [
+        (lambda: devices.corner("nocorner"), "unknown corner 'nocorner'"),
+        (lambda: devices.device("sg13_xx_nmos"), "unknown device 'sg13_xx_nmos'"),
+        (lambda: devices.kit_root("nokit"), "kit nokit is not available"),
+        (lambda: devices.channel_sweep("sg13_hv_nmos", "nocorner"), "unknown corner 'nocorner'"),
+        (lambda: devices.mim_sweep("tt", kit="nokit"), "kit nokit is not available"),
+    ],
+    ids=["corner", "device", "kit", "sweep-corner", "sweep-kit"],
+)
+def test_unknown_names(call, message):
+    print(f"devices: refuses {message}")
+    with pytest.raises(DeviceError, match=message):
+        call()
+
+
+@pytest.mark.parametrize("vgs, vsb", [(3.4, 0.0), (-0.1, 0.0), (2.4, 3.1), (2.4, -0.1)])
+def test_on_resistance_outside_table(tables, vgs, vsb):
+    print(f"tables: on-resistance at VGS {vgs} V, VSB {vsb} V")
+    with pytest.raises(DeviceError, match="lies outside the table"):
+        tables.switches[(WIDTH_UM, FINGERS)].on_resistance_ohm_um(vgs, vsb)
+
+
+def test_failed_run_is_refused(tmp_path):
+    sweep = devices.channel_sweep("sg13_hv_nmos", "tt", 20.0)
+    failing = replace(sweep, deck=sweep.deck.replace(" sg13_hv_nmos w=", " sg13_xx_nmos w="))
+    assert failing.deck != sweep.deck
+    print("simulate: deck that names sg13_xx_nmos")
+    with pytest.raises(DeviceError, match="ngspice failed .*unknown subckt"):
+        devices.simulate(failing, tmp_path)
+    assert not list(tmp_path.glob("tt/*.txt"))
+
+
+def test_cache(tmp_path):
+    sweep = devices.mim_sweep("tt")
+    first, ran_first = devices.simulate(sweep, tmp_path)
+    second, ran_second = devices.simulate(sweep, tmp_path)
+    print(f"simulate: ran {ran_first} then {ran_second}")
+    assert (ran_first, ran_second) == (True, False)
+    assert (tmp_path / "runs" / "tt-cap_cmim-mim" / "deck.sp").read_text() == sweep.deck
+    for name in sweep.columns:
+        assert np.array_equal(first[name], second[name])
+    # Garble the cached table
+    cached = devices.cached(sweep, tmp_path)
+    cached.write_text(cached.read_text().replace("e-12", "e-1x", 1))
+    print(f"simulate: garbled {cached.name}")
+    with pytest.raises(DeviceError, match="not a number"):
+        devices.simulate(sweep, tmp_path)
+
+
+# Second simulations
+
+@pytest.mark.parametrize("vgs, vsb", [(2.4, 1.0), (1.2, 0.0)])
+def test_on_resistance_against_drain_sweep(tables, tmp_path, vgs, vsb):
+    # Lift the source above the grounded bulk, as the switches sit in the converter
+    lines = [
+        f".lib {models()}/cornerMOShv.lib mos_tt",
+        ".temp 27",
+        f"VD d 0 {vsb}",
+        f"VG g 0 {vsb + vgs}",
+        f"VS s 0 {vsb}",
+        f"XM1 d g s 0 {SWITCH}",
+    ]
+    control = [
+        f"dc vd {vsb} {vsb + 0.02} 0.001",
+        "let resistance = (vecmax(v(d)) - vecmin(v(d))) / (vecmax(i(vd)) - vecmin(i(vd)))",
+        "print resistance",
+    ]
+    output = run_deck(tmp_path / "deck", f"on-resistance at VGS {vgs} V, VSB {vsb} V", lines, control)
+    measured = printed(output, "resistance")
+    table = tables.switches[(WIDTH_UM, FINGERS)].on_resistance_ohm_um(vgs, vsb) / WIDTH_UM
+    print(f"on-resistance at VGS {vgs} V, VSB {vsb} V: measured {measured:.4g} ohm, table {table:.4g} ohm")
+    within(measured, table, 0.03)
+
+
+@pytest.mark.parametrize(
+    "vgs, swing",
+    [pytest.param(1.2, True, id="1.2V-drain-swing"), pytest.param(2.4, False, id="2.4V-drain-tied")],
+)
+def test_gate_charge_against_current_source(tables, tmp_path, vgs, swing):
+    # At VGS 1.2 V the switch has about 40 ohm against the 20 kohm, so the drain rests near 2 mV.
+    # The Miller charge left in those 2 mV is about 150 fF times 2 mV, near 0.1 % of the charge measured.
+    drain = ["VTOP top 0 1.0", "RD top d 20k"] if swing else ["VTOP d 0 0"]
+    lines = [
+        f".lib {models()}/cornerMOShv.lib mos_tt",
+        ".temp 27",
+        *drain,
+        f"XM1 d g 0 0 {SWITCH}",
+        f"IG 0 g DC {GATE_CURRENT_A:g}",
+        ".ic v(g)=0",
+    ]
+    control = [
+        "tran 20p 100n 0 20p",
+        f"meas tran reached when v(g)={vgs} cross=1",
+        f"meas tran drain find v(d) when v(g)={vgs} cross=1",
+        f"let charge = reached * {GATE_CURRENT_A:g}",
+        "print charge drain",
+    ]
+    title = f"gate charge to VGS {vgs} V, drain {'through 20 kohm from 1 V' if swing else 'at 0 V'}"
+    output = run_deck(tmp_path / "deck", title, lines, control)
+    measured = printed(output, "charge")
+    residual = printed(output, "drain")
+    table = tables.switches[(WIDTH_UM, FINGERS)].gate_charge_c_per_um(vgs, 0.0, 1.0 if swing else 0.0, 0.0) * WIDTH_UM
+    print(f"{title}: measured {measured * 1e15:.4g} fC, table {table * 1e15:.4g} fC, "
+          f"drain at the end {residual * 1e3:.3g} mV")
+    assert abs(residual) < 0.01
+    within(measured, table, 0.05)
+
+
+def test_mim_against_current_source(tables, tmp_path):
+    lines = [
+        f".lib {models()}/cornerCAP.lib cap_typ",
+        ".temp 27",
+        f"IT 0 top DC {GATE_CURRENT_A:g}",
+        f"XC1 top 0 cap_cmim w={MIM_SIDE_UM}u l={MIM_SIDE_UM}u",
+        ".ic v(top)=0",
+    ]
+    control = [
+        "tran 1n 1.2u 0 1n",
+        "meas tran low when v(top)=0.5 cross=1",
+        "meas tran high when v(top)=1.5 cross=1",
+        f"let capacitance = {GATE_CURRENT_A:g} * (high - low) / 1.0",
+        "print capacitance",
+    ]
+    output = run_deck(tmp_path / "deck", f"cap_cmim unit of {MIM_SIDE_UM} um", lines, control)
+    measured = printed(output, "capacitance")
+    table = tables.mim.capacitance_f(MIM_SIDE_UM, 1)
+    print(f"cap_cmim {MIM_SIDE_UM} um: measured {measured * 1e12:.4g} pF, table {table * 1e12:.4g} pF")
+    within(measured, table, 0.02)
+
+
+# Hand calculation
+
+def test_mim_area_part_against_kit(tables):
+    text = (models() / "cornerCAP.lib").read_text()
+    section = re.search(r"^\.LIB cap_typ\s*$(.*?)^\.ENDL cap_typ", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    assert section, "cornerCAP.lib has no .LIB cap_typ section"
+    match = re.search(r"^\.param cap_carea\s*=\s*(\S+)\s*$", section.group(1), re.MULTILINE)
+    assert match, "cap_typ sets no cap_carea"
+    # The kit scales w and l to um, so cap_carea is in F per um2
+    kit = float(match.group(1))
+    print(f"cap_cmim area part at tt: table {tables.mim.area_f_per_um2:.4g} F/um2, kit {kit:.4g} F/um2")
+    within(tables.mim.area_f_per_um2, kit, 0.01)

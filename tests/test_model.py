@@ -1,0 +1,280 @@
+"""Converter model tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from eskerpump import design, devices, model, target
+from eskerpump.model import ModelError
+from conftest import CASES
+
+# Axes of the kit's sg13_hv_nmos sweeps
+VOLTS = np.round(np.arange(67) * 0.05, 9)
+BODIES = np.round(np.arange(13) * 0.25, 9)
+RESISTANCE_OHM_UM = 1714.0
+GATE_F_PER_UM = 2.0e-15
+MILLER_F_PER_UM = 0.5e-15
+DRAIN_F_PER_UM = 1.0e-15
+SOURCE_F_PER_UM = 1.5e-15
+MIM_F_PER_UM2 = 1.5e-15
+PARASITICS = model.Parasitics(10e-18, 30e-18, "round values")
+SHAPES = model.Outlines((200.0, 100.0), (500.0, 400.0), {name: (30.0, 20.0) for name in model.SWITCHES})
+T_ON, T_DEAD = 3e-9, 0.4e-9
+FLYING_F = 2 * 65.83**2 * MIM_F_PER_UM2
+OUTPUT_F = 24 * 74.54**2 * MIM_F_PER_UM2
+
+
+def tables(resistance_ohm_um=RESISTANCE_OHM_UM):
+    """Corner tables of straight lines: flat on-resistance, and gate, Miller and junction charge linear in voltage."""
+    rows = np.ones((len(BODIES), 1))
+    switch = devices.Tables("sg13_hv_nmos", "hand", 120.0, 6, VOLTS, BODIES, VOLTS,
+                            rows * np.full(len(VOLTS), resistance_ohm_um), rows * GATE_F_PER_UM * VOLTS,
+                            np.zeros(len(BODIES)), rows * MILLER_F_PER_UM * VOLTS)
+    junction = devices.Junction("sg13_hv_nmos", "hand", 120.0, 6, VOLTS,
+                                DRAIN_F_PER_UM * VOLTS, SOURCE_F_PER_UM * VOLTS)
+    return devices.CornerTables("hand", {(120.0, 6): switch}, {(120.0, 6): junction},
+                                devices.Mim("hand", MIM_F_PER_UM2, 0.0), {})
+
+
+def full_resistance(r_a, r_b, flying, vin=2.4, vout=1.0, t_on=T_ON):
+    """R_eff,full from the packet that exponential transfer moves per state, at t_OFF = 0."""
+    a, b = math.exp(-t_on / (r_a * flying)), math.exp(-t_on / (r_b * flying))
+    packet = flying * (vin - 2 * vout) * (1 - a) * (1 - b) / (1 - a * b)
+    # two phases move two packets each per period of 2 t_ON
+    current = 4 * packet / (2 * t_on)
+    return (vin / 2 - vout) / current
+
+
+@pytest.fixture(scope="module")
+def point():
+    loaded = design.load(design.DEFAULT, target.load())
+    assert all((switch.width_um, switch.fingers) == (120, 6) for switch in loaded.switches.values())
+    assert (loaded.flying.units, loaded.flying.side_um) == (2, 65.83)
+    assert (loaded.output.units, loaded.output.side_um) == (24, 74.54)
+    assert (loaded.t_on_ns, loaded.t_dead_ns) == (3, 0.4)
+    return loaded
+
+
+def test_drives_at_nominal():
+    print("model: plan drive of each switch at VIN 2.4 V, VOUT 1.0 V")
+    vp = 2.4 + 1.2
+    expected = {
+        "s1": ("VP", vp - 1.0, 2.4, 1.4, 1.0, 0.0),
+        "s2": ("VP", vp - 1.0, 1.0, 1.4, 1.0, 0.5),
+        "s3": ("VIN", 2.4, 1.0, 1.0, 0.0, 0.0),
+        "s4": ("VDRV", 1.2, 0.0, 1.0, 0.0, 0.0),
+    }
+    for name, drive in model.drives(2.4, 1.0).items():
+        values = (drive.rail, drive.vgs_on, drive.vsb_on, drive.vds_off, drive.vsb_off, drive.recovered)
+        print(f"  {name}: {values}")
+        assert drive.rail == expected[name][0]
+        assert values[1:] == pytest.approx(expected[name][1:], abs=1e-12)
+
+
+def test_terms_against_hand_calculation(point):
+    vin, load, vout = 2.4, 1.0e-3, 1.0
+    print(f"model: every term at {vin} V and {load * 1e3} mA against a hand calculation")
+    result = model.evaluate(point, tables(), vin, load, vout, PARASITICS, SHAPES)
+
+    # loop
+    switch = RESISTANCE_OHM_UM / 120
+    tau = 2 * switch * FLYING_F
+    r_full = full_resistance(2 * switch, 2 * switch, FLYING_F)
+    t_off = T_ON * ((vin / 2 - vout) / (load * r_full) - 1)
+    rate = 1 / (2 * (T_ON + t_off))
+
+    # find the ripple peak where the two phases deliver at the load current
+    a = math.exp(-T_ON / tau)
+    packet = FLYING_F * (vin - 2 * vout) * (1 - a) / (1 + a)
+    settled = tau * (1 - a) * load / (2 * packet)
+    peak = tau * math.log(1 / settled)
+    ripple = (2 * packet * (1 - settled) / (1 - a) - load * peak) / OUTPUT_F
+
+    # gate charge at the rail
+    charges = {
+        "s1": (GATE_F_PER_UM * (3.6 - vout) + MILLER_F_PER_UM * (vin - vout)) * 120,
+        "s2": (GATE_F_PER_UM * (3.6 - vout) + MILLER_F_PER_UM * (vin - vout)) * 120,
+        "s3": (GATE_F_PER_UM * vin + MILLER_F_PER_UM * vout) * 120,
+        "s4": (GATE_F_PER_UM * 1.2 + MILLER_F_PER_UM * vout) * 120,
+    }
+    costs = {"s1": 2.0, "s2": 2.0 - 0.5, "s3": 1.0, "s4": 1.0}
+    gate = {name: 2 * charges[name] * rate * vin * costs[name] for name in charges}
+
+    # junctions and bottom plate
+    top = (SOURCE_F_PER_UM + DRAIN_F_PER_UM) * (vin - vout) * 120
+    bottom = 2 * DRAIN_F_PER_UM * vout * 120
+    plate = 10e-18 * 200 * 100 + 30e-18 * 2 * (200 + 100)
+    p_junction = rate * vin * (top + bottom)
+    p_bottom = rate * vin * plate * vout
+    p_in = vin * load / 2 + sum(gate.values()) + p_junction + p_bottom + 0.1e-3
+
+    expected = {
+        "c_flying_pf": FLYING_F * 1e12,
+        "c_output_pf": OUTPUT_F * 1e12,
+        **{f"r_{name}_ohm": switch for name in model.SWITCHES},
+        "tau_a_ns": tau * 1e9,
+        "tau_b_ns": tau * 1e9,
+        "r_ssl_full_ohm": T_ON / (2 * 2 * FLYING_F),
+        "r_fsl_full_ohm": 4 * switch / 4,
+        "r_full_ohm": r_full,
+        "r_dead_ohm": (1 + T_DEAD / T_ON) * r_full,
+        "t_off_ns": t_off * 1e9,
+        "on_floor": 0.0,
+        "vout_v": vout,
+        "r_eff_ohm": (vin / 2 - vout) / load,
+        "r_ssl_ohm": (T_ON + t_off) / (2 * 2 * FLYING_F),
+        "r_fsl_ohm": (1 + t_off / T_ON) * switch,
+        "rate_mhz": rate * 1e-6,
+        "ripple_mv": ripple * 1e3,
+        **{f"q_{name}_pc": charges[name] * 1e12 for name in charges},
+        "p_conduction_uw": load * (vin / 2 - vout) * 1e6,
+        **{f"p_gate_{name}_uw": gate[name] * 1e6 for name in gate},
+        "p_junction_uw": p_junction * 1e6,
+        "p_bottom_plate_uw": p_bottom * 1e6,
+        "p_control_uw": 100.0,
+        "p_out_uw": vout * load * 1e6,
+        "p_in_uw": p_in * 1e6,
+        "efficiency_pct": 100 * vout * load / p_in,
+    }
+    assert set(result.terms) == set(expected)
+    for name, value in expected.items():
+        print(f"  {name}: model {result.terms[name]:.6g}, hand {value:.6g}")
+        assert result.terms[name] == pytest.approx(value, rel=1e-3), name
+
+
+def test_combined_tends_to_each_limit():
+    print("model: R_eff,full against the slow and fast limits and the packet calculation")
+    r_a, r_b = 10.0, 30.0
+    # low switch resistance, tau far below t_ON
+    small = model.combined_full(T_ON / (4 * FLYING_F), (0.01 + 0.03) / 4, 0.25, T_ON, FLYING_F)
+    print(f"  tau << t_ON: {small:.5g} ohm, slow limit {T_ON / (4 * FLYING_F):.5g} ohm")
+    assert small == pytest.approx(T_ON / (4 * FLYING_F), rel=0.01)
+    huge = 1e-6
+    large = model.combined_full(T_ON / (4 * huge), (r_a + r_b) / 4, 0.25, T_ON, huge)
+    print(f"  Cf 1 uF: {large:.5g} ohm, fast limit {(r_a + r_b) / 4:.5g} ohm")
+    assert large == pytest.approx((r_a + r_b) / 4, rel=0.01)
+    between = model.combined_full(T_ON / (4 * 100e-12), (r_a + r_b) / 4, 0.25, T_ON, 100e-12)
+    print(f"  tau 1 and 3 ns: {between:.5g} ohm, packet {full_resistance(r_a, r_b, 100e-12):.5g} ohm")
+    assert between == pytest.approx(full_resistance(r_a, r_b, 100e-12), rel=1e-9)
+
+
+def test_ripple_slow_limit(point):
+    vin, load, vout = 2.4, 1.0e-3, 1.0
+    print("model: ripple with 1 ohm um switches against 2 q / Cout")
+    result = model.evaluate(point, tables(1.0), vin, load, vout, PARASITICS, SHAPES)
+    # a settled packet is Cf (VIN - 2 VOUT), and both phases land theirs at the start of t_ON
+    slow = 2 * FLYING_F * (vin - 2 * vout) / OUTPUT_F
+    print(f"  {result.terms['ripple_mv']:.5g} mV, 2 q / Cout {slow * 1e3:.5g} mV")
+    assert result.terms["ripple_mv"] == pytest.approx(slow * 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("step_ps,floor", [(1, False), (-1, True)])
+def test_loop_t_off_at_the_floor(step_ps, floor):
+    vin, vout, load = 2.4, 1.0, 1.0e-3
+    wanted = T_DEAD + step_ps * 1e-12
+    r_full = (vin / 2 - vout) / (load * (1 + wanted / T_ON))
+    print(f"model: loop with R_eff,full {r_full:.6g} ohm, solution t_DEAD {step_ps:+d} ps")
+    t_off, on_floor = model.loop_t_off(vin, vout, load, r_full, T_ON, T_DEAD)
+    assert on_floor is floor
+    if floor:
+        assert t_off == T_DEAD
+    else:
+        assert t_off == pytest.approx(wanted, rel=1e-9)
+
+
+@pytest.mark.parametrize("step_ps,floor", [(1, False), (-1, True)])
+def test_evaluate_at_the_floor(point, step_ps, floor):
+    vin, vout = 2.4, 1.0
+    r_full = full_resistance(2 * RESISTANCE_OHM_UM / 120, 2 * RESISTANCE_OHM_UM / 120, FLYING_F)
+    load = (vin / 2 - vout) / ((1 + (T_DEAD + step_ps * 1e-12) / T_ON) * r_full)
+    print(f"model: evaluate at {load * 1e3:.5g} mA, solution t_DEAD {step_ps:+d} ps")
+    terms = model.evaluate(point, tables(), vin, load, vout, PARASITICS, SHAPES).terms
+    print(f"  t_OFF {terms['t_off_ns']:.6g} ns, VOUT {terms['vout_v']:.7g} V, on_floor {terms['on_floor']}")
+    if floor:
+        assert terms["on_floor"] == 1.0
+        assert terms["t_off_ns"] == pytest.approx(0.4, rel=1e-12)
+        assert terms["vout_v"] < vout - 1e-5
+        assert terms["vout_v"] == pytest.approx(vin / 2 - load * (1 + T_DEAD / T_ON) * r_full, abs=1e-8)
+    else:
+        assert terms["on_floor"] == 0.0
+        assert terms["t_off_ns"] == pytest.approx(0.401, rel=1e-6)
+        assert terms["vout_v"] == vout
+
+
+@pytest.mark.parametrize("values", [{"ff": 1.0, "ss": 2.0}, {"ss": 2.0, "ff": 1.0}])
+def test_worst_picks_the_corner(values):
+    print(f"model: worst of {values}")
+    assert model.worst(values, "max") == ("ss", 2.0)
+    assert model.worst(values, "min") == ("ff", 1.0)
+
+
+@pytest.mark.parametrize("values,sense", [({}, "max"), ({"ff": 1.0, "ss": math.nan}, "max"),
+                                          ({"ff": math.nan, "ss": 1.0}, "min"), ({"ff": 1.0}, "mean")])
+def test_worst_refuses(values, sense):
+    print(f"model: worst of {values} by {sense!r} is refused")
+    with pytest.raises(ModelError):
+        model.worst(values, sense)
+
+
+def test_read_parasitics_from_the_kit():
+    parasitics = model.read_parasitics()
+    print(f"model: Metal5 {parasitics.area_f_per_um2:.4g} F/um2, {parasitics.edge_f_per_um:.4g} F/um "
+          f"from {parasitics.source}")
+    assert parasitics.area_f_per_um2 > 0 and parasitics.edge_f_per_um > 0
+    assert parasitics.source.endswith("ihp-sg13g2-extract.tech")
+
+
+@pytest.mark.parametrize("name,message", [
+    ("no_metal5.tech", "no defaultareacap or defaultperimeter line for Metal5"),
+    ("no_metal5_perimeter.tech", "no defaultareacap or defaultperimeter line for Metal5"),
+    ("garbled_metal5.tech", "is not a number"),
+])
+def test_read_parasitics_cases(name, message):
+    print(f"model: extraction rules {name}")
+    with pytest.raises(ModelError, match=message):
+        model.read_parasitics(CASES / "model" / name)
+
+
+def test_read_parasitics_missing(tmp_path, monkeypatch):
+    print("model: extraction rules at a missing path, and without PDK_ROOT")
+    with pytest.raises(ModelError, match="no extraction rules at"):
+        model.read_parasitics(tmp_path / "absent.tech")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(ModelError, match="PDK_ROOT is not set"):
+        model.read_parasitics()
+
+
+def test_vin_outside_the_table(point):
+    print("model: VIN 3.5 V asks the on-resistance past the table's 3.3 V")
+    with pytest.raises(devices.DeviceError, match="outside the table"):
+        model.evaluate(point, tables(), 3.5, 1.0e-3, 1.0, PARASITICS, SHAPES)
+
+
+def test_garbled_resistance(point):
+    print("model: an on-resistance table of nan")
+    with pytest.raises(ModelError, match="must be positive numbers"):
+        model.evaluate(point, tables(math.nan), 2.4, 1.0e-3, 1.0, PARASITICS, SHAPES)
+
+
+def test_switch_off_in_the_table(point):
+    print("model: S4 off at its 1.2 V drive, an on-resistance of inf as device_tables writes it")
+    corner = tables()
+    corner.switches[(120.0, 6)].resistance[:, VOLTS < 1.25] = math.inf
+    with pytest.raises(ModelError, match="must be positive numbers"):
+        model.evaluate(point, corner, 2.4, 1.0e-3, 1.0, PARASITICS, SHAPES)
+
+
+def test_floor_resistances_at_the_output_reached(point):
+    print("model: on the floor, the resistances at the VOUT reached, with S1 and S2 steep in VGS")
+    corner = tables()
+    switch = corner.switches[(120.0, 6)]
+    # 40000 ohm um up to VGS 2.55 V and 1714 ohm um from 2.65 V, so that I dR_dead/dVOUT is about 1.8
+    switch.resistance[:] = np.interp(VOLTS, [2.55, 2.65], [40000.0, 1714.0])
+    terms = model.evaluate(point, corner, 2.4, 1.0e-3, 1.0, PARASITICS, SHAPES).terms
+    drive = 3.6 - terms["vout_v"]
+    table = np.interp(drive, [2.55, 2.65], [40000.0, 1714.0]) / 120
+    print(f"  VOUT {terms['vout_v']:.5f} V, on_floor {terms['on_floor']}, S1 {terms['r_s1_ohm']:.2f} ohm, "
+          f"table at VGS {drive:.4f} V {table:.2f} ohm")
+    assert terms["on_floor"] == 1.0
+    assert terms["r_s1_ohm"] == pytest.approx(table, rel=1e-3)

@@ -1,0 +1,29 @@
+"""The model command"""
+
+from eskerpump import cli, model
+
+
+def test_model_prints_every_term(tmp_path, capsys):
+    print("model command: tt, tables made in a fresh folder")
+    status = cli.main(["model", "--corner", "tt", "--tables", str(tmp_path), "-j", "2"])
+    output = capsys.readouterr().out
+    assert status == 0, output
+    assert "device tables: 10 of 10 sweeps run in ngspice, 0 from the cache" in output
+    tables = output.split("\n\n")[1:-1]
+    assert len(tables) == len(model.OPERATING_POINTS)
+    for text in tables:
+        names = [line.split()[0] for line in text.splitlines()[3:]]
+        assert names == [term[0] for term in model.TERMS], text
+    assert "total_area_um2" in output
+
+    # run again from the cache
+    status = cli.main(["model", "--corner", "tt", "--tables", str(tmp_path), "-j", "2"])
+    assert status == 0
+    assert "0 of 10 sweeps run in ngspice, 10 from the cache" in capsys.readouterr().out
+
+
+def test_model_refuses_unknown_corner(tmp_path, capsys):
+    print("model command: corner nocorner")
+    status = cli.main(["model", "--corner", "nocorner", "--tables", str(tmp_path)])
+    assert status == 2
+    assert "unknown corner 'nocorner'" in capsys.readouterr().err
