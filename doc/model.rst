@@ -357,8 +357,8 @@ kit's ``cornerCAP.lib`` sets for cap_typ.
 
 The tables are swept on the switch as drawn, with all its fingers. An operating point
 at tt and 2.4 V on the gate gave 49.8 fF of source overlap capacitance for six separate
-20 um fingers and 37.75 fF for one 120 um device of 6 fingers, so tables of a single
-finger read the switch's gate charge 10 % to 16 % high.
+20 um fingers and 37.75 fF for one 120 um device of 6 fingers (one-device decks, not
+kept). Tables of a single finger read the two gate charges above 15.7 % and 9.9 % high.
 
 Where the model is known to be wrong
 ------------------------------------
