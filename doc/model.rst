@@ -19,8 +19,8 @@ The command first makes the device tables below in ``build/devices/``. Each ngsp
 has its own folder under ``build/devices/runs/`` and one thread, and as many run at once
 as the machine has cores unless you give ``-j``. A table is kept under a key made of the
 hash of every model and OSDI file in the kit's ngspice folder and of the deck, which
-holds the corner and the sweep. The first line that the command prints says how many
-sweeps ngspice ran and how many came from that cache. A missing, empty or garbled ngspice
+holds the corner and the sweep. The command's second line says how many sweeps ngspice
+ran and how many came from that cache. A missing, empty or garbled ngspice
 output stops the command with an error that names the file, and so does a corner or a
 device that the tables do not know.
 
@@ -54,9 +54,9 @@ and capacitor corners that it names.
 Device tables
 -------------
 
-``src/eskerpump/devices.py`` writes one DC deck for each sweep and reads the device's
-operating-point values at every point with ``wrdata``. Nothing in the tables is typed
-in.
+``src/eskerpump/devices.py`` writes one deck for each sweep, a DC sweep for the
+transistors and an AC point for the MIM units, and reads the operating-point values at
+every point with ``wrdata``. Nothing in the tables is typed in.
 
 .. list-table:: Sweeps at every corner
    :header-rows: 1
@@ -359,6 +359,36 @@ The tables are swept on the switch as drawn, with all its fingers. An operating 
 at tt and 2.4 V on the gate gave 49.8 fF of source overlap capacitance for six separate
 20 um fingers and 37.75 fF for one 120 um device of 6 fingers (one-device decks, not
 kept). Tables of a single finger read the two gate charges above 15.7 % and 9.9 % high.
+
+Cost in CI
+----------
+
+CI runs ``make model`` after ``make build``, and ``make test`` runs the tests of the
+device tables, the second simulations and the model. Both rows below are ``bash .ci/run``
+on a clean clone of main with an empty HOME, timed with ``/usr/bin/time -v``, with nothing
+else on the machine.
+
+.. list-table:: CI with the model
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Commit and cores
+     - Wall time
+     - Core time
+     - ``make model``
+     - ``make test``
+   * - ed0b573, 8 cores
+     - 2 min 28 s
+     - 370 s
+     - 4 s
+     - 22 s
+   * - ff0c108, 2 cores (``taskset -c 0,1``)
+     - 3 min 42 s
+     - 330 s
+     - 8 s
+     - 21 s
+
+The commit before the model, a141a3d, took 2 min 17 s on 8 cores, so the model adds 8 %.
 
 Where the model is known to be wrong
 ------------------------------------
