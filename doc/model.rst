@@ -213,8 +213,8 @@ The off-time relation is equation (1) of "A High-Efficiency Hybrid Resonant Conv
 with 2:1 Conversion Ratio and Inductor Bypass for Loss Reduction", Section III. In this
 model it holds exactly, because t_OFF only stretches the period while a and b depend on
 t_ON alone. Where the loop's t_OFF would fall below t_DEAD, the loop sits at the floor
-and VOUT falls to VIN/2 - I R_eff(t_DEAD). The model then reads S1's and S2's drive again
-at that VOUT until VOUT moves by less than 1 uV.
+and VOUT falls to VIN/2 - I R_eff(t_DEAD). The model finds that VOUT by bisection, with
+the switches' drive and VSB read again at each trial VOUT.
 
 Both phases deliver their packets in the same t_ON, with currents that fall as
 exp(-t/(R_A Cf)) and exp(-t/(R_B Cf)), and in t_OFF the output capacitor alone carries the
