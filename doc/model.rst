@@ -24,7 +24,8 @@ ran and how many came from that cache. A missing, empty or garbled ngspice
 output stops the command with an error that names the file, and so does a corner or a
 device that the tables do not know.
 
-It then prints one table for each operating point below. Each row is a term of the
+It then prints one table for each operating point below, which it reads from the load
+rows of the converter in the specification's limits file. Each row is a term of the
 model with its unit, each column a corner, and the last column the worst corner where
 the term has a worse side. The areas of the design point come last.
 
@@ -35,17 +36,17 @@ the term has a worse side. The areas of the design point come last.
    * - Rows of the specification
      - VIN
      - Load
+   * - vout_light
+     - 2.2 V and 2.6 V
+     - 0.1 mA
+   * - vout_heavy, ripple
+     - 2.2 V and 2.6 V
+     - 1.5 mA
    * - efficiency
      - 2.4 V
      - 1 mA
    * - efficiency_light
      - 2.4 V
-     - 0.1 mA
-   * - vout_heavy, ripple
-     - 2.2 V and 2.6 V
-     - 1.5 mA
-   * - vout_light
-     - 2.2 V and 2.6 V
      - 0.1 mA
 
 The corners are those of the specification, with the process, temperature, resistor
@@ -355,7 +356,7 @@ The tests hold on-resistance within 3 %, gate charge within 5 % and the MIM unit
 2 %. The same tests also hold the table's MIM area part to the ``cap_carea`` that the
 kit's ``cornerCAP.lib`` sets for cap_typ.
 
-The tables are swept on the switch as drawn, with all its fingers. An operating point
+The tables are swept on each switch as drawn, at its width, finger count and length. An operating point
 at tt and 2.4 V on the gate gave 49.8 fF of source overlap capacitance for six separate
 20 um fingers and 37.75 fF for one 120 um device of 6 fingers (one-device decks, not
 kept). Tables of a single finger read the two gate charges above 15.7 % and 9.9 % high.

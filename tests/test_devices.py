@@ -19,6 +19,7 @@ CASE_SWEEP = devices.Sweep("junction-case", "sg13_hv_nmos", "tt", "", ("v(b)", f
 SWITCH = "sg13_hv_nmos w=120u l=0.45u ng=6 m=1"
 WIDTH_UM = 120.0
 FINGERS = 6
+LENGTH_UM = 0.45
 GATE_CURRENT_A = 10e-6
 MIM_SIDE_UM = 65.83
 
@@ -118,7 +119,7 @@ def test_unknown_names(call, message):
 def test_on_resistance_outside_table(tables, vgs, vsb):
     print(f"tables: on-resistance at VGS {vgs} V, VSB {vsb} V")
     with pytest.raises(DeviceError, match="lies outside the table"):
-        tables.switches[(WIDTH_UM, FINGERS)].on_resistance_ohm_um(vgs, vsb)
+        tables.switches[(WIDTH_UM, FINGERS, LENGTH_UM)].on_resistance_ohm_um(vgs, vsb)
 
 
 def test_failed_run_is_refused(tmp_path):
@@ -168,7 +169,7 @@ def test_on_resistance_against_drain_sweep(tables, tmp_path, vgs, vsb):
     ]
     output = run_deck(tmp_path / "deck", f"on-resistance at VGS {vgs} V, VSB {vsb} V", lines, control)
     measured = printed(output, "resistance")
-    table = tables.switches[(WIDTH_UM, FINGERS)].on_resistance_ohm_um(vgs, vsb) / WIDTH_UM
+    table = tables.switches[(WIDTH_UM, FINGERS, LENGTH_UM)].on_resistance_ohm_um(vgs, vsb) / WIDTH_UM
     print(f"on-resistance at VGS {vgs} V, VSB {vsb} V: measured {measured:.4g} ohm, table {table:.4g} ohm")
     within(measured, table, 0.03)
 
@@ -200,7 +201,8 @@ def test_gate_charge_against_current_source(tables, tmp_path, vgs, swing):
     output = run_deck(tmp_path / "deck", title, lines, control)
     measured = printed(output, "charge")
     residual = printed(output, "drain")
-    table = tables.switches[(WIDTH_UM, FINGERS)].gate_charge_c_per_um(vgs, 0.0, 1.0 if swing else 0.0, 0.0) * WIDTH_UM
+    switch = tables.switches[(WIDTH_UM, FINGERS, LENGTH_UM)]
+    table = switch.gate_charge_c_per_um(vgs, 0.0, 1.0 if swing else 0.0, 0.0) * WIDTH_UM
     print(f"{title}: measured {measured * 1e15:.4g} fC, table {table * 1e15:.4g} fC, "
           f"drain at the end {residual * 1e3:.3g} mV")
     assert abs(residual) < 0.01
@@ -241,3 +243,14 @@ def test_mim_area_part_against_kit(tables):
     kit = float(match.group(1))
     print(f"cap_cmim area part at tt: table {tables.mim.area_f_per_um2:.4g} F/um2, kit {kit:.4g} F/um2")
     within(tables.mim.area_f_per_um2, kit, 0.01)
+
+
+def test_switch_length_reaches_the_decks(write_edited):
+    edited = write_edited(design.DEFAULT, "switch.s2", "length", '"0.5 um"')
+    point = design.load(edited, target.load())
+    plan = devices.sweeps_for(point, ["tt"], others=False)
+    decks = [sweep.deck for part in plan.values() for sweep in part]
+    print(f"devices: {len(decks)} sweeps at tt with S2 0.5 um long")
+    assert devices.switch_geometries(point) == [(120.0, 6, 0.45), (120.0, 6, 0.5)]
+    assert sum(" w=120u l=0.5u ng=6" in deck for deck in decks) == 3
+    assert sum(" w=120u l=0.45u ng=6" in deck for deck in decks) == 3

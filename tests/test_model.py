@@ -33,7 +33,7 @@ def tables(resistance_ohm_um=RESISTANCE_OHM_UM):
                             np.zeros(len(BODIES)), rows * MILLER_F_PER_UM * VOLTS)
     junction = devices.Junction("sg13_hv_nmos", "hand", 120.0, 6, VOLTS,
                                 DRAIN_F_PER_UM * VOLTS, SOURCE_F_PER_UM * VOLTS)
-    return devices.CornerTables("hand", {(120.0, 6): switch}, {(120.0, 6): junction},
+    return devices.CornerTables("hand", {(120.0, 6, 0.45): switch}, {(120.0, 6, 0.45): junction},
                                 devices.Mim("hand", MIM_F_PER_UM2, 0.0), {})
 
 
@@ -260,7 +260,7 @@ def test_garbled_resistance(point):
 def test_switch_off_in_the_table(point):
     print("model: S4 off at its 1.2 V drive, an on-resistance of inf as device_tables writes it")
     corner = tables()
-    corner.switches[(120.0, 6)].resistance[:, VOLTS < 1.25] = math.inf
+    corner.switches[(120.0, 6, 0.45)].resistance[:, VOLTS < 1.25] = math.inf
     with pytest.raises(ModelError, match="must be positive numbers"):
         model.evaluate(point, corner, 2.4, 1.0e-3, 1.0, PARASITICS, SHAPES)
 
@@ -268,7 +268,7 @@ def test_switch_off_in_the_table(point):
 def test_floor_resistances_at_the_output_reached(point):
     print("model: on the floor, the resistances at the VOUT reached, with S1 and S2 steep in VGS")
     corner = tables()
-    switch = corner.switches[(120.0, 6)]
+    switch = corner.switches[(120.0, 6, 0.45)]
     # 40000 ohm um up to VGS 2.55 V and 1714 ohm um from 2.65 V, so that I dR_dead/dVOUT is about 1.8
     switch.resistance[:] = np.interp(VOLTS, [2.55, 2.65], [40000.0, 1714.0])
     terms = model.evaluate(point, corner, 2.4, 1.0e-3, 1.0, PARASITICS, SHAPES).terms
@@ -278,3 +278,27 @@ def test_floor_resistances_at_the_output_reached(point):
           f"table at VGS {drive:.4f} V {table:.2f} ohm")
     assert terms["on_floor"] == 1.0
     assert terms["r_s1_ohm"] == pytest.approx(table, rel=1e-3)
+
+
+def test_operating_points_from_the_specification():
+    points = model.operating_points()
+    print(f"model: operating points {points}")
+    assert points == (
+        ("vout_light", 2.2, 0.1e-3),
+        ("vout_light", 2.6, 0.1e-3),
+        ("vout_heavy, ripple", 2.2, 1.5e-3),
+        ("vout_heavy, ripple", 2.6, 1.5e-3),
+        ("efficiency", 2.4, 1.0e-3),
+        ("efficiency_light", 2.4, 0.1e-3),
+    )
+
+
+@pytest.mark.parametrize("name,message", [
+    ("garbled_iload.toml", "'1x' is not a number"),
+    ("no_load_rows.toml", "no load-bench rows"),
+    ("absent.toml", "cannot be read"),
+])
+def test_operating_points_refused(name, message):
+    print(f"model: operating points from {name}")
+    with pytest.raises(ModelError, match=message):
+        model.operating_points(CASES / "model" / name)

@@ -10,7 +10,7 @@ def test_model_prints_every_term(tmp_path, capsys):
     assert status == 0, output
     assert "device tables: 10 of 10 sweeps run in ngspice, 0 from the cache" in output
     tables = output.split("\n\n")[1:-1]
-    assert len(tables) == len(model.OPERATING_POINTS)
+    assert len(tables) == len(model.operating_points())
     for text in tables:
         names = [line.split()[0] for line in text.splitlines()[3:]]
         assert names == [term[0] for term in model.TERMS], text

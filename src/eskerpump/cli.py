@@ -2,9 +2,8 @@
 
 import argparse
 import sys
-from pathlib import Path
-
 import time
+from pathlib import Path
 
 from eskerpump import design, devices, netlist, openloop, target
 from eskerpump.design import DesignError

@@ -145,8 +145,8 @@ class Sweep:
         return hashlib.sha256(self.deck.encode()).hexdigest()
 
 
-def _instance(entry, width_um, fingers):
-    return (f"XM1 d g s b {entry.name} w={width_um:g}u l={entry.length_um:g}u ng={fingers}")
+def _instance(entry, width_um, fingers, length_um):
+    return f"XM1 d g s b {entry.name} w={width_um:g}u l={length_um:g}u ng={fingers}"
 
 
 def _control(sweep_line, columns):
@@ -165,11 +165,12 @@ def _control(sweep_line, columns):
     ]
 
 
-def _body_sweep(kind, device_name, corner_name, width_um, fingers, limits, kit):
+def _body_sweep(kind, device_name, corner_name, width_um, fingers, length_um, limits, kit):
     """One terminal swept against VSB, the gate's for the channel sweep and the drain's for the Miller sweep."""
     entry = device(device_name)
     corner_entry = corner(corner_name, limits)
     width = width_um or entry.finger_width_um
+    length = length_um or entry.length_um
     s = entry.sign
     swept = grid(entry.volts, entry.step_v)
     bodies = grid(entry.volts - 0.3, entry.body_step_v)
@@ -185,30 +186,31 @@ def _body_sweep(kind, device_name, corner_name, width_um, fingers, limits, kit):
         "VG g 0 0",
         "VS s 0 0",
         "VB b 0 0",
-        _instance(entry, width, fingers),
+        _instance(entry, width, fingers, length),
     ]
     sweep = (f"dc {source} 0 {s * swept[-1]:g} {s * entry.step_v:g} "
              f"vb 0 {-s * bodies[-1]:g} {-s * entry.body_step_v:g}")
-    deck = "\n".join([f"* {kind} sweep of {entry.name}, {width:g} um in {fingers} fingers"]
+    deck = "\n".join([f"* {kind} sweep of {entry.name}, {width:g} um in {fingers} fingers of L {length:g} um"]
                      + lines + _control(sweep, columns))
-    return Sweep(f"{kind}-{width:g}-{fingers}", entry.name, corner_entry.name, deck + "\n", columns,
+    return Sweep(f"{kind}-{width:g}-{fingers}-{length:g}", entry.name, corner_entry.name, deck + "\n", columns,
                  (len(bodies), len(swept)))
 
 
-def channel_sweep(device_name, corner_name, width_um=None, fingers=1, limits=LIMITS, kit=KIT):
+def channel_sweep(device_name, corner_name, width_um=None, fingers=1, length_um=None, limits=LIMITS, kit=KIT):
     """Terminal current and gate capacitances against VGS and VSB at small VDS."""
-    return _body_sweep("channel", device_name, corner_name, width_um, fingers, limits, kit)
+    return _body_sweep("channel", device_name, corner_name, width_um, fingers, length_um, limits, kit)
 
 
-def miller_sweep(device_name, corner_name, width_um=None, fingers=1, limits=LIMITS, kit=KIT):
+def miller_sweep(device_name, corner_name, width_um=None, fingers=1, length_um=None, limits=LIMITS, kit=KIT):
     """Gate-to-drain capacitance of the off device against VDS and VSB."""
-    return _body_sweep("miller", device_name, corner_name, width_um, fingers, limits, kit)
+    return _body_sweep("miller", device_name, corner_name, width_um, fingers, length_um, limits, kit)
 
 
-def junction_sweep(device_name, corner_name, width_um, fingers, limits=LIMITS, kit=KIT):
+def junction_sweep(device_name, corner_name, width_um, fingers, length_um=None, limits=LIMITS, kit=KIT):
     """Drain and source junction capacitance of the off device against reverse bias."""
     entry = device(device_name)
     corner_entry = corner(corner_name, limits)
+    length = length_um or entry.length_um
     s = entry.sign
     biases = grid(entry.volts, entry.step_v)
     op = f"@n.xm1.n{entry.name}"
@@ -218,12 +220,12 @@ def junction_sweep(device_name, corner_name, width_um, fingers, limits=LIMITS, k
         "VG g 0 0",
         "VS s 0 0",
         "VB b 0 0",
-        _instance(entry, width_um, fingers),
+        _instance(entry, width_um, fingers, length),
     ]
     sweep = f"dc vb 0 {-s * biases[-1]:g} {-s * entry.step_v:g}"
-    deck = "\n".join([f"* junction sweep of {entry.name}, {width_um:g} um in {fingers} fingers"]
+    deck = "\n".join([f"* junction sweep of {entry.name}, {width_um:g} um in {fingers} fingers of L {length:g} um"]
                      + lines + _control(sweep, columns))
-    return Sweep(f"junction-{width_um:g}-{fingers}", entry.name, corner_entry.name, deck + "\n",
+    return Sweep(f"junction-{width_um:g}-{fingers}-{length:g}", entry.name, corner_entry.name, deck + "\n",
                  columns, (len(biases),))
 
 
@@ -465,49 +467,63 @@ class CornerTables:
     others: dict
 
 
+def geometry(switch):
+    """Key of a switch's tables: width, fingers and length."""
+    return (switch.width_um, switch.fingers, switch.length_um)
+
+
 def switch_geometries(design):
-    return sorted({(switch.width_um, switch.fingers) for switch in design.switches.values()})
+    return sorted({geometry(switch) for switch in design.switches.values()})
+
+
+def _switch_sweeps(corner_name, shape, limits, kit):
+    width, fingers, length = shape
+    common = {"width_um": width, "fingers": fingers, "length_um": length, "limits": limits, "kit": kit}
+    return (channel_sweep("sg13_hv_nmos", corner_name, **common),
+            miller_sweep("sg13_hv_nmos", corner_name, **common),
+            junction_sweep("sg13_hv_nmos", corner_name, **common))
+
+
+def _other_sweeps(corner_name, entry, limits, kit):
+    common = {"width_um": entry.finger_width_um, "fingers": 1, "limits": limits, "kit": kit}
+    return (channel_sweep(entry.name, corner_name, **common), miller_sweep(entry.name, corner_name, **common))
 
 
 def sweeps_for(design, corner_names, limits=LIMITS, kit=KIT, others=True):
-    sweeps = []
+    """Every sweep of the design point's switches, the MIM units and the other devices, by corner and part."""
+    plan = {}
     for name in corner_names:
-        for width, fingers in switch_geometries(design):
-            sweeps.append(channel_sweep("sg13_hv_nmos", name, width, fingers, limits, kit))
-            sweeps.append(miller_sweep("sg13_hv_nmos", name, width, fingers, limits, kit))
-            sweeps.append(junction_sweep("sg13_hv_nmos", name, width, fingers, limits, kit))
-        sweeps.append(mim_sweep(name, limits=limits, kit=kit))
+        plan[(name, "mim")] = (mim_sweep(name, limits=limits, kit=kit),)
+        for shape in switch_geometries(design):
+            plan[(name, shape)] = _switch_sweeps(name, shape, limits, kit)
         if others:
             for other, entry in DEVICES.items():
                 if other != "sg13_hv_nmos":
-                    sweeps.append(channel_sweep(other, name, entry.finger_width_um, 1, limits, kit))
-                    sweeps.append(miller_sweep(other, name, entry.finger_width_um, 1, limits, kit))
-    return sweeps
+                    plan[(name, other)] = _other_sweeps(name, entry, limits, kit)
+    return plan
 
 
 def load(design, corner_names, build=BUILD, limits=LIMITS, kit=KIT, workers=None, others=True):
     """Tables of every corner named, made by ngspice where the cache does not hold them."""
-    sweeps = sweeps_for(design, corner_names, limits, kit, others)
+    plan = sweeps_for(design, corner_names, limits, kit, others)
+    sweeps = [sweep for part in plan.values() for sweep in part]
     tables, ran = simulate_all(sweeps, build, kit, workers)
-    by_key = {(sweep.corner, sweep.device, sweep.kind): table for sweep, table in zip(sweeps, tables)}
+    made = iter(tables)
+    read = {key: [next(made) for _ in part] for key, part in plan.items()}
     result = {}
     for name in corner_names:
         switches, junctions = {}, {}
-        for width, fingers in switch_geometries(design):
-            shape = f"{width:g}-{fingers}"
-            switches[(width, fingers)] = device_tables(
-                by_key[(name, "sg13_hv_nmos", f"channel-{shape}")], by_key[(name, "sg13_hv_nmos", f"miller-{shape}")],
-                "sg13_hv_nmos", name, width, fingers)
-            junctions[(width, fingers)] = junction_tables(
-                by_key[(name, "sg13_hv_nmos", f"junction-{shape}")], "sg13_hv_nmos", name, width, fingers)
-        mim = mim_tables(by_key[(name, "cap_cmim", "mim")], name)
+        for shape in switch_geometries(design):
+            channel, miller, junction = read[(name, shape)]
+            width, fingers, _ = shape
+            switches[shape] = device_tables(channel, miller, "sg13_hv_nmos", name, width, fingers)
+            junctions[shape] = junction_tables(junction, "sg13_hv_nmos", name, width, fingers)
+        mim = mim_tables(read[(name, "mim")][0], name)
         other_tables = {}
         if others:
             for other, entry in DEVICES.items():
                 if other != "sg13_hv_nmos":
-                    shape = f"{entry.finger_width_um:g}-1"
-                    other_tables[other] = device_tables(
-                        by_key[(name, other, f"channel-{shape}")], by_key[(name, other, f"miller-{shape}")],
-                        other, name, entry.finger_width_um, 1)
+                    channel, miller = read[(name, other)]
+                    other_tables[other] = device_tables(channel, miller, other, name, entry.finger_width_um, 1)
         result[name] = CornerTables(name, switches, junctions, mim, other_tables)
     return result, ran, len(sweeps)

@@ -3,10 +3,13 @@
 import math
 import os
 import re
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from eskerpump import devices
 
 
 # The plan's VDRV and the clamp of VP above VIN (section "Gate drive")
@@ -23,14 +26,8 @@ VOUT_WORTH = 0.5
 FLOOR_STEPS = 40
 RIPPLE_POINTS = 400
 SWITCHES = ("s1", "s2", "s3", "s4")
-OPERATING_POINTS = (
-    ("efficiency", 2.4, 1.0e-3),
-    ("efficiency_light", 2.4, 0.1e-3),
-    ("vout_heavy, ripple", 2.2, 1.5e-3),
-    ("vout_heavy, ripple", 2.6, 1.5e-3),
-    ("vout_light", 2.2, 0.1e-3),
-    ("vout_light", 2.6, 0.1e-3),
-)
+# SPICE scale letters that the specification's loads use
+SCALES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 
 
 class ModelError(ValueError):
@@ -198,7 +195,7 @@ def evaluate(design, tables, vin, load, vout_target, parasitics, shapes):
     c_out = mim.capacitance_f(design.output.side_um, design.output.units)
 
     def switch_tables(name):
-        return tables.switches[(design.switches[name].width_um, design.switches[name].fingers)]
+        return tables.switches[devices.geometry(design.switches[name])]
 
     def resistances(vout):
         drive = drives(vin, vout)
@@ -280,8 +277,8 @@ def evaluate(design, tables, vin, load, vout_target, parasitics, shapes):
 
     # junctions of the switch nodes and the flying capacitor's bottom plate
     def junction(name, terminal, low, high):
-        geometry = (design.switches[name].width_um, design.switches[name].fingers)
-        return tables.junctions[geometry].charge_c_per_um(terminal, low, high) * design.switches[name].width_um
+        charge = tables.junctions[devices.geometry(design.switches[name])].charge_c_per_um(terminal, low, high)
+        return charge * design.switches[name].width_um
 
     top_node = junction("s1", "source", vout, vin) + junction("s2", "drain", vout, vin)
     bottom_node = junction("s3", "drain", 0.0, vout) + junction("s4", "drain", 0.0, vout)
@@ -398,8 +395,40 @@ def table(results, corner_names):
     return "\n".join(lines)
 
 
-def run(design, target, corner_tables, parasitics=None, shapes=None, points=OPERATING_POINTS):
+def spice_number(text, where):
+    match = re.fullmatch(r"\s*([+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?)([a-z]?)\s*", str(text))
+    if not match or match.group(2) not in SCALES:
+        raise ModelError(f"{where}: {text!r} is not a number with an optional scale letter m, u or n")
+    return float(match.group(1)) * SCALES[match.group(2)]
+
+
+def operating_points(limits=devices.LIMITS):
+    """(rows, VIN, load) of every load-bench row of the converter in the specification, in its order."""
+    try:
+        with open(limits, "rb") as file:
+            data = tomllib.load(file)
+    except (OSError, tomllib.TOMLDecodeError) as exception:
+        raise ModelError(f"limits {limits}: cannot be read ({exception})") from None
+    points = {}
+    for row in data.get("spec", []):
+        at = row.get("at", {})
+        if row.get("cell") != "esk_conv" or not str(row.get("figure", "")).startswith("load."):
+            continue
+        if "vdd" not in at or "iload" not in at:
+            raise ModelError(f"limits {limits}: row {row.get('name')} gives no vdd or iload")
+        vdds = at["vdd"] if isinstance(at["vdd"], list) else [at["vdd"]]
+        load = spice_number(at["iload"], f"limits {limits}, row {row.get('name')}, iload")
+        for vdd in vdds:
+            vin = spice_number(vdd, f"limits {limits}, row {row.get('name')}, vdd")
+            points.setdefault((vin, load), []).append(row["name"])
+    if not points:
+        raise ModelError(f"limits {limits}: no load-bench rows of esk_conv")
+    return tuple((", ".join(names), vin, load) for (vin, load), names in points.items())
+
+
+def run(design, target, corner_tables, parasitics=None, shapes=None, points=None):
     """Model results at every operating point and corner: {(row, vin, load): {corner: Result}}."""
+    points = points or operating_points()
     parasitics = parasitics or read_parasitics()
     shapes = shapes or outlines(design)
     results = {}
