@@ -296,7 +296,7 @@ def test_operating_points_from_the_specification():
 @pytest.mark.parametrize("name,message", [
     ("garbled_iload.toml", "'1x' is not a number"),
     ("no_load_rows.toml", "no load-bench rows"),
-    ("absent.toml", "cannot be read"),
+    ("absent.toml", "file not found"),
 ])
 def test_operating_points_refused(name, message):
     print(f"model: operating points from {name}")

@@ -5,14 +5,13 @@ import math
 import os
 import shutil
 import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from eskerpump.target import REPOSITORY, check_kit, shown
+from eskerpump.target import REPOSITORY, check_kit, read_toml, shown
 
 LIMITS = REPOSITORY / "signoff" / "eskerpump.limits.toml"
 BUILD = REPOSITORY / "build" / "devices"
@@ -58,11 +57,7 @@ class Corner:
 
 def corners(path=LIMITS):
     """Corners of the specification, in the order the limits file names them."""
-    try:
-        with open(path, "rb") as file:
-            data = tomllib.load(file)
-    except (OSError, tomllib.TOMLDecodeError) as exception:
-        raise DeviceError(f"limits {shown(path)}: cannot be read ({exception})") from None
+    data = read_toml(path, DeviceError, "limits")
     found = {}
     for entry in data.get("corner", []):
         try:

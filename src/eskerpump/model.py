@@ -3,13 +3,13 @@
 import math
 import os
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from eskerpump import devices
+from eskerpump.target import read_toml
 
 
 # The plan's VDRV and the clamp of VP above VIN (section "Gate drive")
@@ -404,11 +404,7 @@ def spice_number(text, where):
 
 def operating_points(limits=devices.LIMITS):
     """(rows, VIN, load) of every load-bench row of the converter in the specification, in its order."""
-    try:
-        with open(limits, "rb") as file:
-            data = tomllib.load(file)
-    except (OSError, tomllib.TOMLDecodeError) as exception:
-        raise ModelError(f"limits {limits}: cannot be read ({exception})") from None
+    data = read_toml(limits, ModelError, "limits")
     points = {}
     for row in data.get("spec", []):
         at = row.get("at", {})
