@@ -6,7 +6,7 @@ PYTHON = $(VENV)/bin/python
 # fault runs make) builds from its own files and not from the editable install.
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all build model test signoff clean
+.PHONY: all build model check-model test signoff clean
 
 all: build
 
@@ -20,6 +20,9 @@ build: $(VENV)/installed
 
 model: $(VENV)/installed
 	$(PYTHON) -m eskerpump model
+
+check-model: $(VENV)/installed
+	$(PYTHON) -m eskerpump check-model
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q

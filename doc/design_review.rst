@@ -4,8 +4,10 @@ Design review
 This page is the project's record of what the reviews of the plan found. The first
 review is "Design review of the first plan", with findings R1 to R12. The second review
 found cases S1 and S2 by reading the plan and simulated nothing. The third is "Review of
-the second plan", with findings T1 to T5. For each finding you get the case that fails,
-its severity and the fix that the plan now carries. The last column names the test or
+the second plan", with findings T1 to T5. The fourth, "Review of the model's output
+solution", looked at a change to the converter model before it was built, with findings
+M1 to M6. For each finding you get the case that fails, its severity and the fix that
+the plan or the model now carries. The last column names the test or
 run that covers the finding in this release, or else the step of the plan (section
 "Order of work") that will cover it.
 
@@ -33,8 +35,10 @@ run that covers the finding in this release, or else the step of the plan (secti
        configuration, run at every corner and both VIN with the plan's drive, and by
        its record over three drive choices on the page "Open-loop phase bench". The
        model of the page "Converter model" predicts ripple and R_eff,full at every corner
-       from ngspice device tables. Its agreement with ngspice comes with the rest of
-       step 2, and steps 6 and 7 bring the binding rows.
+       from ngspice device tables, and ``make check-model`` holds it to ngspice on a
+       fast-limit sizing, a slow-limit sizing and the design point, where the ripple at
+       ff_cold, VIN 2.6 V and 1.5 mA agrees within 1.7 %. Steps 6 and 7 bring the binding
+       rows.
    * - R2 MIM area cap of the kit
      - The kit's deck with its recommended rules flagged MIM.gR on 36 units of 75 x 75 um
        (202,500 um2) and passed 30 units (168,750 um2), while the plan's Cout of 250 to
@@ -135,8 +139,11 @@ run that covers the finding in this release, or else the step of the plan (secti
      - Compare each limit on its own in ``make check-model``, against a run with
        negligible switch resistance for the slow limit and one with a very large Cf for
        the fast limit, on a slow-limit and a fast-limit sizing.
-     - Not covered yet. Step 2 brings the per-limit comparisons, held open by the
-       pending rows release:model:agreement and release:fault:swap_ssl_fsl.
+     - ``make check-model``, which compares each limit term alone on all three sizings
+       (runs with wider switches or larger Cf, on ten times Cout), and the fault
+       swap_ssl_fsl in the sign-off configuration, which the sign-off's faults check
+       catches on those comparisons (page "Converter model", section "Agreement with
+       ngspice").
    * - R11 Pattern row never at the lowest output
      - At tt, VIN 2.2 V and 1.5 mA the loop holds VOUT near 1.0 V, so the pattern Monte
        Carlo never runs the macro close to the 0.95 V floor.
@@ -238,9 +245,11 @@ run that covers the finding in this release, or else the step of the plan (secti
      - Switch each gate between its domain's low side and a DC rail at its planned drive,
        weight each rail's energy by its input cost per coulomb, and check the model's
        gate term once against the rail's delivered charge.
-     - Not covered yet. Step 2 (model agreement) brings the rail-driven comparison, held
-       open by the pending row release:model:agreement. The open-loop bench prints no
-       efficiency, so its ideal sources mislead no loss figure.
+     - ``make check-model``. Its bench switches each gate between its low side and a DC
+       rail, with S1 and S3 on bootstraps topped up from VP and VIN, weights each rail's
+       charge by its cost, and compares the model's gate charge of each switch with the
+       rail's at the design point. The open-loop bench prints no efficiency, so its ideal
+       sources mislead no loss figure.
    * - T4 CI time on the serial path and on 2 cores
      - 335 core-minutes end in 42 minutes on 8 cores only if everything runs at once.
        The serial path of install, build, pytest, DRC, LVS and extraction before the
@@ -266,3 +275,64 @@ run that covers the finding in this release, or else the step of the plan (secti
        phase_reff_dead, and the hand calculation holds it to (t_ON + t_DEAD) / (2 Cf) in
        ``tests/test_phase_bench.py``. The sizing constraint comes with step 3, held open by
        release:tool:optimiser.
+
+.. list-table:: Findings of the review of the model's output solution
+   :header-rows: 1
+   :widths: 14 30 8 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1 The t_DEAD floor keeps the old relation
+     - At ss_hot, VIN 2.2 V and 1.5 mA, on the floor, the off-time relation gave 76.9 ohm
+       and 0.985 V, the steady state with S2's return 68.6 ohm and 0.997 V, so VOUT read
+       12 mV low on vout_heavy and jumped where the loop met the floor.
+     - high
+     - Find VOUT on the floor with the same steady state.
+     - The model solves the floor and a fixed t_OFF with the steady state, and
+       ``tests/test_model.py`` holds the loop 1 ps either side of t_DEAD to a second
+       calculation of it.
+   * - M2 S1's bootstrap charge also ends in VOUT
+     - The plan tops S1's bootstrap up from VP while CT = VOUT, so that charge reaches
+       VOUT through S2. With both returns the steady state gave 114.9 ohm for the slow
+       sizing, 21 % below the proposal's 139.5 ohm, and the efficiency missed about
+       71 uW of credit at the design point.
+     - medium
+     - Give each drive the part of its charge that ends in VOUT and feed it to both the
+       stage current and the efficiency.
+     - Each drive carries that part, all of it for S1 and S2. The agreement bench runs
+       S1 and S3 on bootstraps topped up through ideal diodes, and the slow sizing then
+       agrees within 1.6 %.
+   * - M3 The measured droop includes switch charge
+     - With the design point's switches four times wider the run at the real Cout read
+       226.8 ohm, and the steady state explains 12 of the 29 ohm. VOUT stepped down 19 mV
+       at turn-off, and the gap grew with width.
+     - medium
+     - Add the turn-off charge of S2 and S3 as a step at the start of t_OFF, or compare
+       the wide run at the real Cout.
+     - Not built. The per-limit runs use ten times Cout, where the step shrinks tenfold,
+       and the page "Converter model" names the missing charge among the model's known
+       errors.
+   * - M4 The swap fault tests only a printout
+     - With the steady state R_eff, t_OFF and efficiency no longer used the two terms, so
+       the fault would be caught while the solver went untested.
+     - medium
+     - Derive the solver's Cf and R_A + R_B from the two terms.
+     - The model takes Cf as t_ON / (4 R_SSL,full) and R_A + R_B as 4 R_FSL,full.
+   * - M5 The loop holds the mean, the comparator sees the low point
+     - The ff_cold, 2.6 V, 1.5 mA run has its low point 35.8 mV below its mean, and at
+       0.1 mA there a t_OFF of 168 ns droops 76 mV, so the droop comparator would end
+       every t_OFF.
+     - medium
+     - Report VOUT's low point and let the comparator set t_OFF where it trips.
+     - Partly. The model prints vout_low_v. The comparator's part of the loop comes with
+       step 5 (control).
+   * - M6 The runs of ten times Cout start from the old relation
+     - A cached run of ten times Cout drifted 0.43 mV between its half windows, about
+       1.7 mV of remaining bias, and the drift limit admits about 4 %.
+     - low
+     - Start each run from the solver's state.
+     - Every run starts from the model's steady state, with the returned charge where
+       the run's gates return it.

@@ -3,9 +3,11 @@ Converter model
 
 ``eskerpump model`` predicts the output resistance, losses, efficiency and ripple of the
 two-phase 2:1 converter for a design point at every corner of the specification. It
-reads the kit's devices from ngspice operating points made in the same run and
-evaluates closed-form equations over them. You use it to size the power stage before
-any transient simulation, and the sizing study searches with it.
+reads the kit's devices from ngspice operating points made in the same run and solves
+the periodic steady state of a linear model of the stage over them. You use it to size
+the power stage before any transient simulation, and the sizing study searches with it.
+``make check-model`` holds it to ngspice on three sizings (section "Agreement with
+ngspice").
 
 Running it
 ----------
@@ -139,7 +141,7 @@ VDRV = 1.2 V and VP = VIN + VDRV.
      - VDS off
      - VSB off
      - Cost per C
-     - Returned
+     - Into VOUT
    * - S1
      - VP, bootstrap
      - VP - VOUT
@@ -147,7 +149,7 @@ VDRV = 1.2 V and VP = VIN + VDRV.
      - VIN - VOUT
      - VOUT
      - 2
-     - 0
+     - all
    * - S2
      - VP
      - VP - VOUT
@@ -155,7 +157,7 @@ VDRV = 1.2 V and VP = VIN + VDRV.
      - VIN - VOUT
      - VOUT
      - 2
-     - 0.5
+     - all
    * - S3
      - VIN, bootstrap
      - VIN
@@ -163,7 +165,7 @@ VDRV = 1.2 V and VP = VIN + VDRV.
      - VOUT
      - 0
      - 1
-     - 0
+     - none
    * - S4
      - VDRV
      - VDRV
@@ -171,11 +173,14 @@ VDRV = 1.2 V and VP = VIN + VDRV.
      - VOUT
      - 0
      - 1
-     - 0
+     - none
 
 The cost is the charge drawn from VIN for each coulomb that the rail delivers. VDRV is a
-linear regulator from VIN, and VP comes from a VIN + VDRV pump. S2's driver returns its
-gate charge into VOUT, where a coulomb saves half a coulomb from VIN.
+linear regulator from VIN, and VP comes from a VIN + VDRV pump. S2's driver discharges
+its gate into VOUT, and S1's bootstrap is topped up from VP while CT = VOUT, so that
+charge also flows on into VOUT through S2. In VOUT a coulomb saves half a coulomb from
+VIN, and it lowers the current that the stage itself must carry. S3's bootstrap is
+topped up while CB = 0, so its charge goes to ground.
 
 Equations
 ---------
@@ -198,10 +203,14 @@ width.
    * - both
      - R_eff,full = R_SSL,full (1 - ab) / ((1 - a)(1 - b)), with a = exp(-t_ON / (R_A Cf))
        and b = exp(-t_ON / (R_B Cf))
-   * - off time
-     - R_eff = (1 + t_OFF / t_ON) R_eff,full
+   * - output
+     - mean VOUT of the periodic steady state below, at load I - I_return
+   * - returned current
+     - I_return = 2 f (Q_S1 + Q_S2)
+   * - output resistance
+     - R_eff = (VIN/2 - mean VOUT) / I
    * - loop
-     - t_OFF = t_ON ((VIN/2 - VOUT) / (I R_eff,full) - 1), at least t_DEAD
+     - t_OFF where the mean VOUT meets the target, at least t_DEAD
    * - rate
      - f = 1 / (2 (t_ON + t_OFF))
 
@@ -210,12 +219,30 @@ Per state, Cf passes the packet q = Cf (1 - a)(1 - b)(VIN - 2 VOUT) / (1 - ab). 
 states settle, a and b go to 0 and R_eff,full to the slow limit. Where neither does, it
 goes to the fast limit. Between them the packets are partly settled.
 
-The off-time relation is equation (1) of "A High-Efficiency Hybrid Resonant Converter
-with 2:1 Conversion Ratio and Inductor Bypass for Loss Reduction", Section III. In this
-model it holds exactly, because t_OFF only stretches the period while a and b depend on
-t_ON alone. Where the loop's t_OFF would fall below t_DEAD, the loop sits at the floor
-and VOUT falls to VIN/2 - I R_eff(t_DEAD). The model finds that VOUT by bisection, with
-the switches' drive and VSB read again at each trial VOUT.
+The output comes from a linear model of both phases with three states, the two flying
+capacitors and VOUT on Cout. In t_ON one phase's Cf lies in series between VIN and VOUT
+through R_A, the other's in parallel with VOUT through R_B, and the load draws
+I - I_return from Cout. In t_OFF every switch is open and Cout alone carries the load.
+The phases then swap. The model solves the periodic steady state exactly, with the
+matrix exponential of the t_ON system from its eigenvalues (one of them is zero, for
+the charge that the three capacitors share), and takes the mean of VOUT over the half
+period. It takes Cf back as t_ON / (4 R_SSL,full) and R_A + R_B as 4 R_FSL,full, so the
+solution rests on the two limit terms.
+
+As Cout grows this mean follows the off-time relation R_eff = (1 + t_OFF / t_ON)
+R_eff,full, equation (1) of "A High-Efficiency Hybrid Resonant Converter with 2:1
+Conversion Ratio and Inductor Bypass for Loss Reduction", Section III, which the tests
+hold within 0.1 % at Cout = 1 mF. With the design point's 200 pF the mean lies below the
+level that each transfer sets, because Cout droops through t_OFF. At 1 mA and tt VOUT
+ends t_OFF 22 mV below its mean (vout_low_v in ``make model``). The printed r_ssl_ohm and
+r_fsl_ohm are the relation applied to each limit term alone.
+
+The loop finds t_OFF by bracketing and the Illinois method, at the target VOUT. Where even
+t_DEAD leaves the mean VOUT below the target, the loop sits at the floor and the model
+finds the VOUT that the stage reaches there, with the switches' drive, their VSB and the
+returned gate charge read again at each trial VOUT. With a fixed t_OFF
+(``evaluate(..., t_off=...)``) the model finds VOUT in the same way, which is how the
+agreement check and the open-loop record use it.
 
 Both phases deliver their packets in the same t_ON, with currents that fall as
 exp(-t/(R_A Cf)) and exp(-t/(R_B Cf)), and in t_OFF the output capacitor alone carries the
@@ -233,7 +260,7 @@ slow limit it tends to 2q / Cout. The plan's formula (2 Cf,total (VIN/2 - VOUT) 
      - I (VIN/2 - VOUT), which is I^2 R_eff at the loop's t_OFF. It holds the charge
        sharing and the switches' conduction together.
    * - gate, each switch
-     - 2 Q_g f VIN (cost - returned), for the switch in both phases
+     - 2 Q_g f VIN (cost - 0.5 for a switch whose charge ends in VOUT), for the switch in both phases
    * - junction
      - f VIN (Q_CT + Q_CB)
    * - bottom plate
@@ -252,6 +279,8 @@ style of the kit's Magic extraction rules, over the bottom plate as the capacito
 generator draws it.
 
 The efficiency is VOUT I over the input power VIN I / 2 plus every loss but conduction.
+Counting the returned charge at half a coulomb in the gate term is the same as letting
+the stage carry I - I_return, so nothing is counted twice.
 
 The MIM area sums the units of both flying capacitors and the output capacitor. The
 total area adds the outlines of the three banks and of the eight switches as their
@@ -274,35 +303,41 @@ checkout with every table made by ngspice in that run.
      - ff_cold
      - ff_hot
    * - efficiency at 1 mA, VIN 2.4 V
-     - 49.7 %
-     - 48.9 %
-     - 48.0 %
-     - 50.5 %
-     - 49.8 %
+     - 52.3 %
+     - 51.7 %
+     - 51.0 %
+     - 53.0 %
+     - 52.4 %
    * - switching rate there
-     - 48.7 MHz
-     - 53.7 MHz
-     - 56.2 MHz
-     - 43.8 MHz
-     - 45.6 MHz
+     - 46.4 MHz
+     - 50.7 MHz
+     - 52.6 MHz
+     - 42.1 MHz
+     - 43.5 MHz
    * - gate loss of all eight switches there
-     - 695 uW
-     - 724 uW
-     - 761 uW
-     - 664 uW
-     - 691 uW
+     - 595 uW
+     - 614 uW
+     - 640 uW
+     - 573 uW
+     - 592 uW
+   * - gate current returned into VOUT there
+     - 114 uA
+     - 118 uA
+     - 122 uA
+     - 109 uA
+     - 112 uA
    * - R_eff at t_DEAD, VIN 2.2 V, 1.5 mA
-     - 66.4 ohm
-     - 73.1 ohm
-     - 76.9 ohm
-     - 59.6 ohm
-     - 62.4 ohm
-   * - VOUT there
-     - 1.000 V
-     - 0.990 V
-     - 0.985 V
-     - 1.000 V
-     - 1.000 V
+     - 51.1 ohm
+     - 56.5 ohm
+     - 60.9 ohm
+     - 44.5 ohm
+     - 47.8 ohm
+   * - loop's t_OFF there
+     - 1.13 ns
+     - 0.83 ns
+     - 0.63 ns
+     - 1.56 ns
+     - 1.35 ns
    * - ripple at 1.5 mA, VIN 2.6 V
      - 61.1 mV
      - 62.2 mV
@@ -312,8 +347,15 @@ checkout with every table made by ngspice in that run.
 
 The design point is the plan's hand-set starting point, and it misses two rows by the
 model. Efficiency at 1 mA stays below 55 % at every corner, because gate drive alone
-takes 0.66 to 0.76 mW, as the plan's second review found (T1). Ripple at VIN 2.6 V passes
-60 mV at tt, ss_cold and ff_cold. The sizing study takes both.
+takes 0.57 to 0.64 mW after the returned charge, as the plan's second review found (T1).
+Ripple at VIN 2.6 V passes 60 mV at tt, ss_cold and ff_cold. The sizing study takes both.
+At VIN 2.2 V and 1.5 mA the loop no longer sits on the t_DEAD floor at any corner,
+because S1's and S2's returned gate charge, about 18 % of the load there, lightens the
+stage.
+
+At 0.1 mA the gate charge returned at the t_DEAD rate would exceed the load, so
+r_dead_ohm reads negative at the light-load points. It is the resistance that the
+definition gives, and only the 1.5 mA points use it.
 
 The MIM area is 150,683 um2 and the total area of banks and switches 168,050 um2.
 
@@ -361,6 +403,336 @@ at tt and 2.4 V on the gate gave 49.8 fF of source overlap capacitance for six s
 20 um fingers and 37.75 fF for one 120 um device of 6 fingers (one-device decks, not
 kept). Tables of a single finger read the two gate charges above 15.7 % and 9.9 % high.
 
+Agreement with ngspice
+----------------------
+
+::
+
+    make check-model
+
+``eskerpump check-model`` runs the power stage in ngspice on the sizings of
+``tests/cases/sizings/``, evaluates the model at the same fixed t_ON and t_OFF, and
+compares the two. It prints each ngspice run as it ends, each comparison with ``ok`` or
+``MISS``, the speed record, and the model beside the open-loop record. It exits with 1 if
+any comparison lies more than 15 % from ngspice, and with 2 if a run fails, prints a
+garbled or missing figure, or has not settled.
+
+The bench
+~~~~~~~~~
+
+Each run is a deck made from ``src/eskerpump/templates/agreement.sp.j2``. It holds two
+phases of the sizing's ``esk_phase`` netlist from the same generator as
+``netlist/esk_phase.spice``, the output bank, a constant load and the flying
+capacitors' bottom plates from the drawn outline and the kit's Metal5 rules. Ideal
+switches of 100 ohm move each gate between its domain's low side and its rail at the
+plan's drive. S1 and S3 run from 100 pF bootstrap capacitors topped up through ideal
+diodes, S1's from VP and S3's from a VIN rail of its own, S2 from VP and S4 from VDRV.
+A sense source in each rail gives the charge that it delivers, and the efficiency is
+VOUT I over VIN times the charge drawn from VIN plus each rail's charge at its cost per
+coulomb. The net energy of an ideal source on a gate is not used, as the plan's second
+review (T3) requires. The model's efficiency in these comparisons leaves out the
+control allowance, which the bench does not hold.
+
+Each run starts from the model's steady state, settles for 30 periods and measures 10.
+The mean VOUT of the window's two halves must agree within 1 % of VIN/2 - VOUT, or the
+check refuses the run as unsettled. ngspice runs each deck in its own folder under
+``build/compare/`` with one thread, and keeps the figures under a key of the deck, the
+kit's model files and the OSDI list. A later run of the same deck, as in the sign-off's
+copy for the swap fault, reads them from there.
+
+The runs of one limit change the sizing. For the slow limit the switches are ``wide``
+times wider, and for the fast limit Cf is ``large`` times larger. Both then run on ten
+times Cout, since the limit terms take VOUT as fixed, with every rail and low side held
+against ground so that no gate charge enters the stage, and without the bottom plate,
+which at fifty times Cf would take a third of the load.
+
+.. list-table:: Sizings and points, each at VIN 2.4 V, 1 mA and t_ON 3 ns
+   :header-rows: 1
+   :widths: 20 26 12 12 10 10 10
+
+   * - Sizing
+     - Switches
+     - Cf
+     - t_OFF
+     - wide
+     - large
+     - Corners
+   * - slow
+     - 120 um, 6 fingers
+     - 6 pF
+     - 1 ns
+     - 1
+     - 50
+     - tt
+   * - fast
+     - 20 um, 1 finger
+     - 30 pF
+     - 1 ns
+     - 20
+     - 10
+     - tt
+   * - design point
+     - the committed one, 120 um
+     - 13 pF
+     - 7.3 ns
+     - 4
+     - 50
+     - all five
+
+The design point also runs at ff_cold, VIN 2.6 V, 1.5 mA and t_OFF 8.4 ns, where the
+ripple row binds, and its gate charges are compared at tt.
+
+Results
+~~~~~~~
+
+The figures below come from ``make check-model`` in the CI run of section "Cost in CI".
+The deviation is the model's, as a part of the ngspice figure.
+
+.. list-table:: The model against ngspice
+   :header-rows: 1
+   :widths: 26 30 15 15 14
+
+   * - Point
+     - Comparison
+     - Model
+     - ngspice
+     - Model off by
+   * - slow
+     - efficiency
+     - 38.84 %
+     - 36.93 %
+     - +5.2 %
+   * - slow
+     - output resistance
+     - 116.3 ohm
+     - 118.2 ohm
+     - -1.6 %
+   * - slow
+     - slow-limit term alone
+     - 166.4 ohm
+     - 166.4 ohm
+     - 0.0 %
+   * - slow
+     - fast-limit term alone
+     - 29.74 ohm
+     - 29.63 ohm
+     - +0.4 %
+   * - fast
+     - efficiency
+     - 66.36 %
+     - 66.63 %
+     - -0.4 %
+   * - fast
+     - output resistance
+     - 165.9 ohm
+     - 155.5 ohm
+     - +6.7 %
+   * - fast
+     - slow-limit term alone
+     - 33.28 ohm
+     - 35.85 ohm
+     - -7.2 %
+   * - fast
+     - fast-limit term alone
+     - 173.3 ohm
+     - 168.3 ohm
+     - +3.0 %
+   * - design point, tt
+     - efficiency
+     - 54.93 %
+     - 52.69 %
+     - +4.2 %
+   * - design point, tt
+     - output resistance
+     - 190.0 ohm
+     - 196.4 ohm
+     - -3.3 %
+   * - design point, tt
+     - slow-limit term alone
+     - 197.7 ohm
+     - 203.8 ohm
+     - -3.0 %
+   * - design point, tt
+     - fast-limit term alone
+     - 75.81 ohm
+     - 74.63 ohm
+     - +1.6 %
+   * - design point, tt
+     - S1 gate charge per turn-on
+     - 0.6081 pC
+     - 0.6063 pC
+     - +0.3 %
+   * - design point, tt
+     - S2 gate charge per turn-on
+     - 0.6069 pC
+     - 0.6279 pC
+     - -3.3 %
+   * - design point, tt
+     - S3 gate charge per turn-on
+     - 0.5842 pC
+     - 0.6418 pC
+     - -9.0 %
+   * - design point, tt
+     - S4 gate charge per turn-on
+     - 0.2501 pC
+     - 0.2717 pC
+     - -8.0 %
+   * - design point, ss_cold
+     - efficiency
+     - 54.68 %
+     - 52.44 %
+     - +4.3 %
+   * - design point, ss_cold
+     - output resistance
+     - 210.4 ohm
+     - 217.0 ohm
+     - -3.1 %
+   * - design point, ss_hot
+     - efficiency
+     - 54.03 %
+     - 52.15 %
+     - +3.6 %
+   * - design point, ss_hot
+     - output resistance
+     - 219.5 ohm
+     - 224.9 ohm
+     - -2.4 %
+   * - design point, ff_cold
+     - efficiency
+     - 55.06 %
+     - 53.57 %
+     - +2.8 %
+   * - design point, ff_cold
+     - output resistance
+     - 169.6 ohm
+     - 175.7 ohm
+     - -3.5 %
+   * - design point, ff_hot
+     - efficiency
+     - 54.62 %
+     - 53.06 %
+     - +2.9 %
+   * - design point, ff_hot
+     - output resistance
+     - 176.3 ohm
+     - 181.6 ohm
+     - -2.9 %
+   * - design point, ff_cold, 2.6 V
+     - efficiency
+     - 56.38 %
+     - 54.51 %
+     - +3.4 %
+   * - design point, ff_cold, 2.6 V
+     - output resistance
+     - 197.2 ohm
+     - 201.1 ohm
+     - -2.0 %
+   * - design point, ff_cold, 2.6 V
+     - ripple
+     - 64.35 mV
+     - 63.26 mV
+     - +1.7 %
+
+All 27 comparisons lie within 15 %. The model reads the efficiency 2.8 % to 5.2 % high
+at every point but the fast sizing. S3's and S4's gate charge read 8 % to 9 % low. The
+pair CT and CB floats in t_OFF on the charge that the switches return at turn-off, so
+S3 and S4 turn on against other drain voltages than the model's VOUT and 0. In the
+first hand-made deck of this bench (not kept) CB stood at 1.69 V when S4 turned on.
+
+The swap fault
+~~~~~~~~~~~~~~
+
+``tests/faults/swap_ssl_fsl.patch`` swaps the two limit terms in the model, and the
+sign-off's ``faults`` check applies it to a copy of the project and runs
+``make check-model`` there, which reuses the cached ngspice runs. The check fails on the
+per-limit comparisons and prints ``MISS slow: slow-limit term alone``. A patched copy run
+by hand (not kept) also showed why the per-limit runs are needed. With the terms swapped,
+the output resistance and efficiency of every point still agreed within 6 %, since the
+model then reads Cf from the fast-limit term and R_A + R_B from the slow-limit one, while
+the six per-limit comparisons missed by 75 to 98 %.
+
+The open-loop record
+~~~~~~~~~~~~~~~~~~~~
+
+The check also prints the model beside every run of the extracted open-loop record
+``tests/cases/phase/extracted.csv``, at each corner, VIN and drive choice, on the design
+point that the record was made with (``tests/cases/phase/design.toml``). The model takes
+the bench's drive for each choice, ideal sources that return no gate charge into VOUT,
+and its fixed t_OFF. The test ``test_model_against_open_loop_record`` holds each figure
+within 15 %, and each of the 14 misses stands as a ``tests:`` row on the pending list.
+Misses do not fail ``make check-model``.
+
+.. list-table:: The model against the extracted record, ten runs for each row
+   :header-rows: 1
+   :widths: 36 32 16 16
+
+   * - Drive choice
+     - Figure
+     - Model off by
+     - Misses
+   * - 2, the plan's drive
+     - R_eff at t_DEAD
+     - -0.5 to +1.8 %
+     - 0
+   * - 2
+     - R_eff at t_OFF = t_ON
+     - -0.3 to +1.7 %
+     - 0
+   * - 2
+     - ripple at t_DEAD
+     - -16.2 to -12.4 %
+     - 3
+   * - 2
+     - ripple at t_OFF = t_ON
+     - -2.4 to -0.9 %
+     - 0
+   * - 1, S1 boosted
+     - R_eff at t_DEAD
+     - -11.0 to -0.6 %
+     - 0
+   * - 1
+     - R_eff at t_OFF = t_ON
+     - -22.1 to +0.1 %
+     - 2
+   * - 1
+     - ripple at t_DEAD
+     - -4.9 to +19.1 %
+     - 1
+   * - 1
+     - ripple at t_OFF = t_ON
+     - +3.7 to +13.1 %
+     - 0
+   * - 0, every switch at VIN - 1 V
+     - R_eff at t_DEAD
+     - -53.8 to -2.0 %
+     - 3
+   * - 0
+     - R_eff at t_OFF = t_ON
+     - -48.5 to -1.1 %
+     - 5
+   * - 0
+     - ripple at t_DEAD
+     - -5.4 to +4.1 %
+     - 0
+   * - 0
+     - ripple at t_OFF = t_ON
+     - -3.2 to +6.1 %
+     - 0
+
+Every miss of R_eff lies at VIN 2.2 V with a weak drive, where the model's resistance at
+10 mV of VDS reads a switch near threshold too low. The ripple misses at the plan's drive
+lie at the hot corners.
+
+Speed
+~~~~~
+
+The check times the model at the design point's five corners, the fastest of five
+passes with the garbage collector held off, beside the five ngspice runs that it
+predicts, each on one core. In the CI run of section "Cost in CI" the model took
+SPEED_MODEL ms and ngspice SPEED_NGSPICE s, SPEED_RATIO times longer. The aim is at
+least 1,000 times. The device tables are made once for all points and are not in the
+model's time.
+
 Cost in CI
 ----------
 
@@ -400,15 +772,23 @@ Where the model is known to be wrong
   coulombs from VIN per coulomb.
 * The flying capacitor's nodes are held still in t_OFF. The open-loop bench shows the
   charge that the switches inject at turn-off moving the pair, CB by up to 0.72 V below
-  ground.
-* Each switch's resistance is its value at small VDS and at its final on-state VSB. S1's
-  source rises with CT during the transfer, so S1 sits at a lower VSB for part of it.
-* S1's and S3's gate charge, which their drivers return into CT and CB, is counted as
-  lost.
+  ground, and the agreement check reads S3's and S4's gate charge 8 % to 9 % above the
+  model for the same reason.
+* The charge that S2's and S3's channels and overlaps give up at turn-off into VOUT is
+  not counted. With the design point's switches four times wider and the gates held
+  against ground it stepped VOUT down by 22 mV at each turn-off (a deck run by hand, not
+  kept), which is why the per-limit runs use ten times Cout.
+* Each switch's resistance is its value at 10 mV of VDS and at its final on-state VSB.
+  S1's source rises with CT during the transfer, so S1 sits at a lower VSB for part of
+  it, and near threshold a switch conducts less at the larger VDS of a transfer. The
+  open-loop record's drive choices 0 and 1 at VIN 2.2 V show it (section "The open-loop
+  record").
+* The loop holds the mean VOUT at the target, while the plan's droop comparator ends
+  t_OFF when VOUT falls about 30 mV below VREF. Where VOUT's low point, vout_low_v, lies
+  more than that below its mean (34 mV at 0.1 mA and VIN 2.6 V), the comparator and not
+  the OTA sets t_OFF, which the model does not follow. The control's issue takes it.
+* S1's and S3's gate charge that returns into CT and CB at turn-off is counted as lost.
+  S1's top-up charge from VP is counted as reaching VOUT.
 * The output capacitor has no series resistance, and no wiring is counted but the
   flying capacitor's bottom plate. The extracted ``esk_phase`` carries 301.5 fF of
   wiring capacitance, which "Power-stage layout" gives.
-* Beside the extracted open-loop record of the plan's drive
-  (``tests/cases/phase/extracted.csv``, all ten points), the model reads R_eff at t_DEAD
-  2.0 % to 3.2 % high and R_eff at t_OFF = t_ON 2.4 % to 3.6 % low. The agreement check
-  on three sizings comes with the next step of the plan.

@@ -1,5 +1,6 @@
 """Converter model tests"""
 
+import dataclasses
 import math
 
 import numpy as np
@@ -26,15 +27,73 @@ OUTPUT_F = 24 * 74.54**2 * MIM_F_PER_UM2
 
 
 def tables(resistance_ohm_um=RESISTANCE_OHM_UM):
-    """Corner tables of straight lines: flat on-resistance, and gate, Miller and junction charge linear in voltage."""
+    """Corner tables of straight lines: on-resistance flat or given against VGS, and gate, Miller and
+    junction charge linear in voltage."""
     rows = np.ones((len(BODIES), 1))
     switch = devices.Tables("sg13_hv_nmos", "hand", 120.0, 6, VOLTS, BODIES, VOLTS,
-                            rows * np.full(len(VOLTS), resistance_ohm_um), rows * GATE_F_PER_UM * VOLTS,
+                            rows * np.broadcast_to(resistance_ohm_um, len(VOLTS)), rows * GATE_F_PER_UM * VOLTS,
                             np.zeros(len(BODIES)), rows * MILLER_F_PER_UM * VOLTS)
     junction = devices.Junction("sg13_hv_nmos", "hand", 120.0, 6, VOLTS,
                                 DRAIN_F_PER_UM * VOLTS, SOURCE_F_PER_UM * VOLTS)
     return devices.CornerTables("hand", {(120.0, 6, 0.45): switch}, {(120.0, 6, 0.45): junction},
                                 devices.Mim("hand", MIM_F_PER_UM2, 0.0), {})
+
+
+def reference_output(vin, load, t_on, t_off, r_a, r_b, flying, c_out):
+    """Mean VOUT, VOUT at the end of t_ON and at the end of t_OFF, by a Taylor series of the
+    augmented system, a second calculation beside the model's eigenvalue form."""
+    system = np.array([
+        [-1 / (r_a * flying), 0, -1 / (r_a * flying), vin / (r_a * flying)],
+        [0, -1 / (r_b * flying), 1 / (r_b * flying), 0],
+        [-1 / (r_a * c_out), 1 / (r_b * c_out), -1 / (r_a * c_out) - 1 / (r_b * c_out),
+         vin / (r_a * c_out) - load / c_out],
+        [0, 0, 0, 0],
+    ])
+    augmented = np.zeros((8, 8))
+    augmented[:4, :4] = system * t_on
+    augmented[4:, :4] = np.eye(4) * t_on
+    squarings = 12
+    scaled = augmented / 2**squarings
+    step, term = np.eye(8), np.eye(8)
+    for order in range(1, 20):
+        term = term @ scaled / order
+        step = step + term
+    for _ in range(squarings):
+        step = step @ step
+    on, integral = step[:4, :4], step[4:, :4]
+    hold = np.eye(4)
+    hold[2, 3] = -load * t_off / c_out
+    half = np.eye(4)[[1, 0, 2, 3]] @ hold @ on
+    start = np.append(np.linalg.solve(np.eye(3) - half[:3, :3], half[:3, 3]), 1.0)
+    end_on = (on @ start)[2]
+    area = (integral @ start)[2] + t_off * end_on - load * t_off**2 / (2 * c_out)
+    return area / (t_on + t_off), end_on, start[2]
+
+
+def bisect(function, low, high, steps=200):
+    """Root of a function that falls through zero between low and high."""
+    for _ in range(steps):
+        middle = (low + high) / 2
+        low, high = (middle, high) if function(middle) > 0 else (low, middle)
+    return (low + high) / 2
+
+
+def gate_charge_f(name, vin, vout):
+    """Gate charge per turn-on of one 120 um switch on the straight-line tables."""
+    levels = {"s1": (3.6 - vout, vin - vout), "s2": (3.6 - vout, vin - vout), "s3": (vin, vout), "s4": (1.2, vout)}
+    on, miller = levels[name]
+    return (GATE_F_PER_UM * on + MILLER_F_PER_UM * miller) * 120
+
+
+def returned_a(vin, vout, t_off):
+    """Current of S1's and S2's gate charge into VOUT at the rate that t_OFF sets."""
+    return 2 * (gate_charge_f("s1", vin, vout) + gate_charge_f("s2", vin, vout)) / (2 * (T_ON + t_off))
+
+
+def hand_mean(vin, load, vout, t_off, switch=RESISTANCE_OHM_UM / 120):
+    """Mean VOUT of the straight-line tables, the drive of S1 and S2 at vout."""
+    return reference_output(vin, load - returned_a(vin, vout, t_off), T_ON, t_off, 2 * switch, 2 * switch,
+                            FLYING_F, OUTPUT_F)[0]
 
 
 def full_resistance(r_a, r_b, flying, vin=2.4, vout=1.0, t_on=T_ON):
@@ -60,13 +119,14 @@ def test_drives_at_nominal():
     print("model: plan drive of each switch at VIN 2.4 V, VOUT 1.0 V")
     vp = 2.4 + 1.2
     expected = {
-        "s1": ("VP", vp - 1.0, 2.4, 1.4, 1.0, 0.0),
-        "s2": ("VP", vp - 1.0, 1.0, 1.4, 1.0, 0.5),
-        "s3": ("VIN", 2.4, 1.0, 1.0, 0.0, 0.0),
-        "s4": ("VDRV", 1.2, 0.0, 1.0, 0.0, 0.0),
+        "s1": ("VP", vp - 1.0, 2.4, 1.4, 1.0, 1.0, 0.5),
+        "s2": ("VP", vp - 1.0, 1.0, 1.4, 1.0, 1.0, 0.5),
+        "s3": ("VIN", 2.4, 1.0, 1.0, 0.0, 0.0, 0.0),
+        "s4": ("VDRV", 1.2, 0.0, 1.0, 0.0, 0.0, 0.0),
     }
     for name, drive in model.drives(2.4, 1.0).items():
-        values = (drive.rail, drive.vgs_on, drive.vsb_on, drive.vds_off, drive.vsb_off, drive.recovered)
+        values = (drive.rail, drive.vgs_on, drive.vsb_on, drive.vds_off, drive.vsb_off, drive.returned,
+                  drive.recovered)
         print(f"  {name}: {values}")
         assert drive.rail == expected[name][0]
         assert values[1:] == pytest.approx(expected[name][1:], abs=1e-12)
@@ -77,12 +137,15 @@ def test_terms_against_hand_calculation(point):
     print(f"model: every term at {vin} V and {load * 1e3} mA against a hand calculation")
     result = model.evaluate(point, tables(), vin, load, vout, PARASITICS, SHAPES)
 
-    # loop
+    # loop, solved here by bisection of t_OFF on the second calculation of the steady state
     switch = RESISTANCE_OHM_UM / 120
     tau = 2 * switch * FLYING_F
     r_full = full_resistance(2 * switch, 2 * switch, FLYING_F)
-    t_off = T_ON * ((vin / 2 - vout) / (load * r_full) - 1)
+    t_off = bisect(lambda trial: hand_mean(vin, load, vout, trial) - vout, T_DEAD, 1e-6)
     rate = 1 / (2 * (T_ON + t_off))
+    returned = returned_a(vin, vout, t_off)
+    _, _, low = reference_output(vin, load - returned, T_ON, t_off, 2 * switch, 2 * switch, FLYING_F, OUTPUT_F)
+    dead = hand_mean(vin, load, vout, T_DEAD)
 
     # find the ripple peak where the two phases deliver at the load current
     a = math.exp(-T_ON / tau)
@@ -98,7 +161,7 @@ def test_terms_against_hand_calculation(point):
         "s3": (GATE_F_PER_UM * vin + MILLER_F_PER_UM * vout) * 120,
         "s4": (GATE_F_PER_UM * 1.2 + MILLER_F_PER_UM * vout) * 120,
     }
-    costs = {"s1": 2.0, "s2": 2.0 - 0.5, "s3": 1.0, "s4": 1.0}
+    costs = {"s1": 2.0 - 0.5, "s2": 2.0 - 0.5, "s3": 1.0, "s4": 1.0}
     gate = {name: 2 * charges[name] * rate * vin * costs[name] for name in charges}
 
     # junctions and bottom plate
@@ -118,10 +181,12 @@ def test_terms_against_hand_calculation(point):
         "r_ssl_full_ohm": T_ON / (2 * 2 * FLYING_F),
         "r_fsl_full_ohm": 4 * switch / 4,
         "r_full_ohm": r_full,
-        "r_dead_ohm": (1 + T_DEAD / T_ON) * r_full,
+        "r_dead_ohm": (vin / 2 - dead) / load,
         "t_off_ns": t_off * 1e9,
         "on_floor": 0.0,
         "vout_v": vout,
+        "vout_low_v": low,
+        "i_return_ua": returned * 1e6,
         "r_eff_ohm": (vin / 2 - vout) / load,
         "r_ssl_ohm": (T_ON + t_off) / (2 * 2 * FLYING_F),
         "r_fsl_ohm": (1 + t_off / T_ON) * switch,
@@ -169,37 +234,121 @@ def test_ripple_slow_limit(point):
     assert result.terms["ripple_mv"] == pytest.approx(slow * 1e3, rel=0.01)
 
 
-@pytest.mark.parametrize("step_ps,floor", [(1, False), (-1, True)])
-def test_loop_t_off_at_the_floor(step_ps, floor):
-    vin, vout, load = 2.4, 1.0, 1.0e-3
-    wanted = T_DEAD + step_ps * 1e-12
-    r_full = (vin / 2 - vout) / (load * (1 + wanted / T_ON))
-    print(f"model: loop with R_eff,full {r_full:.6g} ohm, solution t_DEAD {step_ps:+d} ps")
-    t_off, on_floor = model.loop_t_off(vin, vout, load, r_full, T_ON, T_DEAD)
-    assert on_floor is floor
-    if floor:
-        assert t_off == T_DEAD
-    else:
-        assert t_off == pytest.approx(wanted, rel=1e-9)
+STEADY_CASES = [
+    # design point, partly settled
+    (2.4, 1e-3, 3e-9, 7.3e-9, 32.7, 53.4, 13e-12, 200e-12),
+    # fast limit
+    (2.4, 1e-3, 3e-9, 1e-9, 300.0, 500.0, 30e-12, 200e-12),
+    # slow limit, large Cout
+    (2.4, 1e-3, 3e-9, 1e-9, 1.0, 1.0, 6e-12, 2e-9),
+    # equal states, so two eigenvalues meet
+    (2.4, 1e-3, 3e-9, 2e-9, 40.0, 40.0, 13e-12, 13e-12),
+    # more gate current returned than the load draws
+    (2.4, -1e-4, 3e-9, 100e-9, 30.0, 50.0, 13e-12, 200e-12),
+]
+
+
+@pytest.mark.parametrize("case", STEADY_CASES)
+def test_steady_state_against_second_calculation(case):
+    print(f"model: steady state {case} against a Taylor series of the augmented system")
+    found = model.steady_state(*case)
+    mean, end_on, low = reference_output(*case)
+    print(f"  mean {found.mean:.9f} against {mean:.9f} V")
+    assert (found.mean, found.end_on, found.low) == pytest.approx((mean, end_on, low), abs=1e-7)
+
+
+def test_steady_state_slow_limit_by_hand():
+    vin, load, t_on, t_off, flying, c_out = 2.4, 1e-3, 3e-9, 7e-9, 13e-12, 200e-12
+    print("model: slow-limit steady state against charge balance and the linear droop of t_OFF")
+    found = model.steady_state(vin, load, t_on, t_off, 0.01, 0.01, flying, c_out)
+    # each half period the two flying capacitors hand VOUT 2 Cf (VIN - 2 VOUT) at the end of t_ON
+    assert found.end_on == pytest.approx(vin / 2 - load * (t_on + t_off) / (4 * flying), abs=2e-6)
+    assert found.low == pytest.approx(found.end_on - load * t_off / c_out, abs=1e-9)
+    assert found.mean < found.end_on
+
+
+def test_steady_state_tends_to_the_off_time_relation():
+    vin, load, t_on, t_off, r_a, r_b, flying = 2.4, 1e-3, 3e-9, 5e-9, 30.0, 50.0, 13e-12
+    print("model: with Cout of 1 mF the mean output follows (1 + t_OFF/t_ON) R_eff,full")
+    found = model.steady_state(vin, load, t_on, t_off, r_a, r_b, flying, 1e-3)
+    r_full = model.combined_full(model.ssl_full(t_on, flying), model.fsl_full(r_a, r_b), r_a / (r_a + r_b), t_on, flying)
+    relation = model.scaled(r_full, t_on, t_off)
+    print(f"  {(vin / 2 - found.mean) / load:.6g} ohm against {relation:.6g} ohm")
+    assert (vin / 2 - found.mean) / load == pytest.approx(relation, rel=1e-3)
+
+
+@pytest.mark.parametrize("values", [(2.4, 1e-3, 3e-9, 1e-9, 0.0, 50.0, 13e-12, 200e-12),
+                                    (2.4, 1e-3, 3e-9, -1e-9, 30.0, 50.0, 13e-12, 200e-12),
+                                    (2.4, math.nan, 3e-9, 1e-9, 30.0, 50.0, 13e-12, 200e-12),
+                                    (2.4, 1e-3, 3e-9, 1e-9, 30.0, math.inf, 13e-12, 200e-12)])
+def test_steady_state_refuses(values):
+    print(f"model: steady state of {values} is refused")
+    with pytest.raises(ModelError):
+        model.steady_state(*values)
+
+
+@pytest.mark.parametrize("offset", [1e-3, -1e-3])
+def test_root_just_inside_each_end(offset):
+    print(f"model: root of x - 0.5 {offset:+g} falling through zero")
+    found = model.root(lambda x: 0.5 + offset - x, 0.0, 1.0, 1e-12, "case")
+    assert found == pytest.approx(0.5 + offset, abs=1e-12)
+
+
+def test_root_refuses_a_bracket_without_a_root():
+    with pytest.raises(ModelError, match="no root between"):
+        model.root(lambda x: 1.0 + x, 0.0, 1.0, 1e-12, "case")
+    with pytest.raises(ModelError, match="no root between"):
+        model.root(lambda x: x - 0.5, 0.0, 1.0, 1e-12, "case")
 
 
 @pytest.mark.parametrize("step_ps,floor", [(1, False), (-1, True)])
 def test_evaluate_at_the_floor(point, step_ps, floor):
     vin, vout = 2.4, 1.0
-    r_full = full_resistance(2 * RESISTANCE_OHM_UM / 120, 2 * RESISTANCE_OHM_UM / 120, FLYING_F)
-    load = (vin / 2 - vout) / ((1 + (T_DEAD + step_ps * 1e-12) / T_ON) * r_full)
-    print(f"model: evaluate at {load * 1e3:.5g} mA, solution t_DEAD {step_ps:+d} ps")
+    wanted = T_DEAD + step_ps * 1e-12
+    # Find the load whose loop solution lies 1 ps from t_DEAD
+    load = bisect(lambda trial: hand_mean(vin, trial, vout, wanted) - vout, 0.1e-3, 10e-3)
+    print(f"model: evaluate at {load * 1e3:.6g} mA, solution t_DEAD {step_ps:+d} ps")
     terms = model.evaluate(point, tables(), vin, load, vout, PARASITICS, SHAPES).terms
     print(f"  t_OFF {terms['t_off_ns']:.6g} ns, VOUT {terms['vout_v']:.7g} V, on_floor {terms['on_floor']}")
     if floor:
+        reached = bisect(lambda trial: hand_mean(vin, load, trial, T_DEAD) - trial, 0.5, vout)
         assert terms["on_floor"] == 1.0
         assert terms["t_off_ns"] == pytest.approx(0.4, rel=1e-12)
         assert terms["vout_v"] < vout - 1e-5
-        assert terms["vout_v"] == pytest.approx(vin / 2 - load * (1 + T_DEAD / T_ON) * r_full, abs=1e-8)
+        assert terms["vout_v"] == pytest.approx(reached, abs=1e-6)
     else:
         assert terms["on_floor"] == 0.0
         assert terms["t_off_ns"] == pytest.approx(0.401, rel=1e-6)
         assert terms["vout_v"] == vout
+
+
+def test_fixed_t_off_against_hand(point):
+    vin, load, t_off = 2.4, 1e-3, 5e-9
+    print("model: open loop at t_OFF 5 ns, VOUT where the stage puts it")
+    terms = model.evaluate(point, tables(), vin, load, 1.0, PARASITICS, SHAPES, t_off=t_off).terms
+    reached = bisect(lambda trial: hand_mean(vin, load, trial, t_off) - trial, 0.5, vin / 2)
+    assert terms["t_off_ns"] == pytest.approx(5.0)
+    assert terms["vout_v"] == pytest.approx(reached, abs=1e-6)
+    assert terms["r_eff_ohm"] == pytest.approx((vin / 2 - reached) / load, rel=1e-4)
+
+
+def test_fixed_t_off_refused(point):
+    for value in (-1e-9, math.nan):
+        with pytest.raises(ModelError, match="t_OFF"):
+            model.evaluate(point, tables(), 2.4, 1e-3, 1.0, PARASITICS, SHAPES, t_off=value)
+
+
+def test_drive_without_return(point):
+    print("model: a drive that returns no gate charge leaves the stage the whole load")
+    kept = model.evaluate(point, tables(), 2.4, 1e-3, 1.0, PARASITICS, SHAPES, t_off=5e-9).terms
+
+    def plain(vin, vout):
+        return {name: dataclasses.replace(drive, returned=0.0) for name, drive in model.drives(vin, vout).items()}
+
+    bare = model.evaluate(point, tables(), 2.4, 1e-3, 1.0, PARASITICS, SHAPES, t_off=5e-9, drive=plain).terms
+    assert bare["i_return_ua"] == 0.0 and kept["i_return_ua"] > 0
+    assert bare["vout_v"] < kept["vout_v"]
+    assert bare["p_gate_s1_uw"] == pytest.approx(kept["p_gate_s1_uw"] * 2.0 / 1.5, rel=0.02)
 
 
 @pytest.mark.parametrize("values", [{"ff": 1.0, "ss": 2.0}, {"ss": 2.0, "ff": 1.0}])
@@ -259,19 +408,17 @@ def test_garbled_resistance(point):
 
 def test_switch_off_in_the_table(point):
     print("model: S4 off at its 1.2 V drive, an on-resistance of inf as device_tables writes it")
-    corner = tables()
-    corner.switches[(120.0, 6, 0.45)].resistance[:, VOLTS < 1.25] = math.inf
+    corner = tables(np.where(VOLTS < 1.25, math.inf, RESISTANCE_OHM_UM))
     with pytest.raises(ModelError, match="must be positive numbers"):
         model.evaluate(point, corner, 2.4, 1.0e-3, 1.0, PARASITICS, SHAPES)
 
 
 def test_floor_resistances_at_the_output_reached(point):
     print("model: on the floor, the resistances at the VOUT reached, with S1 and S2 steep in VGS")
-    corner = tables()
-    switch = corner.switches[(120.0, 6, 0.45)]
-    # 40000 ohm um up to VGS 2.55 V and 1714 ohm um from 2.65 V, so that I dR_dead/dVOUT is about 1.8
-    switch.resistance[:] = np.interp(VOLTS, [2.55, 2.65], [40000.0, 1714.0])
-    terms = model.evaluate(point, corner, 2.4, 1.0e-3, 1.0, PARASITICS, SHAPES).terms
+    # 40000 ohm um up to VGS 2.55 V and 1714 ohm um from 2.65 V, and 1.5 mA, so that the floor's
+    # VOUT lands where S1's resistance moves steeply with it
+    corner = tables(np.interp(VOLTS, [2.55, 2.65], [40000.0, 1714.0]))
+    terms = model.evaluate(point, corner, 2.4, 1.5e-3, 1.0, PARASITICS, SHAPES).terms
     drive = 3.6 - terms["vout_v"]
     table = np.interp(drive, [2.55, 2.65], [40000.0, 1714.0]) / 120
     print(f"  VOUT {terms['vout_v']:.5f} V, on_floor {terms['on_floor']}, S1 {terms['r_s1_ohm']:.2f} ohm, "

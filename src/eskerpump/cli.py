@@ -6,6 +6,7 @@ import time
 from pathlib import Path
 
 from eskerpump import design, devices, netlist, openloop, target
+from eskerpump.agreement import CompareError
 from eskerpump.design import DesignError
 from eskerpump.model import ModelError
 from eskerpump.target import TargetError, shown
@@ -30,6 +31,11 @@ def parser():
     model_parser.add_argument("--tables", type=Path, default=devices.BUILD, help="device table folder (default build/devices)")
     model_parser.add_argument("--corner", action="append", help="a corner of the specification (default all)")
     model_parser.add_argument("-j", "--workers", type=int, default=None, help="ngspice runs at once (default one per core)")
+    check_parser = commands.add_parser("check-model", help="compare the model with ngspice on the sizings of the agreement check")
+    check_parser.add_argument("--points", type=Path, default=None, help="agreement points (default tests/cases/sizings/agreement.toml)")
+    check_parser.add_argument("--compare", type=Path, default=None, help="ngspice run folder and cache (default build/compare)")
+    check_parser.add_argument("--tables", type=Path, default=devices.BUILD, help="device table folder (default build/devices)")
+    check_parser.add_argument("-j", "--workers", type=int, default=None, help="ngspice runs at once (default one per core)")
     return main_parser
 
 
@@ -79,6 +85,25 @@ def model(arguments):
         print(f"  {name} = {value:,.0f}")
 
 
+def check_model(arguments):
+    from eskerpump import agreement
+
+    comparisons = agreement.check(arguments.points or agreement.POINTS, arguments.compare or agreement.BUILD,
+                                  arguments.workers, tables_build=arguments.tables)
+    predictions = agreement.record(workers=arguments.workers, tables_build=arguments.tables)
+    listed = [prediction for prediction in predictions if prediction.missed]
+    print(f"record: {len(listed)} of {len(predictions)} figures differ from the model by more than "
+          f"{agreement.TOLERANCE:.0%}. They do not fail this check and each stands as a tests: row on the pending list.")
+    missed = [comparison for comparison in comparisons if comparison.missed]
+    worst = agreement.worst(comparisons)
+    print(f"\nworst comparison: {worst.line()}")
+    if missed:
+        print(f"check-model: FAIL, {len(missed)} of {len(comparisons)} comparisons lie outside {agreement.TOLERANCE:.0%}")
+        return 1
+    print(f"check-model: PASS, all {len(comparisons)} comparisons lie within {agreement.TOLERANCE:.0%}")
+    return 0
+
+
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
@@ -88,7 +113,10 @@ def main(argv=None):
             record(arguments)
         elif arguments.command == "model":
             model(arguments)
-    except (TargetError, DesignError, UnitError, openloop.RecordError, devices.DeviceError, ModelError) as exception:
+        elif arguments.command == "check-model":
+            return check_model(arguments)
+    except (TargetError, DesignError, UnitError, openloop.RecordError, devices.DeviceError, ModelError,
+            CompareError) as exception:
         print(f"eskerpump: error: {exception}", file=sys.stderr)
         return 2
     return 0

@@ -1,12 +1,13 @@
 """Device tables from ngspice"""
 
+import bisect
 import hashlib
 import math
 import os
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -339,16 +340,47 @@ def cumulative(values, step):
     return np.concatenate([start, np.cumsum(increments, axis=-1)], axis=-1)
 
 
-def interpolate(axis, values, point, what):
+def bracket(axis, point, what):
+    """Index i with axis[i] <= point <= axis[i + 1], and the weight of axis[i + 1]."""
     if point < axis[0] - 1e-9 or point > axis[-1] + 1e-9:
-        raise DeviceError(f"{what}: {point:.4g} V lies outside the table's {axis[0]:g} to {axis[-1]:g} V")
-    return float(np.interp(point, axis, values))
+        # Name the table only here, since the model looks up thousands of points a second
+        label = ", ".join(what) if isinstance(what, tuple) else what
+        raise DeviceError(f"{label}: {point:.4g} V lies outside the table's {axis[0]:g} to {axis[-1]:g} V")
+    index = bisect.bisect_right(axis, point) - 1
+    if index < 0:
+        index = 0
+    elif index > len(axis) - 2:
+        index = len(axis) - 2
+    low = axis[index]
+    weight = (point - low) / (axis[index + 1] - low)
+    if weight < 0.0:
+        weight = 0.0
+    elif weight > 1.0:
+        weight = 1.0
+    return index, weight
+
+
+def blend(low, high, weight):
+    # Take an end value as it is, so that an infinite neighbour does not turn it into nan
+    if weight == 0.0:
+        return low
+    if weight == 1.0:
+        return high
+    return low + (high - low) * weight
+
+
+def interpolate(axis, values, point, what):
+    index, weight = bracket(axis, point, what)
+    return float(blend(values[index], values[index + 1], weight))
 
 
 def interpolate2(rows, columns, values, row, column, what):
     """Bilinear value of a table at (row, column)."""
-    row_values = [interpolate(columns, values[index], column, what) for index in range(len(rows))]
-    return interpolate(rows, np.array(row_values), row, what)
+    row_index, row_weight = bracket(rows, row, what)
+    column_index, column_weight = bracket(columns, column, what)
+    below, above = values[row_index], values[row_index + 1]
+    return float(blend(blend(below[column_index], below[column_index + 1], column_weight),
+                       blend(above[column_index], above[column_index + 1], column_weight), row_weight))
 
 
 @dataclass
@@ -366,19 +398,34 @@ class Tables:
     gate_charge: np.ndarray
     body_charge: np.ndarray
     miller_charge: np.ndarray
+    listed: dict = field(init=False, repr=False)
+    label: str = field(init=False, repr=False)
+
+    def __post_init__(self):
+        # Look up in plain lists, which the model reads thousands of times a second, and lock
+        # the arrays, since a change to them would not reach the lists
+        names = ("gates", "bodies", "drains", "resistance", "gate_charge", "body_charge", "miller_charge")
+        for name in names:
+            locked = np.array(getattr(self, name), dtype=float)
+            locked.setflags(write=False)
+            setattr(self, name, locked)
+        self.listed = {name: getattr(self, name).tolist() for name in names}
+        self.label = f"{self.device} at {self.corner}"
 
     def on_resistance_ohm_um(self, vgs, vsb):
         """On-resistance times width at small VDS."""
-        return interpolate2(self.bodies, self.gates, self.resistance, vsb, vgs,
-                            f"{self.device} at {self.corner}, on-resistance")
+        listed = self.listed
+        return interpolate2(listed["bodies"], listed["gates"], listed["resistance"], vsb, vgs,
+                            (self.label, "on-resistance"))
 
     def gate_charge_c_per_um(self, vgs_on, vsb_on, vds_off, vsb_off):
         """Charge into the gate per um of width from the off state to the on state."""
-        what = f"{self.device} at {self.corner}, gate charge"
-        miller = interpolate2(self.bodies, self.drains, self.miller_charge, vsb_off, vds_off, what)
-        body = (interpolate(self.bodies, self.body_charge, vsb_on, what)
-                - interpolate(self.bodies, self.body_charge, vsb_off, what))
-        gate = interpolate2(self.bodies, self.gates, self.gate_charge, vsb_on, vgs_on, what)
+        listed = self.listed
+        what = (self.label, "gate charge")
+        miller = interpolate2(listed["bodies"], listed["drains"], listed["miller_charge"], vsb_off, vds_off, what)
+        body = (interpolate(listed["bodies"], listed["body_charge"], vsb_on, what)
+                - interpolate(listed["bodies"], listed["body_charge"], vsb_off, what))
+        gate = interpolate2(listed["bodies"], listed["gates"], listed["gate_charge"], vsb_on, vgs_on, what)
         return miller + body + gate
 
 

@@ -22,8 +22,12 @@ CONTROL_ALLOWANCE_W = 0.10e-3
 RAIL_COST = {"VIN": 1.0, "VDRV": 1.0, "VP": 2.0}
 # A coulomb returned into VOUT saves half a coulomb from VIN in a 2:1 converter
 VOUT_WORTH = 0.5
-# Bisection steps for the output on the dead-time floor, to well under a microvolt
-FLOOR_STEPS = 40
+# Steps of the root finders for VOUT and t_OFF, and how close each must come
+SOLVER_STEPS = 60
+VOUT_TOLERANCE_V = 1e-7
+T_OFF_TOLERANCE = 1e-9
+# Doublings of t_OFF allowed while bracketing the loop's t_OFF
+BRACKET_STEPS = 40
 RIPPLE_POINTS = 400
 SWITCHES = ("s1", "s2", "s3", "s4")
 # SPICE scale letters that the specification's loads use
@@ -43,7 +47,12 @@ class Drive:
     vsb_on: float
     vds_off: float
     vsb_off: float
-    recovered: float
+    returned: float
+
+    @property
+    def recovered(self):
+        """Coulombs from VIN saved per coulomb of gate charge, by the part that ends in VOUT."""
+        return self.returned * VOUT_WORTH
 
 
 def drives(vin, vout, vdrv=VDRV_V):
@@ -51,11 +60,11 @@ def drives(vin, vout, vdrv=VDRV_V):
     vp = vin + min(vdrv, VP_CLAMP_V)
     bootstrap = vp - vout
     return {
-        # S1: bootstrap charged from VP while CT = VOUT, source at VIN when on
-        "s1": Drive("VP", bootstrap, vin, vin - vout, vout, 0.0),
-        # S2: driver between VOUT and VP; its gate charge returns into VOUT
-        "s2": Drive("VP", vp - vout, vout, vin - vout, vout, VOUT_WORTH),
-        # S3: bootstrap charged from VIN while CB = 0
+        # S1: bootstrap recharged from VP while CT = VOUT, so the charge goes on into VOUT
+        "s1": Drive("VP", bootstrap, vin, vin - vout, vout, 1.0),
+        # S2: driver between VOUT and VP, discharging the gate into VOUT
+        "s2": Drive("VP", vp - vout, vout, vin - vout, vout, 1.0),
+        # S3: bootstrap recharged from VIN while CB = 0, so the charge goes to ground
         "s3": Drive("VIN", vin, vout, vout, 0.0, 0.0),
         "s4": Drive("VDRV", vdrv, 0.0, vout, 0.0, 0.0),
     }
@@ -121,6 +130,12 @@ def areas(design, shapes):
             "total_area_um2": banks + switches}
 
 
+def plate_f(parasitics, outline):
+    """Bottom-plate capacitance of one flying bank to the substrate, from its outline in um."""
+    width, height = outline
+    return parasitics.area_f_per_um2 * width * height + parasitics.edge_f_per_um * 2 * (width + height)
+
+
 def settled_fractions(t_on, tau_a, tau_b):
     """exp(-t_ON/tau) of the two states."""
     return math.exp(-t_on / tau_a), math.exp(-t_on / tau_b)
@@ -154,25 +169,147 @@ def scaled(r_full, t_on, t_off):
     return (1 + t_off / t_on) * r_full
 
 
-def loop_t_off(vin, vout, load, r_full, t_on, t_dead):
-    """t_OFF that the loop settles at, and whether it sits on the dead-time floor."""
-    headroom = vin / 2 - vout
-    if load <= 0:
-        raise ModelError(f"load {load} A must be above 0")
-    if headroom <= 0:
-        return t_dead, True
-    t_off = t_on * (headroom / (load * r_full) - 1)
-    if t_off < t_dead:
-        return t_dead, True
-    return t_off, False
-
-
 def ripple(charge, load, t_on, tau_a, tau_b, c_out):
     """Peak-to-peak output ripple when both phases deliver their packets in one t_ON."""
     times = np.linspace(0.0, t_on, RIPPLE_POINTS + 1)
     a, b = settled_fractions(t_on, tau_a, tau_b)
     delivered = charge * ((1 - np.exp(-times / tau_a)) / (1 - a) + (1 - np.exp(-times / tau_b)) / (1 - b))
     return float(np.max(delivered - load * times)) / c_out
+
+
+@dataclass(frozen=True)
+class Output:
+    """Output voltage of the periodic steady state."""
+
+    mean: float
+    end_on: float
+    low: float
+
+
+def product(left, right):
+    return [[left[row][0] * right[0][column] + left[row][1] * right[1][column] + left[row][2] * right[2][column]
+             for column in range(3)] for row in range(3)]
+
+
+def dot(row, vector):
+    return row[0] * vector[0] + row[1] * vector[1] + row[2] * vector[2]
+
+
+def solve3(matrix, vector):
+    """Solution of a 3 x 3 system by Cramer's rule."""
+    def determinant(m):
+        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
+                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+
+    whole = determinant(matrix)
+    if not math.isfinite(whole) or whole == 0:
+        raise ModelError("steady state: the periodic solution is not unique")
+    found = []
+    for column in range(3):
+        replaced = [[vector[row] if k == column else matrix[row][k] for k in range(3)] for row in range(3)]
+        found.append(determinant(replaced) / whole)
+    return found
+
+
+def growth(rate, time):
+    """(exp(rate time) - 1) / rate, the integral of the exponential, and time at a rate of 0."""
+    x = rate * time
+    return time if abs(x) < 1e-12 else time * math.expm1(x) / x
+
+
+def growth2(rate, time):
+    """(exp(rate time) - 1 - rate time) / rate squared, the integral of growth, and time**2 / 2 at 0."""
+    x = rate * time
+    if abs(x) < 1e-3:
+        return time**2 * (0.5 + x / 6 + x * x / 24 + x**3 / 120)
+    return time**2 * (math.expm1(x) - x) / (x * x)
+
+
+def matrix_function(function, system, square, rates, rows=(0, 1, 2)):
+    """Rows of function(system) by Newton's divided differences on its eigenvalues 0, rates[0] and rates[1]."""
+    first, second = rates
+    value = function(0.0)
+    d1 = (function(first) - value) / first
+    d12 = (function(second) - function(first)) / (second - first)
+    d2 = (d12 - d1) / second
+    linear = d1 - d2 * first
+    return {row: [(value if row == column else 0.0) + linear * system[row][column] + d2 * square[row][column]
+                  for column in range(3)] for row in rows}
+
+
+def steady_state(vin, load, t_on, t_off, r_a, r_b, flying, c_out):
+    """VOUT of the linear two-phase stage in its periodic steady state, with a finite Cout.
+
+    In t_ON one phase's Cf lies in series between VIN and VOUT through R_A and the other's
+    in parallel with VOUT through R_B. In t_OFF only Cout holds VOUT. The phases then swap.
+    As Cout grows the mean tends to VIN/2 - load R_eff of the off-time relation."""
+    values = (vin, t_on, r_a, r_b, flying, c_out)
+    if not all(math.isfinite(value) and value > 0 for value in values) or not (math.isfinite(t_off) and t_off >= 0):
+        raise ModelError(f"steady state needs positive VIN, t_ON, R_A, R_B, Cf and Cout and t_OFF of at least 0, "
+                         f"read {values} and {t_off}")
+    if not math.isfinite(load):
+        raise ModelError(f"steady state: load {load!r} A is not a number")
+    # states: series Cf, parallel Cf and VOUT, with dx/dt = system x + drive in t_ON
+    system = [
+        [-1 / (r_a * flying), 0.0, -1 / (r_a * flying)],
+        [0.0, -1 / (r_b * flying), 1 / (r_b * flying)],
+        [-1 / (r_a * c_out), 1 / (r_b * c_out), -1 / (r_a * c_out) - 1 / (r_b * c_out)],
+    ]
+    drive = [vin / (r_a * flying), 0.0, vin / (r_a * c_out) - load / c_out]
+    # The three capacitors share one charge that the stage cannot change, so one eigenvalue
+    # is zero and the other two are the roots of a quadratic. An RC network keeps them real.
+    trace = system[0][0] + system[1][1] + system[2][2]
+    minors = (system[0][0] * system[1][1] - system[0][1] * system[1][0]
+              + system[0][0] * system[2][2] - system[0][2] * system[2][0]
+              + system[1][1] * system[2][2] - system[1][2] * system[2][1])
+    discriminant = trace * trace - 4 * minors
+    if discriminant < -1e-9 * trace * trace or minors <= 0:
+        raise ModelError(f"steady state: the stage's eigenvalues are not real and negative (trace {trace:g}, "
+                         f"minors {minors:g})")
+    spread = math.sqrt(max(discriminant, 0.0))
+    first, second = (trace - spread) / 2, (trace + spread) / 2
+    # Part two equal eigenvalues by a hair, so that the divided differences stay finite
+    if second - first < 1e-7 * abs(first):
+        second = first * (1 - 1e-7)
+    square = product(system, system)
+    on = matrix_function(lambda rate: math.exp(rate * t_on), system, square, (first, second))
+    once = matrix_function(lambda rate: growth(rate, t_on), system, square, (first, second))
+    twice = matrix_function(lambda rate: growth2(rate, t_on), system, square, (first, second), rows=(2,))
+    # x(t_ON) = on x0 + once drive, then Cout alone carries the load for t_OFF and the phases swap
+    forced = [dot(once[row], drive) for row in range(3)]
+    right = [forced[1], forced[0], forced[2] - load * t_off / c_out]
+    left = [[(1.0 if row == column else 0.0) - on[source][column] for column in range(3)]
+            for row, source in enumerate((1, 0, 2))]
+    start = solve3(left, right)
+    end_on = dot(on[2], start) + forced[2]
+    area = dot(once[2], start) + dot(twice[2], drive)
+    area += t_off * end_on - load * t_off**2 / (2 * c_out)
+    return Output(area / (t_on + t_off), end_on, start[2])
+
+
+def root(function, low, high, tolerance, what):
+    """Root of a function that falls from above zero at low to below zero at high, by the Illinois method."""
+    f_low, f_high = function(low), function(high)
+    if not (f_low > 0 > f_high):
+        raise ModelError(f"{what}: no root between {low:.6g} and {high:.6g} ({f_low:.3g}, {f_high:.3g})")
+    side = 0
+    for _ in range(SOLVER_STEPS):
+        middle = (low * f_high - high * f_low) / (f_high - f_low)
+        f_middle = function(middle)
+        if f_middle > 0:
+            low, f_low = middle, f_middle
+            if side == 1:
+                f_high /= 2
+            side = 1
+        else:
+            high, f_high = middle, f_middle
+            if side == -1:
+                f_low /= 2
+            side = -1
+        if high - low < tolerance or f_middle == 0:
+            return middle
+    raise ModelError(f"{what}: no root to within {tolerance:g} after {SOLVER_STEPS} steps")
 
 
 @dataclass
@@ -186,8 +323,12 @@ class Result:
         self.terms[name] = value
 
 
-def evaluate(design, tables, vin, load, vout_target, parasitics, shapes):
-    """Every term of the model at one corner, input voltage and load."""
+def evaluate(design, tables, vin, load, vout_target, parasitics, shapes, t_off=None, drive=drives):
+    """Every term of the model at one corner, input voltage and load.
+
+    Without t_off the loop sets t_OFF to hold vout_target. With t_off in seconds the stage
+    runs open-loop at that t_OFF and the output settles where the stage's resistance puts it.
+    drive(vin, vout) gives each switch's Drive, the plan's by default."""
     t_on = design.t_on_ns * 1e-9
     t_dead = design.t_dead_ns * 1e-9
     mim = tables.mim
@@ -198,10 +339,10 @@ def evaluate(design, tables, vin, load, vout_target, parasitics, shapes):
         return tables.switches[devices.geometry(design.switches[name])]
 
     def resistances(vout):
-        drive = drives(vin, vout)
+        levels = drive(vin, vout)
         values = {}
         for name in SWITCHES:
-            per_um = switch_tables(name).on_resistance_ohm_um(drive[name].vgs_on, drive[name].vsb_on)
+            per_um = switch_tables(name).on_resistance_ohm_um(levels[name].vgs_on, levels[name].vsb_on)
             values[name] = per_um / design.switches[name].width_um
         return values
 
@@ -215,28 +356,68 @@ def evaluate(design, tables, vin, load, vout_target, parasitics, shapes):
             raise ModelError(f"{tables.corner}: R_eff,full {r_full} ohm is not a positive number")
         return r, r_a, r_b, ssl, fsl, r_full
 
-    # loop
-    vout = vout_target
+    def returned_current(vout, t_fixed):
+        """Gate current that ends in VOUT, two turn-ons of each switch per period."""
+        levels = drive(vin, vout)
+        rate = 1 / (2 * (t_on + t_fixed))
+        total = 0.0
+        for name in SWITCHES:
+            if levels[name].returned:
+                d = levels[name]
+                per_um = switch_tables(name).gate_charge_c_per_um(d.vgs_on, d.vsb_on, d.vds_off, d.vsb_off)
+                total += 2 * per_um * design.switches[name].width_um * rate * d.returned
+        return total
+
+    known = {}
+
+    def output(vout, t_fixed):
+        if vout not in known:
+            known.clear()
+            known[vout] = full(vout)
+        r, r_a, r_b, ssl, fsl, r_full = known[vout]
+        # Take Cf and R_A + R_B back from the two limit terms, so that the solution rests on them
+        share = r_a / (r_a + r_b)
+        return steady_state(vin, load - returned_current(vout, t_fixed), t_on, t_fixed,
+                            4 * fsl * share, 4 * fsl * (1 - share), t_on / (4 * ssl), c_out)
+
+    # Keep S1's and S2's drive, VP - VOUT, inside the tables
+    reach = min(switch_tables(name).gates[-1] for name in SWITCHES)
+    low = max(0.0, drive(vin, 0.0)["s2"].vgs_on - reach)
+
+    def settle(t_fixed, high):
+        """VOUT that the stage reaches at a fixed t_OFF, where the drive of S1 and S2 follows VOUT."""
+        return root(lambda v: output(v, t_fixed).mean - v, low, high, VOUT_TOLERANCE_V,
+                    f"{tables.corner}: VOUT at {load * 1e3:g} mA, VIN {vin:g} V and t_OFF {t_fixed * 1e9:.4g} ns")
+
+    # loop, or a fixed t_OFF
+    if t_off is None:
+        floor = output(vout_target, t_dead).mean < vout_target
+        if floor:
+            t_off = t_dead
+            vout = settle(t_dead, vout_target)
+        else:
+            # The mean output falls as t_OFF grows, so double t_OFF until it lies below the target
+            def short_of(t_trial):
+                return output(vout_target, t_trial).mean - vout_target
+
+            high = t_on
+            for _ in range(BRACKET_STEPS):
+                if short_of(high) < 0:
+                    break
+                high *= 2
+            else:
+                raise ModelError(f"{tables.corner}: VOUT stays above {vout_target:g} V at t_OFF {high * 1e9:g} ns")
+            t_off = root(short_of, t_dead, high, T_OFF_TOLERANCE * t_on,
+                         f"{tables.corner}: t_OFF at {load * 1e3:g} mA and VIN {vin:g} V")
+            vout = vout_target
+    else:
+        if not (math.isfinite(t_off) and t_off >= 0):
+            raise ModelError(f"t_OFF {t_off!r} s must be a number of at least 0")
+        floor = False
+        vout = settle(t_off, vin / 2)
     r, r_a, r_b, ssl, fsl, r_full = full(vout)
-    t_off, floor = loop_t_off(vin, vout_target, load, r_full, t_on, t_dead)
-
-    # Bisect for the output on the floor, where the drive of S1 and S2 follows VOUT.
-    # A lower VOUT only lowers R_eff, so the output reached is the one root below the target.
-    if floor:
-        def excess(v):
-            return vin / 2 - load * scaled(full(v)[-1], t_on, t_dead) - v
-
-        # Keep S1's and S2's drive, VP - VOUT, inside the tables
-        reach = min(switch_tables(name).gates[-1] for name in SWITCHES)
-        low, high = max(0.0, drives(vin, 0.0)["s2"].vgs_on - reach), vout_target
-        if excess(low) <= 0:
-            raise ModelError(f"{tables.corner}: the stage cannot carry {load * 1e3:g} mA at VIN {vin:g} V "
-                             f"even with VOUT at {low:.3f} V")
-        for _ in range(FLOOR_STEPS):
-            middle = (low + high) / 2
-            low, high = (middle, high) if excess(middle) > 0 else (low, middle)
-        vout = (low + high) / 2
-        r, r_a, r_b, ssl, fsl, r_full = full(vout)
+    final = output(vout, t_off)
+    returned = returned_current(vout, t_off)
 
     period = 2 * (t_on + t_off)
     rate = 1 / period
@@ -255,21 +436,23 @@ def evaluate(design, tables, vin, load, vout_target, parasitics, shapes):
     result.add("r_ssl_full_ohm", ssl)
     result.add("r_fsl_full_ohm", fsl)
     result.add("r_full_ohm", r_full)
-    result.add("r_dead_ohm", scaled(r_full, t_on, t_dead))
+    result.add("r_dead_ohm", (vin / 2 - output(vout, t_dead).mean) / load)
     result.add("t_off_ns", t_off * 1e9)
     result.add("on_floor", 1.0 if floor else 0.0)
     result.add("vout_v", vout)
-    result.add("r_eff_ohm", scaled(r_full, t_on, t_off))
+    result.add("vout_low_v", final.low)
+    result.add("i_return_ua", returned * 1e6)
+    result.add("r_eff_ohm", (vin / 2 - final.mean) / load)
     result.add("r_ssl_ohm", scaled(ssl, t_on, t_off))
     result.add("r_fsl_ohm", scaled(fsl, t_on, t_off))
     result.add("rate_mhz", rate * 1e-6)
     result.add("ripple_mv", ripple(packet, load, t_on, tau_a, tau_b, c_out) * 1e3)
 
     # gate charge of each switch per turn-on, and its cost at the rail
-    drive = drives(vin, vout)
+    levels = drive(vin, vout)
     gate_power = {}
     for name in SWITCHES:
-        d = drive[name]
+        d = levels[name]
         per_um = switch_tables(name).gate_charge_c_per_um(d.vgs_on, d.vsb_on, d.vds_off, d.vsb_off)
         charge = per_um * design.switches[name].width_um
         result.add(f"q_{name}_pc", charge * 1e12)
@@ -282,8 +465,7 @@ def evaluate(design, tables, vin, load, vout_target, parasitics, shapes):
 
     top_node = junction("s1", "source", vout, vin) + junction("s2", "drain", vout, vin)
     bottom_node = junction("s3", "drain", 0.0, vout) + junction("s4", "drain", 0.0, vout)
-    width, height = shapes.flying
-    plate = parasitics.area_f_per_um2 * width * height + parasitics.edge_f_per_um * 2 * (width + height)
+    plate = plate_f(parasitics, shapes.flying)
 
     p_out = vout * load
     p_conduction = load * (vin / 2 - vout)
@@ -330,11 +512,13 @@ TERMS = (
     ("r_ssl_full_ohm", "ohm", "slow-limit R at t_OFF = 0", "max"),
     ("r_fsl_full_ohm", "ohm", "fast-limit R at t_OFF = 0", "max"),
     ("r_full_ohm", "ohm", "R_eff,full", "max"),
-    ("r_dead_ohm", "ohm", "R_eff at t_OFF = t_DEAD", "max"),
+    ("r_dead_ohm", "ohm", "R_eff at t_OFF = t_DEAD, finite Cout", "max"),
     ("t_off_ns", "ns", "t_OFF of the loop", None),
     ("on_floor", "", "1 where the loop sits at t_DEAD", "max"),
-    ("vout_v", "V", "output voltage", "min"),
-    ("r_eff_ohm", "ohm", "R_eff at the loop's t_OFF", None),
+    ("vout_v", "V", "output voltage, mean", "min"),
+    ("vout_low_v", "V", "output voltage at the end of t_OFF", "min"),
+    ("i_return_ua", "uA", "gate current returned into VOUT", None),
+    ("r_eff_ohm", "ohm", "R_eff at the loop's t_OFF, finite Cout", None),
     ("r_ssl_ohm", "ohm", "slow-limit R at the loop's t_OFF", None),
     ("r_fsl_ohm", "ohm", "fast-limit R at the loop's t_OFF", None),
     ("rate_mhz", "MHz", "switching rate 1/T", "max"),
@@ -344,7 +528,7 @@ TERMS = (
     ("q_s3_pc", "pC", "S3 gate charge per turn-on", "max"),
     ("q_s4_pc", "pC", "S4 gate charge per turn-on", "max"),
     ("p_conduction_uw", "uW", "conduction loss I (VIN/2 - VOUT)", "max"),
-    ("p_gate_s1_uw", "uW", "S1 gate loss, from VP", "max"),
+    ("p_gate_s1_uw", "uW", "S1 gate loss, from VP less VOUT's return", "max"),
     ("p_gate_s2_uw", "uW", "S2 gate loss, from VP less VOUT's return", "max"),
     ("p_gate_s3_uw", "uW", "S3 gate loss, from VIN", "max"),
     ("p_gate_s4_uw", "uW", "S4 gate loss, from VDRV", "max"),

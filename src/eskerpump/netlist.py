@@ -30,22 +30,25 @@ def environment():
     return env
 
 
-def write(design, target, out_dir):
-    """Write the netlist of each cell into out_dir and return their paths."""
-    check_mim(design, target)
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    env = environment()
+def render(design, cell):
+    """Netlist text of one cell of a design point, without the MIM area check of write."""
     values = {
         "source": shown(design.path),
         "switches": design.switches,
         "flying": design.flying,
         "output": design.output,
     }
+    return environment().get_template(f"{cell}.spice.j2").render(values)
+
+
+def write(design, target, out_dir):
+    """Write the netlist of each cell into out_dir and return their paths."""
+    check_mim(design, target)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
     paths = []
     for cell in CELLS:
-        text = env.get_template(f"{cell}.spice.j2").render(values)
         path = out_dir / f"{cell}.spice"
-        path.write_text(text)
+        path.write_text(render(design, cell))
         paths.append(path)
     return paths

@@ -3,6 +3,7 @@
 import csv
 import math
 import re
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 KEYS = ("corner", "vdd", "drive")
@@ -24,6 +25,16 @@ EARLIER_COLUMNS = tuple(name for name in COLUMNS if name not in ("cb_min_v", "ct
 DRIVES = (0, 1, 2)
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 TOLERANCE = 0.15
+# Figures of the record that the model predicts, with the t_OFF of the bench's run and the model's term
+PREDICTED = (
+    ("reff_dead_ohm", "dead", "r_eff_ohm"),
+    ("reff_ohm", "long", "r_eff_ohm"),
+    ("ripple_mv", "dead", "ripple_mv"),
+    ("ripple_long_mv", "long", "ripple_mv"),
+)
+# The bench's drive before the plan's: VIN - 1.0 V, and S1 boosted to VIN + 0.2 V
+EARLIER_DRIVE_DROP_V = 1.0
+S1_BOOST_V = 0.2
 
 
 class RecordError(ValueError):
@@ -148,3 +159,64 @@ def compare(name, measured, predicted, tolerance=TOLERANCE):
             f"{deviation:+.1%} is outside {tolerance:.0%}"
         )
     return deviation
+
+
+def bench_drives(choice):
+    """Drive levels of each switch as the open-loop bench applies them for a drive choice.
+
+    The bench drives every gate from ideal sources held against ground or the switch's own
+    node, so no gate charge returns into VOUT."""
+    from eskerpump import model
+
+    if choice not in DRIVES:
+        raise RecordError(f"drive {choice!r} is not one of {', '.join(map(str, DRIVES))}")
+
+    def levels(vin, vout):
+        plan = model.drives(vin, vout)
+        earlier = vin - EARLIER_DRIVE_DROP_V
+        found = {name: replace(drive, returned=0.0) if choice == 2 else replace(drive, vgs_on=earlier, returned=0.0)
+                 for name, drive in plan.items()}
+        if choice >= 1:
+            found["s1"] = replace(found["s1"], vgs_on=vin + S1_BOOST_V)
+        return found
+
+    return levels
+
+
+@dataclass(frozen=True)
+class Prediction:
+    corner: str
+    vdd: float
+    drive: int
+    figure: str
+    recorded: float
+    predicted: float
+
+    @property
+    def deviation(self):
+        """How far the model reads from the record, as a part of the recorded figure."""
+        return (self.predicted - self.recorded) / self.recorded
+
+    @property
+    def missed(self):
+        return abs(self.deviation) > TOLERANCE
+
+
+def predict(point, corner_tables, runs, iload, parasitics, shapes, vout_target):
+    """The model's figure beside every recorded figure of PREDICTED, run by run."""
+    from eskerpump import model
+
+    found = []
+    for (corner, vdd, drive), figures in sorted(runs.items(), key=lambda item: (CORNERS.index(item[0][0]),) + item[0][1:]):
+        if corner not in corner_tables:
+            raise RecordError(f"no device tables at {corner} for the recorded run at VIN {vdd:g} V, drive {drive}")
+        t_off = {"dead": point.t_dead_ns * 1e-9, "long": point.t_on_ns * 1e-9}
+        results = {name: model.evaluate(point, corner_tables[corner], vdd, iload, vout_target, parasitics, shapes,
+                                        t_off=value, drive=bench_drives(drive))
+                   for name, value in t_off.items()}
+        for figure, which, term in PREDICTED:
+            recorded = figures[figure]
+            if not (math.isfinite(recorded) and recorded > 0):
+                raise RecordError(f"{corner}, VIN {vdd:g} V, drive {drive}: {figure} reads {recorded!r}")
+            found.append(Prediction(corner, vdd, drive, figure, recorded, results[which].terms[term]))
+    return found

@@ -1,0 +1,554 @@
+"""Model agreement with ngspice"""
+
+import gc
+import hashlib
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from eskerpump import design as designs
+from eskerpump import devices, model, netlist
+from eskerpump.target import REPOSITORY, read_toml, shown
+from eskerpump.units import UnitError, quantity
+
+POINTS = REPOSITORY / "tests" / "cases" / "sizings" / "agreement.toml"
+BUILD = REPOSITORY / "build" / "compare"
+RECORD = REPOSITORY / "tests" / "cases" / "phase" / "extracted.csv"
+RECORD_DESIGN = REPOSITORY / "tests" / "cases" / "phase" / "design.toml"
+# Load of every run in the open-loop record
+RECORD_LOAD = 1.5e-3
+TOLERANCE = 0.15
+# The runs of one limit hold VOUT on this many times Cout, since the limit terms take VOUT as fixed
+OUTPUT = 10
+SETTLE_PERIODS = 30
+MEASURE_PERIODS = 10
+# Time the model this many times and keep the fastest, as a benchmark does
+SPEED_REPEATS = 5
+# The mean output of the window's two halves may differ by this part of VIN/2 - VOUT
+DRIFT = 0.01
+TIME_LIMIT_S = 900
+# Switch each gate through this resistance. At 20 ohm the wide runs left Newton stuck on a gate edge.
+GATE_SWITCH_OHM = 100
+# Each bootstrap holds about 160 times the design point's gate charge, so that it droops some 6 mV
+BOOTSTRAP_F = 100e-12
+LIBRARIES = ("cornerMOShv.lib", "cornerCAP.lib")
+FIGURES = (
+    "window_s",
+    "vout_mean_v",
+    "vout_first_v",
+    "vout_second_v",
+    "vout_max_v",
+    "vout_min_v",
+    "q_in_c",
+    "q_s1_c",
+    "q_s2_c",
+    "q_s3_c",
+    "q_s4_c",
+)
+POINT_KEYS = {"name", "sizing", "corner", "vin", "load", "t_off", "wide", "large", "gate_charge", "ripple", "speed"}
+FLAGS = ("gate_charge", "ripple", "speed")
+FACTORS = ("wide", "large")
+RUN_KINDS = ("sizing", "wide", "large")
+
+
+class CompareError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    name: str
+    sizing: Path
+    corner: str
+    vin: float
+    load: float
+    t_off: float
+    wide: int = 0
+    large: int = 0
+    gate_charge: bool = False
+    ripple: bool = False
+    speed: bool = False
+
+
+def read_points(path=POINTS):
+    """Points of the agreement check, in the file's order."""
+    path = Path(path)
+    data = read_toml(path, CompareError, "agreement points")
+    entries = data.get("point")
+    if not isinstance(entries, list) or not entries:
+        raise CompareError(f"{shown(path)}: no [[point]] tables")
+    points, names = [], set()
+    for number, entry in enumerate(entries, start=1):
+        where = f"{shown(path)}, point {number}"
+        unknown = sorted(set(entry) - POINT_KEYS)
+        if unknown:
+            raise CompareError(f"{where}: unknown key {', '.join(unknown)}")
+        missing = [key for key in ("name", "sizing", "corner", "vin", "load", "t_off") if key not in entry]
+        if missing:
+            raise CompareError(f"{where}: missing key {', '.join(missing)}")
+        name = entry["name"]
+        if not isinstance(name, str) or not name or name in names:
+            raise CompareError(f"{where}: name {name!r} is empty, not text or given twice")
+        names.add(name)
+        try:
+            vin = quantity(entry["vin"], "V", f"{where}: vin")
+            load = quantity(entry["load"], "mA", f"{where}: load") * 1e-3
+            t_off = quantity(entry["t_off"], "ns", f"{where}: t_off") * 1e-9
+        except UnitError as exception:
+            raise CompareError(str(exception)) from None
+        if not (vin > 0 and load > 0 and t_off > 0):
+            raise CompareError(f"{where}: vin, load and t_off must be above 0")
+        flags = {}
+        for flag in FLAGS:
+            value = entry.get(flag, False)
+            if not isinstance(value, bool):
+                raise CompareError(f"{where}: {flag} reads {value!r}, not true or false")
+            flags[flag] = value
+        for factor in FACTORS:
+            value = entry.get(factor, 0)
+            if factor in entry and (isinstance(value, bool) or not isinstance(value, int) or value < 1):
+                raise CompareError(f"{where}: {factor} reads {value!r}, not a whole number of at least 1")
+            flags[factor] = value
+        if bool(flags["wide"]) != bool(flags["large"]):
+            raise CompareError(f"{where}: give both wide and large, or neither")
+        try:
+            devices.corner(entry["corner"])
+        except devices.DeviceError as exception:
+            raise CompareError(f"{where}: {exception}") from None
+        points.append(Point(name, path.parent / entry["sizing"], entry["corner"], vin, load, t_off, **flags))
+    return points
+
+
+def wide(design, factor):
+    """The design point with every switch factor times wider, in as many more fingers."""
+    switches = {name: replace(switch, width_um=switch.width_um * factor, fingers=switch.fingers * factor)
+                for name, switch in design.switches.items()}
+    return replace(design, switches=switches)
+
+
+def large(design, factor):
+    """The design point with each phase's flying capacitance factor times larger, in units of the same side."""
+    flying = design.flying
+    return replace(design, flying=designs.capbank("flying", flying.capacitance_pf_requested * factor, flying.side_um))
+
+
+def steady(design):
+    """The design point with OUTPUT times the output capacitance, so that VOUT barely moves."""
+    output = design.output
+    return replace(design, output=designs.capbank("output", output.capacitance_pf_requested * OUTPUT, output.side_um))
+
+
+def variant(design, kind, point):
+    """The design point of one run kind: the sizing itself, or its wide or large-Cf variant on a steady output."""
+    if kind == "sizing":
+        return design
+    if kind == "wide":
+        return steady(wide(design, point.wide))
+    if kind == "large":
+        return steady(large(design, point.large))
+    raise CompareError(f"unknown run kind {kind!r}")
+
+
+@dataclass(frozen=True)
+class Start:
+    vout: float
+    ct1: float
+    cb2: float
+
+
+def start(design, tables, vin, load, t_off, returned=True):
+    """Steady state that a run starts from, by the model's linear stage on the tables' resistances.
+
+    Phase 1 stands at the end of state B (CT1 at the flying voltage, CB1 at 0) and phase 2 at the
+    end of state A (CT2 at VIN). With returned, S1's and S2's gate charge lowers the load."""
+    t_on = design.t_on_ns * 1e-9
+    flying = tables.mim.capacitance_f(design.flying.side_um, design.flying.units)
+    c_out = tables.mim.capacitance_f(design.output.side_um, design.output.units)
+    rate = 1 / (2 * (t_on + t_off))
+    vout = vin / 2 - load * (t_on + t_off) / (4 * flying)
+    # Take three passes, since the drive of S1 and S2 follows VOUT
+    for _ in range(3):
+        levels = model.drives(vin, vout)
+        r, back = {}, 0.0
+        for name in model.SWITCHES:
+            switch_tables = tables.switches[devices.geometry(design.switches[name])]
+            width = design.switches[name].width_um
+            level = levels[name]
+            r[name] = switch_tables.on_resistance_ohm_um(level.vgs_on, level.vsb_on) / width
+            if returned and level.returned:
+                charge = switch_tables.gate_charge_c_per_um(level.vgs_on, level.vsb_on, level.vds_off, level.vsb_off)
+                back += 2 * charge * width * rate * level.returned
+        r_a, r_b = r["s1"] + r["s3"], r["s2"] + r["s4"]
+        vout = model.steady_state(vin, load - back, t_on, t_off, r_a, r_b, flying, c_out).low
+    a, b = model.settled_fractions(t_on, r_a * flying, r_b * flying)
+    series, parallel = vin - vout, vout
+    after_b = (parallel * (1 - b) + b * series * (1 - a)) / (1 - a * b)
+    after_a = series + (after_b - series) * a
+    return Start(round(vout, 4), round(after_b, 4), round(vin - after_a, 4))
+
+
+def spice(value):
+    return f"{value:.6g}"
+
+
+def deck(name, design, corner_name, vin, load, t_off, plate_f, begin, isolated=False, kit=devices.KIT):
+    """Text of one run of the agreement bench; isolated keeps the gate charge out of the stage."""
+    header = devices.header(devices.corner(corner_name), LIBRARIES, kit)
+    vp = vin + min(model.VDRV_V, model.VP_CLAMP_V)
+    values = {
+        "name": name,
+        "header": header,
+        "phase": netlist.render(design, "esk_phase").rstrip("\n"),
+        "vin": spice(vin),
+        "load": spice(load),
+        "t_on": spice(design.t_on_ns * 1e-9),
+        "t_off": spice(t_off),
+        "vp": spice(vp),
+        "vdrv": spice(model.VDRV_V),
+        "settle": SETTLE_PERIODS,
+        "measure": MEASURE_PERIODS,
+        "output": design.output,
+        "plate": spice(plate_f) if plate_f else None,
+        "gate_switch": GATE_SWITCH_OHM,
+        "bootstrap": spice(BOOTSTRAP_F),
+        "start": begin,
+        "isolated": isolated,
+        "low": ({"s11": "L11", "s21": "L21", "s13": "L13", "s23": "L23", "s2": "L2"} if isolated else
+                {"s11": "CT1", "s21": "CT2", "s13": "CB1", "s23": "CB2", "s2": "VOUT"}),
+    }
+    return netlist.environment().get_template("agreement.sp.j2").render(values)
+
+
+def read_log(text, where):
+    """Figures that one run printed, or CompareError for a failed, empty or garbled run."""
+    lines = text.splitlines()
+    if not lines:
+        raise CompareError(f"{where}: the ngspice output is empty")
+    failed = [line.strip() for line in lines
+              if re.search(r"aborted|Timestep too small|^\s*Error|could not find", line, re.I)]
+    if failed:
+        raise CompareError(f"{where}: ngspice failed: {failed[0]}")
+    figures = {}
+    for line in lines:
+        found = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        if not found or found.group(1) not in FIGURES:
+            continue
+        name, text_value = found.groups()
+        if name in figures:
+            raise CompareError(f"{where}: {name} is printed twice")
+        try:
+            value = float(text_value)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise CompareError(f"{where}: {name} reads {text_value!r}, not a number")
+        figures[name] = value
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise CompareError(f"{where}: no {', '.join(missing)} in the ngspice output")
+    return figures
+
+
+def cache_key(text, init, models):
+    return hashlib.sha256((models + init + text).encode()).hexdigest()[:16]
+
+
+@dataclass
+class Outcome:
+    figures: dict
+    seconds: float
+    ran: bool
+    folder: Path
+
+
+def simulate(text, build=BUILD, kit=devices.KIT, models=None):
+    """Figures of one run, from the cache under build where the same deck has run before."""
+    models = models or devices.model_hash(kit)
+    init = devices.spiceinit(kit)
+    folder = Path(build) / cache_key(text, init, models)
+    result = folder / "figures.txt"
+    if result.is_file():
+        figures = read_log(result.read_text(), shown(result))
+        seconds = re.search(r"^seconds = (\S+)$", result.read_text(), re.M)
+        return Outcome(figures, float(seconds.group(1)) if seconds else math.nan, False, folder)
+    if shutil.which("ngspice") is None:
+        raise CompareError("ngspice is not on PATH")
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text(init)
+    began = time.monotonic()
+    try:
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                             timeout=TIME_LIMIT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except subprocess.TimeoutExpired:
+        raise CompareError(f"{shown(folder)}: ngspice ran past {TIME_LIMIT_S} s") from None
+    seconds = time.monotonic() - began
+    output = run.stdout + run.stderr
+    (folder / "ngspice.log").write_text(output)
+    if run.returncode != 0:
+        raise CompareError(f"{shown(folder)}: ngspice ended with exit status {run.returncode}")
+    figures = read_log(output, shown(folder / "ngspice.log"))
+    lines = [f"{name} = {figures[name]!r}" for name in FIGURES] + [f"seconds = {seconds:.3f}"]
+    result.write_text("\n".join(lines) + "\n")
+    return Outcome(figures, seconds, True, folder)
+
+
+def measured(figures, design, vin, load, t_off, where):
+    """Output resistance, efficiency, ripple and gate charge per turn-on of one run."""
+    period = 2 * (design.t_on_ns * 1e-9 + t_off)
+    window = figures["window_s"]
+    if abs(window - MEASURE_PERIODS * period) > 1e-6 * window:
+        raise CompareError(f"{where}: the window is {window:g} s, not {MEASURE_PERIODS} periods of {period:g} s")
+    vout = figures["vout_mean_v"]
+    if not 0 < vout < vin / 2:
+        raise CompareError(f"{where}: mean VOUT {vout:g} V lies outside 0 to VIN/2")
+    drift = figures["vout_second_v"] - figures["vout_first_v"]
+    if abs(drift) > DRIFT * (vin / 2 - vout):
+        raise CompareError(f"{where}: not settled, the window's second half reads VOUT {drift * 1e3:+.2f} mV "
+                           f"from its first, more than {DRIFT:.0%} of VIN/2 - VOUT")
+    levels = model.drives(vin, vout)
+    charges = {name: figures[f"q_{name}_c"] for name in model.SWITCHES}
+    for name, charge in charges.items():
+        if charge <= 0:
+            raise CompareError(f"{where}: the rail of {name.upper()} delivered {charge:g} C")
+    drawn = figures["q_in_c"] + sum(model.RAIL_COST[levels[name].rail] * charge for name, charge in charges.items())
+    p_in = vin * drawn / window
+    p_out = vout * load
+    result = {
+        "r_out_ohm": (vin / 2 - vout) / load,
+        "efficiency_pct": 100 * p_out / p_in,
+        "ripple_mv": 1e3 * (figures["vout_max_v"] - figures["vout_min_v"]),
+        "vout_v": vout,
+    }
+    for name, charge in charges.items():
+        result[f"q_{name}_pc"] = 1e12 * charge / (2 * MEASURE_PERIODS)
+    return result
+
+
+@dataclass(frozen=True)
+class Comparison:
+    point: str
+    what: str
+    unit: str
+    model: float
+    ngspice: float
+
+    @property
+    def deviation(self):
+        """How far the model reads from ngspice, as a part of the ngspice figure."""
+        return (self.model - self.ngspice) / self.ngspice
+
+    @property
+    def missed(self):
+        return abs(self.deviation) > TOLERANCE
+
+    def line(self):
+        mark = "MISS" if self.missed else "ok  "
+        return (f"{mark} {self.point}: {self.what}: model {self.model:.4g} {self.unit}, "
+                f"ngspice {self.ngspice:.4g} {self.unit}, {self.deviation:+.1%}")
+
+
+def compare(point, what, unit, model_value, ngspice_value):
+    """One comparison, refused where either figure is not a positive number."""
+    for label, value in (("model", model_value), ("ngspice", ngspice_value)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise CompareError(f"{point}: {what}: the {label} figure {value!r} is not a positive number")
+    return Comparison(point, what, unit, float(model_value), float(ngspice_value))
+
+
+def worst(comparisons):
+    """The comparison furthest from ngspice."""
+    if not comparisons:
+        raise CompareError("no comparisons to pick the worst from")
+    return max(comparisons, key=lambda comparison: abs(comparison.deviation))
+
+
+def stage_efficiency(terms):
+    """The model's efficiency without the control allowance, which the bench does not hold."""
+    return 100 * terms["p_out_uw"] / (terms["p_in_uw"] - terms["p_control_uw"])
+
+
+def comparisons_of(point, results):
+    """Comparisons of one point from {kind: (model Result, measured figures)}."""
+    terms, bench = results["sizing"][0].terms, results["sizing"][1]
+    found = [
+        compare(point.name, "efficiency", "%", stage_efficiency(terms), bench["efficiency_pct"]),
+        compare(point.name, "output resistance", "ohm", terms["r_eff_ohm"], bench["r_out_ohm"]),
+    ]
+    if point.wide:
+        found.append(compare(point.name, "slow-limit term alone", "ohm",
+                             results["wide"][0].terms["r_ssl_ohm"], results["wide"][1]["r_out_ohm"]))
+        found.append(compare(point.name, "fast-limit term alone", "ohm",
+                             results["large"][0].terms["r_fsl_ohm"], results["large"][1]["r_out_ohm"]))
+    if point.ripple:
+        found.append(compare(point.name, "ripple", "mV", terms["ripple_mv"], bench["ripple_mv"]))
+    if point.gate_charge:
+        for name in model.SWITCHES:
+            found.append(compare(point.name, f"{name.upper()} gate charge per turn-on", "pC",
+                                 terms[f"q_{name}_pc"], bench[f"q_{name}_pc"]))
+    return found
+
+
+@dataclass
+class Run:
+    point: Point
+    kind: str
+    design: object
+    shapes: object
+    text: str = ""
+    outcome: Outcome = None
+
+    @property
+    def label(self):
+        return self.point.name if self.kind == "sizing" else f"{self.point.name}, {self.kind}"
+
+
+def tables_for(runs, workers=None, build=devices.BUILD):
+    """Device tables of every run's design point at its corner, keyed by (run kind, sizing, corner)."""
+    wanted = {}
+    for run in runs:
+        key = (run.kind, run.point.sizing.resolve())
+        wanted.setdefault(key, (run.design, set()))[1].add(run.point.corner)
+    found, ran, count = {}, 0, 0
+    for key, (design, corner_names) in wanted.items():
+        made, made_ran, made_count = devices.load(design, sorted(corner_names), build, workers=workers,
+                                                  others=False)
+        ran, count = ran + made_ran, count + made_count
+        for corner_name, corner_tables in made.items():
+            found[(*key, corner_name)] = corner_tables
+    return found, ran, count
+
+
+def run_tables(tables, run):
+    return tables[(run.kind, run.point.sizing.resolve(), run.point.corner)]
+
+
+def simulate_runs(runs, build, workers=None, kit=devices.KIT):
+    """Run every deck, in parallel with one thread per ngspice run, and say each as it ends."""
+    models = devices.model_hash(kit)
+    workers = workers or max(1, min(len(runs), os.cpu_count() or 1))
+
+    def one(run):
+        run.outcome = simulate(run.text, build, kit, models)
+        how = f"ran in {run.outcome.seconds:.1f} s" if run.outcome.ran else "from the cache"
+        print(f"ngspice {run.label} at {run.point.corner}: {how} ({shown(run.outcome.folder)})", flush=True)
+        return run
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, runs))
+
+
+def speed(runs, tables, target, parasitics):
+    """Seconds of the model at the speed points and of the ngspice runs that it predicts."""
+    chosen = [run for run in runs if run.point.speed and run.kind == "sizing"]
+    if not chosen:
+        return None
+    timings = []
+    # Hold the garbage collector off while timing, as timeit does
+    gc.disable()
+    try:
+        for _ in range(SPEED_REPEATS):
+            began = time.perf_counter()
+            for run in chosen:
+                model.evaluate(run.design, run_tables(tables, run), run.point.vin, run.point.load, target.vout_v,
+                               parasitics, run.shapes, t_off=run.point.t_off)
+            timings.append(time.perf_counter() - began)
+    finally:
+        gc.enable()
+    model_seconds = min(timings)
+    ngspice_seconds = sum(run.outcome.seconds for run in chosen)
+    fresh = all(run.outcome.ran for run in chosen)
+    return len(chosen), model_seconds, ngspice_seconds, fresh
+
+
+def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_build=devices.BUILD):
+    """Run the agreement check, print every comparison, and return the comparisons."""
+    from eskerpump import target as targets
+
+    target = target or targets.load(targets.DEFAULT)
+    points = read_points(points_path)
+    print(f"agreement points {shown(points_path)}: {len(points)}", flush=True)
+    parasitics = model.read_parasitics()
+
+    # runs of each point
+    runs = []
+    for point in points:
+        sizing = designs.load(point.sizing, target)
+        kinds = RUN_KINDS if point.wide else ("sizing",)
+        for kind in kinds:
+            design = variant(sizing, kind, point)
+            runs.append(Run(point, kind, design, model.outlines(design)))
+
+    # device tables
+    began = time.monotonic()
+    tables, ran, count = tables_for(runs, workers, tables_build)
+    print(f"device tables: {ran} of {count} sweeps run in ngspice, {count - ran} from the cache, "
+          f"{time.monotonic() - began:.1f} s", flush=True)
+
+    # decks
+    for run in runs:
+        point, corner_tables = run.point, run_tables(tables, run)
+        begin = start(run.design, corner_tables, point.vin, point.load, point.t_off, returned=run.kind == "sizing")
+        # The runs of one limit leave the bottom plate out, since at 50 times Cf it would
+        # take a third of the load
+        plate = model.plate_f(parasitics, run.shapes.flying) if run.kind == "sizing" else 0.0
+        run.text = deck(run.label, run.design, point.corner, point.vin, point.load, point.t_off, plate, begin,
+                        isolated=run.kind != "sizing")
+
+    # ngspice
+    print(f"ngspice: {len(runs)} runs under {shown(build)}", flush=True)
+    simulate_runs(runs, build, workers)
+
+    # comparisons
+    print(f"\ncomparisons, the model against ngspice, each within {TOLERANCE:.0%}", flush=True)
+    comparisons = []
+    for point in points:
+        results = {}
+        for run in (run for run in runs if run.point is point):
+            terms = model.evaluate(run.design, run_tables(tables, run), point.vin, point.load, target.vout_v,
+                                   parasitics, run.shapes, t_off=point.t_off)
+            bench = measured(run.outcome.figures, run.design, point.vin, point.load, point.t_off,
+                             f"{run.label} ({shown(run.outcome.folder)})")
+            results[run.kind] = (terms, bench)
+        for comparison in comparisons_of(point, results):
+            print(comparison.line(), flush=True)
+            comparisons.append(comparison)
+
+    # speed
+    record = speed(runs, tables, target, parasitics)
+    if record:
+        count, model_seconds, ngspice_seconds, fresh = record
+        how = "run in this check" if fresh else "some from the cache, timed when they ran"
+        print(f"\nspeed: the model gives {count} points in {model_seconds * 1e3:.1f} ms (fastest of {SPEED_REPEATS}), "
+              f"ngspice took {ngspice_seconds:.1f} s of one core each for the same {count} runs ({how}), "
+              f"{ngspice_seconds / model_seconds:,.0f} times longer", flush=True)
+    return comparisons
+
+
+def record(target=None, path=RECORD, design_path=RECORD_DESIGN, workers=None, tables_build=devices.BUILD):
+    """The model beside every run of the open-loop record, printed, and the predictions."""
+    from eskerpump import openloop
+    from eskerpump import target as targets
+
+    target = target or targets.load(targets.DEFAULT)
+    point = designs.load(design_path, target)
+    runs = openloop.read_runs(path)
+    corner_names = sorted({corner for corner, _, _ in runs}, key=openloop.CORNERS.index)
+    tables, _, _ = devices.load(point, corner_names, tables_build, workers=workers, others=False)
+    predictions = openloop.predict(point, tables, runs, RECORD_LOAD, model.read_parasitics(), model.outlines(point),
+                                   target.vout_v)
+    print(f"\nthe model beside the open-loop record {shown(path)} (design point {shown(design_path)}, "
+          f"{RECORD_LOAD * 1e3:g} mA), a miss past {TOLERANCE:.0%}", flush=True)
+    print(f"{'corner':8} {'VIN':>4} {'drive':>5}  {'figure':15} {'record':>8} {'model':>8} {'model off':>9}")
+    for prediction in predictions:
+        mark = "  MISS" if prediction.missed else ""
+        print(f"{prediction.corner:8} {prediction.vdd:4.1f} {prediction.drive:5d}  {prediction.figure:15} "
+              f"{prediction.recorded:8.2f} {prediction.predicted:8.2f} {prediction.deviation:+9.1%}{mark}", flush=True)
+    return predictions

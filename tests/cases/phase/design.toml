@@ -1,0 +1,31 @@
+# Design point of the open-loop record
+# The record in extracted.csv was made on the layout of this design point. It stays so
+# when the committed design point changes.
+[switch.s1]
+width = "120 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[switch.s2]
+width = "120 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[switch.s3]
+width = "120 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[switch.s4]
+width = "120 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[capacitor]
+flying = "13 pF"  # each phase
+output = "200 pF"
+unit_side_max = "75 um"
+
+[timing]
+t_on = "3 ns"
+t_dead = "0.4 ns"

@@ -1,0 +1,1 @@
+../../../designs/esk_conv.toml

@@ -1,0 +1,31 @@
+# Sizing dominated by the slow limit
+# The design point's switches with a flying capacitor small enough to settle fully in t_ON.
+
+[switch.s1]
+width = "120 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[switch.s2]
+width = "120 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[switch.s3]
+width = "120 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[switch.s4]
+width = "120 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[capacitor]
+flying = "6 pF"  # each phase
+output = "200 pF"
+unit_side_max = "75 um"
+
+[timing]
+t_on = "3 ns"
+t_dead = "0.4 ns"

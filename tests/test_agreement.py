@@ -1,0 +1,373 @@
+"""Agreement check tests"""
+
+import math
+import shutil
+
+import pytest
+
+from eskerpump import agreement, cli, design, devices, model, openloop, target
+from eskerpump.agreement import CompareError, Comparison, compare, worst
+from conftest import CASES
+
+POINTS = CASES / "sizings" / "agreement.toml"
+LOGS = CASES / "agreement"
+
+
+@pytest.fixture(scope="module")
+def point():
+    return design.load(design.DEFAULT, target.load())
+
+
+@pytest.fixture(scope="module")
+def tt_tables(point, tmp_path_factory):
+    print("agreement: device tables of the design point at tt in a fresh folder")
+    found, _, _ = devices.load(point, ["tt"], tmp_path_factory.mktemp("tables"), others=False)
+    return found["tt"]
+
+
+# limits of one comparison
+
+@pytest.mark.parametrize("ratio, missed", [(1.1501, True), (1.1499, False), (0.8499, True), (0.8501, False)])
+def test_comparison_limit(ratio, missed):
+    print(f"agreement: model at {ratio} times ngspice")
+    comparison = compare("case", "output resistance", "ohm", 100.0 * ratio, 100.0)
+    assert comparison.missed == missed
+    assert comparison.line().startswith("MISS" if missed else "ok")
+
+
+def test_comparison_sense():
+    print("agreement: the deviation is the model's, taken against ngspice")
+    assert compare("case", "efficiency", "%", 55.0, 50.0).deviation == pytest.approx(0.1)
+    assert compare("case", "efficiency", "%", 45.0, 50.0).deviation == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, 0.0, -1.0, None, "12"])
+def test_comparison_refuses_unreadable_figures(value):
+    print(f"agreement: comparison refuses {value!r}")
+    with pytest.raises(CompareError, match="not a positive number"):
+        compare("case", "ripple", "mV", value, 10.0)
+    with pytest.raises(CompareError, match="not a positive number"):
+        compare("case", "ripple", "mV", 10.0, value)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_worst_takes_the_largest_deviation(order):
+    print(f"agreement: worst of three in order {order}")
+    found = [Comparison("a", "r", "ohm", 105.0, 100.0), Comparison("b", "r", "ohm", 88.0, 100.0),
+             Comparison("c", "r", "ohm", 110.0, 100.0)]
+    assert worst([found[index] for index in order]).point == "b"
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(CompareError, match="no comparisons"):
+        worst([])
+
+
+# ngspice output
+
+def test_read_log_reads_every_figure():
+    print("agreement: a complete run reads")
+    figures = agreement.read_log((LOGS / "complete.txt").read_text(), "complete.txt")
+    assert set(figures) == set(agreement.FIGURES)
+    assert figures["vout_mean_v"] == pytest.approx(0.99766)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("empty.txt", "empty"),
+    ("garbled.txt", "not a number"),
+    ("missing_figure.txt", "no q_s4_c"),
+    ("twice.txt", "printed twice"),
+    ("timestep.txt", "ngspice failed: doAnalyses"),
+])
+def test_read_log_refuses_bad_runs(name, message):
+    print(f"agreement: run output {name} is refused")
+    with pytest.raises(CompareError, match=message):
+        agreement.read_log((LOGS / name).read_text(), name)
+
+
+def test_garbled_cache_fails(tmp_path):
+    print("agreement: a garbled cached result fails the check and is not run again")
+    text = "* a deck that never reaches ngspice\n.end\n"
+    folder = tmp_path / agreement.cache_key(text, devices.spiceinit(), devices.model_hash())
+    folder.mkdir()
+    (folder / "figures.txt").write_text((LOGS / "garbled.txt").read_text())
+    with pytest.raises(CompareError, match="not a number"):
+        agreement.simulate(text, tmp_path)
+    assert not (folder / "deck.sp").exists()
+
+
+def test_cache_returns_the_run(tmp_path):
+    print("agreement: a cached result is read back without ngspice")
+    text = "* a deck that never reaches ngspice\n.end\n"
+    folder = tmp_path / agreement.cache_key(text, devices.spiceinit(), devices.model_hash())
+    folder.mkdir()
+    shutil.copyfile(LOGS / "complete.txt", folder / "figures.txt")
+    with open(folder / "figures.txt", "a") as handle:
+        handle.write("seconds = 2.500\n")
+    outcome = agreement.simulate(text, tmp_path)
+    assert not outcome.ran and outcome.seconds == 2.5
+    assert outcome.figures["q_in_c"] == pytest.approx(1.03589e-10)
+
+
+def test_failed_ngspice_run_fails(tmp_path):
+    print("agreement: a deck that ngspice refuses fails the check")
+    with pytest.raises(CompareError, match="exit status|ngspice failed|no window_s"):
+        agreement.simulate("* broken deck\nX1 a b nosuchcell\n.end\n", tmp_path)
+
+
+# figures of one run
+
+def figures(**changes):
+    values = agreement.read_log((LOGS / "complete.txt").read_text(), "complete.txt")
+    values.update(changes)
+    return values
+
+
+def test_measured_against_hand(point):
+    print("agreement: R_OUT, efficiency and gate charge of a run against a hand calculation")
+    t_off = 7.3e-9
+    found = agreement.measured(figures(), point, 2.4, 1e-3, t_off, "complete.txt")
+    window = 10 * 2 * (3e-9 + t_off)
+    # VIN, VDRV, VP and VP again for S3, S4, S1 and S2: costs 1, 1, 2 and 2
+    drawn = 1.03589e-10 + 2 * 1.26607e-11 + 2 * 1.26054e-11 + 1.24054e-11 + 5.43939e-12
+    assert found["r_out_ohm"] == pytest.approx((1.2 - 0.99766) / 1e-3)
+    assert found["efficiency_pct"] == pytest.approx(100 * 0.99766e-3 / (2.4 * drawn / window))
+    assert found["ripple_mv"] == pytest.approx(1e3 * (1.01516 - 0.974722))
+    assert found["q_s4_pc"] == pytest.approx(5.43939 / 20)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"window_s": 2.0e-7}, "not 10 periods"),
+    ({"vout_mean_v": 1.25}, "outside 0 to VIN/2"),
+    ({"vout_mean_v": -0.1}, "outside 0 to VIN/2"),
+    ({"q_s2_c": -1e-12}, "rail of S2 delivered"),
+    ({"vout_second_v": 0.99766 + 0.0021}, "not settled"),
+    ({"vout_second_v": 0.99766 - 0.0021}, "not settled"),
+])
+def test_measured_refuses_bad_runs(point, change, message):
+    print(f"agreement: run with {change} is refused")
+    changed = figures(vout_first_v=0.99766, **change)
+    with pytest.raises(CompareError, match=message):
+        agreement.measured(changed, point, 2.4, 1e-3, 7.3e-9, "case")
+
+
+def test_measured_accepts_drift_inside_the_limit(point):
+    print("agreement: drift just inside 1 % of VIN/2 - VOUT")
+    agreement.measured(figures(vout_first_v=0.99766, vout_second_v=0.99766 + 0.0019), point, 2.4, 1e-3, 7.3e-9,
+                       "case")
+
+
+# points and variants
+
+def test_committed_points():
+    print("agreement: the committed points")
+    points = agreement.read_points(POINTS)
+    assert [point.name for point in points][:3] == ["slow", "fast", "design point"]
+    assert sum(point.speed for point in points) == 5
+    assert sum(point.gate_charge for point in points) == 1
+    assert all(point.wide and point.large for point in points[:3])
+    assert (POINTS.parent / "design_point.toml").resolve() == design.DEFAULT.resolve()
+
+
+def edited_points(tmp_path, key, value):
+    """Copy of the committed points with one key of the first point set, or removed where value is None."""
+    head, first, *rest = POINTS.read_text().split("[[point]]\n")
+    lines = [line for line in first.splitlines() if not line.startswith(f"{key} =")]
+    if value is not None:
+        lines.insert(1, f"{key} = {value}")
+    path = tmp_path / "points.toml"
+    path.write_text("[[point]]\n".join([head, "\n".join(lines) + "\n\n", *rest]))
+    return path
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("vin", '"2.4"', "expected a quantity in V"),
+    ("t_off", '"-1 ns"', "must be above 0"),
+    ("corner", '"nocorner"', "unknown corner 'nocorner'"),
+    ("wide", "0", "not a whole number"),
+    ("wide", "true", "not a whole number"),
+    ("large", None, "give both wide and large"),
+    ("name", None, "missing key name"),
+    ("gate_charge", '"yes"', "not true or false"),
+])
+def test_points_refused(tmp_path, key, value, message):
+    print(f"agreement: first point with {key} = {value} is refused")
+    with pytest.raises(CompareError, match=message):
+        agreement.read_points(edited_points(tmp_path, key, value))
+
+
+def test_points_refuse_unknown_key_and_twice_named(tmp_path):
+    text = POINTS.read_text()
+    (tmp_path / "unknown.toml").write_text(text.replace('name = "slow"', 'name = "slow"\nspeedy = true', 1))
+    with pytest.raises(CompareError, match="unknown key speedy"):
+        agreement.read_points(tmp_path / "unknown.toml")
+    (tmp_path / "twice.toml").write_text(text.replace('name = "fast"', 'name = "slow"', 1))
+    with pytest.raises(CompareError, match="given twice"):
+        agreement.read_points(tmp_path / "twice.toml")
+
+
+@pytest.mark.parametrize("name", ["missing.toml", "empty.toml"])
+def test_points_refuse_missing_and_empty_files(tmp_path, name):
+    (tmp_path / "empty.toml").write_text("# no points\n")
+    with pytest.raises(CompareError):
+        agreement.read_points(tmp_path / name)
+
+
+def test_variants(point):
+    print("agreement: wide, large and steady variants of the design point")
+    points = agreement.read_points(POINTS)
+    third = points[2]
+    wide = agreement.variant(point, "wide", third)
+    assert wide.switches["s1"].width_um == 120 * third.wide and wide.switches["s1"].fingers == 6 * third.wide
+    assert wide.flying == point.flying
+    assert wide.output.capacitance_pf == pytest.approx(point.output.capacitance_pf * agreement.OUTPUT, rel=1e-3)
+    large = agreement.variant(point, "large", third)
+    assert large.flying.capacitance_pf == pytest.approx(point.flying.capacitance_pf * third.large, rel=1e-3)
+    assert large.switches == point.switches
+    with pytest.raises(CompareError, match="unknown run kind"):
+        agreement.variant(point, "narrow", third)
+
+
+def test_start_in_the_slow_limit(point, tt_tables):
+    print("agreement: the runs' start against the slow-limit hand calculation")
+    flying = tt_tables.mim.capacitance_f(point.flying.side_um, point.flying.units)
+    output = tt_tables.mim.capacitance_f(point.output.side_um, point.output.units)
+    begin = agreement.start(point, tt_tables, 2.4, 1e-3, 7.3e-9, returned=False)
+    # VOUT ends t_ON where the flying capacitors leave it and falls by I t_OFF / Cout before the next
+    low = 1.2 - 1e-3 * 10.3e-9 / (4 * flying) - 1e-3 * 7.3e-9 / output
+    print(f"  VOUT {begin.vout} V against {low:.4f} V")
+    assert begin.vout == pytest.approx(low, abs=0.01)
+    # In the slow limit the flying capacitor swings between VOUT and VIN - VOUT
+    assert begin.ct1 == pytest.approx(begin.vout, abs=0.05)
+    assert begin.cb2 == pytest.approx(begin.vout, abs=0.05)
+    # The gate charge that S1 and S2 return into VOUT lifts it
+    assert agreement.start(point, tt_tables, 2.4, 1e-3, 7.3e-9).vout > begin.vout + 0.005
+
+
+def test_deck_of_each_kind(point):
+    print("agreement: the deck holds the stage, the rails and the start")
+    begin = agreement.Start(1.0, 1.1, 1.05)
+    plain = agreement.deck("case", point, "tt", 2.4, 1e-3, 7.3e-9, 80e-15, begin)
+    assert ".subckt esk_phase" in plain and "CPLATE1 CB1 0 8e-14" in plain
+    assert "SF12 G12 VOUT 0 B gate_off" in plain and "BL2" not in plain
+    assert ".ic v(VOUT)=1.0 v(CT1)=1.1 v(CB1)=0 v(CT2)={vdd} v(CB2)=1.05" in plain
+    isolated = agreement.deck("case", point, "tt", 2.4, 1e-3, 7.3e-9, 0.0, begin, isolated=True)
+    assert "SF12 G12 L2 0 B gate_off" in isolated and "BL2 L2 0 V = v(VOUT)" in isolated
+    assert "CPLATE" not in isolated
+    assert "tran $&step_value $&t_stop" in plain and "set num_threads=1" in plain
+
+
+# the open-loop record
+
+def test_bench_drives():
+    print("agreement: the open-loop bench's drive choices against its deck")
+    plan = model.drives(2.2, 1.0)
+    earlier = openloop.bench_drives(0)(2.2, 1.0)
+    assert all(drive.vgs_on == pytest.approx(1.2) for drive in earlier.values())
+    boosted = openloop.bench_drives(1)(2.2, 1.0)
+    assert boosted["s1"].vgs_on == pytest.approx(2.4) and boosted["s4"].vgs_on == pytest.approx(1.2)
+    planned = openloop.bench_drives(2)(2.2, 1.0)
+    assert planned["s1"].vgs_on == pytest.approx(2.4)
+    assert planned["s2"].vgs_on == plan["s2"].vgs_on and planned["s3"].vgs_on == plan["s3"].vgs_on
+    assert all(drive.recovered == 0.0 for choice in (0, 1, 2) for drive in openloop.bench_drives(choice)(2.2, 1.0).values())
+    with pytest.raises(openloop.RecordError):
+        openloop.bench_drives(3)
+
+
+# Figures of the open-loop record that the model misses by more than 15 %, each a listed miss
+RECORD_MISSES = {
+    ("tt", 2.2, 0, "reff_dead_ohm"): "every switch at VIN - VOUT drive, near threshold, the model reads 34 % low",
+    ("tt", 2.2, 0, "reff_ohm"): "every switch at VIN - VOUT drive, the model reads 45 % low",
+    ("ss_cold", 2.2, 0, "reff_dead_ohm"): "every switch at VIN - VOUT drive, the model reads 54 % low",
+    ("ss_cold", 2.2, 0, "reff_ohm"): "every switch at VIN - VOUT drive, the model reads 49 % low",
+    ("ss_cold", 2.2, 1, "reff_ohm"): "S2 and S3 at VIN - VOUT drive, the model reads 22 % low",
+    ("ss_cold", 2.2, 1, "ripple_mv"): "S2 and S3 at VIN - VOUT drive, the model reads 19 % high",
+    ("ss_hot", 2.2, 0, "reff_dead_ohm"): "every switch at VIN - VOUT drive, the model reads 49 % low",
+    ("ss_hot", 2.2, 0, "reff_ohm"): "every switch at VIN - VOUT drive, the model reads 48 % low",
+    ("ss_hot", 2.2, 1, "reff_ohm"): "S2 and S3 at VIN - VOUT drive, the model reads 22 % low",
+    ("ss_hot", 2.6, 2, "ripple_mv"): "the plan's drive, the model reads the extracted ripple 16 % low",
+    ("ff_cold", 2.2, 0, "reff_ohm"): "every switch at VIN - VOUT drive, the model reads 22 % low",
+    ("ff_hot", 2.2, 0, "reff_ohm"): "every switch at VIN - VOUT drive, the model reads 25 % low",
+    ("ff_hot", 2.2, 2, "ripple_mv"): "the plan's drive, the model reads the extracted ripple 15 % low",
+    ("ff_hot", 2.6, 2, "ripple_mv"): "the plan's drive, the model reads the extracted ripple 16 % low",
+}
+
+
+def record_cases():
+    runs = openloop.read_runs(agreement.RECORD)
+    cases = []
+    for corner, vdd, drive in sorted(runs, key=lambda key: (openloop.CORNERS.index(key[0]), key[1], key[2])):
+        for figure, _, _ in openloop.PREDICTED:
+            reason = RECORD_MISSES.get((corner, vdd, drive, figure))
+            marks = [pytest.mark.xfail(raises=openloop.MissError, strict=True, reason=reason)] if reason else []
+            cases.append(pytest.param(corner, vdd, drive, figure, marks=marks,
+                                      id=f"{corner}-{vdd}V-drive{drive}-{figure}"))
+    return cases
+
+
+@pytest.fixture(scope="module")
+def record_predictions(tmp_path_factory):
+    print("agreement: device tables of the record's design point at every corner in a fresh folder")
+    point = design.load(agreement.RECORD_DESIGN, target.load())
+    runs = openloop.read_runs(agreement.RECORD)
+    corner_tables, _, _ = devices.load(point, list(openloop.CORNERS), tmp_path_factory.mktemp("record"), others=False)
+    predictions = openloop.predict(point, corner_tables, runs, agreement.RECORD_LOAD, model.read_parasitics(),
+                                   model.outlines(point), 1.0)
+    return {(found.corner, found.vdd, found.drive, found.figure): found for found in predictions}
+
+
+@pytest.mark.parametrize("corner, vdd, drive, figure", record_cases())
+def test_model_against_open_loop_record(record_predictions, corner, vdd, drive, figure):
+    found = record_predictions[(corner, vdd, drive, figure)]
+    print(f"agreement: {corner}, VIN {vdd} V, drive {drive}, {figure}: record {found.recorded:.4g}, "
+          f"model {found.predicted:.4g}, {found.deviation:+.1%}")
+    openloop.compare(figure, found.predicted, found.recorded)
+
+
+def test_record_design_point_is_the_record_s():
+    print("agreement: the record's design point matches the deck that the record names")
+    point = design.load(agreement.RECORD_DESIGN, target.load())
+    assert all((switch.width_um, switch.fingers) == (120, 6) for switch in point.switches.values())
+    assert (point.flying.units, point.flying.side_um, point.output.units) == (2, 65.83, 24)
+
+
+# the command
+
+def one_point(tmp_path):
+    path = tmp_path / "points.toml"
+    path.write_text('[[point]]\nname = "design point"\nsizing = "design_point.toml"\ncorner = "tt"\n'
+                    'vin = "2.4 V"\nload = "1 mA"\nt_off = "7.3 ns"\n')
+    (tmp_path / "design_point.toml").write_text(design.DEFAULT.read_text())
+    return path
+
+
+def test_check_model_command(tmp_path, capsys, monkeypatch):
+    print("agreement: check-model on the design point alone, then with a limit of 0.1 %")
+    arguments = ["check-model", "--points", str(one_point(tmp_path)), "--compare", str(tmp_path / "compare"),
+                 "--tables", str(tmp_path / "tables"), "-j", "2"]
+    status = cli.main(arguments)
+    output = capsys.readouterr().out
+    assert status == 0, output
+    assert "ngspice design point at tt: ran in" in output
+    assert "check-model: PASS, all 2 comparisons lie within 15%" in output
+    assert "record: 14 of 120 figures" in output
+
+    # The same runs from the cache miss a limit of 0.1 %
+    monkeypatch.setattr(agreement, "TOLERANCE", 0.001)
+    status = cli.main(arguments)
+    output = capsys.readouterr().out
+    assert status == 1, output
+    assert "from the cache" in output and "check-model: FAIL" in output
+    assert "MISS design point: efficiency" in output
+
+
+def test_check_model_refuses_a_garbled_run(tmp_path, capsys):
+    print("agreement: check-model with every cached result garbled")
+    arguments = ["check-model", "--points", str(one_point(tmp_path)), "--compare", str(tmp_path / "compare"),
+                 "--tables", str(tmp_path / "tables"), "-j", "2"]
+    assert cli.main(arguments) == 0
+    capsys.readouterr()
+    for result in (tmp_path / "compare").glob("*/figures.txt"):
+        result.write_text(result.read_text().replace("q_in_c = ", "q_in_c = x"))
+    assert cli.main(arguments) == 2
+    assert "not a number" in capsys.readouterr().err

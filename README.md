@@ -1,6 +1,6 @@
 # eskerpump
 
-eskerpump is a sizing tool and the converter it produces on IHP SG13G2: a fully integrated two-phase 2:1 switched-capacitor converter that feeds low-voltage SRAM from a 2.4 V rail. This release draws the power stage and models the converter. You get the hv power switch, the flying-capacitor bank and one phase of the stage, each as a SPICE netlist from Jinja2 templates and a layout from laygo2, an open-loop bench of two phases, and a model that predicts output resistance, losses, efficiency and ripple at every corner from device tables that ngspice makes.
+eskerpump is a sizing tool and the converter it produces on IHP SG13G2: a fully integrated two-phase 2:1 switched-capacitor converter that feeds low-voltage SRAM from a 2.4 V rail. This release draws the power stage and models the converter. You get the hv power switch, the flying-capacitor bank and one phase of the stage, each as a SPICE netlist from Jinja2 templates and a layout from laygo2, an open-loop bench of two phases, and a model that predicts output resistance, losses, efficiency and ripple at every corner from device tables that ngspice makes, held to ngspice on three sizings.
 
 On a fresh machine these two commands set everything up. The first builds every netlist and layout from the embedded default target (`targets/default.toml`) and the committed design point (`designs/esk_conv.toml`). The second passes the tests.
 
@@ -36,6 +36,7 @@ S1 joins VIN and CT, S2 joins CT and VOUT, S3 joins CB and VOUT, S4 joins CB and
 |---|---|
 | `make build` | netlists and layouts from source into `build/` |
 | `make model` | device tables from ngspice into `build/devices/`, then the model's table at every corner |
+| `make check-model` | the model against ngspice on the sizings of `tests/cases/sizings/`, runs kept in `build/compare/` |
 | `make test` | the tests (pytest) |
 | `make signoff` | build, then `signoff run signoff/eskerpump.toml` |
 | `make clean` | removes `build/` |
@@ -46,6 +47,8 @@ You can also call the tool as `.venv/bin/eskerpump build --target T --design D -
 ## Model
 
 `make model` runs `eskerpump model`. It makes operating-point sweeps of the kit's devices in ngspice at the five corners of the specification, keeps them in `build/devices/` under a key of the kit's model files and the deck, and prints the model's terms for the committed design point at each corner and at the operating points of the specification's rows. `doc/model.rst` gives the equations and what the model leaves out.
+
+`make check-model` runs the power stage's schematic in ngspice on a sizing dominated by the slow limit, one dominated by the fast limit and the committed design point, with each gate switched between its low side and its planned rail, and compares efficiency, output resistance and each limit term alone with the model. It fails if any comparison lies more than 15 % from ngspice. It also prints the model beside the extracted open-loop record. The sign-off's fault swap_ssl_fsl runs it on a copy with the two limit terms swapped.
 
 ## Open-loop bench
 
@@ -58,4 +61,4 @@ You can also call the tool as `.venv/bin/eskerpump build --target T --design D -
 | `doc/design_review.rst` | the project's review table, one row per finding with the test or run that covers it |
 | `doc/phase_bench.rst` | the open-loop bench and its recorded runs |
 | `doc/layout.rst` | the power-stage layout and the finger rule of every switch |
-| `doc/model.rst` | the device tables and the converter model, its equations and where it is known to be wrong |
+| `doc/model.rst` | the device tables and the converter model, its equations, its agreement with ngspice and where it is known to be wrong |
