@@ -26,6 +26,8 @@ VOUT_WORTH = 0.5
 SOLVER_STEPS = 60
 VOUT_TOLERANCE_V = 1e-7
 T_OFF_TOLERANCE = 1e-9
+# How far below the first estimate of VOUT its bracket starts
+SETTLE_MARGIN_V = 0.02
 # Doublings of t_OFF allowed while bracketing the loop's t_OFF
 BRACKET_STEPS = 40
 RIPPLE_POINTS = 400
@@ -368,17 +370,21 @@ def evaluate(design, tables, vin, load, vout_target, parasitics, shapes, t_off=N
                 total += 2 * per_um * design.switches[name].width_um * rate * d.returned
         return total
 
-    known = {}
+    known, solved = {}, {}
 
     def output(vout, t_fixed):
+        if (vout, t_fixed) in solved:
+            return solved[(vout, t_fixed)]
         if vout not in known:
             known.clear()
             known[vout] = full(vout)
         r, r_a, r_b, ssl, fsl, r_full = known[vout]
         # Take Cf and R_A + R_B back from the two limit terms, so that the solution rests on them
         share = r_a / (r_a + r_b)
-        return steady_state(vin, load - returned_current(vout, t_fixed), t_on, t_fixed,
-                            4 * fsl * share, 4 * fsl * (1 - share), t_on / (4 * ssl), c_out)
+        found = steady_state(vin, load - returned_current(vout, t_fixed), t_on, t_fixed,
+                             4 * fsl * share, 4 * fsl * (1 - share), t_on / (4 * ssl), c_out)
+        solved[(vout, t_fixed)] = found
+        return found
 
     # Keep S1's and S2's drive, VP - VOUT, inside the tables
     reach = min(switch_tables(name).gates[-1] for name in SWITCHES)
@@ -386,7 +392,14 @@ def evaluate(design, tables, vin, load, vout_target, parasitics, shapes, t_off=N
 
     def settle(t_fixed, high):
         """VOUT that the stage reaches at a fixed t_OFF, where the drive of S1 and S2 follows VOUT."""
-        return root(lambda v: output(v, t_fixed).mean - v, low, high, VOUT_TOLERANCE_V,
+        def excess(v):
+            return output(v, t_fixed).mean - v
+
+        # Narrow the bracket to just below the output that the top of it gives, where the root
+        # lies unless the drive changes steeply with VOUT
+        near = min(high, output(high, t_fixed).mean) - SETTLE_MARGIN_V
+        bottom = near if near > low and excess(near) > 0 else low
+        return root(excess, bottom, high, VOUT_TOLERANCE_V,
                     f"{tables.corner}: VOUT at {load * 1e3:g} mA, VIN {vin:g} V and t_OFF {t_fixed * 1e9:.4g} ns")
 
     # loop, or a fixed t_OFF
