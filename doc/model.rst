@@ -289,8 +289,8 @@ generators draw them.
 Results for the design point
 ----------------------------
 
-These figures come from ``make model`` on the committed design point, run on this
-checkout with every table made by ngspice in that run.
+These figures come from ``make model`` on the committed design point in CI's run of
+ab6b29b on 8 cores (section "Cost in CI"), with every table made by ngspice in that run.
 
 .. list-table:: Figures at each corner
    :header-rows: 1
@@ -728,9 +728,10 @@ Speed
 
 The check times the model at the design point's five corners, the fastest of five
 passes with the garbage collector held off, beside the five ngspice runs that it
-predicts, each on one core. In the CI run of section "Cost in CI" the model took
-SPEED_MODEL ms and ngspice SPEED_NGSPICE s, SPEED_RATIO times longer. The aim is at
-least 1,000 times. The device tables are made once for all points and are not in the
+predicts, each on one core. In CI's run of ab6b29b on 8 cores (section "Cost in CI")
+the model took 5.5 ms and ngspice 15.5 s, 2,795 times longer, against an aim of at
+least 1,000 times. In the run of 6f978b2, before the model kept its steady states, the
+model took 13.9 ms, 1,103 times. The device tables are made once for all points and are not in the
 model's time.
 
 Cost in CI

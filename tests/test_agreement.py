@@ -371,3 +371,13 @@ def test_check_model_refuses_a_garbled_run(tmp_path, capsys):
         result.write_text(result.read_text().replace("q_in_c = ", "q_in_c = x"))
     assert cli.main(arguments) == 2
     assert "not a number" in capsys.readouterr().err
+
+
+def test_ngspice_past_its_time_fails(tmp_path, point, tt_tables, monkeypatch):
+    print("agreement: a run stopped at a time limit of 0.2 s fails")
+    begin = agreement.start(point, tt_tables, 2.4, 1e-3, 7.3e-9)
+    text = agreement.deck("case", point, "tt", 2.4, 1e-3, 7.3e-9, 80e-15, begin)
+    monkeypatch.setattr(agreement, "TIME_LIMIT_S", 0.2)
+    with pytest.raises(CompareError, match="stopped by signal"):
+        agreement.simulate(text, tmp_path)
+    assert not list(tmp_path.glob("*/figures.txt"))

@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -283,17 +284,25 @@ def simulate(text, build=BUILD, kit=devices.KIT, models=None):
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(init)
-    began = time.monotonic()
-    try:
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                             timeout=TIME_LIMIT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise CompareError(f"{shown(folder)}: ngspice ran past {TIME_LIMIT_S} s") from None
-    seconds = time.monotonic() - began
-    output = run.stdout + run.stderr
-    (folder / "ngspice.log").write_text(output)
-    if run.returncode != 0:
-        raise CompareError(f"{shown(folder)}: ngspice ended with exit status {run.returncode}")
+    # Wait for ngspice by wait4, which gives its own processor time, since runs that share
+    # the cores would each read long on a wall clock
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
+        timer = threading.Timer(TIME_LIMIT_S, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode < 0:
+        raise CompareError(f"{shown(folder)}: ngspice stopped by signal {-process.returncode}, "
+                           f"killed past {TIME_LIMIT_S} s or from outside")
+    if process.returncode != 0:
+        raise CompareError(f"{shown(folder)}: ngspice ended with exit status {process.returncode}")
+    seconds = usage.ru_utime + usage.ru_stime
+    output = (folder / "ngspice.log").read_text()
     figures = read_log(output, shown(folder / "ngspice.log"))
     lines = [f"{name} = {figures[name]!r}" for name in FIGURES] + [f"seconds = {seconds:.3f}"]
     result.write_text("\n".join(lines) + "\n")
@@ -433,11 +442,11 @@ def run_tables(tables, run):
 def simulate_runs(runs, build, workers=None, kit=devices.KIT):
     """Run every deck, in parallel with one thread per ngspice run, and say each as it ends."""
     models = devices.model_hash(kit)
-    workers = workers or max(1, min(len(runs), os.cpu_count() or 1))
+    workers = workers or max(1, min(len(runs), devices.cores()))
 
     def one(run):
         run.outcome = simulate(run.text, build, kit, models)
-        how = f"ran in {run.outcome.seconds:.1f} s" if run.outcome.ran else "from the cache"
+        how = f"ran in {run.outcome.seconds:.1f} s of one core" if run.outcome.ran else "from the cache"
         print(f"ngspice {run.label} at {run.point.corner}: {how} ({shown(run.outcome.folder)})", flush=True)
         return run
 
@@ -527,7 +536,7 @@ def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_bui
         count, model_seconds, ngspice_seconds, fresh = record
         how = "run in this check" if fresh else "some from the cache, timed when they ran"
         print(f"\nspeed: the model gives {count} points in {model_seconds * 1e3:.1f} ms (fastest of {SPEED_REPEATS}), "
-              f"ngspice took {ngspice_seconds:.1f} s of one core each for the same {count} runs ({how}), "
+              f"ngspice took {ngspice_seconds:.1f} s of processor time for the same {count} runs ({how}), "
               f"{ngspice_seconds / model_seconds:,.0f} times longer", flush=True)
     return comparisons
 

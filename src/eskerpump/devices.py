@@ -324,10 +324,15 @@ def simulate(sweep, build=BUILD, kit=KIT, models=None):
     return table, True
 
 
+def cores():
+    """Cores that this process may run on, which taskset narrows and os.cpu_count does not."""
+    return len(os.sched_getaffinity(0))
+
+
 def simulate_all(sweeps, build=BUILD, kit=KIT, workers=None):
     """Tables of several sweeps, run in parallel with one thread per ngspice run."""
     models = model_hash(kit)
-    workers = workers or max(1, min(len(sweeps), os.cpu_count() or 1))
+    workers = workers or max(1, min(len(sweeps), cores()))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda sweep: simulate(sweep, build, kit, models), sweeps))
     return [table for table, _ in results], sum(1 for _, ran in results if ran)
