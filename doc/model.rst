@@ -290,7 +290,7 @@ Results for the design point
 ----------------------------
 
 These figures come from ``make model`` on the committed design point in CI's run of
-ab6b29b on 8 cores (section "Cost in CI"), with every table made by ngspice in that run.
+1cd5a7f on 8 cores (section "Cost in CI"), with every table made by ngspice in that run.
 
 .. list-table:: Figures at each corner
    :header-rows: 1
@@ -485,7 +485,8 @@ ripple row binds, and its gate charges are compared at tt.
 Results
 ~~~~~~~
 
-The figures below come from ``make check-model`` in the CI run of section "Cost in CI".
+The figures below come from ``make check-model`` in CI's run of 1cd5a7f on 8 cores
+(section "Cost in CI"). The runs of ab6b29b and 0f7275e printed the same figures.
 The deviation is the model's, as a part of the ngspice figure.
 
 .. list-table:: The model against ngspice
@@ -727,42 +728,67 @@ Speed
 ~~~~~
 
 The check times the model at the design point's five corners, the fastest of five
-passes with the garbage collector held off, beside the five ngspice runs that it
-predicts, each on one core. In CI's run of ab6b29b on 8 cores (section "Cost in CI")
-the model took 5.5 ms and ngspice 15.5 s, 2,795 times longer, against an aim of at
-least 1,000 times. In the run of 6f978b2, before the model kept its steady states, the
-model took 13.9 ms, 1,103 times. The device tables are made once for all points and are not in the
-model's time.
+passes with the garbage collector held off, beside the processor time of the five
+ngspice runs that it predicts, each read from the operating system for its own process.
+In CI's run of 1cd5a7f on 8 cores the model took 10.6 ms and ngspice 16.4 s, 1,539 times
+longer, against an aim of at least 1,000 times. The model's time varies from run to run
+(5.5 ms in the run of ab6b29b). The device tables are made once for all points and are
+not in the model's time.
 
 Cost in CI
 ----------
 
-CI runs ``make model`` after ``make build``, and ``make test`` runs the tests of the
-device tables, the second simulations and the model. Both rows below are ``bash .ci/run``
-on a clean clone of main with an empty HOME, timed with ``/usr/bin/time -v``, with nothing
-else on the machine.
+CI runs ``make model`` and ``make check-model`` after ``make build``. ``make test`` runs
+the tests of the device tables, the second simulations, the model and the agreement
+check, two of which run ``eskerpump check-model`` on the design point alone. The
+sign-off's faults check runs ``make check-model`` twice more, on a clean copy and on the
+copy with the swap fault, both from the cached ngspice runs. Every row below is
+``bash .ci/run`` on a clean clone of main with an empty HOME, timed with
+``/usr/bin/time -v``, with nothing else on the machine.
 
 .. list-table:: CI with the model
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 28 14 14 14 15 15
 
    * - Commit and cores
      - Wall time
      - Core time
      - ``make model``
+     - ``make check-model``
      - ``make test``
    * - ed0b573, 8 cores
      - 2 min 28 s
      - 370 s
      - 4 s
+     - not there
      - 22 s
    * - ff0c108, 2 cores (``taskset -c 0,1``)
      - 3 min 42 s
      - 330 s
      - 8 s
+     - not there
      - 21 s
+   * - 1cd5a7f, 8 cores
+     - 3 min 5 s
+     - 465 s
+     - 5 s
+     - 12 s
+     - 34 s
+   * - 0f7275e, 2 cores (``taskset -c 0,1``)
+     - 4 min 53 s
+     - 463 s
+     - 9 s
+     - 29 s
+     - 37 s
 
-The commit before the model, a141a3d, took 2 min 17 s on 8 cores, so the model adds 8 %.
+The commit before the model, a141a3d, took 2 min 17 s on 8 cores, so the model added
+8 %. The agreement check raises CI's wall time by 25 % on 8 cores and by 32 % on 2 cores
+against the model's commits above. Besides its own step, the tests grew by about 12 s and
+the sign-off's faults check by the two runs of ``make check-model``.
+
+The agreement bench runs the schematic stage, not an extracted one. Its runs cost 2.2 to
+3.6 s of one core each for windows of 0.32 to 0.91 us, between about 4 and 10 s of one
+core per simulated microsecond (``make check-model`` in CI's run of 1cd5a7f).
 
 Where the model is known to be wrong
 ------------------------------------
