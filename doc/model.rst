@@ -19,7 +19,7 @@ Running it
 
 The command first makes the device tables below in ``build/devices/``. Each ngspice run
 has its own folder under ``build/devices/runs/`` and one thread, and as many run at once
-as the machine has cores unless you give ``-j``. A table is kept under a key made of the
+as the cores that the process may use (``taskset`` narrows them) unless you give ``-j``. A table is kept under a key made of the
 hash of every model and OSDI file in the kit's ngspice folder and of the deck, which
 holds the corner and the sweep. The command's second line says how many sweeps ngspice
 ran and how many came from that cache. A missing, empty or garbled ngspice
