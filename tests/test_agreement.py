@@ -96,6 +96,16 @@ def test_garbled_cache_fails(tmp_path):
     assert not (folder / "deck.sp").exists()
 
 
+def test_cache_without_processor_time_fails(tmp_path):
+    print("agreement: a cached result without its processor time fails")
+    text = "* a deck that never reaches ngspice\n.end\n"
+    folder = tmp_path / agreement.cache_key(text, devices.spiceinit(), devices.model_hash())
+    folder.mkdir()
+    shutil.copyfile(LOGS / "complete.txt", folder / "figures.txt")
+    with pytest.raises(CompareError, match="no processor time"):
+        agreement.simulate(text, tmp_path)
+
+
 def test_cache_returns_the_run(tmp_path):
     print("agreement: a cached result is read back without ngspice")
     text = "* a deck that never reaches ngspice\n.end\n"

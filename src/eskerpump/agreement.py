@@ -275,9 +275,12 @@ def simulate(text, build=BUILD, kit=devices.KIT, models=None):
     folder = Path(build) / cache_key(text, init, models)
     result = folder / "figures.txt"
     if result.is_file():
-        figures = read_log(result.read_text(), shown(result))
-        seconds = re.search(r"^seconds = (\S+)$", result.read_text(), re.M)
-        return Outcome(figures, float(seconds.group(1)) if seconds else math.nan, False, folder)
+        text = result.read_text()
+        figures = read_log(text, shown(result))
+        seconds = re.search(r"^seconds = ([0-9.]+)$", text, re.M)
+        if not seconds:
+            raise CompareError(f"{shown(result)}: no processor time of the run, a line 'seconds = N'")
+        return Outcome(figures, float(seconds.group(1)), False, folder)
     if shutil.which("ngspice") is None:
         raise CompareError("ngspice is not on PATH")
     shutil.rmtree(folder, ignore_errors=True)
