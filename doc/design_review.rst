@@ -6,7 +6,8 @@ review is "Design review of the first plan", with findings R1 to R12. The second
 found cases S1 and S2 by reading the plan and simulated nothing. The third is "Review of
 the second plan", with findings T1 to T5. The fourth, "Review of the model's output
 solution", looked at a change to the converter model before it was built, with findings
-M1 to M6. For each finding you get the case that fails, its severity and the fix that
+M1 to M6. The fifth is "Review of the third plan", with findings H1 to H3 from sizings
+that the project had not seen and a second bench, and V1 to V4. For each finding you get the case that fails, its severity and the fix that
 the plan or the model now carries. The last column names the test or
 run that covers the finding in this release, or else the step of the plan (section
 "Order of work") that will cover it.
@@ -312,9 +313,10 @@ run that covers the finding in this release, or else the step of the plan (secti
      - medium
      - Add the turn-off charge of S2 and S3 as a step at the start of t_OFF, or compare
        the wide run at the real Cout.
-     - Not built. The per-limit runs use ten times Cout, where the step shrinks tenfold,
-       and the page "Converter model" names the missing charge among the model's known
-       errors.
+     - Partly, by the fix of H2 below. The bench's edges showed that at the plan's drive
+       the turn-off charges of S2 and S3 into VOUT nearly cancel and fall after the
+       ripple's peak, and that the step that matters comes at turn-on. The per-limit runs
+       still use ten times Cout, since their gates are held against ground.
    * - M4 The swap fault tests only a printout
      - With the steady state R_eff, t_OFF and efficiency no longer used the two terms, so
        the fault would be caught while the solver went untested.
@@ -336,3 +338,89 @@ run that covers the finding in this release, or else the step of the plan (secti
      - Start each run from the solver's state.
      - Every run starts from the model's steady state, with the returned charge where
        the run's gates return it.
+
+.. list-table:: Findings of the review of the third plan
+   :header-rows: 1
+   :widths: 14 30 8 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1 The model's VOUT search fails on a valid sizing
+     - 200 um switches at L 0.6 um, Cf 10 pF, Cout 150 pF, t_ON 2 ns, at ss_cold, VIN
+       2.2 V, 1.5 mA and t_OFF 0.8 ns. ``make check-model`` ended in "no root between 1.08
+       and 1.1", while a second bench settled the stage at 1.050 V.
+     - high
+     - Solve every sizing that the design point's reader accepts, or refuse it with its
+       cause named.
+     - The failing run was the sizing's slow-limit run, three times wider, whose gate
+       charge returned into VOUT (2.0 mA) exceeded the load, so VOUT lay above VIN/2
+       where the search did not look. The search now climbs above VIN/2 and refuses only
+       with the cause named (returned charge past the load up to VIN, or a stage below
+       where the tables hold S1's and S2's drive), and the check evaluates the runs with
+       held rails with nothing returned, as the bench runs them. The sizing is
+       ``tests/cases/sizings/unsolvable.toml``, the point "unsolvable" of
+       ``make check-model``. ``tests/test_model.py`` solves it at both widths, solves a
+       case above VIN/2 against a second calculation and checks both refusals.
+   * - H2 Ripple read low at hot and fast corners
+     - Unequal switch widths at ff_cold, VIN 2.2 V, 1.5 mA and t_OFF 1.5 ns gave 10.3 mV
+       in the model against 12.5 mV in the project's bench, and the open-loop record
+       missed by 15 % to 16 % at hot corners in the same sense.
+     - high
+     - Find the cause, build it into the model, compare ripple at every corner, and hold
+       the sizing's ripple to 45 mV until the model agrees within 5 %.
+     - The packets now follow from charge balance, with S2's gate charge, which its
+       driver lets into VOUT after the peak, kept out of them, on a step of half S2's gate
+       charge at turn-on. ``make check-model`` compares ripple at the design point's five
+       corners at VIN 2.6 V and 1.5 mA and on ``tests/cases/sizings/unequal.toml``, all
+       within 1 %, and the plan's drive in the open-loop record agrees within 4.4 %.
+       ``tests/test_model.py`` holds the step to the oxide by hand. The 45 mV guard is the
+       sizing's, step 3.
+   * - H3 Bootstraps not settled when VOUT is
+     - A narrow sizing at ss_hot read S3's charge per turn-on 0.335 pC after 30 settling
+       periods and 0.272 pC after 100 while VOUT had settled, and most of a +25.5 % and a
+       -27.3 % miss was the bench's.
+     - medium
+     - Count a run as settled only when VOUT and each rail's charge per period agree
+       between the window's halves, and start the bootstraps from their own steady state.
+     - Each run also compares every rail's charge between the halves within 1 %, and
+       refuses a run whose bootstraps store more than 1 % of their rail's charge over the
+       window. An unsettled run starts again from its end state, at most three times.
+       The narrow sizing ``tests/cases/sizings/narrow.toml`` (two fingers per switch) has
+       its gate charges compared in ``make check-model`` and in
+       ``tests/test_agreement.py``.
+   * - V1 VQ's return counted as returned into VOUT
+     - A model copy with VQ priced VQ right but let the stage carry the load less the
+       charge that VQ's bottom plate had taken from VOUT. With no return VOUT at ss_hot,
+       VIN 2.2 V and 1.5 mA fell 19 to 21 mV, which the 15 % comparisons could not see.
+     - high
+     - Return gate charge by the rail's reference, and compare VOUT at the t_DEAD floor
+       within 5 mV.
+     - The model's drives take their return from the rail's reference, none from VQ,
+       and ``tests/test_model.py`` checks a drive on VQ. ``make check-model`` compares
+       VOUT at ss_hot, VIN 2.2 V, 1.5 mA and t_DEAD within 5 mV on the design point and on
+       the narrow sizing. The narrow sizing misses by 6.1 mV, a listed miss on the pending
+       list. The rail VQ itself comes with step 3.
+   * - V2 A real pump costs 1.6 to 3.6 VIN-coulombs per coulomb
+     - At 1 mA, ss_hot and 63 MHz VQ delivers 1.42 pC per period, and a pump with MOS
+       capacitors and four switches costs 0.13 to 0.56 mW on top of the gates.
+     - high
+     - Count the pump in the model, and take VQ from the other phase's S3 bootstrap
+       first.
+     - Not covered yet. Step 3 brings the pump and VQ terms.
+   * - V3 Bootstrap plate charge
+     - At 30 times the gate charge the bootstraps cost 0.40 mW at ss_hot with hv NMOS
+       capacitors and 0.12 mW with hv PMOS ones, against 22 uW counted for all junctions.
+     - high
+     - hv PMOS bootstraps with the well on the upper plate, their plate charge in the
+       junction term.
+     - Not covered yet. Step 3 brings the bootstrap terms and step 4 the bootstraps.
+   * - V4 Gate-to-bulk voltage unchecked
+     - At VIN 2.6 V S2's gate sits 3.6 V above its bulk in every state B, S1's about
+       5.2 V.
+     - medium
+     - Check all six terminal pairs, VGB only while the device is off.
+     - Not covered yet. Step 4 brings the stress check, held open by
+       release:check:stress.

@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from eskerpump import agreement, cli, design, devices, model, openloop, target
+from eskerpump import agreement, cli, design, devices, model, ngspice, openloop, target
 from eskerpump.agreement import CompareError, Comparison, compare, worst
 from conftest import CASES
 
@@ -63,13 +63,68 @@ def test_worst_of_nothing_fails():
         worst([])
 
 
+@pytest.mark.parametrize("offset, missed", [(5.1e-3, True), (4.9e-3, False), (-5.1e-3, True), (-4.9e-3, False)])
+def test_vout_comparison_limit(offset, missed):
+    print(f"agreement: model VOUT {offset * 1e3:+.1f} mV from ngspice")
+    comparison = compare("case", "VOUT", "V", 0.95 + offset, 0.95, agreement.VOUT_TOLERANCE_V, True)
+    assert comparison.deviation == pytest.approx(offset)
+    assert comparison.missed == missed
+    assert "limit 5 mV" in comparison.line()
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_weighs_each_limit(order):
+    print(f"agreement: worst of a 4 mV VOUT miss and a 12 % one, order {order}")
+    found = [compare("a", "VOUT", "V", 0.954, 0.95, agreement.VOUT_TOLERANCE_V, True),
+             compare("b", "ripple", "mV", 11.2, 10.0)]
+    assert worst([found[index] for index in order]).point == "a"
+
+
+# listed misses
+
+def pending(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text("release:model:devices   a reason\n" + text)
+    return path
+
+
+def test_listed_miss_and_stale_row(tmp_path):
+    print("agreement: a listed miss passes, an unlisted one fails, a row without a miss is stale")
+    listed = compare("narrow ss_hot", "S3 gate charge per turn-on", "pC", 0.80, 1.0)
+    unlisted = compare("unequal ff_cold", "ripple", "mV", 0.80, 1.0)
+    within = compare("design point", "efficiency", "%", 1.0, 1.0)
+    assert listed.row == "tests:check-model:narrow_ss_hot:s3_gate_charge_per_turn_on"
+    rows = agreement.listed_rows(pending(tmp_path, f"{listed.row}   reads 20 % low\n"
+                                                   f"{within.row}   once missed\n"))
+    marked, stale = agreement.mark_listed([listed, unlisted, within], rows)
+    assert [comparison.listed for comparison in marked] == [True, False, True]
+    assert marked[0].line().startswith("MISS, listed") and marked[1].line().startswith("MISS ")
+    assert stale == [within.row]
+    # A row of a point that did not run is not judged
+    assert agreement.mark_listed([listed, unlisted], rows)[1] == []
+
+
+def test_listed_rows_refused(tmp_path):
+    print("agreement: a listed row without a reason, and no pending list, fail")
+    with pytest.raises(CompareError, match="gives no reason"):
+        agreement.listed_rows(pending(tmp_path, "tests:check-model:a:b\n"))
+    with pytest.raises(CompareError, match="no pending list"):
+        agreement.listed_rows(tmp_path / "absent")
+
+
+def test_committed_pending_rows_read():
+    print("agreement: the committed pending list reads")
+    rows = agreement.listed_rows()
+    assert all(row.startswith(agreement.LISTED) for row in rows)
+
+
 # ngspice output
 
 def test_read_log_reads_every_figure():
     print("agreement: a complete run reads")
     figures = agreement.read_log((LOGS / "complete.txt").read_text(), "complete.txt")
     assert set(figures) == set(agreement.FIGURES)
-    assert figures["vout_mean_v"] == pytest.approx(0.99766)
+    assert figures["vout_mean_v"] == pytest.approx(1.0036)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -88,7 +143,7 @@ def test_read_log_refuses_bad_runs(name, message):
 def test_garbled_cache_fails(tmp_path):
     print("agreement: a garbled cached result fails the check and is not run again")
     text = "* a deck that never reaches ngspice\n.end\n"
-    folder = tmp_path / agreement.cache_key(text, devices.spiceinit(), devices.model_hash())
+    folder = tmp_path / ngspice.key(devices.model_hash(), devices.spiceinit(), text)
     folder.mkdir()
     (folder / "figures.txt").write_text((LOGS / "garbled.txt").read_text())
     with pytest.raises(CompareError, match="not a number"):
@@ -99,7 +154,7 @@ def test_garbled_cache_fails(tmp_path):
 def test_cache_without_processor_time_fails(tmp_path):
     print("agreement: a cached result without its processor time fails")
     text = "* a deck that never reaches ngspice\n.end\n"
-    folder = tmp_path / agreement.cache_key(text, devices.spiceinit(), devices.model_hash())
+    folder = tmp_path / ngspice.key(devices.model_hash(), devices.spiceinit(), text)
     folder.mkdir()
     shutil.copyfile(LOGS / "complete.txt", folder / "figures.txt")
     with pytest.raises(CompareError, match="no processor time"):
@@ -109,14 +164,14 @@ def test_cache_without_processor_time_fails(tmp_path):
 def test_cache_returns_the_run(tmp_path):
     print("agreement: a cached result is read back without ngspice")
     text = "* a deck that never reaches ngspice\n.end\n"
-    folder = tmp_path / agreement.cache_key(text, devices.spiceinit(), devices.model_hash())
+    folder = tmp_path / ngspice.key(devices.model_hash(), devices.spiceinit(), text)
     folder.mkdir()
     shutil.copyfile(LOGS / "complete.txt", folder / "figures.txt")
     with open(folder / "figures.txt", "a") as handle:
         handle.write("seconds = 2.500\n")
     outcome = agreement.simulate(text, tmp_path)
     assert not outcome.ran and outcome.seconds == 2.5
-    assert outcome.figures["q_in_c"] == pytest.approx(1.03589e-10)
+    assert outcome.figures["q_in_c"] == pytest.approx(9.58247e-11)
 
 
 def test_failed_ngspice_run_fails(tmp_path):
@@ -139,11 +194,11 @@ def test_measured_against_hand(point):
     found = agreement.measured(figures(), point, 2.4, 1e-3, t_off, "complete.txt")
     window = 10 * 2 * (3e-9 + t_off)
     # VIN, VDRV, VP and VP again for S3, S4, S1 and S2: costs 1, 1, 2 and 2
-    drawn = 1.03589e-10 + 2 * 1.26607e-11 + 2 * 1.26054e-11 + 1.24054e-11 + 5.43939e-12
-    assert found["r_out_ohm"] == pytest.approx((1.2 - 0.99766) / 1e-3)
-    assert found["efficiency_pct"] == pytest.approx(100 * 0.99766e-3 / (2.4 * drawn / window))
-    assert found["ripple_mv"] == pytest.approx(1e3 * (1.01516 - 0.974722))
-    assert found["q_s4_pc"] == pytest.approx(5.43939 / 20)
+    drawn = 9.58247e-11 + 2 * 1.21267e-11 + 2 * 1.25582e-11 + 1.2512e-11 + 5.43452e-12
+    assert found["r_out_ohm"] == pytest.approx((1.2 - 1.0036) / 1e-3)
+    assert found["efficiency_pct"] == pytest.approx(100 * 1.0036e-3 / (2.4 * drawn / window))
+    assert found["ripple_mv"] == pytest.approx(1e3 * (1.02006 - 0.980855))
+    assert found["q_s4_pc"] == pytest.approx(5.43452 / 20)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -151,20 +206,55 @@ def test_measured_against_hand(point):
     ({"vout_mean_v": 1.25}, "outside 0 to VIN/2"),
     ({"vout_mean_v": -0.1}, "outside 0 to VIN/2"),
     ({"q_s2_c": -1e-12}, "rail of S2 delivered"),
-    ({"vout_second_v": 0.99766 + 0.0021}, "not settled"),
-    ({"vout_second_v": 0.99766 - 0.0021}, "not settled"),
+    ({"vout_second_v": 1.0036 + 0.0021}, "not settled"),
+    ({"vout_second_v": 1.0036 - 0.0021}, "not settled"),
 ])
 def test_measured_refuses_bad_runs(point, change, message):
     print(f"agreement: run with {change} is refused")
-    changed = figures(vout_first_v=0.99766, **change)
+    changed = figures(vout_first_v=1.0036, **change)
     with pytest.raises(CompareError, match=message):
         agreement.measured(changed, point, 2.4, 1e-3, 7.3e-9, "case")
 
 
 def test_measured_accepts_drift_inside_the_limit(point):
     print("agreement: drift just inside 1 % of VIN/2 - VOUT")
-    agreement.measured(figures(vout_first_v=0.99766, vout_second_v=0.99766 + 0.0019), point, 2.4, 1e-3, 7.3e-9,
+    agreement.measured(figures(vout_first_v=1.0036, vout_second_v=1.0036 + 0.0019), point, 2.4, 1e-3, 7.3e-9,
                        "case")
+
+
+@pytest.mark.parametrize("rail", agreement.RAILS)
+@pytest.mark.parametrize("ratio, settled", [(1.0101, False), (0.9899, False), (1.0099, True), (0.9901, True)])
+def test_rail_settle_check(point, rail, ratio, settled):
+    print(f"agreement: {rail} delivers {ratio} times its first half's charge in the second, VOUT holding")
+    first = figures()[f"q_{rail}_first_c"]
+    changed = figures(vout_first_v=1.0036, vout_second_v=1.0036, **{f"q_{rail}_second_c": first * ratio})
+    reason = agreement.unsettled(changed, 2.4)
+    assert (reason is None) == settled, reason
+    if not settled:
+        assert "second, more than 1% apart" in reason
+        with pytest.raises(CompareError, match="not settled"):
+            agreement.measured(changed, point, 2.4, 1e-3, 7.3e-9, "case")
+
+
+@pytest.mark.parametrize("rail", ["s1", "s3"])
+@pytest.mark.parametrize("part, settled", [(1.01, False), (-1.01, False), (0.99, True), (-0.99, True)])
+def test_bootstrap_store_check(rail, part, settled):
+    print(f"agreement: the bootstraps of {rail.upper()} store {part} % of their rail's charge, every half alike")
+    values = figures()
+    for pairs in agreement.BOOTSTRAPS.values():
+        for top, _ in pairs:
+            values[f"boot_{top}_end_v"] = values[f"boot_{top}_from_v"]
+    top = agreement.BOOTSTRAPS[rail][0][0]
+    values[f"boot_{top}_end_v"] += part / 100 * values[f"q_{rail}_c"] / agreement.BOOTSTRAP_F
+    reason = agreement.unsettled(values, 2.4)
+    assert (reason is None) == settled, reason
+    if not settled:
+        assert f"the bootstraps of {rail.upper()} store" in reason
+
+
+def test_settled_fixture():
+    print("agreement: the committed run is settled on VOUT and every rail")
+    assert agreement.unsettled(figures(), 2.4) is None
 
 
 # points and variants
@@ -174,7 +264,12 @@ def test_committed_points():
     points = agreement.read_points(POINTS)
     assert [point.name for point in points][:3] == ["slow", "fast", "design point"]
     assert sum(point.speed for point in points) == 5
-    assert sum(point.gate_charge for point in points) == 1
+    assert [point.name for point in points if point.gate_charge] == [
+        "design point", "narrow ss_hot", "narrow ss_hot floor", "unsolvable"]
+    assert [point.name for point in points if point.vout] == ["design point ss_hot floor", "narrow ss_hot floor"]
+    assert all(point.t_off is None for point in points if point.vout)
+    assert sorted(point.corner for point in points if point.ripple and point.vin == 2.6) == [
+        "ff_cold", "ff_hot", "ss_cold", "ss_hot", "tt"]
     assert all(point.wide and point.large for point in points[:3])
     assert (POINTS.parent / "design_point.toml").resolve() == design.DEFAULT.resolve()
 
@@ -188,6 +283,16 @@ def edited_points(tmp_path, key, value):
     path = tmp_path / "points.toml"
     path.write_text("[[point]]\n".join([head, "\n".join(lines) + "\n\n", *rest]))
     return path
+
+
+def test_points_take_the_sizing_s_t_dead(tmp_path):
+    print("agreement: t_off = t_dead reads as the sizing's own t_DEAD")
+    first = agreement.read_points(edited_points(tmp_path, "t_off", '"t_dead"'))[0]
+    assert first.t_off is None
+    with pytest.raises(CompareError, match="expected a quantity in ns"):
+        agreement.read_points(edited_points(tmp_path, "t_off", '"t_floor"'))
+    with pytest.raises(CompareError, match="vout reads 'yes'"):
+        agreement.read_points(edited_points(tmp_path, "vout", '"yes"'))
 
 
 @pytest.mark.parametrize("key, value, message", [
@@ -254,16 +359,77 @@ def test_start_in_the_slow_limit(point, tt_tables):
     assert agreement.start(point, tt_tables, 2.4, 1e-3, 7.3e-9).vout > begin.vout + 0.005
 
 
+def test_start_of_the_bootstraps(point, tt_tables):
+    print("agreement: each bootstrap starts where its refill leaves it, less its gate charge in phase 2")
+    begin = agreement.start(point, tt_tables, 2.4, 1e-3, 7.3e-9)
+    vp = 2.4 + model.VDRV_V
+    assert begin.r11 == pytest.approx(vp) and begin.r13 == pytest.approx(2.4)
+    assert begin.ct2 == pytest.approx(2.4) and begin.cb1 == 0.0
+    # 0.6 pC from 100 pF droops some 6 mV
+    assert 0.003 < (2.4 + vp - begin.ct1) - begin.r21 < 0.010
+    assert 0.003 < (begin.cb2 + 2.4) - begin.r23 < 0.010
+
+
+def test_ending_starts_the_next_run():
+    print("agreement: the next run starts from the end state that the run printed")
+    begin = agreement.ending(figures())
+    assert begin == agreement.Start(0.980903, 1.02173, -0.00810689, 3.04669, 1.66009, 3.60078, 5.62085, 2.53113,
+                                    4.19307)
+
+
+def settle_case(point, monkeypatch, unsettled_runs):
+    """A run whose first unsettled_runs decks drift on S3's rail, from a stand-in for ngspice."""
+    texts = []
+
+    def fake(text, build, kit, models):
+        texts.append(text)
+        drifting = len(texts) <= unsettled_runs
+        values = figures(q_s3_second_c=figures()["q_s3_first_c"] * (1.05 if drifting else 1.0))
+        return agreement.Outcome(values, 1.5, True, build)
+
+    monkeypatch.setattr(agreement, "simulate", fake)
+    third = agreement.read_points(POINTS)[2]
+    run = agreement.Run(third, "sizing", point, None, 0.0, agreement.Start(1.0, 1.1, 0.0, 2.4, 1.05, 3.6, 4.9,
+                                                                            2.4, 3.4))
+    return run, texts
+
+
+@pytest.mark.parametrize("unsettled_runs", [0, 1, agreement.RESTARTS])
+def test_unsettled_run_starts_again(point, monkeypatch, tmp_path, unsettled_runs):
+    print(f"agreement: a run unsettled {unsettled_runs} times starts again from its end state")
+    run, texts = settle_case(point, monkeypatch, unsettled_runs)
+    agreement.settle(run, tmp_path, devices.KIT, "models")
+    assert run.restarts == unsettled_runs and len(texts) == unsettled_runs + 1
+    assert run.seconds == pytest.approx(1.5 * (unsettled_runs + 1))
+    if unsettled_runs:
+        assert ".ic v(VOUT)=0.980903 v(CT1)=1.02173" in texts[1]
+
+
+def test_run_never_settled_fails(point, monkeypatch, tmp_path):
+    print("agreement: a run still unsettled after every restart fails")
+    run, texts = settle_case(point, monkeypatch, agreement.RESTARTS + 1)
+    with pytest.raises(CompareError, match="not settled after 3 restarts.*rail of S3"):
+        agreement.settle(run, tmp_path, devices.KIT, "models")
+    assert len(texts) == agreement.RESTARTS + 1
+
+
+def test_held_drive_returns_nothing():
+    print("agreement: the runs of one limit hold their rails, so the model returns nothing into VOUT")
+    assert all(drive.returned == 0.0 for drive in agreement.held(2.2, 1.0).values())
+    assert agreement.held(2.2, 1.0)["s2"].vgs_on == model.drives(2.2, 1.0)["s2"].vgs_on
+
+
 def test_deck_of_each_kind(point):
     print("agreement: the deck holds the stage, the rails and the start")
-    begin = agreement.Start(1.0, 1.1, 1.05)
+    begin = agreement.Start(1.0, 1.1, -0.01, 2.4, 1.05, 3.6, 4.9, 2.4, 3.4)
     plain = agreement.deck("case", point, "tt", 2.4, 1e-3, 7.3e-9, 80e-15, begin)
     assert ".subckt esk_phase" in plain and "CPLATE1 CB1 0 8e-14" in plain
     assert "SF12 G12 VOUT 0 B gate_off" in plain and "BL2" not in plain
-    assert ".ic v(VOUT)=1.0 v(CT1)=1.1 v(CB1)=0 v(CT2)={vdd} v(CB2)=1.05" in plain
+    assert ".ic v(VOUT)=1.0 v(CT1)=1.1 v(CB1)=-0.01 v(CT2)=2.4 v(CB2)=1.05" in plain
+    assert ".ic v(R11)=3.6 v(R21)=4.9 v(R13)=2.4 v(R23)=3.4" in plain
     isolated = agreement.deck("case", point, "tt", 2.4, 1e-3, 7.3e-9, 0.0, begin, isolated=True)
     assert "SF12 G12 L2 0 B gate_off" in isolated and "BL2 L2 0 V = v(VOUT)" in isolated
-    assert "CPLATE" not in isolated
+    assert "CPLATE" not in isolated and "v(R11)" not in isolated
     assert "tran $&step_value $&t_stop" in plain and "set num_threads=1" in plain
 
 
@@ -291,15 +457,13 @@ RECORD_MISSES = {
     ("ss_cold", 2.2, 0, "reff_dead_ohm"): "every switch at VIN - VOUT drive, the model reads 54 % low",
     ("ss_cold", 2.2, 0, "reff_ohm"): "every switch at VIN - VOUT drive, the model reads 49 % low",
     ("ss_cold", 2.2, 1, "reff_ohm"): "S2 and S3 at VIN - VOUT drive, the model reads 22 % low",
-    ("ss_cold", 2.2, 1, "ripple_mv"): "S2 and S3 at VIN - VOUT drive, the model reads 19 % high",
+    ("ss_cold", 2.2, 1, "ripple_mv"): "S2 and S3 at VIN - VOUT drive, the model reads 25 % high",
     ("ss_hot", 2.2, 0, "reff_dead_ohm"): "every switch at VIN - VOUT drive, the model reads 49 % low",
     ("ss_hot", 2.2, 0, "reff_ohm"): "every switch at VIN - VOUT drive, the model reads 48 % low",
     ("ss_hot", 2.2, 1, "reff_ohm"): "S2 and S3 at VIN - VOUT drive, the model reads 22 % low",
-    ("ss_hot", 2.6, 2, "ripple_mv"): "the plan's drive, the model reads the extracted ripple 16 % low",
+    ("ss_hot", 2.2, 1, "ripple_mv"): "S2 and S3 at VIN - VOUT drive, the model reads 19 % high",
     ("ff_cold", 2.2, 0, "reff_ohm"): "every switch at VIN - VOUT drive, the model reads 22 % low",
     ("ff_hot", 2.2, 0, "reff_ohm"): "every switch at VIN - VOUT drive, the model reads 25 % low",
-    ("ff_hot", 2.2, 2, "ripple_mv"): "the plan's drive, the model reads the extracted ripple 15 % low",
-    ("ff_hot", 2.6, 2, "ripple_mv"): "the plan's drive, the model reads the extracted ripple 16 % low",
 }
 
 
@@ -359,8 +523,8 @@ def test_check_model_command(tmp_path, capsys, monkeypatch):
     output = capsys.readouterr().out
     assert status == 0, output
     assert "ngspice design point at tt: ran in" in output
-    assert "check-model: PASS, all 2 comparisons lie within 15%" in output
-    assert "record: 14 of 120 figures" in output
+    assert "check-model: PASS, 2 of 2 comparisons lie within their limits, 0 listed misses" in output
+    assert "record: 12 of 120 figures" in output
 
     # The same runs from the cache miss a limit of 0.1 %
     monkeypatch.setattr(agreement, "TOLERANCE", 0.001)
@@ -391,3 +555,16 @@ def test_ngspice_past_its_time_fails(tmp_path, point, tt_tables, monkeypatch):
     with pytest.raises(CompareError, match="stopped by signal"):
         agreement.simulate(text, tmp_path)
     assert not list(tmp_path.glob("*/figures.txt"))
+
+
+def test_narrow_sizing_gate_charges(tmp_path):
+    print("agreement: the narrow sizing's four gate charges at ss_hot against ngspice, each within 15 %")
+    sizing = design.load(POINTS.parent / "narrow.toml", target.load())
+    assert all(switch.fingers <= 2 for switch in sizing.switches.values())
+    path = tmp_path / "points.toml"
+    path.write_text(f'[[point]]\nname = "narrow"\nsizing = "{POINTS.parent / "narrow.toml"}"\ncorner = "ss_hot"\n'
+                    'vin = "2.4 V"\nload = "1 mA"\nt_off = "4 ns"\ngate_charge = true\n')
+    comparisons, stale = agreement.check(path, tmp_path / "compare", 2, tables_build=tmp_path / "tables")
+    charges = [comparison for comparison in comparisons if "gate charge" in comparison.what]
+    assert [comparison.what[:2] for comparison in charges] == ["S1", "S2", "S3", "S4"]
+    assert not any(comparison.missed for comparison in charges)

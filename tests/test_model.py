@@ -147,13 +147,6 @@ def test_terms_against_hand_calculation(point):
     _, _, low = reference_output(vin, load - returned, T_ON, t_off, 2 * switch, 2 * switch, FLYING_F, OUTPUT_F)
     dead = hand_mean(vin, load, vout, T_DEAD)
 
-    # find the ripple peak where the two phases deliver at the load current
-    a = math.exp(-T_ON / tau)
-    packet = FLYING_F * (vin - 2 * vout) * (1 - a) / (1 + a)
-    settled = tau * (1 - a) * load / (2 * packet)
-    peak = tau * math.log(1 / settled)
-    ripple = (2 * packet * (1 - settled) / (1 - a) - load * peak) / OUTPUT_F
-
     # gate charge at the rail
     charges = {
         "s1": (GATE_F_PER_UM * (3.6 - vout) + MILLER_F_PER_UM * (vin - vout)) * 120,
@@ -161,6 +154,14 @@ def test_terms_against_hand_calculation(point):
         "s3": (GATE_F_PER_UM * vin + MILLER_F_PER_UM * vout) * 120,
         "s4": (GATE_F_PER_UM * 1.2 + MILLER_F_PER_UM * vout) * 120,
     }
+
+    # Find the ripple peak where the two phases deliver at the load current. The packets carry
+    # the half period's load less S2's gate charge, on a step of half S2's gate charge.
+    a = math.exp(-T_ON / tau)
+    packet = (load * (T_ON + t_off) - charges["s2"]) / 2
+    step = 0.5 * charges["s2"]
+    peak = tau * math.log(2 * packet / (tau * (1 - a) * load))
+    ripple = (step + 2 * packet * (1 - math.exp(-peak / tau)) / (1 - a) - load * peak) / OUTPUT_F
     costs = {"s1": 2.0 - 0.5, "s2": 2.0 - 0.5, "s3": 1.0, "s4": 1.0}
     gate = {name: 2 * charges[name] * rate * vin * costs[name] for name in charges}
 
@@ -191,6 +192,7 @@ def test_terms_against_hand_calculation(point):
         "r_ssl_ohm": (T_ON + t_off) / (2 * 2 * FLYING_F),
         "r_fsl_ohm": (1 + t_off / T_ON) * switch,
         "rate_mhz": rate * 1e-6,
+        "q_turn_on_pc": step * 1e12,
         "ripple_mv": ripple * 1e3,
         **{f"q_{name}_pc": charges[name] * 1e12 for name in charges},
         "p_conduction_uw": load * (vin / 2 - vout) * 1e6,
@@ -226,11 +228,13 @@ def test_combined_tends_to_each_limit():
 
 def test_ripple_slow_limit(point):
     vin, load, vout = 2.4, 1.0e-3, 1.0
-    print("model: ripple with 1 ohm um switches against 2 q / Cout")
+    print("model: ripple with 1 ohm um switches against the half period's charge less half of S2's, on Cout")
     result = model.evaluate(point, tables(1.0), vin, load, vout, PARASITICS, SHAPES)
-    # a settled packet is Cf (VIN - 2 VOUT), and both phases land theirs at the start of t_ON
-    slow = 2 * FLYING_F * (vin - 2 * vout) / OUTPUT_F
-    print(f"  {result.terms['ripple_mv']:.5g} mV, 2 q / Cout {slow * 1e3:.5g} mV")
+    # Settled packets land at the start of t_ON, so the peak holds all the charge that the
+    # channels carry in a half period and the step, half of S2's gate charge
+    t_off = bisect(lambda trial: hand_mean(vin, load, vout, trial, switch=1.0 / 120) - vout, T_DEAD, 1e-6)
+    slow = (load * (T_ON + t_off) - 0.5 * gate_charge_f("s2", vin, vout)) / OUTPUT_F
+    print(f"  {result.terms['ripple_mv']:.5g} mV, by hand {slow * 1e3:.5g} mV")
     assert result.terms["ripple_mv"] == pytest.approx(slow * 1e3, rel=0.01)
 
 
@@ -449,3 +453,99 @@ def test_operating_points_refused(name, message):
     print(f"model: operating points from {name}")
     with pytest.raises(ModelError, match=message):
         model.operating_points(CASES / "model" / name)
+
+
+# where gate charge ends
+
+@pytest.mark.parametrize("rail, into_vout, expected", [
+    ("VP", True, 1.0), ("VIN", True, 1.0), ("VDRV", True, 1.0), ("VQ", True, 0.0),
+    ("VP", False, 0.0), ("VQ", False, 0.0),
+])
+def test_return_by_rail_reference(rail, into_vout, expected):
+    print(f"model: gate charge from {rail}, let go {'into VOUT' if into_vout else 'elsewhere'}")
+    assert model.returned(rail, into_vout) == expected
+
+
+def test_unknown_rail_refused():
+    with pytest.raises(ModelError, match="unknown rail 'VX'"):
+        model.returned("VX", True)
+
+
+def test_floating_rail_costs_one_and_returns_nothing(point):
+    print("model: S1 and S2 on VQ, which floats on VOUT")
+    vin, load, t_off = 2.4, 1e-3, 5e-9
+
+    def floating(vin, vout):
+        levels = model.drives(vin, vout)
+        for name in ("s1", "s2"):
+            levels[name] = dataclasses.replace(levels[name], rail="VQ", returned=model.returned("VQ", True))
+        return levels
+
+    terms = model.evaluate(point, tables(), vin, load, 1.0, PARASITICS, SHAPES, t_off=t_off, drive=floating).terms
+    rate = 1 / (2 * (T_ON + t_off))
+    assert terms["i_return_ua"] == 0.0
+    charge = gate_charge_f("s2", vin, terms["vout_v"])
+    assert terms["p_gate_s2_uw"] == pytest.approx(2 * charge * rate * vin * 1e6, rel=1e-6)
+
+
+# outputs above VIN/2 and refusals
+
+def test_return_above_the_load_lifts_vout_past_half_vin(point):
+    vin, load, t_off = 2.4, 0.05e-3, 0.1e-9
+    print(f"model: {load * 1e3:g} mA at t_OFF {t_off * 1e9:g} ns, where the returned gate current exceeds the load")
+    terms = model.evaluate(point, tables(), vin, load, 1.0, PARASITICS, SHAPES, t_off=t_off).terms
+    assert terms["i_return_ua"] > load * 1e6
+    reached = bisect(lambda trial: hand_mean(vin, load, trial, t_off) - trial, vin / 2, vin)
+    assert vin / 2 < terms["vout_v"] == pytest.approx(reached, abs=1e-6)
+
+
+def test_return_beyond_any_output_refused(point):
+    print("model: a drive that returns a thousand times its gate charge has no steady state below VIN")
+
+    def flooding(vin, vout):
+        return {name: dataclasses.replace(drive, returned=1000 * drive.returned)
+                for name, drive in model.drives(vin, vout).items()}
+
+    with pytest.raises(ModelError, match="no steady state below VIN.*exceeds the load"):
+        model.evaluate(point, tables(), 2.4, 1e-3, 1.0, PARASITICS, SHAPES, t_off=1e-9, drive=flooding)
+
+
+def test_stage_below_the_tables_refused(point):
+    print("model: switches of 2 Mohm um at 1.5 mA fall below where the tables hold S1's and S2's drive")
+    with pytest.raises(ModelError, match="falls below .* leaves the device tables"):
+        model.evaluate(point, tables(2e6), 2.2, 1.5e-3, 1.0, PARASITICS, SHAPES, t_off=1e-9)
+
+
+def test_committed_unsolvable_sizing_solves(tmp_path):
+    print("model: the sizing that once had no root, at ss_cold with switches three times wider")
+    from eskerpump import agreement
+
+    sizing = design.load(CASES / "sizings" / "unsolvable.toml", target.load())
+    point = next(found for found in agreement.read_points() if found.name == "unsolvable")
+    for kind in ("sizing", "wide"):
+        variant = agreement.variant(sizing, kind, point)
+        found, _, _ = devices.load(variant, ["ss_cold"], tmp_path / kind, others=False)
+        terms = model.evaluate(variant, found["ss_cold"], 2.2, 1.5e-3, 1.0, model.read_parasitics(),
+                               model.outlines(variant), t_off=0.8e-9).terms
+        print(f"  {kind}: VOUT {terms['vout_v']:.4f} V, returned {terms['i_return_ua']:.0f} uA")
+        assert 0.9 < terms["vout_v"] < 1.3
+    assert terms["i_return_ua"] > 1500 and terms["vout_v"] > 1.1
+
+
+def test_turn_on_charge_against_oxide(tmp_path):
+    vin, load, t_off = 2.2, 1.5e-3, 1.5e-9
+    print("model: S2's charge into VOUT at turn-on, unequal sizing at ff_cold, against the oxide by hand")
+    sizing = design.load(CASES / "sizings" / "unequal.toml", target.load())
+    found, _, _ = devices.load(sizing, ["ff_cold"], tmp_path, others=False)
+    terms = model.evaluate(sizing, found["ff_cold"], vin, load, 1.0, model.read_parasitics(), model.outlines(sizing),
+                           t_off=t_off).terms
+    # Oxide, overlap and charge length of the kit's sg13g2_hv_nmos PSP card (toxo, lov, dlq),
+    # oxide scaled by 0.96 at ff, and the threshold read from its tables at VSB 1 V
+    oxide_f_per_m2 = 3.9 * 8.854e-12 / (7.4256e-9 * 0.96)
+    overlap_f_per_m = oxide_f_per_m2 * 6.3866e-8
+    length_m, width_m, threshold_v = 0.45e-6 - 5.2202e-8, 80e-6, 0.352
+    vgs = vin + model.VDRV_V - terms["vout_v"]
+    channel = oxide_f_per_m2 * width_m * length_m * (vgs - threshold_v)
+    hand = channel / 2 + overlap_f_per_m * width_m * vgs
+    print(f"  model {terms['q_turn_on_pc']:.4f} pC, half the channel and one overlap by hand {hand * 1e12:.4f} pC")
+    assert terms["q_turn_on_pc"] == pytest.approx(hand * 1e12, rel=0.2)

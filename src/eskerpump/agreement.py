@@ -1,20 +1,15 @@
 """Model agreement with ngspice"""
 
 import gc
-import hashlib
 import math
-import os
 import re
-import shutil
-import subprocess
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from eskerpump import design as designs
-from eskerpump import devices, model, netlist
+from eskerpump import devices, model, netlist, ngspice
 from eskerpump.target import REPOSITORY, read_toml, shown
 from eskerpump.units import UnitError, quantity
 
@@ -31,14 +26,26 @@ SETTLE_PERIODS = 30
 MEASURE_PERIODS = 10
 # Time the model this many times and keep the fastest, as a benchmark does
 SPEED_REPEATS = 5
-# The mean output of the window's two halves may differ by this part of VIN/2 - VOUT
+# The mean output of the window's two halves may differ by this part of VIN/2 - VOUT, and the
+# charge that each rail delivers by this part of its charge over the window
 DRIFT = 0.01
+RAIL_DRIFT = 0.01
+# Runs that are not settled start again from their end state, at most this many times
+RESTARTS = 3
+# VOUT at the t_DEAD floor must agree within this many volts, since a return of gate charge
+# counted on the wrong rail moves it by some 20 mV while R_out moves by under 8 %
+VOUT_TOLERANCE_V = 5e-3
 TIME_LIMIT_S = 900
 # Switch each gate through this resistance. At 20 ohm the wide runs left Newton stuck on a gate edge.
 GATE_SWITCH_OHM = 100
 # Each bootstrap holds about 160 times the design point's gate charge, so that it droops some 6 mV
 BOOTSTRAP_F = 100e-12
 LIBRARIES = ("cornerMOShv.lib", "cornerCAP.lib")
+RAILS = ("in", "s1", "s2", "s3", "s4")
+HALVES = ("", "_first", "_second")
+NODES = ("vout", "ct1", "cb1", "ct2", "cb2", "r11", "r21", "r13", "r23")
+# Bootstraps by the rail that refills them: top node and the node it rides on
+BOOTSTRAPS = {"s1": (("r11", "ct1"), ("r21", "ct2")), "s3": (("r13", "cb1"), ("r23", "cb2"))}
 FIGURES = (
     "window_s",
     "vout_mean_v",
@@ -46,16 +53,17 @@ FIGURES = (
     "vout_second_v",
     "vout_max_v",
     "vout_min_v",
-    "q_in_c",
-    "q_s1_c",
-    "q_s2_c",
-    "q_s3_c",
-    "q_s4_c",
+    *(f"q_{rail}{half}_c" for half in HALVES for rail in RAILS),
+    *(f"end_{node}_v" for node in NODES),
+    *(f"boot_{top}_{when}_v" for pairs in BOOTSTRAPS.values() for top, _ in pairs for when in ("from", "end")),
 )
-POINT_KEYS = {"name", "sizing", "corner", "vin", "load", "t_off", "wide", "large", "gate_charge", "ripple", "speed"}
-FLAGS = ("gate_charge", "ripple", "speed")
+POINT_KEYS = {"name", "sizing", "corner", "vin", "load", "t_off", "wide", "large", "gate_charge", "ripple", "speed",
+              "vout"}
+FLAGS = ("gate_charge", "ripple", "speed", "vout")
 FACTORS = ("wide", "large")
 RUN_KINDS = ("sizing", "wide", "large")
+PENDING = REPOSITORY / "signoff" / "pending"
+LISTED = "tests:check-model:"
 
 
 class CompareError(ValueError):
@@ -75,6 +83,7 @@ class Point:
     gate_charge: bool = False
     ripple: bool = False
     speed: bool = False
+    vout: bool = False
 
 
 def read_points(path=POINTS):
@@ -100,10 +109,11 @@ def read_points(path=POINTS):
         try:
             vin = quantity(entry["vin"], "V", f"{where}: vin")
             load = quantity(entry["load"], "mA", f"{where}: load") * 1e-3
-            t_off = quantity(entry["t_off"], "ns", f"{where}: t_off") * 1e-9
+            # Take the sizing's own t_DEAD where the point names it, so that it stays on the floor
+            t_off = None if entry["t_off"] == "t_dead" else quantity(entry["t_off"], "ns", f"{where}: t_off") * 1e-9
         except UnitError as exception:
             raise CompareError(str(exception)) from None
-        if not (vin > 0 and load > 0 and t_off > 0):
+        if not (vin > 0 and load > 0 and (t_off is None or t_off > 0)):
             raise CompareError(f"{where}: vin, load and t_off must be above 0")
         flags = {}
         for flag in FLAGS:
@@ -158,16 +168,30 @@ def variant(design, kind, point):
 
 @dataclass(frozen=True)
 class Start:
+    """Node voltages that a run starts from, named as in the bench."""
+
     vout: float
     ct1: float
+    cb1: float
+    ct2: float
     cb2: float
+    r11: float
+    r21: float
+    r13: float
+    r23: float
+
+
+def held(vin, vout):
+    """The plan's drive with nothing returned into VOUT, as the runs of one limit hold their rails."""
+    return {name: replace(level, returned=0.0) for name, level in model.drives(vin, vout).items()}
 
 
 def start(design, tables, vin, load, t_off, returned=True):
     """Steady state that a run starts from, by the model's linear stage on the tables' resistances.
 
     Phase 1 stands at the end of state B (CT1 at the flying voltage, CB1 at 0) and phase 2 at the
-    end of state A (CT2 at VIN). With returned, S1's and S2's gate charge lowers the load."""
+    end of state A (CT2 at VIN). Each bootstrap stands where its refill left it, less the gate
+    charge it gave in phase 2. With returned, S1's and S2's gate charge lowers the load."""
     t_on = design.t_on_ns * 1e-9
     flying = tables.mim.capacitance_f(design.flying.side_um, design.flying.units)
     c_out = tables.mim.capacitance_f(design.output.side_um, design.output.units)
@@ -176,22 +200,34 @@ def start(design, tables, vin, load, t_off, returned=True):
     # Take three passes, since the drive of S1 and S2 follows VOUT
     for _ in range(3):
         levels = model.drives(vin, vout)
-        r, back = {}, 0.0
+        r, charges, back = {}, {}, 0.0
         for name in model.SWITCHES:
             switch_tables = tables.switches[devices.geometry(design.switches[name])]
             width = design.switches[name].width_um
             level = levels[name]
             r[name] = switch_tables.on_resistance_ohm_um(level.vgs_on, level.vsb_on) / width
-            if returned and level.returned:
-                charge = switch_tables.gate_charge_c_per_um(level.vgs_on, level.vsb_on, level.vds_off, level.vsb_off)
-                back += 2 * charge * width * rate * level.returned
+            charges[name] = switch_tables.gate_charge_c_per_um(level.vgs_on, level.vsb_on, level.vds_off,
+                                                               level.vsb_off) * width
+            if returned:
+                back += 2 * charges[name] * rate * level.returned
         r_a, r_b = r["s1"] + r["s3"], r["s2"] + r["s4"]
         vout = model.steady_state(vin, load - back, t_on, t_off, r_a, r_b, flying, c_out).low
     a, b = model.settled_fractions(t_on, r_a * flying, r_b * flying)
     series, parallel = vin - vout, vout
     after_b = (parallel * (1 - b) + b * series * (1 - a)) / (1 - a * b)
     after_a = series + (after_b - series) * a
-    return Start(round(vout, 4), round(after_b, 4), round(vin - after_a, 4))
+    vp = vin + min(model.VDRV_V, model.VP_CLAMP_V)
+    # S1's bootstrap fills to VP while CT falls to its lowest at the end of state B, and S3's
+    # to VIN while CB = 0
+    found = {"vout": vout, "ct1": after_b, "cb1": 0.0, "ct2": vin, "cb2": vin - after_a,
+             "r11": vp, "r21": vin + vp - after_b - charges["s1"] / BOOTSTRAP_F,
+             "r13": vin, "r23": vin - after_a + vin - charges["s3"] / BOOTSTRAP_F}
+    return Start(**{name: round(value, 4) for name, value in found.items()})
+
+
+def ending(figures):
+    """The state at the end of a run, to start the next run from."""
+    return Start(**{name: figures[f"end_{name}_v"] for name in NODES})
 
 
 def spice(value):
@@ -222,6 +258,10 @@ def deck(name, design, corner_name, vin, load, t_off, plate_f, begin, isolated=F
         "isolated": isolated,
         "low": ({"s11": "L11", "s21": "L21", "s13": "L13", "s23": "L23", "s2": "L2"} if isolated else
                 {"s11": "CT1", "s21": "CT2", "s13": "CB1", "s23": "CB2", "s2": "VOUT"}),
+        "halves": (("", "t_from", "t_stop"), ("_first", "t_from", "t_half"), ("_second", "t_half", "t_stop")),
+        "sources": ("11", "21", "12", "22", "13", "23", "14", "24"),
+        "nodes": NODES,
+        "bootstraps": [pair for pairs in BOOTSTRAPS.values() for pair in pairs],
     }
     return netlist.environment().get_template("agreement.sp.j2").render(values)
 
@@ -231,10 +271,9 @@ def read_log(text, where):
     lines = text.splitlines()
     if not lines:
         raise CompareError(f"{where}: the ngspice output is empty")
-    failed = [line.strip() for line in lines
-              if re.search(r"aborted|Timestep too small|^\s*Error|could not find", line, re.I)]
+    failed = ngspice.failure(text)
     if failed:
-        raise CompareError(f"{where}: ngspice failed: {failed[0]}")
+        raise CompareError(f"{where}: ngspice failed: {failed}")
     figures = {}
     for line in lines:
         found = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
@@ -256,10 +295,6 @@ def read_log(text, where):
     return figures
 
 
-def cache_key(text, init, models):
-    return hashlib.sha256((models + init + text).encode()).hexdigest()[:16]
-
-
 @dataclass
 class Outcome:
     figures: dict
@@ -272,7 +307,7 @@ def simulate(text, build=BUILD, kit=devices.KIT, models=None):
     """Figures of one run, from the cache under build where the same deck has run before."""
     models = models or devices.model_hash(kit)
     init = devices.spiceinit(kit)
-    folder = Path(build) / cache_key(text, init, models)
+    folder = Path(build) / ngspice.key(models, init, text)
     result = folder / "figures.txt"
     if result.is_file():
         text = result.read_text()
@@ -281,35 +316,35 @@ def simulate(text, build=BUILD, kit=devices.KIT, models=None):
         if not seconds:
             raise CompareError(f"{shown(result)}: no processor time of the run, a line 'seconds = N'")
         return Outcome(figures, float(seconds.group(1)), False, folder)
-    if shutil.which("ngspice") is None:
-        raise CompareError("ngspice is not on PATH")
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text(init)
-    # Wait for ngspice by wait4, which gives its own processor time, since runs that share
-    # the cores would each read long on a wall clock
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
-        timer = threading.Timer(TIME_LIMIT_S, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-        process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode < 0:
-        raise CompareError(f"{shown(folder)}: ngspice stopped by signal {-process.returncode}, "
-                           f"killed past {TIME_LIMIT_S} s or from outside")
-    if process.returncode != 0:
-        raise CompareError(f"{shown(folder)}: ngspice ended with exit status {process.returncode}")
-    seconds = usage.ru_utime + usage.ru_stime
-    output = (folder / "ngspice.log").read_text()
-    figures = read_log(output, shown(folder / "ngspice.log"))
-    lines = [f"{name} = {figures[name]!r}" for name in FIGURES] + [f"seconds = {seconds:.3f}"]
+    run = ngspice.run(folder, text, init, TIME_LIMIT_S, CompareError)
+    figures = read_log(run.output, shown(folder / "ngspice.log"))
+    lines = [f"{name} = {figures[name]!r}" for name in FIGURES] + [f"seconds = {run.seconds:.3f}"]
     result.write_text("\n".join(lines) + "\n")
-    return Outcome(figures, seconds, True, folder)
+    return Outcome(figures, run.seconds, True, folder)
+
+
+def unsettled(figures, vin):
+    """Why a run is not settled, or None: VOUT or a rail's charge differs between the window's halves."""
+    vout = figures["vout_mean_v"]
+    drift = figures["vout_second_v"] - figures["vout_first_v"]
+    if abs(drift) > DRIFT * (vin / 2 - vout):
+        return (f"the window's second half reads VOUT {drift * 1e3:+.2f} mV from its first, "
+                f"more than {DRIFT:.0%} of VIN/2 - VOUT")
+    for rail in RAILS:
+        first, second = figures[f"q_{rail}_first_c"], figures[f"q_{rail}_second_c"]
+        if abs(second - first) > RAIL_DRIFT * abs(first + second) / 2:
+            label = "VIN" if rail == "in" else f"the rail of {rail.upper()}"
+            return (f"{label} delivers {first:.4g} C in the window's first half and {second:.4g} C in its "
+                    f"second, more than {RAIL_DRIFT:.0%} apart")
+    # Catch a bootstrap that creeps too slowly for the halves to differ, by the charge that it
+    # stores over the window
+    for rail, pairs in BOOTSTRAPS.items():
+        stored = sum(BOOTSTRAP_F * (figures[f"boot_{top}_end_v"] - figures[f"boot_{top}_from_v"]) for top, _ in pairs)
+        delivered = figures[f"q_{rail}_c"]
+        if abs(stored) > RAIL_DRIFT * abs(delivered):
+            return (f"the bootstraps of {rail.upper()} store {stored:.4g} C over the window, more than "
+                    f"{RAIL_DRIFT:.0%} of the {delivered:.4g} C that their rail delivers")
+    return None
 
 
 def measured(figures, design, vin, load, t_off, where):
@@ -321,10 +356,9 @@ def measured(figures, design, vin, load, t_off, where):
     vout = figures["vout_mean_v"]
     if not 0 < vout < vin / 2:
         raise CompareError(f"{where}: mean VOUT {vout:g} V lies outside 0 to VIN/2")
-    drift = figures["vout_second_v"] - figures["vout_first_v"]
-    if abs(drift) > DRIFT * (vin / 2 - vout):
-        raise CompareError(f"{where}: not settled, the window's second half reads VOUT {drift * 1e3:+.2f} mV "
-                           f"from its first, more than {DRIFT:.0%} of VIN/2 - VOUT")
+    reason = unsettled(figures, vin)
+    if reason:
+        raise CompareError(f"{where}: not settled, {reason}")
     levels = model.drives(vin, vout)
     charges = {name: figures[f"q_{name}_c"] for name in model.SWITCHES}
     for name, charge in charges.items():
@@ -351,35 +385,79 @@ class Comparison:
     unit: str
     model: float
     ngspice: float
+    limit: float = TOLERANCE
+    absolute: bool = False
+    listed: bool = False
 
     @property
     def deviation(self):
-        """How far the model reads from ngspice, as a part of the ngspice figure."""
+        """How far the model reads from ngspice, in the figure's unit where the limit is absolute
+        and as a part of the ngspice figure otherwise."""
+        if self.absolute:
+            return self.model - self.ngspice
         return (self.model - self.ngspice) / self.ngspice
 
     @property
     def missed(self):
-        return abs(self.deviation) > TOLERANCE
+        return abs(self.deviation) > self.limit
+
+    @property
+    def row(self):
+        """Name of the comparison's row on the pending list, where a miss is listed."""
+        return LISTED + slug(self.point) + ":" + slug(self.what)
 
     def line(self):
-        mark = "MISS" if self.missed else "ok  "
-        return (f"{mark} {self.point}: {self.what}: model {self.model:.4g} {self.unit}, "
-                f"ngspice {self.ngspice:.4g} {self.unit}, {self.deviation:+.1%}")
+        mark = ("MISS, listed" if self.listed else "MISS") if self.missed else "ok"
+        if self.absolute:
+            off = f"{self.deviation * 1e3:+.1f} m{self.unit}, limit {self.limit * 1e3:g} m{self.unit}"
+        else:
+            off = f"{self.deviation:+.1%}"
+        return (f"{mark:4} {self.point}: {self.what}: model {self.model:.4g} {self.unit}, "
+                f"ngspice {self.ngspice:.4g} {self.unit}, {off}")
 
 
-def compare(point, what, unit, model_value, ngspice_value):
-    """One comparison, refused where either figure is not a positive number."""
+def slug(text):
+    return re.sub(r"[^a-z0-9]+", "_", text.lower()).strip("_")
+
+
+def compare(point, what, unit, model_value, ngspice_value, limit=None, absolute=False):
+    """One comparison, refused where either figure is not a positive number; the limit is TOLERANCE unless given."""
     for label, value in (("model", model_value), ("ngspice", ngspice_value)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise CompareError(f"{point}: {what}: the {label} figure {value!r} is not a positive number")
-    return Comparison(point, what, unit, float(model_value), float(ngspice_value))
+    return Comparison(point, what, unit, float(model_value), float(ngspice_value),
+                      TOLERANCE if limit is None else limit, absolute)
 
 
 def worst(comparisons):
-    """The comparison furthest from ngspice."""
+    """The comparison furthest from ngspice as a part of its limit."""
     if not comparisons:
         raise CompareError("no comparisons to pick the worst from")
-    return max(comparisons, key=lambda comparison: abs(comparison.deviation))
+    return max(comparisons, key=lambda comparison: abs(comparison.deviation) / comparison.limit)
+
+
+def listed_rows(path=PENDING):
+    """Rows of the pending list that name a miss of this check, with their reasons."""
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"no pending list at {shown(path)}")
+    rows = {}
+    for line in path.read_text().splitlines():
+        if line.startswith(LISTED):
+            name, _, reason = line.partition(" ")
+            if not reason.strip():
+                raise CompareError(f"{shown(path)}: row {name} gives no reason")
+            rows[name] = reason.strip()
+    return rows
+
+
+def mark_listed(comparisons, rows):
+    """The comparisons with their listed misses marked, and the rows of their points that name no miss."""
+    marked = [replace(comparison, listed=comparison.row in rows) for comparison in comparisons]
+    missed = {comparison.row for comparison in marked if comparison.missed}
+    compared = {LISTED + slug(comparison.point) + ":" for comparison in comparisons}
+    stale = sorted(row for row in rows if row not in missed and any(row.startswith(point) for point in compared))
+    return marked, stale
 
 
 def stage_efficiency(terms):
@@ -399,6 +477,8 @@ def comparisons_of(point, results):
                              results["wide"][0].terms["r_ssl_ohm"], results["wide"][1]["r_out_ohm"]))
         found.append(compare(point.name, "fast-limit term alone", "ohm",
                              results["large"][0].terms["r_fsl_ohm"], results["large"][1]["r_out_ohm"]))
+    if point.vout:
+        found.append(compare(point.name, "VOUT", "V", terms["vout_v"], bench["vout_v"], VOUT_TOLERANCE_V, True))
     if point.ripple:
         found.append(compare(point.name, "ripple", "mV", terms["ripple_mv"], bench["ripple_mv"]))
     if point.gate_charge:
@@ -414,12 +494,24 @@ class Run:
     kind: str
     design: object
     shapes: object
-    text: str = ""
+    plate: float = 0.0
+    begin: Start = None
     outcome: Outcome = None
+    seconds: float = 0.0
+    restarts: int = 0
 
     @property
     def label(self):
         return self.point.name if self.kind == "sizing" else f"{self.point.name}, {self.kind}"
+
+    @property
+    def isolated(self):
+        return self.kind != "sizing"
+
+    def text(self, begin):
+        point = self.point
+        return deck(self.label, self.design, point.corner, point.vin, point.load, point.t_off, self.plate, begin,
+                    isolated=self.isolated)
 
 
 def tables_for(runs, workers=None, build=devices.BUILD):
@@ -442,15 +534,33 @@ def run_tables(tables, run):
     return tables[(run.kind, run.point.sizing.resolve(), run.point.corner)]
 
 
+def settle(run, build, kit, models):
+    """Run one deck, and start it again from its end state while it is not settled."""
+    begin = run.begin
+    for restart in range(RESTARTS + 1):
+        outcome = simulate(run.text(begin), build, kit, models)
+        run.seconds += outcome.seconds
+        reason = unsettled(outcome.figures, run.point.vin)
+        if not reason:
+            run.outcome, run.restarts = outcome, restart
+            return run
+        print(f"ngspice {run.label} at {run.point.corner}: not settled ({reason}), "
+              f"starting again from its end state", flush=True)
+        begin = ending(outcome.figures)
+    raise CompareError(f"{run.label} at {run.point.corner} ({shown(outcome.folder)}): not settled after "
+                       f"{RESTARTS} restarts from the end state, {reason}")
+
+
 def simulate_runs(runs, build, workers=None, kit=devices.KIT):
-    """Run every deck, in parallel with one thread per ngspice run, and say each as it ends."""
+    """Run every deck until it settles, in parallel with one thread per ngspice run, and say each as it ends."""
     models = devices.model_hash(kit)
     workers = workers or max(1, min(len(runs), devices.cores()))
 
     def one(run):
-        run.outcome = simulate(run.text, build, kit, models)
-        how = f"ran in {run.outcome.seconds:.1f} s of one core" if run.outcome.ran else "from the cache"
-        print(f"ngspice {run.label} at {run.point.corner}: {how} ({shown(run.outcome.folder)})", flush=True)
+        settle(run, build, kit, models)
+        how = f"ran in {run.seconds:.1f} s of one core" if run.outcome.ran else "from the cache"
+        again = f", {run.restarts} restarts" if run.restarts else ""
+        print(f"ngspice {run.label} at {run.point.corner}: {how}{again} ({shown(run.outcome.folder)})", flush=True)
         return run
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -470,18 +580,18 @@ def speed(runs, tables, target, parasitics):
             began = time.perf_counter()
             for run in chosen:
                 model.evaluate(run.design, run_tables(tables, run), run.point.vin, run.point.load, target.vout_v,
-                               parasitics, run.shapes, t_off=run.point.t_off)
+                               parasitics, run.shapes, t_off=run.point.t_off, drive=drive_of(run))
             timings.append(time.perf_counter() - began)
     finally:
         gc.enable()
     model_seconds = min(timings)
-    ngspice_seconds = sum(run.outcome.seconds for run in chosen)
+    ngspice_seconds = sum(run.seconds for run in chosen)
     fresh = all(run.outcome.ran for run in chosen)
     return len(chosen), model_seconds, ngspice_seconds, fresh
 
 
-def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_build=devices.BUILD):
-    """Run the agreement check, print every comparison, and return the comparisons."""
+def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_build=devices.BUILD, pending=PENDING):
+    """Run the agreement check, print every comparison, and return the comparisons and the stale rows."""
     from eskerpump import target as targets
 
     target = target or targets.load(targets.DEFAULT)
@@ -490,9 +600,12 @@ def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_bui
     parasitics = model.read_parasitics()
 
     # runs of each point
-    runs = []
+    runs, resolved = [], []
     for point in points:
         sizing = designs.load(point.sizing, target)
+        if point.t_off is None:
+            point = replace(point, t_off=sizing.t_dead_ns * 1e-9)
+        resolved.append(point)
         kinds = RUN_KINDS if point.wide else ("sizing",)
         for kind in kinds:
             design = variant(sizing, kind, point)
@@ -504,34 +617,37 @@ def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_bui
     print(f"device tables: {ran} of {count} sweeps run in ngspice, {count - ran} from the cache, "
           f"{time.monotonic() - began:.1f} s", flush=True)
 
-    # decks
+    # starting states
     for run in runs:
-        point, corner_tables = run.point, run_tables(tables, run)
-        begin = start(run.design, corner_tables, point.vin, point.load, point.t_off, returned=run.kind == "sizing")
+        point = run.point
+        run.begin = start(run.design, run_tables(tables, run), point.vin, point.load, point.t_off,
+                          returned=not run.isolated)
         # The runs of one limit leave the bottom plate out, since at 50 times Cf it would
         # take a third of the load
-        plate = model.plate_f(parasitics, run.shapes.flying) if run.kind == "sizing" else 0.0
-        run.text = deck(run.label, run.design, point.corner, point.vin, point.load, point.t_off, plate, begin,
-                        isolated=run.kind != "sizing")
+        run.plate = 0.0 if run.isolated else model.plate_f(parasitics, run.shapes.flying)
 
     # ngspice
     print(f"ngspice: {len(runs)} runs under {shown(build)}", flush=True)
     simulate_runs(runs, build, workers)
 
     # comparisons
-    print(f"\ncomparisons, the model against ngspice, each within {TOLERANCE:.0%}", flush=True)
-    comparisons = []
-    for point in points:
+    print(f"\ncomparisons, the model against ngspice, each within {TOLERANCE:.0%} "
+          f"and VOUT within {VOUT_TOLERANCE_V * 1e3:g} mV", flush=True)
+    found = []
+    for point in resolved:
         results = {}
         for run in (run for run in runs if run.point is point):
             terms = model.evaluate(run.design, run_tables(tables, run), point.vin, point.load, target.vout_v,
-                                   parasitics, run.shapes, t_off=point.t_off)
+                                   parasitics, run.shapes, t_off=point.t_off, drive=drive_of(run))
             bench = measured(run.outcome.figures, run.design, point.vin, point.load, point.t_off,
                              f"{run.label} ({shown(run.outcome.folder)})")
             results[run.kind] = (terms, bench)
-        for comparison in comparisons_of(point, results):
-            print(comparison.line(), flush=True)
-            comparisons.append(comparison)
+        found.extend(comparisons_of(point, results))
+    comparisons, stale = mark_listed(found, listed_rows(pending))
+    for comparison in comparisons:
+        print(comparison.line(), flush=True)
+    for row in stale:
+        print(f"STALE {row}: the pending list names a miss that this check no longer makes", flush=True)
 
     # speed
     record = speed(runs, tables, target, parasitics)
@@ -541,7 +657,12 @@ def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_bui
         print(f"\nspeed: the model gives {count} points in {model_seconds * 1e3:.1f} ms (fastest of {SPEED_REPEATS}), "
               f"ngspice took {ngspice_seconds:.1f} s of processor time for the same {count} runs ({how}), "
               f"{ngspice_seconds / model_seconds:,.0f} times longer", flush=True)
-    return comparisons
+    return comparisons, stale
+
+
+def drive_of(run):
+    """The model's drive for a run: the plan's, or with nothing returned where the bench holds the rails."""
+    return held if run.isolated else model.drives
 
 
 def record(target=None, path=RECORD, design_path=RECORD_DESIGN, workers=None, tables_build=devices.BUILD):

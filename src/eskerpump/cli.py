@@ -88,19 +88,24 @@ def model(arguments):
 def check_model(arguments):
     from eskerpump import agreement
 
-    comparisons = agreement.check(arguments.points or agreement.POINTS, arguments.compare or agreement.BUILD,
-                                  arguments.workers, tables_build=arguments.tables)
+    comparisons, stale = agreement.check(arguments.points or agreement.POINTS, arguments.compare or agreement.BUILD,
+                                         arguments.workers, tables_build=arguments.tables)
     predictions = agreement.record(workers=arguments.workers, tables_build=arguments.tables)
     listed = [prediction for prediction in predictions if prediction.missed]
     print(f"record: {len(listed)} of {len(predictions)} figures differ from the model by more than "
           f"{agreement.TOLERANCE:.0%}. They do not fail this check and each stands as a tests: row on the pending list.")
-    missed = [comparison for comparison in comparisons if comparison.missed]
+    missed = [comparison for comparison in comparisons if comparison.missed and not comparison.listed]
+    known = [comparison for comparison in comparisons if comparison.missed and comparison.listed]
     worst = agreement.worst(comparisons)
     print(f"\nworst comparison: {worst.line()}")
-    if missed:
-        print(f"check-model: FAIL, {len(missed)} of {len(comparisons)} comparisons lie outside {agreement.TOLERANCE:.0%}")
+    if known:
+        print(f"listed misses: {len(known)}, each a {agreement.LISTED} row on the pending list")
+    if missed or stale:
+        print(f"check-model: FAIL, {len(missed)} of {len(comparisons)} comparisons miss their limit unlisted, "
+              f"{len(stale)} pending rows name no miss")
         return 1
-    print(f"check-model: PASS, all {len(comparisons)} comparisons lie within {agreement.TOLERANCE:.0%}")
+    print(f"check-model: PASS, {len(comparisons) - len(known)} of {len(comparisons)} comparisons lie within "
+          f"their limits, {len(known)} listed {'miss' if len(known) == 1 else 'misses'}")
     return 0
 
 

@@ -5,13 +5,13 @@ import hashlib
 import math
 import os
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from eskerpump import ngspice
 from eskerpump.target import REPOSITORY, check_kit, read_toml, shown
 
 LIMITS = REPOSITORY / "signoff" / "eskerpump.limits.toml"
@@ -301,22 +301,9 @@ def simulate(sweep, build=BUILD, kit=KIT, models=None):
     if table_path.is_file():
         return read_table(table_path, sweep), False
     folder = Path(build) / "runs" / f"{sweep.corner}-{sweep.device}-{sweep.kind}"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(sweep.deck)
-    (folder / ".spiceinit").write_text(spiceinit(kit))
-    if shutil.which("ngspice") is None:
-        raise DeviceError("ngspice is not on PATH")
-    try:
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                             timeout=TIME_LIMIT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise DeviceError(f"{folder}: ngspice ran past {TIME_LIMIT_S} s") from None
-    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
-    failed = [line.strip() for line in (run.stdout + run.stderr).splitlines()
-              if line.strip().lower().startswith("error") or "could not find" in line.lower()]
-    if run.returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit status {run.returncode}"
+    run = ngspice.run(folder, sweep.deck, spiceinit(kit), TIME_LIMIT_S, DeviceError)
+    reason = ngspice.failure(run.output)
+    if reason:
         raise DeviceError(f"{folder}: ngspice failed ({reason})")
     table = read_table(folder / "table.txt", sweep)
     table_path.parent.mkdir(parents=True, exist_ok=True)

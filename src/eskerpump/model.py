@@ -18,8 +18,12 @@ VP_CLAMP_V = 1.3
 # The plan's budget for the control, the VDRV regulator and the bias (section "Budgets")
 CONTROL_ALLOWANCE_W = 0.10e-3
 # Coulombs drawn from VIN for each coulomb that a rail delivers: VDRV is a linear
-# regulator from VIN, and VP comes from a VIN + VDRV pump.
-RAIL_COST = {"VIN": 1.0, "VDRV": 1.0, "VP": 2.0}
+# regulator from VIN, VP comes from a VIN + VDRV pump, and VQ = VOUT + VIN from a
+# bootstrap that VIN charges.
+RAIL_COST = {"VIN": 1.0, "VDRV": 1.0, "VP": 2.0, "VQ": 1.0}
+# Node that each rail is held against. VQ floats on VOUT, so the charge that a gate lets go
+# into VOUT is the charge that VQ's bottom plate took from VOUT, and none of it is returned.
+REFERENCE = {"VIN": "ground", "VDRV": "ground", "VP": "ground", "VQ": "VOUT"}
 # A coulomb returned into VOUT saves half a coulomb from VIN in a 2:1 converter
 VOUT_WORTH = 0.5
 # Steps of the root finders for VOUT and t_OFF, and how close each must come
@@ -30,7 +34,13 @@ T_OFF_TOLERANCE = 1e-9
 SETTLE_MARGIN_V = 0.02
 # Doublings of t_OFF allowed while bracketing the loop's t_OFF
 BRACKET_STEPS = 40
+# Step of the climb above VIN/2 where returned gate charge lifts VOUT past it
+CLIMB_STEP_V = 0.05
 RIPPLE_POINTS = 400
+# Part of S2's gate charge that its channel and overlap put into VOUT at turn-on: half the
+# channel and one overlap by hand. S3's part comes back through its own channel at once,
+# since its gate charge comes from a bootstrap on CB.
+TURN_ON_SHARE = 0.5
 SWITCHES = ("s1", "s2", "s3", "s4")
 # SPICE scale letters that the specification's loads use
 SCALES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
@@ -57,18 +67,28 @@ class Drive:
         return self.returned * VOUT_WORTH
 
 
+def returned(rail, into_vout):
+    """Part of a gate's charge per turn-on that ends in VOUT.
+
+    into_vout says whether the gate, or the bootstrap that the rail refills, lets its charge
+    go into VOUT. All of it then counts from a ground-referenced rail and none from VQ."""
+    if rail not in REFERENCE:
+        raise ModelError(f"unknown rail {rail!r} (the model knows {', '.join(REFERENCE)})")
+    return 1.0 if into_vout and REFERENCE[rail] == "ground" else 0.0
+
+
 def drives(vin, vout, vdrv=VDRV_V):
     """The plan's drive of each switch at an input and output voltage."""
     vp = vin + min(vdrv, VP_CLAMP_V)
     bootstrap = vp - vout
     return {
         # S1: bootstrap recharged from VP while CT = VOUT, so the charge goes on into VOUT
-        "s1": Drive("VP", bootstrap, vin, vin - vout, vout, 1.0),
+        "s1": Drive("VP", bootstrap, vin, vin - vout, vout, returned("VP", True)),
         # S2: driver between VOUT and VP, discharging the gate into VOUT
-        "s2": Drive("VP", vp - vout, vout, vin - vout, vout, 1.0),
+        "s2": Drive("VP", vp - vout, vout, vin - vout, vout, returned("VP", True)),
         # S3: bootstrap recharged from VIN while CB = 0, so the charge goes to ground
-        "s3": Drive("VIN", vin, vout, vout, 0.0, 0.0),
-        "s4": Drive("VDRV", vdrv, 0.0, vout, 0.0, 0.0),
+        "s3": Drive("VIN", vin, vout, vout, 0.0, returned("VIN", False)),
+        "s4": Drive("VDRV", vdrv, 0.0, vout, 0.0, returned("VDRV", False)),
     }
 
 
@@ -171,12 +191,15 @@ def scaled(r_full, t_on, t_off):
     return (1 + t_off / t_on) * r_full
 
 
-def ripple(charge, load, t_on, tau_a, tau_b, c_out):
-    """Peak-to-peak output ripple when both phases deliver their packets in one t_ON."""
+def ripple(charge, load, t_on, tau_a, tau_b, c_out, step=0.0):
+    """Peak-to-peak output ripple when both phases deliver their packets in one t_ON, on a step
+    of charge into Cout at its start."""
     times = np.linspace(0.0, t_on, RIPPLE_POINTS + 1)
     a, b = settled_fractions(t_on, tau_a, tau_b)
     delivered = charge * ((1 - np.exp(-times / tau_a)) / (1 - a) + (1 - np.exp(-times / tau_b)) / (1 - b))
-    return float(np.max(delivered - load * times)) / c_out
+    # Take the output just before the step as the period's zero, which t_OFF returns to
+    path = step + delivered - load * times
+    return (max(0.0, float(np.max(path))) - min(0.0, float(np.min(path)))) / c_out
 
 
 @dataclass(frozen=True)
@@ -325,161 +348,217 @@ class Result:
         self.terms[name] = value
 
 
-def evaluate(design, tables, vin, load, vout_target, parasitics, shapes, t_off=None, drive=drives):
-    """Every term of the model at one corner, input voltage and load.
+@dataclass(frozen=True)
+class Limits:
+    """Switch resistances and the two limit terms at one output voltage."""
 
-    Without t_off the loop sets t_OFF to hold vout_target. With t_off in seconds the stage
-    runs open-loop at that t_OFF and the output settles where the stage's resistance puts it.
-    drive(vin, vout) gives each switch's Drive, the plan's by default."""
-    t_on = design.t_on_ns * 1e-9
-    t_dead = design.t_dead_ns * 1e-9
-    mim = tables.mim
-    flying = mim.capacitance_f(design.flying.side_um, design.flying.units)
-    c_out = mim.capacitance_f(design.output.side_um, design.output.units)
+    resistances: dict
+    r_a: float
+    r_b: float
+    ssl: float
+    fsl: float
+    r_full: float
 
-    def switch_tables(name):
-        return tables.switches[devices.geometry(design.switches[name])]
 
-    def resistances(vout):
-        levels = drive(vin, vout)
-        values = {}
-        for name in SWITCHES:
-            per_um = switch_tables(name).on_resistance_ohm_um(levels[name].vgs_on, levels[name].vsb_on)
-            values[name] = per_um / design.switches[name].width_um
-        return values
+class Stage:
+    """The two-phase stage of one design point at one corner, input voltage and load."""
 
-    def full(vout):
-        r = resistances(vout)
+    def __init__(self, design, tables, vin, load, drive=drives):
+        self.design = design
+        self.tables = tables
+        self.vin = vin
+        self.load = load
+        self.drive = drive
+        self.t_on = design.t_on_ns * 1e-9
+        self.t_dead = design.t_dead_ns * 1e-9
+        self.flying = tables.mim.capacitance_f(design.flying.side_um, design.flying.units)
+        self.c_out = tables.mim.capacitance_f(design.output.side_um, design.output.units)
+        self.known = {}
+        self.solved = {}
+
+    def switch_tables(self, name):
+        return self.tables.switches[devices.geometry(self.design.switches[name])]
+
+    def width(self, name):
+        return self.design.switches[name].width_um
+
+    def limits(self, vout):
+        """Resistances and limit terms, with S1's and S2's drive read at this output."""
+        if vout in self.known:
+            return self.known[vout]
+        levels = self.drive(self.vin, vout)
+        r = {name: self.switch_tables(name).on_resistance_ohm_um(levels[name].vgs_on, levels[name].vsb_on)
+             / self.width(name) for name in SWITCHES}
         r_a, r_b = r["s1"] + r["s3"], r["s2"] + r["s4"]
-        ssl = ssl_full(t_on, flying)
+        ssl = ssl_full(self.t_on, self.flying)
         fsl = fsl_full(r_a, r_b)
-        r_full = combined_full(ssl, fsl, r_a / (r_a + r_b), t_on, flying)
+        r_full = combined_full(ssl, fsl, r_a / (r_a + r_b), self.t_on, self.flying)
         if not math.isfinite(r_full) or r_full <= 0:
-            raise ModelError(f"{tables.corner}: R_eff,full {r_full} ohm is not a positive number")
-        return r, r_a, r_b, ssl, fsl, r_full
+            raise ModelError(f"{self.tables.corner}: R_eff,full {r_full} ohm is not a positive number")
+        self.known.clear()
+        self.known[vout] = Limits(r, r_a, r_b, ssl, fsl, r_full)
+        return self.known[vout]
 
-    def returned_current(vout, t_fixed):
-        """Gate current that ends in VOUT, two turn-ons of each switch per period."""
-        levels = drive(vin, vout)
-        rate = 1 / (2 * (t_on + t_fixed))
-        total = 0.0
+    def gate_charges(self, vout):
+        """Charge of each switch's gate per turn-on, in C."""
+        levels = self.drive(self.vin, vout)
+        charges = {}
         for name in SWITCHES:
-            if levels[name].returned:
-                d = levels[name]
-                per_um = switch_tables(name).gate_charge_c_per_um(d.vgs_on, d.vsb_on, d.vds_off, d.vsb_off)
-                total += 2 * per_um * design.switches[name].width_um * rate * d.returned
-        return total
+            d = levels[name]
+            per_um = self.switch_tables(name).gate_charge_c_per_um(d.vgs_on, d.vsb_on, d.vds_off, d.vsb_off)
+            charges[name] = per_um * self.width(name)
+        return charges
 
-    known, solved = {}, {}
+    def rate(self, t_off):
+        return 1 / (2 * (self.t_on + t_off))
 
-    def output(vout, t_fixed):
-        if (vout, t_fixed) in solved:
-            return solved[(vout, t_fixed)]
-        if vout not in known:
-            known.clear()
-            known[vout] = full(vout)
-        r, r_a, r_b, ssl, fsl, r_full = known[vout]
+    def returned_current(self, vout, t_off):
+        """Gate current that ends in VOUT, two turn-ons of each switch per period."""
+        levels = self.drive(self.vin, vout)
+        if not any(levels[name].returned for name in SWITCHES):
+            return 0.0
+        charges = self.gate_charges(vout)
+        return sum(2 * charges[name] * self.rate(t_off) * levels[name].returned for name in SWITCHES)
+
+    def output(self, vout, t_off):
+        """Steady state of the stage with S1's and S2's drive read at vout."""
+        if (vout, t_off) in self.solved:
+            return self.solved[(vout, t_off)]
+        limits = self.limits(vout)
         # Take Cf and R_A + R_B back from the two limit terms, so that the solution rests on them
-        share = r_a / (r_a + r_b)
-        found = steady_state(vin, load - returned_current(vout, t_fixed), t_on, t_fixed,
-                             4 * fsl * share, 4 * fsl * (1 - share), t_on / (4 * ssl), c_out)
-        solved[(vout, t_fixed)] = found
+        share = limits.r_a / (limits.r_a + limits.r_b)
+        found = steady_state(self.vin, self.load - self.returned_current(vout, t_off), self.t_on, t_off,
+                             4 * limits.fsl * share, 4 * limits.fsl * (1 - share), self.t_on / (4 * limits.ssl),
+                             self.c_out)
+        self.solved[(vout, t_off)] = found
         return found
 
-    # Keep S1's and S2's drive, VP - VOUT, inside the tables
-    reach = min(switch_tables(name).gates[-1] for name in SWITCHES)
-    low = max(0.0, drive(vin, 0.0)["s2"].vgs_on - reach)
+    def lowest(self):
+        """Lowest output at which S1's and S2's drive, VP - VOUT, stays inside the tables."""
+        reach = min(self.switch_tables(name).gates[-1] for name in SWITCHES)
+        return max(0.0, self.drive(self.vin, 0.0)["s2"].vgs_on - reach)
 
-    def settle(t_fixed, high):
-        """VOUT that the stage reaches at a fixed t_OFF, where the drive of S1 and S2 follows VOUT."""
+    def settle(self, t_off, high):
+        """VOUT that the stage reaches at a fixed t_OFF, where the drive of S1 and S2 follows VOUT.
+
+        The root lies below high unless the gate charge returned into VOUT exceeds the load,
+        and then above VIN/2, so the search climbs from high towards VIN."""
+        what = (f"{self.tables.corner}: VOUT at {self.load * 1e3:g} mA, VIN {self.vin:g} V "
+                f"and t_OFF {t_off * 1e9:.4g} ns")
+
         def excess(v):
-            return output(v, t_fixed).mean - v
+            return self.output(v, t_off).mean - v
 
+        low = self.lowest()
+        while excess(high) >= 0:
+            if high >= self.vin - CLIMB_STEP_V / 2:
+                back = self.returned_current(high, t_off)
+                raise ModelError(f"{what}: no steady state below VIN, since the gate charge returned into VOUT, "
+                                 f"{back * 1e3:.3g} mA at {high:.3g} V, exceeds the load")
+            low, high = high, min(self.vin, high + CLIMB_STEP_V)
         # Narrow the bracket to just below the output that the top of it gives, where the root
         # lies unless the drive changes steeply with VOUT
-        near = min(high, output(high, t_fixed).mean) - SETTLE_MARGIN_V
-        bottom = near if near > low and excess(near) > 0 else low
-        return root(excess, bottom, high, VOUT_TOLERANCE_V,
-                    f"{tables.corner}: VOUT at {load * 1e3:g} mA, VIN {vin:g} V and t_OFF {t_fixed * 1e9:.4g} ns")
+        near = min(high, self.output(high, t_off).mean) - SETTLE_MARGIN_V
+        if near > low and excess(near) > 0:
+            low = near
+        elif not excess(low) > 0:
+            raise ModelError(f"{what}: the stage falls below {low:.3g} V, where S1's and S2's drive "
+                             f"VP - VOUT leaves the device tables")
+        return root(excess, low, high, VOUT_TOLERANCE_V, what)
 
-    # loop, or a fixed t_OFF
-    if t_off is None:
-        floor = output(vout_target, t_dead).mean < vout_target
-        if floor:
-            t_off = t_dead
-            vout = settle(t_dead, vout_target)
+    def loop(self, vout_target):
+        """t_OFF, VOUT and whether the loop sits at t_DEAD, for the loop holding vout_target."""
+        if self.output(vout_target, self.t_dead).mean < vout_target:
+            return self.t_dead, self.settle(self.t_dead, vout_target), True
+
+        # The mean output falls as t_OFF grows, so double t_OFF until it lies below the target
+        def short_of(t_trial):
+            return self.output(vout_target, t_trial).mean - vout_target
+
+        high = self.t_on
+        for _ in range(BRACKET_STEPS):
+            if short_of(high) < 0:
+                break
+            high *= 2
         else:
-            # The mean output falls as t_OFF grows, so double t_OFF until it lies below the target
-            def short_of(t_trial):
-                return output(vout_target, t_trial).mean - vout_target
+            raise ModelError(f"{self.tables.corner}: VOUT stays above {vout_target:g} V at t_OFF {high * 1e9:g} ns")
+        t_off = root(short_of, self.t_dead, high, T_OFF_TOLERANCE * self.t_on,
+                     f"{self.tables.corner}: t_OFF at {self.load * 1e3:g} mA and VIN {self.vin:g} V")
+        return t_off, vout_target, False
 
-            high = t_on
-            for _ in range(BRACKET_STEPS):
-                if short_of(high) < 0:
-                    break
-                high *= 2
-            else:
-                raise ModelError(f"{tables.corner}: VOUT stays above {vout_target:g} V at t_OFF {high * 1e9:g} ns")
-            t_off = root(short_of, t_dead, high, T_OFF_TOLERANCE * t_on,
-                         f"{tables.corner}: t_OFF at {load * 1e3:g} mA and VIN {vin:g} V")
-            vout = vout_target
-    else:
-        if not (math.isfinite(t_off) and t_off >= 0):
-            raise ModelError(f"t_OFF {t_off!r} s must be a number of at least 0")
-        floor = False
-        vout = settle(t_off, vin / 2)
-    r, r_a, r_b, ssl, fsl, r_full = full(vout)
-    final = output(vout, t_off)
-    returned = returned_current(vout, t_off)
 
-    period = 2 * (t_on + t_off)
-    rate = 1 / period
-    tau_a, tau_b = r_a * flying, r_b * flying
-    a, b = settled_fractions(t_on, tau_a, tau_b)
-    swing = (1 - a) * (1 - b) * (vin - 2 * vout) / (1 - a * b)
-    packet = flying * swing
+def operating_point(stage, vout_target, t_off):
+    """t_OFF, VOUT and the floor flag, from the loop or at a fixed t_OFF."""
+    if t_off is None:
+        return stage.loop(vout_target)
+    if not (math.isfinite(t_off) and t_off >= 0):
+        raise ModelError(f"t_OFF {t_off!r} s must be a number of at least 0")
+    return t_off, stage.settle(t_off, stage.vin / 2), False
 
-    result = Result(tables.corner, vin, load)
-    result.add("c_flying_pf", flying * 1e12)
-    result.add("c_output_pf", c_out * 1e12)
+
+def resistance_terms(result, stage, vout, t_off, floor):
+    limits = stage.limits(vout)
+    final = stage.output(vout, t_off)
+    result.add("c_flying_pf", stage.flying * 1e12)
+    result.add("c_output_pf", stage.c_out * 1e12)
     for name in SWITCHES:
-        result.add(f"r_{name}_ohm", r[name])
-    result.add("tau_a_ns", tau_a * 1e9)
-    result.add("tau_b_ns", tau_b * 1e9)
-    result.add("r_ssl_full_ohm", ssl)
-    result.add("r_fsl_full_ohm", fsl)
-    result.add("r_full_ohm", r_full)
-    result.add("r_dead_ohm", (vin / 2 - output(vout, t_dead).mean) / load)
+        result.add(f"r_{name}_ohm", limits.resistances[name])
+    result.add("tau_a_ns", limits.r_a * stage.flying * 1e9)
+    result.add("tau_b_ns", limits.r_b * stage.flying * 1e9)
+    result.add("r_ssl_full_ohm", limits.ssl)
+    result.add("r_fsl_full_ohm", limits.fsl)
+    result.add("r_full_ohm", limits.r_full)
+    result.add("r_dead_ohm", (stage.vin / 2 - stage.output(vout, stage.t_dead).mean) / stage.load)
     result.add("t_off_ns", t_off * 1e9)
     result.add("on_floor", 1.0 if floor else 0.0)
     result.add("vout_v", vout)
     result.add("vout_low_v", final.low)
-    result.add("i_return_ua", returned * 1e6)
-    result.add("r_eff_ohm", (vin / 2 - final.mean) / load)
-    result.add("r_ssl_ohm", scaled(ssl, t_on, t_off))
-    result.add("r_fsl_ohm", scaled(fsl, t_on, t_off))
-    result.add("rate_mhz", rate * 1e-6)
-    result.add("ripple_mv", ripple(packet, load, t_on, tau_a, tau_b, c_out) * 1e3)
+    result.add("i_return_ua", stage.returned_current(vout, t_off) * 1e6)
+    result.add("r_eff_ohm", (stage.vin / 2 - final.mean) / stage.load)
+    result.add("r_ssl_ohm", scaled(limits.ssl, stage.t_on, t_off))
+    result.add("r_fsl_ohm", scaled(limits.fsl, stage.t_on, t_off))
+    result.add("rate_mhz", stage.rate(t_off) * 1e-6)
 
-    # gate charge of each switch per turn-on, and its cost at the rail
-    levels = drive(vin, vout)
+
+def ripple_terms(result, stage, vout, t_off):
+    limits = stage.limits(vout)
+    tau_a, tau_b = limits.r_a * stage.flying, limits.r_b * stage.flying
+    s2 = stage.gate_charges(vout)["s2"]
+    drive = stage.drive(stage.vin, vout)["s2"]
+    # Size the packets by charge balance. Every charge that reaches VOUT in a half period passes
+    # the channels in t_ON, S1's gate charge too, except what S2's driver lets go into VOUT at
+    # turn-off, after the peak.
+    packet = (stage.load * (stage.t_on + t_off) - drive.returned * s2) / 2
+    # At turn-on S2's channel and overlap put their part into VOUT at once, and a rail that
+    # floats on VOUT takes the whole gate charge from it
+    step = TURN_ON_SHARE * s2 - (s2 if REFERENCE[drive.rail] == "VOUT" else 0.0)
+    result.add("q_turn_on_pc", step * 1e12)
+    result.add("ripple_mv", ripple(packet, stage.load, stage.t_on, tau_a, tau_b, stage.c_out, step) * 1e3)
+
+
+def loss_terms(result, stage, parasitics, shapes, vout, t_off):
+    vin, load, rate = stage.vin, stage.load, stage.rate(t_off)
+
+    # gate charge and its cost at the rail
+    levels = stage.drive(vin, vout)
+    charges = stage.gate_charges(vout)
     gate_power = {}
     for name in SWITCHES:
         d = levels[name]
-        per_um = switch_tables(name).gate_charge_c_per_um(d.vgs_on, d.vsb_on, d.vds_off, d.vsb_off)
-        charge = per_um * design.switches[name].width_um
-        result.add(f"q_{name}_pc", charge * 1e12)
-        gate_power[name] = 2 * charge * rate * vin * (RAIL_COST[d.rail] - d.recovered)
+        result.add(f"q_{name}_pc", charges[name] * 1e12)
+        gate_power[name] = 2 * charges[name] * rate * vin * (RAIL_COST[d.rail] - d.recovered)
 
     # junctions of the switch nodes and the flying capacitor's bottom plate
     def junction(name, terminal, low, high):
-        charge = tables.junctions[devices.geometry(design.switches[name])].charge_c_per_um(terminal, low, high)
-        return charge * design.switches[name].width_um
+        charge = stage.tables.junctions[devices.geometry(stage.design.switches[name])].charge_c_per_um(
+            terminal, low, high)
+        return charge * stage.width(name)
 
     top_node = junction("s1", "source", vout, vin) + junction("s2", "drain", vout, vin)
     bottom_node = junction("s3", "drain", 0.0, vout) + junction("s4", "drain", 0.0, vout)
     plate = plate_f(parasitics, shapes.flying)
 
+    # power
     p_out = vout * load
     p_conduction = load * (vin / 2 - vout)
     p_junction = rate * vin * (top_node + bottom_node)
@@ -495,6 +574,20 @@ def evaluate(design, tables, vin, load, vout_target, parasitics, shapes, t_off=N
     result.add("p_out_uw", p_out * 1e6)
     result.add("p_in_uw", p_in * 1e6)
     result.add("efficiency_pct", 100 * p_out / p_in)
+
+
+def evaluate(design, tables, vin, load, vout_target, parasitics, shapes, t_off=None, drive=drives):
+    """Every term of the model at one corner, input voltage and load.
+
+    Without t_off the loop sets t_OFF to hold vout_target. With t_off in seconds the stage
+    runs open-loop at that t_OFF and the output settles where the stage's resistance puts it.
+    drive(vin, vout) gives each switch's Drive, the plan's by default."""
+    stage = Stage(design, tables, vin, load, drive)
+    t_off, vout, floor = operating_point(stage, vout_target, t_off)
+    result = Result(tables.corner, vin, load)
+    resistance_terms(result, stage, vout, t_off, floor)
+    ripple_terms(result, stage, vout, t_off)
+    loss_terms(result, stage, parasitics, shapes, vout, t_off)
     return result
 
 
@@ -535,6 +628,7 @@ TERMS = (
     ("r_ssl_ohm", "ohm", "slow-limit R at the loop's t_OFF", None),
     ("r_fsl_ohm", "ohm", "fast-limit R at the loop's t_OFF", None),
     ("rate_mhz", "MHz", "switching rate 1/T", "max"),
+    ("q_turn_on_pc", "pC", "S2's charge into VOUT at turn-on", None),
     ("ripple_mv", "mV", "output ripple, peak to peak", "max"),
     ("q_s1_pc", "pC", "S1 gate charge per turn-on", "max"),
     ("q_s2_pc", "pC", "S2 gate charge per turn-on", "max"),

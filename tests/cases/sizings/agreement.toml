@@ -1,7 +1,7 @@
 # Points of the model's agreement check
 # Each runs the power stage's schematic in ngspice at a fixed t_OFF. A point with wide and
 # large also runs the sizing with switches that many times wider, and with Cf that many
-# times larger, to compare each limit's term alone.
+# times larger, to compare each limit's term alone. A t_off of "t_dead" takes the sizing's own.
 
 [[point]]
 name = "slow"
@@ -72,10 +72,97 @@ t_off = "7.3 ns"
 speed = true
 
 [[point]]
+name = "design point tt 2.6 V"
+sizing = "design_point.toml"
+corner = "tt"
+vin = "2.6 V"
+load = "1.5 mA"
+t_off = "7.47 ns"
+ripple = true
+
+[[point]]
+name = "design point ss_cold 2.6 V"
+sizing = "design_point.toml"
+corner = "ss_cold"
+vin = "2.6 V"
+load = "1.5 mA"
+t_off = "6.58 ns"
+ripple = true
+
+[[point]]
+name = "design point ss_hot 2.6 V"
+sizing = "design_point.toml"
+corner = "ss_hot"
+vin = "2.6 V"
+load = "1.5 mA"
+t_off = "6.24 ns"
+ripple = true
+
+[[point]]
 name = "design point ff_cold 2.6 V"
 sizing = "design_point.toml"
 corner = "ff_cold"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "8.4 ns"
+t_off = "8.55 ns"
 ripple = true
+
+[[point]]
+name = "design point ff_hot 2.6 V"
+sizing = "design_point.toml"
+corner = "ff_hot"
+vin = "2.6 V"
+load = "1.5 mA"
+t_off = "8.2 ns"
+ripple = true
+
+# At the t_DEAD floor VOUT shows a return of gate charge counted on the wrong rail
+[[point]]
+name = "design point ss_hot floor"
+sizing = "design_point.toml"
+corner = "ss_hot"
+vin = "2.2 V"
+load = "1.5 mA"
+t_off = "t_dead"
+vout = true
+
+[[point]]
+name = "narrow ss_hot"
+sizing = "narrow.toml"
+corner = "ss_hot"
+vin = "2.4 V"
+load = "1 mA"
+t_off = "4 ns"
+gate_charge = true
+
+[[point]]
+name = "narrow ss_hot floor"
+sizing = "narrow.toml"
+corner = "ss_hot"
+vin = "2.2 V"
+load = "1.5 mA"
+t_off = "t_dead"
+vout = true
+gate_charge = true
+
+# S3 wider than S2, so that their charges into VOUT at turn-off do not cancel
+[[point]]
+name = "unequal ff_cold"
+sizing = "unequal.toml"
+corner = "ff_cold"
+vin = "2.2 V"
+load = "1.5 mA"
+t_off = "1.5 ns"
+ripple = true
+
+# A sizing whose gate charge returned into VOUT, in its wide run, exceeds the load
+[[point]]
+name = "unsolvable"
+sizing = "unsolvable.toml"
+corner = "ss_cold"
+vin = "2.2 V"
+load = "1.5 mA"
+t_off = "0.8 ns"
+wide = 3
+large = 30
+gate_charge = true

@@ -1,0 +1,31 @@
+# Narrow sizing
+# Two 20 um fingers per switch, so that each gate takes little charge from its bootstrap.
+
+[switch.s1]
+width = "40 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[switch.s2]
+width = "40 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[switch.s3]
+width = "40 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[switch.s4]
+width = "40 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[capacitor]
+flying = "13 pF"  # each phase
+output = "200 pF"
+unit_side_max = "75 um"
+
+[timing]
+t_on = "3 ns"
+t_dead = "0.4 ns"

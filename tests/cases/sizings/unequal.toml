@@ -1,0 +1,31 @@
+# Sizing with unequal switches
+# S3 wider than S2, so that their turn-off charges into VOUT do not cancel.
+
+[switch.s1]
+width = "160 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[switch.s2]
+width = "80 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[switch.s3]
+width = "120 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[switch.s4]
+width = "40 um"
+length = "0.45 um"
+finger_width = "20 um"
+
+[capacitor]
+flying = "13 pF"  # each phase
+output = "200 pF"
+unit_side_max = "75 um"
+
+[timing]
+t_on = "3 ns"
+t_dead = "0.4 ns"
