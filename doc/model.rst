@@ -246,9 +246,25 @@ agreement check and the open-loop record use it.
 
 Both phases deliver their packets in the same t_ON, with currents that fall as
 exp(-t/(R_A Cf)) and exp(-t/(R_B Cf)), and in t_OFF the output capacitor alone carries the
-load. The ripple is the largest rise of (delivered charge - I t) / Cout over t_ON. In the
-slow limit it tends to 2q / Cout. The plan's formula (2 Cf,total (VIN/2 - VOUT) - I t_ON)
-/ Cout spreads the packet evenly over t_ON and reads lower.
+load. The packets follow from charge balance. Every coulomb that reaches VOUT in a half
+period passes the channels in t_ON, S1's gate charge included, except S2's gate charge,
+which its driver lets into VOUT at turn-off, after the peak. Each packet is therefore
+(I (t_ON + t_OFF) - r Q_S2) / 2, with r the part of S2's charge that its rail returns
+into VOUT (1 for VP, 0 for VQ). At turn-on S2's channel and overlaps put half of S2's
+gate charge into Cout at once (q_turn_on_pc), and a rail that floats on VOUT takes the
+whole gate charge from it. S3's part comes back through its own channel, because its
+gate charge comes from a bootstrap on CB. The ripple is the span of that step plus
+(delivered charge - I t) over t_ON, on Cout. In the slow limit it tends to the half
+period's charge, less half of S2's, on Cout. The plan's formula
+(2 Cf,total (VIN/2 - VOUT) - I t_ON) / Cout spreads the packet evenly over t_ON and
+reads lower.
+
+The turn-off edges of S2 and S3 nearly cancel at the plan's drive. In the agreement
+bench at the sizing with unequal switches (section "Agreement with ngspice"), S2's driver
+put 0.370 pC into VOUT at turn-off while S2's and S3's terminals took 0.387 pC back, and
+VOUT fell 0.84 mV across the edge, after its peak. At turn-on it rose 7.98 mV in 200 ps.
+The share of S2's gate charge on the VOUT side was 0.42 in that bench, against the half
+that the model takes by hand (runs of the bench with current probes, not kept).
 
 .. list-table:: Losses
    :header-rows: 1

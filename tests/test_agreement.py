@@ -100,8 +100,9 @@ def test_listed_miss_and_stale_row(tmp_path):
     assert [comparison.listed for comparison in marked] == [True, False, True]
     assert marked[0].line().startswith("MISS, listed") and marked[1].line().startswith("MISS ")
     assert stale == [within.row]
-    # A row of a point that did not run is not judged
-    assert agreement.mark_listed([listed, unlisted], rows)[1] == []
+    # A row of a comparison that did not run is stale for the committed points only
+    assert agreement.mark_listed([listed, unlisted], rows)[1] == [within.row]
+    assert agreement.mark_listed([listed, unlisted], rows, whole=False)[1] == []
 
 
 def test_listed_rows_refused(tmp_path):
@@ -171,7 +172,7 @@ def test_cache_returns_the_run(tmp_path):
         handle.write("seconds = 2.500\n")
     outcome = agreement.simulate(text, tmp_path)
     assert not outcome.ran and outcome.seconds == 2.5
-    assert outcome.figures["q_in_c"] == pytest.approx(9.58247e-11)
+    assert outcome.figures["q_in_c"] == pytest.approx(9.57265e-11)
 
 
 def test_failed_ngspice_run_fails(tmp_path):
@@ -194,11 +195,11 @@ def test_measured_against_hand(point):
     found = agreement.measured(figures(), point, 2.4, 1e-3, t_off, "complete.txt")
     window = 10 * 2 * (3e-9 + t_off)
     # VIN, VDRV, VP and VP again for S3, S4, S1 and S2: costs 1, 1, 2 and 2
-    drawn = 9.58247e-11 + 2 * 1.21267e-11 + 2 * 1.25582e-11 + 1.2512e-11 + 5.43452e-12
+    drawn = 9.57265e-11 + 2 * 1.21415e-11 + 2 * 1.25549e-11 + 1.2512e-11 + 5.42908e-12
     assert found["r_out_ohm"] == pytest.approx((1.2 - 1.0036) / 1e-3)
     assert found["efficiency_pct"] == pytest.approx(100 * 1.0036e-3 / (2.4 * drawn / window))
     assert found["ripple_mv"] == pytest.approx(1e3 * (1.02006 - 0.980855))
-    assert found["q_s4_pc"] == pytest.approx(5.43452 / 20)
+    assert found["q_s4_pc"] == pytest.approx(5.42908 / 20)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -267,6 +268,7 @@ def test_committed_points():
     assert [point.name for point in points if point.gate_charge] == [
         "design point", "narrow ss_hot", "narrow ss_hot floor", "unsolvable"]
     assert [point.name for point in points if point.vout] == ["design point ss_hot floor", "narrow ss_hot floor"]
+    assert [point.name for point in points if point.returned] == ["design point", "narrow ss_hot"]
     assert all(point.t_off is None for point in points if point.vout)
     assert sorted(point.corner for point in points if point.ripple and point.vin == 2.6) == [
         "ff_cold", "ff_hot", "ss_cold", "ss_hot", "tt"]
@@ -339,6 +341,7 @@ def test_variants(point):
     large = agreement.variant(point, "large", third)
     assert large.flying.capacitance_pf == pytest.approx(point.flying.capacitance_pf * third.large, rel=1e-3)
     assert large.switches == point.switches
+    assert agreement.variant(point, "held", third) is point
     with pytest.raises(CompareError, match="unknown run kind"):
         agreement.variant(point, "narrow", third)
 
@@ -411,6 +414,26 @@ def test_run_never_settled_fails(point, monkeypatch, tmp_path):
     with pytest.raises(CompareError, match="not settled after 3 restarts.*rail of S3"):
         agreement.settle(run, tmp_path, devices.KIT, "models")
     assert len(texts) == agreement.RESTARTS + 1
+
+
+def test_returned_current_against_held_rails(point):
+    print("agreement: the bench's returned current is twice the input current saved against held rails")
+    third = agreement.read_points(POINTS)[2]
+    assert third.returned
+    terms = model.Result("tt", 2.4, 1e-3, {"p_out_uw": 1000.0, "p_in_uw": 1900.0, "p_control_uw": 100.0,
+                                           "r_eff_ohm": 200.0, "r_ssl_ohm": 200.0, "r_fsl_ohm": 75.0,
+                                           "i_return_ua": 118.0,
+                                           **{f"q_{name}_pc": 0.6 for name in model.SWITCHES}})
+    bench = {"efficiency_pct": 53.0, "r_out_ohm": 196.0, "i_in_ua": 465.0, **{f"q_{name}_pc": 0.6 for name in model.SWITCHES}}
+    held = dict(bench, i_in_ua=508.0)
+    results = {"sizing": (terms, bench), "held": (terms, held), "wide": (terms, {"r_out_ohm": 200.0}),
+               "large": (terms, {"r_out_ohm": 75.0})}
+    found = {comparison.what: comparison for comparison in agreement.comparisons_of(third, results)}
+    returned = found["gate current returned into VOUT"]
+    assert returned.ngspice == pytest.approx(86.0) and returned.model == 118.0 and returned.missed
+    # Held rails that draw less than the run itself leave nothing to compare
+    with pytest.raises(CompareError, match="not a positive number"):
+        agreement.comparisons_of(third, dict(results, held=(terms, dict(bench, i_in_ua=460.0))))
 
 
 def test_held_drive_returns_nothing():

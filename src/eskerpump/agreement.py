@@ -58,10 +58,12 @@ FIGURES = (
     *(f"boot_{top}_{when}_v" for pairs in BOOTSTRAPS.values() for top, _ in pairs for when in ("from", "end")),
 )
 POINT_KEYS = {"name", "sizing", "corner", "vin", "load", "t_off", "wide", "large", "gate_charge", "ripple", "speed",
-              "vout"}
-FLAGS = ("gate_charge", "ripple", "speed", "vout")
+              "vout", "returned"}
+FLAGS = ("gate_charge", "ripple", "speed", "vout", "returned")
 FACTORS = ("wide", "large")
-RUN_KINDS = ("sizing", "wide", "large")
+RUN_KINDS = ("sizing", "wide", "large", "held")
+# Runs that change the sizing to take one limit term alone
+LIMIT_KINDS = ("wide", "large")
 PENDING = REPOSITORY / "signoff" / "pending"
 LISTED = "tests:check-model:"
 
@@ -84,6 +86,7 @@ class Point:
     ripple: bool = False
     speed: bool = False
     vout: bool = False
+    returned: bool = False
 
 
 def read_points(path=POINTS):
@@ -156,8 +159,9 @@ def steady(design):
 
 
 def variant(design, kind, point):
-    """The design point of one run kind: the sizing itself, or its wide or large-Cf variant on a steady output."""
-    if kind == "sizing":
+    """The design point of one run kind: the sizing itself, also with its rails held, or its wide or
+    large-Cf variant on a steady output."""
+    if kind in ("sizing", "held"):
         return design
     if kind == "wide":
         return steady(wide(design, point.wide))
@@ -372,6 +376,7 @@ def measured(figures, design, vin, load, t_off, where):
         "efficiency_pct": 100 * p_out / p_in,
         "ripple_mv": 1e3 * (figures["vout_max_v"] - figures["vout_min_v"]),
         "vout_v": vout,
+        "i_in_ua": 1e6 * figures["q_in_c"] / window,
     }
     for name, charge in charges.items():
         result[f"q_{name}_pc"] = 1e12 * charge / (2 * MEASURE_PERIODS)
@@ -451,12 +456,15 @@ def listed_rows(path=PENDING):
     return rows
 
 
-def mark_listed(comparisons, rows):
-    """The comparisons with their listed misses marked, and the rows of their points that name no miss."""
+def mark_listed(comparisons, rows, whole=True):
+    """The comparisons with their listed misses marked, and the rows that name no miss.
+
+    With whole, the comparisons are the committed points' and a row that names none of them
+    is stale too; otherwise only a row of a comparison made here is judged."""
     marked = [replace(comparison, listed=comparison.row in rows) for comparison in comparisons]
     missed = {comparison.row for comparison in marked if comparison.missed}
-    compared = {LISTED + slug(comparison.point) + ":" for comparison in comparisons}
-    stale = sorted(row for row in rows if row not in missed and any(row.startswith(point) for point in compared))
+    made = {comparison.row for comparison in marked}
+    stale = sorted(row for row in rows if row not in missed and (whole or row in made))
     return marked, stale
 
 
@@ -479,6 +487,11 @@ def comparisons_of(point, results):
                              results["large"][0].terms["r_fsl_ohm"], results["large"][1]["r_out_ohm"]))
     if point.vout:
         found.append(compare(point.name, "VOUT", "V", terms["vout_v"], bench["vout_v"], VOUT_TOLERANCE_V, True))
+    if point.returned:
+        # A coulomb that the gates return into VOUT saves half a coulomb from VIN, so the
+        # return is twice what VIN draws less than with every rail held against ground
+        saved = results["held"][1]["i_in_ua"] - bench["i_in_ua"]
+        found.append(compare(point.name, "gate current returned into VOUT", "uA", terms["i_return_ua"], 2 * saved))
     if point.ripple:
         found.append(compare(point.name, "ripple", "mV", terms["ripple_mv"], bench["ripple_mv"]))
     if point.gate_charge:
@@ -606,7 +619,7 @@ def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_bui
         if point.t_off is None:
             point = replace(point, t_off=sizing.t_dead_ns * 1e-9)
         resolved.append(point)
-        kinds = RUN_KINDS if point.wide else ("sizing",)
+        kinds = ("sizing",) + (LIMIT_KINDS if point.wide else ()) + (("held",) if point.returned else ())
         for kind in kinds:
             design = variant(sizing, kind, point)
             runs.append(Run(point, kind, design, model.outlines(design)))
@@ -624,7 +637,7 @@ def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_bui
                           returned=not run.isolated)
         # The runs of one limit leave the bottom plate out, since at 50 times Cf it would
         # take a third of the load
-        run.plate = 0.0 if run.isolated else model.plate_f(parasitics, run.shapes.flying)
+        run.plate = 0.0 if run.kind in LIMIT_KINDS else model.plate_f(parasitics, run.shapes.flying)
 
     # ngspice
     print(f"ngspice: {len(runs)} runs under {shown(build)}", flush=True)
@@ -643,7 +656,8 @@ def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_bui
                              f"{run.label} ({shown(run.outcome.folder)})")
             results[run.kind] = (terms, bench)
         found.extend(comparisons_of(point, results))
-    comparisons, stale = mark_listed(found, listed_rows(pending))
+    comparisons, stale = mark_listed(found, listed_rows(pending),
+                                     whole=Path(points_path).resolve() == POINTS.resolve())
     for comparison in comparisons:
         print(comparison.line(), flush=True)
     for row in stale:

@@ -1,7 +1,9 @@
 # Points of the model's agreement check
 # Each runs the power stage's schematic in ngspice at a fixed t_OFF. A point with wide and
 # large also runs the sizing with switches that many times wider, and with Cf that many
-# times larger, to compare each limit's term alone. A t_off of "t_dead" takes the sizing's own.
+# times larger, to compare each limit's term alone. A point with returned also runs the
+# sizing with every rail held against ground, to compare the gate current returned into
+# VOUT. A t_off of "t_dead" takes the sizing's own.
 
 [[point]]
 name = "slow"
@@ -34,6 +36,7 @@ wide = 4
 large = 50
 gate_charge = true
 speed = true
+returned = true
 
 [[point]]
 name = "design point ss_cold"
@@ -134,6 +137,7 @@ vin = "2.4 V"
 load = "1 mA"
 t_off = "4 ns"
 gate_charge = true
+returned = true
 
 [[point]]
 name = "narrow ss_hot floor"
