@@ -140,8 +140,9 @@ run that covers the finding in this release, or else the step of the plan (secti
      - Compare each limit on its own in ``make check-model``, against a run with
        negligible switch resistance for the slow limit and one with a very large Cf for
        the fast limit, on a slow-limit and a fast-limit sizing.
-     - ``make check-model``, which compares each limit term alone on all three sizings
-       (runs with wider switches or larger Cf, on ten times Cout), and the fault
+     - ``make check-model``, which compares each limit term alone on the slow, fast,
+       design-point and unsolvable sizings (runs with wider switches or larger Cf, on ten
+       times Cout), and the fault
        swap_ssl_fsl in the sign-off configuration, which the sign-off's faults check
        catches on those comparisons (page "Converter model", section "Agreement with
        ngspice").

@@ -6,7 +6,7 @@ two-phase 2:1 converter for a design point at every corner of the specification.
 reads the kit's devices from ngspice operating points made in the same run and solves
 the periodic steady state of a linear model of the stage over them. You use it to size
 the power stage before any transient simulation, and the sizing study searches with it.
-``make check-model`` holds it to ngspice on three sizings (section "Agreement with
+``make check-model`` holds it to ngspice on six sizings (section "Agreement with
 ngspice").
 
 Running it
@@ -182,6 +182,13 @@ charge also flows on into VOUT through S2. In VOUT a coulomb saves half a coulom
 VIN, and it lowers the current that the stage itself must carry. S3's bootstrap is
 topped up while CB = 0, so its charge goes to ground.
 
+What reaches VOUT depends on the rail's reference. VIN, VP and VDRV are held against
+ground, so their charge returns where a gate or a bootstrap lets it go into VOUT. The
+rail VQ = VOUT + VIN of the plan floats on VOUT. The coulomb that it delivers is taken
+from VOUT by its own bottom plate, so none of it counts as returned, and it costs one
+coulomb from VIN. The model knows VQ's cost and reference, and the sizing study brings
+its use (review of the third plan, V1).
+
 Equations
 ---------
 
@@ -206,7 +213,7 @@ width.
    * - output
      - mean VOUT of the periodic steady state below, at load I - I_return
    * - returned current
-     - I_return = 2 f (Q_S1 + Q_S2)
+     - I_return = 2 f (r_S1 Q_S1 + r_S2 Q_S2), r = 1 for a rail held against ground and 0 for VQ
    * - output resistance
      - R_eff = (VIN/2 - mean VOUT) / I
    * - loop
@@ -306,7 +313,8 @@ Results for the design point
 ----------------------------
 
 These figures come from ``make model`` on the committed design point in CI's run of
-1cd5a7f on 8 cores (section "Cost in CI"), with every table made by ngspice in that run.
+14f44c4 on 8 cores (section "Cost in CI"), with every table made by ngspice in that run.
+Only the ripple has changed since the run of 1cd5a7f.
 
 .. list-table:: Figures at each corner
    :header-rows: 1
@@ -355,11 +363,11 @@ These figures come from ``make model`` on the committed design point in CI's run
      - 1.56 ns
      - 1.35 ns
    * - ripple at 1.5 mA, VIN 2.6 V
-     - 61.1 mV
-     - 62.2 mV
-     - 53.9 mV
-     - 65.4 mV
-     - 57.7 mV
+     - 60.9 mV
+     - 62.7 mV
+     - 54.7 mV
+     - 64.7 mV
+     - 57.5 mV
 
 The design point is the plan's hand-set starting point, and it misses two rows by the
 model. Efficiency at 1 mA stays below 55 % at every corner, because gate drive alone
@@ -430,8 +438,15 @@ Agreement with ngspice
 ``tests/cases/sizings/``, evaluates the model at the same fixed t_ON and t_OFF, and
 compares the two. It prints each ngspice run as it ends, each comparison with ``ok`` or
 ``MISS``, the speed record, and the model beside the open-loop record. It exits with 1 if
-any comparison lies more than 15 % from ngspice, and with 2 if a run fails, prints a
-garbled or missing figure, or has not settled.
+a comparison misses its limit and no row of the pending list names that miss, or if a
+row names a miss that the check no longer makes. It exits with 2 if a run fails, prints a
+garbled or missing figure, or does not settle.
+
+The limit is 15 % of the ngspice figure for every comparison but VOUT, which must agree
+within 5 mV, because a return of gate charge counted on the wrong rail moves VOUT at the
+t_DEAD floor by some 20 mV while the output resistance moves by under 8 % (review of the
+third plan, V1). A miss that stands as a row ``tests:check-model:POINT:COMPARISON`` on
+the pending list prints as ``MISS, listed`` and does not fail the check.
 
 The bench
 ~~~~~~~~~
@@ -443,71 +458,157 @@ capacitors' bottom plates from the drawn outline and the kit's Metal5 rules. Ide
 switches of 100 ohm move each gate between its domain's low side and its rail at the
 plan's drive. S1 and S3 run from 100 pF bootstrap capacitors topped up through ideal
 diodes, S1's from VP and S3's from a VIN rail of its own, S2 from VP and S4 from VDRV.
-A sense source in each rail gives the charge that it delivers, and the efficiency is
-VOUT I over VIN times the charge drawn from VIN plus each rail's charge at its cost per
-coulomb. The net energy of an ideal source on a gate is not used, as the plan's second
-review (T3) requires. The model's efficiency in these comparisons leaves out the
-control allowance, which the bench does not hold.
+A sense source in each rail gives the charge that it delivers, integrated by the
+trapezoid rule, and the efficiency is VOUT I over VIN times the charge drawn from VIN
+plus each rail's charge at its cost per coulomb. The net energy of an ideal source on a
+gate is not used, as the plan's second review (T3) requires. The model's efficiency in
+these comparisons leaves out the control allowance, which the bench does not hold.
 
-Each run starts from the model's steady state, settles for 30 periods and measures 10.
-The mean VOUT of the window's two halves must agree within 1 % of VIN/2 - VOUT, or the
-check refuses the run as unsettled. ngspice runs each deck in its own folder under
-``build/compare/`` with one thread, and keeps the figures under a key of the deck, the
-kit's model files and the OSDI list. A later run of the same deck, as in the sign-off's
-copy for the swap fault, reads them from there.
+Each run starts from the model's steady state, with each bootstrap where its refill
+leaves it less the charge that it gave its gate, settles for 30 periods and measures 10.
+A run counts as settled when all of these hold.
+
+.. list-table:: Settle checks of every run
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Limit
+   * - mean VOUT, first half of the window against the second
+     - 1 % of VIN/2 - VOUT
+   * - charge from VIN and from each rail, first half against the second
+     - 1 % of the rail's charge
+   * - charge that the bootstraps of S1 and of S3 store over the window
+     - 1 % of their rail's charge
+
+The last check catches a bootstrap that creeps too slowly for the halves to differ. A
+diode refills its bootstrap only while CB dips below ground or CT falls to VOUT, so a
+bootstrap that starts off its level closes only part of the gap each period. At the
+narrow sizing the S1 bootstrap reached its level after some 170 periods (runs of the
+bench by hand, not kept). A run that is not settled starts again from its end state, at
+most three times, and a run still not settled fails the check. In a settled run the
+halves of any rail differed by at most 0.41 %, at the narrow sizing's S3 rail at VIN 2.2 V
+(the same runs).
+
+ngspice runs each deck in its own folder under ``build/compare/`` with one thread, and
+keeps the figures under a key of the deck, the kit's model files and the OSDI list. A
+later run of the same deck, as in the sign-off's copy for the swap fault, reads them
+from there.
 
 The runs of one limit change the sizing. For the slow limit the switches are ``wide``
 times wider, and for the fast limit Cf is ``large`` times larger. Both then run on ten
 times Cout, since the limit terms take VOUT as fixed, with every rail and low side held
 against ground so that no gate charge enters the stage, and without the bottom plate,
-which at fifty times Cf would take a third of the load.
+which at fifty times Cf would take a third of the load. The model evaluates these runs
+with nothing returned into VOUT, as the bench holds them. A point with ``returned`` also
+runs the sizing itself with every rail held, and the gate current returned into VOUT is
+twice the input current that the run saves against it.
 
-.. list-table:: Sizings and points, each at VIN 2.4 V, 1 mA and t_ON 3 ns
+.. list-table:: Sizings
    :header-rows: 1
-   :widths: 20 26 12 12 10 10 10
+   :widths: 20 40 12 12 16
 
    * - Sizing
      - Switches
      - Cf
-     - t_OFF
-     - wide
-     - large
-     - Corners
-   * - slow
+     - Cout
+     - t_ON, t_DEAD
+   * - ``slow.toml``
      - 120 um, 6 fingers
      - 6 pF
-     - 1 ns
-     - 1
-     - 50
-     - tt
-   * - fast
+     - 200 pF
+     - 3 ns, 0.4 ns
+   * - ``fast.toml``
      - 20 um, 1 finger
      - 30 pF
-     - 1 ns
-     - 20
-     - 10
-     - tt
-   * - design point
-     - the committed one, 120 um
+     - 200 pF
+     - 3 ns, 0.4 ns
+   * - ``design_point.toml``
+     - the committed design point, 120 um, 6 fingers
      - 13 pF
-     - 7.3 ns
-     - 4
-     - 50
-     - all five
+     - 200 pF
+     - 3 ns, 0.4 ns
+   * - ``narrow.toml``
+     - 40 um, 2 fingers
+     - 13 pF
+     - 200 pF
+     - 3 ns, 0.4 ns
+   * - ``unequal.toml``
+     - S1 160, S2 80, S3 120 and S4 40 um, 20 um fingers
+     - 13 pF
+     - 200 pF
+     - 3 ns, 0.4 ns
+   * - ``unsolvable.toml``
+     - 200 um at L 0.6 um, 10 fingers
+     - 10 pF
+     - 150 pF
+     - 2 ns, 0.4 ns
 
-The design point also runs at ff_cold, VIN 2.6 V, 1.5 mA and t_OFF 8.4 ns, where the
-ripple row binds, and its gate charges are compared at tt.
+Every switch has L 0.45 um unless the table says otherwise, and Cf is per phase.
+
+.. list-table:: Points
+   :header-rows: 1
+   :widths: 22 18 24 36
+
+   * - Sizing
+     - Corners
+     - VIN, load, t_OFF
+     - Compared besides efficiency and output resistance
+   * - slow
+     - tt
+     - 2.4 V, 1 mA, 1 ns
+     - each limit term (wide 1, large 50)
+   * - fast
+     - tt
+     - 2.4 V, 1 mA, 1 ns
+     - each limit term (wide 20, large 10)
+   * - design point
+     - tt
+     - 2.4 V, 1 mA, 7.3 ns
+     - each limit term (wide 4, large 50), four gate charges, returned current
+   * - design point
+     - the other four
+     - 2.4 V, 1 mA, 7.3 ns
+     -
+   * - design point
+     - all five
+     - 2.6 V, 1.5 mA, the loop's t_OFF
+     - ripple
+   * - design point
+     - ss_hot
+     - 2.2 V, 1.5 mA, t_DEAD
+     - VOUT
+   * - narrow
+     - ss_hot
+     - 2.4 V, 1 mA, 4 ns
+     - four gate charges, returned current
+   * - narrow
+     - ss_hot
+     - 2.2 V, 1.5 mA, t_DEAD
+     - VOUT, four gate charges
+   * - unequal
+     - ff_cold
+     - 2.2 V, 1.5 mA, 1.5 ns
+     - ripple
+   * - unsolvable
+     - ss_cold
+     - 2.2 V, 1.5 mA, 0.8 ns
+     - each limit term (wide 3, large 30), four gate charges
+
+The loop's t_OFF at VIN 2.6 V and 1.5 mA is the model's at each corner, 7.47, 6.58,
+6.24, 8.55 and 8.2 ns from tt to ff_hot. "unsolvable" is the sizing that the third
+review's outside bench settled at 1.050 V while the model's search found no root (H1).
 
 Results
 ~~~~~~~
 
-The figures below come from ``make check-model`` in CI's run of 1cd5a7f on 8 cores
-(section "Cost in CI"). The runs of ab6b29b and 0f7275e printed the same figures.
-The deviation is the model's, as a part of the ngspice figure.
+The figures below come from ``make check-model`` in CI's run of 14f44c4 on 8 cores
+(section "Cost in CI"). The deviation is the model's, as a part of the ngspice figure,
+and for VOUT in mV.
 
 .. list-table:: The model against ngspice
    :header-rows: 1
-   :widths: 26 30 15 15 14
+   :widths: 30 30 14 14 12
 
    * - Point
      - Comparison
@@ -517,13 +618,13 @@ The deviation is the model's, as a part of the ngspice figure.
    * - slow
      - efficiency
      - 38.84 %
-     - 36.93 %
-     - +5.2 %
+     - 36.86 %
+     - +5.4 %
    * - slow
      - output resistance
      - 116.3 ohm
-     - 118.2 ohm
-     - -1.6 %
+     - 118.4 ohm
+     - -1.7 %
    * - slow
      - slow-limit term alone
      - 166.4 ohm
@@ -531,19 +632,19 @@ The deviation is the model's, as a part of the ngspice figure.
      - 0.0 %
    * - slow
      - fast-limit term alone
-     - 29.74 ohm
+     - 29.68 ohm
      - 29.63 ohm
-     - +0.4 %
+     - +0.2 %
    * - fast
      - efficiency
      - 66.36 %
-     - 66.63 %
-     - -0.4 %
+     - 65.03 %
+     - +2.0 %
    * - fast
      - output resistance
      - 165.9 ohm
-     - 155.5 ohm
-     - +6.7 %
+     - 156.5 ohm
+     - +6.0 %
    * - fast
      - slow-limit term alone
      - 33.28 ohm
@@ -551,14 +652,14 @@ The deviation is the model's, as a part of the ngspice figure.
      - -7.2 %
    * - fast
      - fast-limit term alone
-     - 173.3 ohm
-     - 168.3 ohm
-     - +3.0 %
+     - 173.0 ohm
+     - 164.9 ohm
+     - +4.9 %
    * - design point, tt
      - efficiency
      - 54.93 %
-     - 52.69 %
-     - +4.2 %
+     - 52.83 %
+     - +4.0 %
    * - design point, tt
      - output resistance
      - 190.0 ohm
@@ -571,90 +672,185 @@ The deviation is the model's, as a part of the ngspice figure.
      - -3.0 %
    * - design point, tt
      - fast-limit term alone
-     - 75.81 ohm
+     - 75.68 ohm
      - 74.63 ohm
-     - +1.6 %
+     - +1.4 %
    * - design point, tt
-     - S1 gate charge per turn-on
-     - 0.6081 pC
-     - 0.6063 pC
-     - +0.3 %
+     - S1, S2, S3, S4 gate charge per turn-on
+     - 0.608, 0.607, 0.584, 0.250 pC
+     - 0.607, 0.628, 0.626, 0.272 pC
+     - +0.2, -3.3, -6.6, -7.9 %
    * - design point, tt
-     - S2 gate charge per turn-on
-     - 0.6069 pC
-     - 0.6279 pC
-     - -3.3 %
-   * - design point, tt
-     - S3 gate charge per turn-on
-     - 0.5842 pC
-     - 0.6418 pC
-     - -9.0 %
-   * - design point, tt
-     - S4 gate charge per turn-on
-     - 0.2501 pC
-     - 0.2717 pC
-     - -8.0 %
-   * - design point, ss_cold
+     - gate current returned into VOUT
+     - 118.0 uA
+     - 86.0 uA
+     - +37.3 %, listed
+   * - design point, the other four corners
      - efficiency
-     - 54.68 %
-     - 52.44 %
-     - +4.3 %
-   * - design point, ss_cold
+     - 54.03 to 55.06 %
+     - 51.99 to 53.06 %
+     - +3.4 to +4.2 %
+   * - design point, the other four corners
      - output resistance
-     - 210.4 ohm
-     - 217.0 ohm
-     - -3.1 %
-   * - design point, ss_hot
-     - efficiency
-     - 54.03 %
-     - 52.15 %
-     - +3.6 %
-   * - design point, ss_hot
-     - output resistance
-     - 219.5 ohm
-     - 224.9 ohm
-     - -2.4 %
-   * - design point, ff_cold
-     - efficiency
-     - 55.06 %
-     - 53.57 %
-     - +2.8 %
-   * - design point, ff_cold
-     - output resistance
-     - 169.6 ohm
-     - 175.7 ohm
-     - -3.5 %
-   * - design point, ff_hot
-     - efficiency
-     - 54.62 %
-     - 53.06 %
-     - +2.9 %
-   * - design point, ff_hot
-     - output resistance
-     - 176.3 ohm
-     - 181.6 ohm
-     - -2.9 %
-   * - design point, ff_cold, 2.6 V
-     - efficiency
-     - 56.38 %
-     - 54.51 %
-     - +3.4 %
-   * - design point, ff_cold, 2.6 V
-     - output resistance
-     - 197.2 ohm
-     - 201.1 ohm
-     - -2.0 %
-   * - design point, ff_cold, 2.6 V
+     - 169.6 to 219.5 ohm
+     - 175.7 to 224.8 ohm
+     - -3.5 to -2.4 %
+   * - design point, VIN 2.6 V, 1.5 mA, tt
      - ripple
-     - 64.35 mV
-     - 63.26 mV
-     - +1.7 %
+     - 60.92 mV
+     - 60.79 mV
+     - +0.2 %
+   * - the same, ss_cold
+     - ripple
+     - 62.71 mV
+     - 62.52 mV
+     - +0.3 %
+   * - the same, ss_hot
+     - ripple
+     - 54.74 mV
+     - 55.11 mV
+     - -0.7 %
+   * - the same, ff_cold
+     - ripple
+     - 64.76 mV
+     - 64.18 mV
+     - +0.9 %
+   * - the same, ff_hot
+     - ripple
+     - 57.47 mV
+     - 57.48 mV
+     - 0.0 %
+   * - the same, all five corners
+     - efficiency, output resistance
+     - 
+     - 
+     - +2.7 to +3.6 %, -2.0 to -1.4 %
+   * - design point, ss_hot, t_DEAD
+     - VOUT
+     - 1.008 V
+     - 1.005 V
+     - +3.1 mV
+   * - design point, ss_hot, t_DEAD
+     - efficiency, output resistance
+     - 47.45 %, 61.04 ohm
+     - 44.97 %, 63.11 ohm
+     - +5.5 %, -3.3 %
+   * - narrow, ss_hot
+     - efficiency, output resistance
+     - 61.89 %, 252.6 ohm
+     - 61.00 %, 242.6 ohm
+     - +1.5 %, +4.1 %
+   * - narrow, ss_hot
+     - S1, S2, S3, S4 gate charge per turn-on
+     - 0.210, 0.209, 0.195, 0.0847 pC
+     - 0.203, 0.214, 0.221, 0.0973 pC
+     - +3.3, -2.2, -12.0, -12.9 %
+   * - narrow, ss_hot
+     - gate current returned into VOUT
+     - 59.85 uA
+     - 31.61 uA
+     - +89.3 %, listed
+   * - narrow, ss_hot, t_DEAD
+     - VOUT
+     - 0.9161 V
+     - 0.9222 V
+     - -6.1 mV, listed
+   * - narrow, ss_hot, t_DEAD
+     - S1, S2, S3, S4 gate charge per turn-on
+     - 0.192, 0.192, 0.176, 0.0843 pC
+     - 0.189, 0.199, 0.195, 0.0965 pC
+     - +2.1, -3.5, -10.0, -12.6 %
+   * - unequal, ff_cold
+     - ripple
+     - 16.43 mV
+     - 16.27 mV
+     - +1.0 %
+   * - unsolvable, ss_cold
+     - output resistance
+     - 39.89 ohm
+     - 35.54 ohm
+     - +12.2 %
+   * - unsolvable, ss_cold
+     - slow-limit term alone, fast-limit term alone
+     - 77.62 ohm, 25.01 ohm
+     - 84.08 ohm, 25.69 ohm
+     - -7.7 %, -2.7 %
 
-All 27 comparisons lie within 15 %. The model reads the efficiency 2.8 % to 5.2 % high
-at every point but the fast sizing. S3's and S4's gate charge read 8 % to 9 % low. The
-pair CT and CB floats in t_OFF on the charge that the switches return at turn-off, so
-S3 and S4 turn on against other drain voltages than the model's VOUT and 0. In the
-first hand-made deck of this bench (not kept) CB stood at 1.69 V when S4 turned on.
+The check passes with 65 of 68 comparisons within their limits and three listed misses.
+Every efficiency, output resistance and limit term lies within 15 %, all seven ripples
+within 1 %, and every gate charge within 13 %. The model reads efficiency 1.5 % to 5.5 %
+high at every point, and S3's and S4's gate charge 6 % to 13 % low. Both have
+one cause, the pair CT and CB floating in t_OFF (next section).
+
+Ripple within 5 %
+~~~~~~~~~~~~~~~~~
+
+The plan holds the sizing's ripple to 45 mV until the model agrees with ngspice on
+ripple within 5 % at every corner. The design point now agrees within 1 % at all five
+corners at VIN 2.6 V and 1.5 mA, and so does the unequal sizing at ff_cold and 2.2 V.
+Before the charge-balance packet and the turn-on step, a run of this check by hand (not
+kept) read the unequal sizing 13.02 mV against 16.27 mV (-20.0 %), and the design point
+agreed only because its packet read 0.2 pC large while the step was missing. In
+the open-loop record the plan's drive now agrees within 4.4 % at every corner (section
+"The open-loop record"). Nothing that the check compares lies outside 5 %. The record's
+earlier drives, with S2 and S3 at VIN - VOUT, read ripple up to 25 % high at VIN 2.2 V,
+where half the gate charge of a switch near threshold overstates what its channel gives
+up.
+
+Efficiency against the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The difference in efficiency is the model's. At the design point at tt, 1 mA, the model
+reads 54.93 % and the bench 52.83 %. Runs of the same bench by hand (not kept), with
+each switch's gate charge let into the stage alone and the rest held, gave this account.
+
+.. list-table:: Input power at the design point, tt, 1 mA
+   :header-rows: 1
+   :widths: 44 18 18 20
+
+   * - Part
+     - Bench
+     - Model
+     - Share of the gap
+   * - VIN with every rail held, the stage alone
+     - 1218.4 uW
+     - 1219.7 uW
+     - none
+   * - VIN saved by gate charge returned into VOUT
+     - 103.1 uW
+     - 141.6 uW
+     - about 1.1 points
+   * - gate charge of S2, S3 and S4 at their rails
+     - 3 % to 8 % above the model's
+     -
+     - about 0.7 points
+   * - refill of the bootstraps, not settled
+     - 0.13 points at 30 periods
+     -
+     - none since every rail settles
+
+The stage alone agrees. The model lets all of S1's and S2's gate charge reach VOUT. In
+the bench S1's and S3's gates discharge into the floating pair at turn-off, lifting CT
+and CB by 0.67 V, and S1's and S3's channels take part of it back from VIN and VOUT while
+the rest leaves through S4 to ground. S3's bootstrap, refilled while CB dips to
+-0.23 V at S4's turn-on, drives S3 at about VIN + 0.14 V, which is why S3's gate charge
+reads high. The check compares the returned current at two points, and both misses
+stand on the pending list. The per-switch shares that the runs gave at the design point
+did not carry over to the narrow sizing, so the model keeps its return as it is until
+the drivers and their refill switches exist (step 4 of the plan). Until then the model
+reads efficiency high by the amounts above, which the sizing study must allow for.
+
+VOUT at the t_DEAD floor
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The design point agrees within 3.1 mV at ss_hot, VIN 2.2 V and 1.5 mA. The narrow sizing
+misses by 6.1 mV, with the model's R_eff 3.4 % high. With the bench's own bootstrap
+voltages (2.448 V on S1, 2.354 V on S3 against the model's 2.484 V and 2.2 V) the model
+reads 0.9175 V, so the bootstrap accounts for 1.4 mV. The rest comes from S1's and S3's
+resistance read at their final VSB, while their sources rise through the transfer. An
+attempt that read both at the midpoint of their source's swing brought the narrow sizing
+to -3.0 mV but moved the fast-limit terms alone by up to 3.3 points the wrong way
+(unsolvable -2.7 % to -6.0 %), and it was not kept.
 
 The swap fault
 ~~~~~~~~~~~~~~
@@ -674,12 +870,13 @@ The open-loop record
 The check also prints the model beside every run of the extracted open-loop record
 ``tests/cases/phase/extracted.csv``, at each corner, VIN and drive choice, on the design
 point that the record was made with (``tests/cases/phase/design.toml``). The model takes
-the bench's drive for each choice, ideal sources that return no gate charge into VOUT,
-and its fixed t_OFF. The test ``test_model_against_open_loop_record`` holds each figure
-within 15 %, and each of the 14 misses stands as a ``tests:`` row on the pending list.
-Misses do not fail ``make check-model``.
+the bench's drive for each choice, ideal sources held against ground or the switch's own
+node, which return no gate charge into VOUT, and its fixed t_OFF. The test
+``test_model_against_open_loop_record`` holds each figure within 15 %, and each of the 12
+misses stands as a ``tests:`` row on the pending list. Misses do not fail
+``make check-model``.
 
-.. list-table:: The model against the extracted record, ten runs for each row
+.. list-table:: The model against the extracted record, ten runs for each row (CI's run of 14f44c4)
    :header-rows: 1
    :widths: 36 32 16 16
 
@@ -697,11 +894,11 @@ Misses do not fail ``make check-model``.
      - 0
    * - 2
      - ripple at t_DEAD
-     - -16.2 to -12.4 %
-     - 3
+     - -4.4 to +0.3 %
+     - 0
    * - 2
      - ripple at t_OFF = t_ON
-     - -2.4 to -0.9 %
+     - -2.8 to -0.7 %
      - 0
    * - 1, S1 boosted
      - R_eff at t_DEAD
@@ -713,11 +910,11 @@ Misses do not fail ``make check-model``.
      - 2
    * - 1
      - ripple at t_DEAD
-     - -4.9 to +19.1 %
-     - 1
+     - +4.0 to +25.4 %
+     - 2
    * - 1
      - ripple at t_OFF = t_ON
-     - +3.7 to +13.1 %
+     - +1.2 to +9.2 %
      - 0
    * - 0, every switch at VIN - 1 V
      - R_eff at t_DEAD
@@ -729,27 +926,29 @@ Misses do not fail ``make check-model``.
      - 5
    * - 0
      - ripple at t_DEAD
-     - -5.4 to +4.1 %
+     - +2.9 to +12.0 %
      - 0
    * - 0
      - ripple at t_OFF = t_ON
-     - -3.2 to +6.1 %
+     - -3.2 to +3.0 %
      - 0
 
 Every miss of R_eff lies at VIN 2.2 V with a weak drive, where the model's resistance at
-10 mV of VDS reads a switch near threshold too low. The ripple misses at the plan's drive
-lie at the hot corners.
+10 mV of VDS reads a switch near threshold too low. The two ripple misses lie at the
+same weak drive, at ss_cold and ss_hot. The plan's drive misses nothing, where the
+earlier ripple term missed three figures at the hot corners by 15 % to 16 %.
 
 Speed
 ~~~~~
 
 The check times the model at the design point's five corners, the fastest of five
-passes with the garbage collector held off, beside the processor time of the five
-ngspice runs that it predicts, each read from the operating system for its own process.
-In CI's run of 1cd5a7f on 8 cores the model took 10.6 ms and ngspice 16.4 s, 1,539 times
-longer, against an aim of at least 1,000 times. The model's time varies from run to run
-(5.5 ms in the run of ab6b29b). The device tables are made once for all points and are
-not in the model's time.
+passes with the garbage collector held off, beside the processor time of the ngspice
+runs that it predicts, each read from the operating system for its own process. A run
+that starts again to settle counts with every start. In CI's run of 14f44c4 on 8 cores
+the model took 7.0 ms and ngspice 21.5 s for five points that each started once more,
+3,084 times longer, against an aim of at least 1,000 times. The model's time varies from
+run to run (10.6 ms in the run of 1cd5a7f). The device tables are made once for all
+points and are not in the model's time.
 
 Cost in CI
 ----------
@@ -813,25 +1012,27 @@ Where the model is known to be wrong
   the charging switch's drop, VDRV is 1.2 V at every corner and VIN, and the level
   shifters and the pump's own losses are not counted. The pump costs exactly two
   coulombs from VIN per coulomb.
-* The flying capacitor's nodes are held still in t_OFF. The open-loop bench shows the
-  charge that the switches inject at turn-off moving the pair, CB by up to 0.72 V below
-  ground, and the agreement check reads S3's and S4's gate charge 8 % to 9 % above the
-  model for the same reason.
-* The charge that S2's and S3's channels and overlaps give up at turn-off into VOUT is
-  not counted. With the design point's switches four times wider and the gates held
-  against ground it stepped VOUT down by 22 mV at each turn-off (a deck run by hand, not
-  kept), which is why the per-limit runs use ten times Cout.
+* The flying capacitor's nodes are held still in t_OFF. In the agreement bench the
+  gates of S1 and S3, discharging into CT and CB at turn-off, lift the pair by 0.67 V at
+  the design point, and CB dips to -0.23 V at S4's turn-on at the narrow sizing. So S3's
+  bootstrap drives S3 above VIN, S4 turns on against a higher drain, and their gate
+  charges read 6 % to 13 % above the model.
+* The model returns all of S1's and S2's gate charge into VOUT. The bench returns 73 %
+  of it at the design point and 53 % at the narrow sizing, since the pair gives part of
+  S1's and S3's charge to VIN and ground. The model's efficiency reads about 1.1 points
+  high for it at the design point (section "Efficiency against the bench").
 * Each switch's resistance is its value at 10 mV of VDS and at its final on-state VSB.
-  S1's source rises with CT during the transfer, so S1 sits at a lower VSB for part of
-  it, and near threshold a switch conducts less at the larger VDS of a transfer. The
-  open-loop record's drive choices 0 and 1 at VIN 2.2 V show it (section "The open-loop
-  record").
+  S1's and S3's sources rise through the transfer, so they sit at a lower VSB for part
+  of it, and near threshold a switch conducts less at the larger VDS of a transfer. The
+  narrow sizing's R_eff at the floor reads 3.4 % high, and the open-loop record's drive
+  choices 0 and 1 at VIN 2.2 V show the rest (section "The open-loop record").
+* The ripple's step at turn-on takes half of S2's gate charge, where the bench showed
+  0.42. For a switch near threshold the channel holds less than that, and the model
+  reads ripple up to 25 % high with the record's weak drives.
 * The loop holds the mean VOUT at the target, while the plan's droop comparator ends
   t_OFF when VOUT falls about 30 mV below VREF. Where VOUT's low point, vout_low_v, lies
   more than that below its mean (34 mV at 0.1 mA and VIN 2.6 V), the comparator and not
   the OTA sets t_OFF, which the model does not follow. The control's issue takes it.
-* S1's and S3's gate charge that returns into CT and CB at turn-off is counted as lost.
-  S1's top-up charge from VP is counted as reaching VOUT.
 * The output capacitor has no series resistance, and no wiring is counted but the
   flying capacitor's bottom plate. The extracted ``esk_phase`` carries 301.5 fF of
   wiring capacitance, which "Power-stage layout" gives.

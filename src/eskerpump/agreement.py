@@ -262,7 +262,7 @@ def deck(name, design, corner_name, vin, load, t_off, plate_f, begin, isolated=F
         "isolated": isolated,
         "low": ({"s11": "L11", "s21": "L21", "s13": "L13", "s23": "L23", "s2": "L2"} if isolated else
                 {"s11": "CT1", "s21": "CT2", "s13": "CB1", "s23": "CB2", "s2": "VOUT"}),
-        "halves": (("", "t_from", "t_stop"), ("_first", "t_from", "t_half"), ("_second", "t_half", "t_stop")),
+        "halves": HALVES,
         "sources": ("11", "21", "12", "22", "13", "23", "14", "24"),
         "nodes": NODES,
         "bootstraps": [pair for pairs in BOOTSTRAPS.values() for pair in pairs],
@@ -328,7 +328,8 @@ def simulate(text, build=BUILD, kit=devices.KIT, models=None):
 
 
 def unsettled(figures, vin):
-    """Why a run is not settled, or None: VOUT or a rail's charge differs between the window's halves."""
+    """Why a run is not settled, or None: VOUT or a rail's charge differs between the window's halves,
+    or a rail's bootstraps store part of its charge."""
     vout = figures["vout_mean_v"]
     drift = figures["vout_second_v"] - figures["vout_first_v"]
     if abs(drift) > DRIFT * (vin / 2 - vout):

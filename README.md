@@ -1,6 +1,6 @@
 # eskerpump
 
-eskerpump is a sizing tool and the converter it produces on IHP SG13G2: a fully integrated two-phase 2:1 switched-capacitor converter that feeds low-voltage SRAM from a 2.4 V rail. This release draws the power stage and models the converter. You get the hv power switch, the flying-capacitor bank and one phase of the stage, each as a SPICE netlist from Jinja2 templates and a layout from laygo2, an open-loop bench of two phases, and a model that predicts output resistance, losses, efficiency and ripple at every corner from device tables that ngspice makes, held to ngspice on three sizings.
+eskerpump is a sizing tool and the converter it produces on IHP SG13G2: a fully integrated two-phase 2:1 switched-capacitor converter that feeds low-voltage SRAM from a 2.4 V rail. This release draws the power stage and models the converter. You get the hv power switch, the flying-capacitor bank and one phase of the stage, each as a SPICE netlist from Jinja2 templates and a layout from laygo2, an open-loop bench of two phases, and a model that predicts output resistance, losses, efficiency and ripple at every corner from device tables that ngspice makes, held to ngspice on six sizings.
 
 On a fresh machine these two commands set everything up. The first builds every netlist and layout from the embedded default target (`targets/default.toml`) and the committed design point (`designs/esk_conv.toml`). The second passes the tests.
 
@@ -48,7 +48,9 @@ You can also call the tool as `.venv/bin/eskerpump build --target T --design D -
 
 `make model` runs `eskerpump model`. It makes operating-point sweeps of the kit's devices in ngspice at the five corners of the specification, keeps them in `build/devices/` under a key of the kit's model files and the deck, and prints the model's terms for the committed design point at each corner and at the operating points of the specification's rows. `doc/model.rst` gives the equations and what the model leaves out.
 
-`make check-model` runs the power stage's schematic in ngspice on a sizing dominated by the slow limit, one dominated by the fast limit and the committed design point, with each gate switched between its low side and its planned rail, and compares efficiency, output resistance and each limit term alone with the model. It fails if any comparison lies more than 15 % from ngspice. It also prints the model beside the extracted open-loop record. The sign-off's fault swap_ssl_fsl runs it on a copy with the two limit terms swapped.
+`make check-model` runs the power stage's schematic in ngspice on the six sizings of `tests/cases/sizings/`, among them one dominated by the slow limit, one dominated by the fast limit, the committed design point and a narrow one, with each gate switched between its low side and its planned rail. It compares efficiency, output resistance, each limit term alone, gate charge, ripple at every corner and the gate current returned into VOUT with the model, each within 15 %, and VOUT at the t_DEAD floor within 5 mV. A run counts only once VOUT, every rail's charge and every bootstrap have settled. The check fails on a miss that no `tests:check-model:` row of `signoff/pending` names. It also prints the model beside the extracted open-loop record. The sign-off's fault swap_ssl_fsl runs it on a copy with the two limit terms swapped.
+
+`src/eskerpump/ngspice.py` runs every ngspice deck of the tool, in a fresh folder with one thread, a time limit and its own processor time.
 
 ## Open-loop bench
 
