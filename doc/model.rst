@@ -832,13 +832,28 @@ each switch's gate charge let into the stage alone and the rest held, gave this 
 The stage alone agrees. The model lets all of S1's and S2's gate charge reach VOUT. In
 the bench S1's and S3's gates discharge into the floating pair at turn-off, lifting CT
 and CB by 0.67 V, and S1's and S3's channels take part of it back from VIN and VOUT while
-the rest leaves through S4 to ground. S3's bootstrap, refilled while CB dips to
--0.23 V at S4's turn-on, drives S3 at about VIN + 0.14 V, which is why S3's gate charge
-reads high. The check compares the returned current at two points, and both misses
+the rest leaves through S4 to ground. S3's bootstrap is refilled while CB dips below
+ground at S4's turn-on (to -0.23 V at the narrow sizing), so at the design point it
+drives S3 at about VIN + 0.14 V, which is why S3's gate charge reads high. The check compares the returned current at two points, and both misses
 stand on the pending list. The per-switch shares that the runs gave at the design point
 did not carry over to the narrow sizing, so the model keeps its return as it is until
 the drivers and their refill switches exist (step 4 of the plan). Until then the model
 reads efficiency high by the amounts above, which the sizing study must allow for.
+
+The third review's second bench, written apart from this one, read efficiency 3 to 6
+points away from this bench at the same points, mostly in the bootstrap refills and the
+input charge. That bench is not in the project, so no run here sets the two side by side,
+and which of them is right stays open. The runs here show what is not the cause on this
+side. Settling moved this bench's efficiency at the design point by 0.13 points (52.69 %
+after 30 periods, 52.82 % settled, runs by hand, not kept), and its charges balance. With
+every rail held its VIN draws 1218.4 uW against the model's 1219.7 uW for the stage
+alone, and the trapezoid rule closes the charge into VOUT to 3e-5 pC per period, where
+ngspice's ``meas integ`` had left 0.14 pC (the same runs). What remains follows from how
+each bench refills its bootstraps. Here an ideal diode tops S3's bootstrap up to VIN less
+the lowest CB, 0.14 V above VIN at the design point, and S1's to VP less CT at the end of
+state B, and that sets where S1's and S3's gate charge ends. The drivers of step 4 replace
+both benches' ideal refills with real switches, and the comparison of the returned
+current above then holds the model to them.
 
 VOUT at the t_DEAD floor
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -995,15 +1010,42 @@ copy with the swap fault, both from the cached ngspice runs. Every row below is
      - 9 s
      - 29 s
      - 37 s
+   * - 14f44c4, 8 cores
+     - 2 min 32 s
+     - 412 s
+     - 3 s
+     - 22 s
+     - 37 s
+   * - 35c4411, 8 cores
+     - 3 min 15 s
+     - 517 s
+     - 4 s
+     - 27 s
+     - 48 s
+   * - 35c4411, 2 cores (``taskset -c 0,1``)
+     - 5 min 27 s
+     - 526 s
+     - 8 s
+     - 70 s
+     - 51 s
 
 The commit before the model, a141a3d, took 2 min 17 s on 8 cores, so the model added
 8 %. The agreement check raises CI's wall time by 25 % on 8 cores and by 32 % on 2 cores
 against the model's commits above. Besides its own step, the tests grew by about 12 s and
 the sign-off's faults check by the two runs of ``make check-model``.
 
-The agreement bench runs the schematic stage, not an extracted one. Its runs cost 2.2 to
-3.6 s of one core each for windows of 0.32 to 0.91 us, between about 4 and 10 s of one
-core per simulated microsecond (``make check-model`` in CI's run of 1cd5a7f).
+The repairs of the model and of its check (14f44c4 and 35c4411, the same code) raised
+CI's wall time on 2 cores by 12 % against 0f7275e, 34 s, and its core time by 14 %.
+Nearly all of it is ``make check-model``, 29 s before and 70 s now, which makes 27 runs
+where it made 14 and starts 16 of them again, 21 times in all, until every rail has
+settled.
+On 8 cores the two runs of the same code took 2 min 32 s and 3 min 15 s against 3 min 5 s
+before, so there the machine varies more from run to run than the change does.
+
+The agreement bench runs the schematic stage, not an extracted one. A point costs 2.2 to
+8.5 s of one core with its restarts (``make check-model`` in CI's run of 35c4411 on
+8 cores), each start 40 periods of 0.2 to 0.9 us, between about 4 and 10 s of one core
+per simulated microsecond.
 
 Where the model is known to be wrong
 ------------------------------------

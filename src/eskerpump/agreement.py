@@ -573,7 +573,7 @@ def simulate_runs(runs, build, workers=None, kit=devices.KIT):
     def one(run):
         settle(run, build, kit, models)
         how = f"ran in {run.seconds:.1f} s of one core" if run.outcome.ran else "from the cache"
-        again = f", {run.restarts} restarts" if run.restarts else ""
+        again = f", {run.restarts} restart{'s' if run.restarts > 1 else ''}" if run.restarts else ""
         print(f"ngspice {run.label} at {run.point.corner}: {how}{again} ({shown(run.outcome.folder)})", flush=True)
         return run
 
