@@ -1,7 +1,6 @@
 """Agreement check tests"""
 
 import math
-import shutil
 
 import pytest
 
@@ -141,36 +140,36 @@ def test_read_log_refuses_bad_runs(name, message):
         agreement.read_log((LOGS / name).read_text(), name)
 
 
+UNRUN = "* a deck that never reaches ngspice\n.end\n"
+
+
+def cached(tmp_path, text):
+    """A cache entry of the deck UNRUN holding text as its figures."""
+    folder = tmp_path / ngspice.key(devices.model_hash(), devices.spiceinit(), UNRUN)
+    folder.mkdir()
+    (folder / "figures.txt").write_text(text)
+    return folder
+
+
 def test_garbled_cache_fails(tmp_path):
     print("agreement: a garbled cached result fails the check and is not run again")
-    text = "* a deck that never reaches ngspice\n.end\n"
-    folder = tmp_path / ngspice.key(devices.model_hash(), devices.spiceinit(), text)
-    folder.mkdir()
-    (folder / "figures.txt").write_text((LOGS / "garbled.txt").read_text())
+    folder = cached(tmp_path, (LOGS / "garbled.txt").read_text())
     with pytest.raises(CompareError, match="not a number"):
-        agreement.simulate(text, tmp_path)
+        agreement.simulate(UNRUN, tmp_path)
     assert not (folder / "deck.sp").exists()
 
 
 def test_cache_without_processor_time_fails(tmp_path):
     print("agreement: a cached result without its processor time fails")
-    text = "* a deck that never reaches ngspice\n.end\n"
-    folder = tmp_path / ngspice.key(devices.model_hash(), devices.spiceinit(), text)
-    folder.mkdir()
-    shutil.copyfile(LOGS / "complete.txt", folder / "figures.txt")
+    cached(tmp_path, (LOGS / "complete.txt").read_text())
     with pytest.raises(CompareError, match="no processor time"):
-        agreement.simulate(text, tmp_path)
+        agreement.simulate(UNRUN, tmp_path)
 
 
 def test_cache_returns_the_run(tmp_path):
     print("agreement: a cached result is read back without ngspice")
-    text = "* a deck that never reaches ngspice\n.end\n"
-    folder = tmp_path / ngspice.key(devices.model_hash(), devices.spiceinit(), text)
-    folder.mkdir()
-    shutil.copyfile(LOGS / "complete.txt", folder / "figures.txt")
-    with open(folder / "figures.txt", "a") as handle:
-        handle.write("seconds = 2.500\n")
-    outcome = agreement.simulate(text, tmp_path)
+    cached(tmp_path, (LOGS / "complete.txt").read_text() + "seconds = 2.500\n")
+    outcome = agreement.simulate(UNRUN, tmp_path)
     assert not outcome.ran and outcome.seconds == 2.5
     assert outcome.figures["q_in_c"] == pytest.approx(9.57265e-11)
 
