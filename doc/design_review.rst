@@ -357,7 +357,7 @@ run that covers the finding in this release, or else the step of the plan (secti
      - Solve every sizing that the design point's reader accepts, or refuse it with its
        cause named.
      - The failing run was the sizing's slow-limit run, three times wider, whose gate
-       charge returned into VOUT (2.0 mA) exceeded the load, so VOUT lay above VIN/2
+       charge returned into VOUT (2.0 mA, the model at that run by hand) exceeded the load, so VOUT lay above VIN/2
        where the search did not look. The search now climbs above VIN/2 and refuses only
        with the cause named (returned charge past the load up to VIN, or a stage below
        where the tables hold S1's and S2's drive), and the check evaluates the runs with
@@ -376,7 +376,8 @@ run that covers the finding in this release, or else the step of the plan (secti
        driver lets into VOUT after the peak, kept out of them, on a step of half S2's gate
        charge at turn-on. ``make check-model`` compares ripple at the design point's five
        corners at VIN 2.6 V and 1.5 mA and on ``tests/cases/sizings/unequal.toml``, all
-       within 1 %, and the plan's drive in the open-loop record agrees within 4.4 %.
+       within 1 %, and the plan's drive in the open-loop record agrees within 4.4 %
+       (CI's run of 14f44c4).
        ``tests/test_model.py`` holds the step to the oxide by hand. The 45 mV guard is the
        sizing's, step 3.
    * - H3 Bootstraps not settled when VOUT is
@@ -402,8 +403,8 @@ run that covers the finding in this release, or else the step of the plan (secti
      - The model's drives take their return from the rail's reference, none from VQ,
        and ``tests/test_model.py`` checks a drive on VQ. ``make check-model`` compares
        VOUT at ss_hot, VIN 2.2 V, 1.5 mA and t_DEAD within 5 mV on the design point and on
-       the narrow sizing. The narrow sizing misses by 6.1 mV, a listed miss on the pending
-       list. The rail VQ itself comes with step 3.
+       the narrow sizing. The narrow sizing misses by 6.1 mV (CI's run of 14f44c4), a
+       listed miss on the pending list. The rail VQ itself comes with step 3.
    * - V2 A real pump costs 1.6 to 3.6 VIN-coulombs per coulomb
      - At 1 mA, ss_hot and 63 MHz VQ delivers 1.42 pC per period, and a pump with MOS
        capacitors and four switches costs 0.13 to 0.56 mW on top of the gates.
