@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from eskerpump.target import REPOSITORY, read_toml, shown
-from eskerpump.units import number, table
+from eskerpump.units import UnitError, number, quantity, table
 
 DEFAULT = REPOSITORY / "designs" / "esk_conv.toml"
 MIM_DENSITY_PF_PER_UM2 = 1.5e-3
@@ -16,6 +16,10 @@ SWITCHES = ("s1", "s2", "s3", "s4")
 SWITCH_FIELDS = {"width": "um", "length": "um", "finger_width": "um"}
 CAPACITOR_FIELDS = {"flying": "pF", "output": "pF", "unit_side_max": "um"}
 TIMING_FIELDS = {"t_on": "ns", "t_dead": "ns"}
+# Rails that each choice of the plan's table in section "Gate drive" may take
+RAILS = {"s2": ("VIN", "VP", "VQ"), "s1_refill": ("VP", "VQ"), "s4": ("VDRV", "VIN")}
+BOOTSTRAP_FIELDS = {"s1": "pF", "s3": "pF"}
+TABLES = ("switch", "capacitor", "timing", "drive", "bootstrap", "control")
 
 
 class DesignError(ValueError):
@@ -24,10 +28,18 @@ class DesignError(ValueError):
 
 @dataclass(frozen=True)
 class Switch:
+    """A power switch, its narrow segment and, where it has one, the wide segment added on the floor."""
+
     width_um: float
     length_um: float
     finger_width_um: float
     fingers: int
+    wide_width_um: float = 0.0
+    wide_fingers: int = 0
+
+    @property
+    def segmented(self):
+        return self.wide_fingers > 0
 
 
 @dataclass(frozen=True)
@@ -54,10 +66,22 @@ class Design:
     t_on_ns: float
     t_dead_ns: float
     path: Path
+    rails: dict
+    bootstraps_pf: dict
+    t_off_max_ns: float
+    wide_leave_ns: float
 
     @property
     def mim_area_um2(self):
         return 2 * self.flying.area_um2 + self.output.area_um2
+
+    @property
+    def segmented(self):
+        return any(switch.segmented for switch in self.switches.values())
+
+    @property
+    def pumped(self):
+        return "VP" in (self.rails["s2"], self.rails["s1_refill"])
 
 
 def capbank(name, capacitance_pf, side_max_um):
@@ -86,6 +110,96 @@ def check_mim(design, target):
         )
 
 
+def quantity_of(found, dotted, unit, where):
+    """One quantity above zero, in its unit."""
+    try:
+        value = quantity(found, unit, dotted)
+    except UnitError as exception:
+        raise DesignError(f"{where}: {exception}") from None
+    if value <= 0:
+        raise DesignError(f"{where}: {dotted} must be above 0 {unit}, read \"{found}\"")
+    return value
+
+
+def whole_fingers(width, finger_width, dotted, section, where):
+    fingers = round(width / finger_width)
+    if fingers < 1 or abs(fingers * finger_width - width) > 1e-9:
+        raise DesignError(
+            f"{where}: {dotted} {number(width)} um is not a whole number of "
+            f"{section}.finger_width ({number(finger_width)} um)"
+        )
+    return fingers
+
+
+def read_switch(data, name, where):
+    section = f"switch.{name}"
+    found = data["switch"].get(name)
+    wide_text = found.pop("wide", None) if isinstance(found, dict) else None
+    values = table(data, section, SWITCH_FIELDS, where, DesignError)
+    if values["length"] < LENGTH_MINIMUM_UM:
+        raise DesignError(
+            f"{where}: {section}.length {number(values['length'])} um is below "
+            f"the sg13_hv_nmos minimum of {number(LENGTH_MINIMUM_UM)} um"
+        )
+    fingers = whole_fingers(values["width"], values["finger_width"], f"{section}.width", section, where)
+    wide, wide_fingers = 0.0, 0
+    if wide_text is not None:
+        wide = quantity_of(wide_text, f"{section}.wide", "um", where)
+        wide_fingers = whole_fingers(wide, values["finger_width"], f"{section}.wide", section, where)
+    return Switch(values["width"], values["length"], values["finger_width"], fingers, wide, wide_fingers)
+
+
+def read_rails(data, where):
+    found = data.get("drive")
+    if not isinstance(found, dict):
+        raise DesignError(f"{where}: missing table [drive] with keys {', '.join(RAILS)}")
+    for key in found:
+        if key not in RAILS:
+            raise DesignError(f"{where}: unknown key drive.{key}")
+    rails = {}
+    for key, choices in RAILS.items():
+        if key not in found:
+            raise DesignError(f"{where}: missing key drive.{key} (one of {', '.join(choices)})")
+        if found[key] not in choices:
+            raise DesignError(f"{where}: drive.{key} reads {found[key]!r}, expected one of {', '.join(choices)}")
+        rails[key] = found[key]
+    return rails
+
+
+def read_bootstraps(data, rails, where):
+    pumped = "VP" in (rails["s2"], rails["s1_refill"])
+    fields = dict(BOOTSTRAP_FIELDS, **({"pump": "pF"} if pumped else {}))
+    found = data.get("bootstrap")
+    if isinstance(found, dict) and "pump" in found and not pumped:
+        raise DesignError(f"{where}: bootstrap.pump is given but no rail is VP, the only pumped rail")
+    return table(data, "bootstrap", fields, where, DesignError)
+
+
+def read_control(data, segmented, t_dead, where):
+    found = data.get("control", {})
+    if not isinstance(found, dict):
+        raise DesignError(f"{where}: control is not a table")
+    fields = {"t_off_max": "ns", **({"wide_leave": "ns"} if segmented else {})}
+    for key in found:
+        if key not in fields:
+            reason = " (only a design with wide segments has one)" if key == "wide_leave" else ""
+            raise DesignError(f"{where}: unknown key control.{key}{reason}")
+    for key, unit in fields.items():
+        if key not in found:
+            raise DesignError(f"{where}: missing key control.{key} (a quantity in {unit})")
+    t_off_max = quantity_of(found["t_off_max"], "control.t_off_max", "ns", where)
+    if t_off_max <= t_dead:
+        raise DesignError(f"{where}: control.t_off_max {number(t_off_max)} ns must exceed timing.t_dead "
+                          f"({number(t_dead)} ns)")
+    leave = 0.0
+    if segmented:
+        leave = quantity_of(found["wide_leave"], "control.wide_leave", "ns", where)
+        if not t_dead < leave < t_off_max:
+            raise DesignError(f"{where}: control.wide_leave {number(leave)} ns must lie between timing.t_dead "
+                              f"and control.t_off_max")
+    return t_off_max, leave
+
+
 def load(path, target):
     """Read and check a design point against a target."""
     where = f"design point {shown(path)}"
@@ -93,7 +207,7 @@ def load(path, target):
 
     # check keys
     for key in data:
-        if key not in ("switch", "capacitor", "timing"):
+        if key not in TABLES:
             raise DesignError(f"{where}: unknown key {key}")
     if not isinstance(data.get("switch"), dict):
         raise DesignError(f"{where}: missing tables [switch.s1] to [switch.s4]")
@@ -101,23 +215,10 @@ def load(path, target):
         if key not in SWITCHES:
             raise DesignError(f"{where}: unknown key switch.{key}")
 
-    # switches
-    switches = {}
-    for name in SWITCHES:
-        section = f"switch.{name}"
-        values = table(data, section, SWITCH_FIELDS, where, DesignError)
-        if values["length"] < LENGTH_MINIMUM_UM:
-            raise DesignError(
-                f"{where}: {section}.length {number(values['length'])} um is below "
-                f"the sg13_hv_nmos minimum of {number(LENGTH_MINIMUM_UM)} um"
-            )
-        fingers = round(values["width"] / values["finger_width"])
-        if fingers < 1 or abs(fingers * values["finger_width"] - values["width"]) > 1e-9:
-            raise DesignError(
-                f"{where}: {section}.width {number(values['width'])} um is not a whole number of "
-                f"{section}.finger_width ({number(values['finger_width'])} um)"
-            )
-        switches[name] = Switch(values["width"], values["length"], values["finger_width"], fingers)
+    # switches and drive
+    switches = {name: read_switch(data, name, where) for name in SWITCHES}
+    rails = read_rails(data, where)
+    bootstraps = read_bootstraps(data, rails, where)
 
     # capacitors and timing
     capacitor = table(data, "capacitor", CAPACITOR_FIELDS, where, DesignError)
@@ -133,6 +234,9 @@ def load(path, target):
     except DesignError as exception:
         raise DesignError(f"{where}: {exception}") from None
 
-    design = Design(switches, flying, output, timing["t_on"], timing["t_dead"], Path(path))
+    segmented = any(switch.segmented for switch in switches.values())
+    t_off_max, leave = read_control(data, segmented, timing["t_dead"], where)
+    design = Design(switches, flying, output, timing["t_on"], timing["t_dead"], Path(path), rails, bootstraps,
+                    t_off_max, leave)
     check_mim(design, target)
     return design

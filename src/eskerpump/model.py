@@ -42,6 +42,15 @@ RIPPLE_POINTS = 400
 # since its gate charge comes from a bootstrap on CB.
 TURN_ON_SHARE = 0.5
 SWITCHES = ("s1", "s2", "s3", "s4")
+# Rounds of the bootstraps' charge sharing, each reading the gate charge at the last droop.
+# The droop is a tenth of the drive or less, so the third round moves it by under 0.1 mV.
+DROOP_ROUNDS = 4
+# The project's rating of hv devices (plan, section "Voltage ratings")
+HV_RATING_V = 3.3
+# VP is held to VIN until VOUT passes this (plan, section "Gate drive")
+VP_RELEASE_V = 0.6
+# Switches of each VP pump: two charge its capacitor to VDRV and two stack it on VIN
+PUMP_SWITCHES = 4
 # SPICE scale letters that the specification's loads use
 SCALES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 
@@ -90,6 +99,33 @@ def drives(vin, vout, vdrv=VDRV_V):
         "s3": Drive("VIN", vin, vout, vout, 0.0, returned("VIN", False)),
         "s4": Drive("VDRV", vdrv, 0.0, vout, 0.0, returned("VDRV", False)),
     }
+
+
+@dataclass(frozen=True)
+class Supply:
+    """Each switch's drive after the bootstraps' and the pump's droop, and what each rail costs."""
+
+    levels: dict
+    charges: dict
+    refill: dict
+    droop: dict
+    cost: dict
+    pump_overhead_c: float
+
+
+def pump_overhead(stage, vin, delivered):
+    """Charge per phase and period that a VP pump costs beyond the charge it delivers.
+
+    The pump's capacitor, an hv PMOS capacitor charged to VDRV and stacked on VIN, sends its
+    well's junction charge to the substrate over a swing of VIN, and its four switches, sized
+    to settle the capacitor within t_ON + t_DEAD, take gate charge from VIN."""
+    pump = stage.design.bootstraps_pf["pump"] * 1e-12
+    plate = pump * stage.tables.bootstrap.plate_charge_c_per_f(VDRV_V, 0.0, vin)
+    tables = stage.switch_tables("s4")
+    resistance = (stage.t_on + stage.t_dead) / (4 * pump)
+    width = tables.on_resistance_ohm_um(vin, 0.0) / resistance
+    switches = PUMP_SWITCHES * width * tables.gate_charge_c_per_um(vin, 0.0, vin, 0.0)
+    return plate + switches
 
 
 @dataclass(frozen=True)
@@ -363,30 +399,91 @@ class Limits:
 class Stage:
     """The two-phase stage of one design point at one corner, input voltage and load."""
 
-    def __init__(self, design, tables, vin, load, drive=drives):
+    def __init__(self, design, tables, vin, load, drive=None, wide=False):
         self.design = design
         self.tables = tables
         self.vin = vin
         self.load = load
         self.drive = drive
+        self.wide = wide
         self.t_on = design.t_on_ns * 1e-9
         self.t_dead = design.t_dead_ns * 1e-9
         self.flying = tables.mim.capacitance_f(design.flying.side_um, design.flying.units)
         self.c_out = tables.mim.capacitance_f(design.output.side_um, design.output.units)
         self.known = {}
         self.solved = {}
+        self.supplies = {}
 
     def switch_tables(self, name):
         return self.tables.switches[devices.geometry(self.design.switches[name])]
 
     def width(self, name):
-        return self.design.switches[name].width_um
+        """Width that conducts and takes gate charge, the wide segment's too while it is on."""
+        switch = self.design.switches[name]
+        return switch.width_um + (switch.wide_width_um if self.wide else 0.0)
+
+    def drawn_width(self, name):
+        """Width whose junctions load CT and CB, the idle wide segment's too."""
+        switch = self.design.switches[name]
+        return switch.width_um + switch.wide_width_um
+
+    def charges_at(self, levels):
+        charges = {}
+        for name in SWITCHES:
+            d = levels[name]
+            per_um = self.switch_tables(name).gate_charge_c_per_um(d.vgs_on, d.vsb_on, d.vds_off, d.vsb_off)
+            charges[name] = per_um * self.width(name)
+        return charges
+
+    def supply(self, vout):
+        """Drive of each switch from the design's rails, after the bootstraps and the pump share charge."""
+        if vout in self.supplies:
+            return self.supplies[vout]
+        vin, rails = self.vin, self.design.rails
+        if self.drive is not None:
+            levels = self.drive(vin, vout)
+            found = Supply(levels, self.charges_at(levels), {}, {}, dict(RAIL_COST), 0.0)
+            self.supplies[vout] = found
+            return found
+        boot = {name: value * 1e-12 for name, value in self.design.bootstraps_pf.items()}
+        pumped = self.design.pumped
+        droop = {"s1": 0.0, "s3": 0.0, "pump": 0.0}
+        for _ in range(DROOP_ROUNDS):
+            vp = vin + min(VDRV_V, VP_CLAMP_V) - droop["pump"]
+            # VQ - VOUT is the other phase's S3 bootstrap, on CB = VOUT while this phase is in state B
+            vq = vin - droop["s3"]
+            above = {"VIN": vin - vout, "VP": vp - vout, "VQ": vq}
+            refill = {"s1": above[rails["s1_refill"]], "s3": vin}
+            levels = {
+                "s1": Drive(rails["s1_refill"], refill["s1"] - droop["s1"], vin, vin - vout, vout,
+                            returned(rails["s1_refill"], True)),
+                "s2": Drive(rails["s2"], above[rails["s2"]], vout, vin - vout, vout, returned(rails["s2"], True)),
+                "s3": Drive("VIN", vin - droop["s3"], vout, vout, 0.0, returned("VIN", False)),
+                "s4": Drive(rails["s4"], VDRV_V if rails["s4"] == "VDRV" else vin, 0.0, vout, 0.0,
+                            returned(rails["s4"], False)),
+            }
+            charges = self.charges_at(levels)
+            drawn = {rail: sum(charges[name] for name, key in (("s2", "s2"), ("s1", "s1_refill"))
+                               if rails[key] == rail) for rail in ("VP", "VQ")}
+            droop = {"s1": charges["s1"] / boot["s1"], "s3": (charges["s3"] + drawn["VQ"]) / boot["s3"],
+                     "pump": drawn["VP"] / boot["pump"] if pumped else 0.0}
+        cost = dict(RAIL_COST)
+        overhead = 0.0
+        if pumped:
+            overhead = pump_overhead(self, vin, drawn["VP"])
+            cost["VP"] = RAIL_COST["VP"] + overhead / drawn["VP"]
+        found = Supply(levels, charges, refill, droop, cost, overhead)
+        self.supplies[vout] = found
+        return found
+
+    def levels(self, vout):
+        return self.supply(vout).levels
 
     def limits(self, vout):
         """Resistances and limit terms, with S1's and S2's drive read at this output."""
         if vout in self.known:
             return self.known[vout]
-        levels = self.drive(self.vin, vout)
+        levels = self.levels(vout)
         r = {name: self.switch_tables(name).on_resistance_ohm_um(levels[name].vgs_on, levels[name].vsb_on)
              / self.width(name) for name in SWITCHES}
         r_a, r_b = r["s1"] + r["s3"], r["s2"] + r["s4"]
@@ -401,20 +498,14 @@ class Stage:
 
     def gate_charges(self, vout):
         """Charge of each switch's gate per turn-on, in C."""
-        levels = self.drive(self.vin, vout)
-        charges = {}
-        for name in SWITCHES:
-            d = levels[name]
-            per_um = self.switch_tables(name).gate_charge_c_per_um(d.vgs_on, d.vsb_on, d.vds_off, d.vsb_off)
-            charges[name] = per_um * self.width(name)
-        return charges
+        return self.supply(vout).charges
 
     def rate(self, t_off):
         return 1 / (2 * (self.t_on + t_off))
 
     def returned_current(self, vout, t_off):
         """Gate current that ends in VOUT, two turn-ons of each switch per period."""
-        levels = self.drive(self.vin, vout)
+        levels = self.levels(vout)
         if not any(levels[name].returned for name in SWITCHES):
             return 0.0
         charges = self.gate_charges(vout)
@@ -436,7 +527,8 @@ class Stage:
     def lowest(self):
         """Lowest output at which S1's and S2's drive, VP - VOUT, stays inside the tables."""
         reach = min(self.switch_tables(name).gates[-1] for name in SWITCHES)
-        return max(0.0, self.drive(self.vin, 0.0)["s2"].vgs_on - reach)
+        highest = self.vin + min(VDRV_V, VP_CLAMP_V)
+        return max(0.0, highest - reach)
 
     def settle(self, t_off, high):
         """VOUT that the stage reaches at a fixed t_OFF, where the drive of S1 and S2 follows VOUT.
@@ -524,7 +616,7 @@ def ripple_terms(result, stage, vout, t_off):
     limits = stage.limits(vout)
     tau_a, tau_b = limits.r_a * stage.flying, limits.r_b * stage.flying
     s2 = stage.gate_charges(vout)["s2"]
-    drive = stage.drive(stage.vin, vout)["s2"]
+    drive = stage.levels(vout)["s2"]
     # Size the packets by charge balance. Every charge that reaches VOUT in a half period passes
     # the channels in t_ON, S1's gate charge too, except what S2's driver lets go into VOUT at
     # turn-off, after the peak.
@@ -536,58 +628,88 @@ def ripple_terms(result, stage, vout, t_off):
     result.add("ripple_mv", ripple(packet, stage.load, stage.t_on, tau_a, tau_b, stage.c_out, step) * 1e3)
 
 
-def loss_terms(result, stage, parasitics, shapes, vout, t_off):
+def loss_terms(result, stage, parasitics, shapes, vout, t_off, control=CONTROL_ALLOWANCE_W):
     vin, load, rate = stage.vin, stage.load, stage.rate(t_off)
 
     # gate charge and its cost at the rail
-    levels = stage.drive(vin, vout)
-    charges = stage.gate_charges(vout)
+    supply = stage.supply(vout)
+    levels, charges = supply.levels, supply.charges
     gate_power = {}
     for name in SWITCHES:
         d = levels[name]
         result.add(f"q_{name}_pc", charges[name] * 1e12)
-        gate_power[name] = 2 * charges[name] * rate * vin * (RAIL_COST[d.rail] - d.recovered)
+        gate_power[name] = 2 * charges[name] * rate * vin * (supply.cost[d.rail] - d.recovered)
 
-    # junctions of the switch nodes and the flying capacitor's bottom plate
+    # junctions of the switch nodes, idle wide segments included
     def junction(name, terminal, low, high):
         charge = stage.tables.junctions[devices.geometry(stage.design.switches[name])].charge_c_per_um(
             terminal, low, high)
-        return charge * stage.width(name)
+        return charge * stage.drawn_width(name)
 
     top_node = junction("s1", "source", vout, vin) + junction("s2", "drain", vout, vin)
     bottom_node = junction("s3", "drain", 0.0, vout) + junction("s4", "drain", 0.0, vout)
+
+    # bootstrap wells riding on CT and CB
+    top_plate = bottom_plate = 0.0
+    if stage.drive is None:
+        boot = stage.tables.bootstrap
+        top_plate = (stage.design.bootstraps_pf["s1"] * 1e-12
+                     * boot.plate_charge_c_per_f(levels["s1"].vgs_on, vout, vin))
+        bottom_plate = (stage.design.bootstraps_pf["s3"] * 1e-12
+                        * boot.plate_charge_c_per_f(levels["s3"].vgs_on, 0.0, vout))
     plate = plate_f(parasitics, shapes.flying)
 
     # power
     p_out = vout * load
     p_conduction = load * (vin / 2 - vout)
     p_junction = rate * vin * (top_node + bottom_node)
+    p_bootstrap = rate * vin * (top_plate + bottom_plate)
     p_bottom = rate * vin * plate * vout
     p_gate = sum(gate_power.values())
-    p_in = vin * load / 2 + p_junction + p_bottom + p_gate + CONTROL_ALLOWANCE_W
+    p_in = vin * load / 2 + p_junction + p_bootstrap + p_bottom + p_gate + control
     result.add("p_conduction_uw", p_conduction * 1e6)
     for name in SWITCHES:
         result.add(f"p_gate_{name}_uw", gate_power[name] * 1e6)
+    result.add("p_pump_uw", 2 * rate * vin * supply.pump_overhead_c * 1e6)
     result.add("p_junction_uw", p_junction * 1e6)
+    result.add("p_bootstrap_plate_uw", p_bootstrap * 1e6)
     result.add("p_bottom_plate_uw", p_bottom * 1e6)
-    result.add("p_control_uw", CONTROL_ALLOWANCE_W * 1e6)
+    result.add("p_control_uw", control * 1e6)
     result.add("p_out_uw", p_out * 1e6)
     result.add("p_in_uw", p_in * 1e6)
     result.add("efficiency_pct", 100 * p_out / p_in)
 
 
-def evaluate(design, tables, vin, load, vout_target, parasitics, shapes, t_off=None, drive=drives):
+def drive_terms(result, stage, vout):
+    supply = stage.supply(vout)
+    for name in SWITCHES:
+        result.add(f"v_{name}_drive_v", supply.levels[name].vgs_on)
+    result.add("droop_s1_mv", supply.droop.get("s1", 0.0) * 1e3)
+    result.add("droop_s3_mv", supply.droop.get("s3", 0.0) * 1e3)
+    result.add("wide_on", 1.0 if stage.wide else 0.0)
+
+
+def evaluate(design, tables, vin, load, vout_target, parasitics, shapes, t_off=None, drive=None, wide=None,
+             control=CONTROL_ALLOWANCE_W):
     """Every term of the model at one corner, input voltage and load.
 
-    Without t_off the loop sets t_OFF to hold vout_target. With t_off in seconds the stage
-    runs open-loop at that t_OFF and the output settles where the stage's resistance puts it.
-    drive(vin, vout) gives each switch's Drive, the plan's by default."""
-    stage = Stage(design, tables, vin, load, drive)
+    Without t_off the loop sets t_OFF to hold vout_target, and a design with wide segments adds
+    them where the narrow ones alone leave the loop on its t_DEAD floor. With t_off in seconds
+    the stage runs open-loop at that t_OFF, with the wide segments on only at t_DEAD unless wide
+    says otherwise.
+    drive(vin, vout) gives each switch's Drive from ideal rails, in place of the design's own."""
+    if wide is None:
+        wide = design.segmented and t_off is not None and t_off <= design.t_dead_ns * 1e-9 * (1 + 1e-9)
+    stage = Stage(design, tables, vin, load, drive, wide)
     t_off, vout, floor = operating_point(stage, vout_target, t_off)
+    if floor and design.segmented and not stage.wide:
+        stage = Stage(design, tables, vin, load, drive, True)
+        t_off, vout, floor = operating_point(stage, vout_target, None)
     result = Result(tables.corner, vin, load)
     resistance_terms(result, stage, vout, t_off, floor)
     ripple_terms(result, stage, vout, t_off)
-    loss_terms(result, stage, parasitics, shapes, vout, t_off)
+    loss_terms(result, stage, parasitics, shapes, vout, t_off, control)
+    drive_terms(result, stage, vout)
     return result
 
 
@@ -635,16 +757,25 @@ TERMS = (
     ("q_s3_pc", "pC", "S3 gate charge per turn-on", "max"),
     ("q_s4_pc", "pC", "S4 gate charge per turn-on", "max"),
     ("p_conduction_uw", "uW", "conduction loss I (VIN/2 - VOUT)", "max"),
-    ("p_gate_s1_uw", "uW", "S1 gate loss, from VP less VOUT's return", "max"),
-    ("p_gate_s2_uw", "uW", "S2 gate loss, from VP less VOUT's return", "max"),
+    ("p_gate_s1_uw", "uW", "S1 gate loss at its refill rail, less VOUT's return", "max"),
+    ("p_gate_s2_uw", "uW", "S2 gate loss at its rail, less VOUT's return", "max"),
     ("p_gate_s3_uw", "uW", "S3 gate loss, from VIN", "max"),
-    ("p_gate_s4_uw", "uW", "S4 gate loss, from VDRV", "max"),
+    ("p_gate_s4_uw", "uW", "S4 gate loss at its rail", "max"),
+    ("p_pump_uw", "uW", "VP pump's plate and switch charge", "max"),
     ("p_junction_uw", "uW", "junction loss of CT and CB", "max"),
+    ("p_bootstrap_plate_uw", "uW", "bootstrap well charge on CT and CB", "max"),
     ("p_bottom_plate_uw", "uW", "bottom-plate loss", "max"),
     ("p_control_uw", "uW", "control allowance (plan, Budgets)", None),
     ("p_out_uw", "uW", "output power", None),
     ("p_in_uw", "uW", "input power", "max"),
     ("efficiency_pct", "%", "efficiency", "min"),
+    ("v_s1_drive_v", "V", "S1 drive after its bootstrap's droop", "min"),
+    ("v_s2_drive_v", "V", "S2 drive", "min"),
+    ("v_s3_drive_v", "V", "S3 drive after its bootstrap's droop", "min"),
+    ("v_s4_drive_v", "V", "S4 drive", "min"),
+    ("droop_s1_mv", "mV", "S1 bootstrap droop", "max"),
+    ("droop_s3_mv", "mV", "S3 bootstrap droop, VQ's load included", "max"),
+    ("wide_on", "", "1 where the wide segments are on", "max"),
 )
 
 

@@ -31,3 +31,15 @@ unit_side_max = "75 um"
 [timing]
 t_on = "3 ns"
 t_dead = "0.4 ns"
+
+[drive]
+s2 = "VQ"
+s1_refill = "VQ"
+s4 = "VDRV"
+
+[bootstrap]
+s1 = "3 pF"
+s3 = "9 pF"
+
+[control]
+t_off_max = "500 ns"

@@ -29,3 +29,16 @@ unit_side_max = "75 um"
 [timing]
 t_on = "3 ns"
 t_dead = "0.4 ns"
+
+[drive]
+s2 = "VP"
+s1_refill = "VP"
+s4 = "VDRV"
+
+[bootstrap]
+s1 = "4 pF"
+s3 = "3 pF"
+pump = "10 pF"  # each phase
+
+[control]
+t_off_max = "500 ns"

@@ -29,3 +29,16 @@ unit_side_max = "75 um"
 [timing]
 t_on = "2 ns"
 t_dead = "0.4 ns"
+
+[drive]
+s2 = "VP"
+s1_refill = "VP"
+s4 = "VDRV"
+
+[bootstrap]
+s1 = "7 pF"
+s3 = "7 pF"
+pump = "23 pF"  # each phase
+
+[control]
+t_off_max = "500 ns"
