@@ -506,8 +506,15 @@ def geometry(switch):
     return (switch.width_um, switch.fingers, switch.length_um)
 
 
+def wide_geometry(switch):
+    """Key of the tables of a switch's wide segment."""
+    return (switch.wide_width_um, switch.wide_fingers, switch.length_um)
+
+
 def switch_geometries(design):
-    return sorted({geometry(switch) for switch in design.switches.values()})
+    shapes = {geometry(switch) for switch in design.switches.values()}
+    shapes |= {wide_geometry(switch) for switch in design.switches.values() if switch.segmented}
+    return sorted(shapes)
 
 
 def _switch_sweeps(corner_name, shape, limits, kit):
@@ -523,12 +530,15 @@ def _other_sweeps(corner_name, entry, limits, kit):
     return (channel_sweep(entry.name, corner_name, **common), miller_sweep(entry.name, corner_name, **common))
 
 
-def sweeps_for(design, corner_names, limits=LIMITS, kit=KIT, others=True):
-    """Every sweep of the design point's switches, the MIM units and the other devices, by corner and part."""
+def sweeps_for(design, corner_names, limits=LIMITS, kit=KIT, others=True, shapes=None):
+    """Every sweep of the design point's switches, the MIM units and the other devices, by corner and part.
+
+    shapes, where given, names the switch geometries in place of the design point's."""
+    shapes = shapes or switch_geometries(design)
     plan = {}
     for name in corner_names:
         plan[(name, "mim")] = (mim_sweep(name, limits=limits, kit=kit),)
-        for shape in switch_geometries(design):
+        for shape in shapes:
             plan[(name, shape)] = _switch_sweeps(name, shape, limits, kit)
         if others:
             for other, entry in DEVICES.items():
@@ -537,9 +547,10 @@ def sweeps_for(design, corner_names, limits=LIMITS, kit=KIT, others=True):
     return plan
 
 
-def load(design, corner_names, build=BUILD, limits=LIMITS, kit=KIT, workers=None, others=True):
+def load(design, corner_names, build=BUILD, limits=LIMITS, kit=KIT, workers=None, others=True, shapes=None):
     """Tables of every corner named, made by ngspice where the cache does not hold them."""
-    plan = sweeps_for(design, corner_names, limits, kit, others)
+    shapes = shapes or switch_geometries(design)
+    plan = sweeps_for(design, corner_names, limits, kit, others, shapes)
     sweeps = [sweep for part in plan.values() for sweep in part]
     tables, ran = simulate_all(sweeps, build, kit, workers)
     made = iter(tables)
@@ -547,7 +558,7 @@ def load(design, corner_names, build=BUILD, limits=LIMITS, kit=KIT, workers=None
     result = {}
     for name in corner_names:
         switches, junctions = {}, {}
-        for shape in switch_geometries(design):
+        for shape in shapes:
             channel, miller, junction = read[(name, shape)]
             width, fingers, _ = shape
             switches[shape] = device_tables(channel, miller, "sg13_hv_nmos", name, width, fingers)

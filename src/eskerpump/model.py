@@ -417,23 +417,36 @@ class Stage:
     def switch_tables(self, name):
         return self.tables.switches[devices.geometry(self.design.switches[name])]
 
+    def parts(self, name, drawn=False):
+        """(geometry, width) of each segment of a switch that conducts, or that is drawn."""
+        switch = self.design.switches[name]
+        found = [(devices.geometry(switch), switch.width_um)]
+        if switch.segmented and (self.wide or drawn):
+            found.append((devices.wide_geometry(switch), switch.wide_width_um))
+        return found
+
     def width(self, name):
         """Width that conducts and takes gate charge, the wide segment's too while it is on."""
-        switch = self.design.switches[name]
-        return switch.width_um + (switch.wide_width_um if self.wide else 0.0)
+        return sum(width for _, width in self.parts(name))
 
-    def drawn_width(self, name):
-        """Width whose junctions load CT and CB, the idle wide segment's too."""
-        switch = self.design.switches[name]
-        return switch.width_um + switch.wide_width_um
+    def resistance(self, name, vgs, vsb):
+        conductance = sum(width / self.tables.switches[shape].on_resistance_ohm_um(vgs, vsb)
+                          for shape, width in self.parts(name))
+        return 1 / conductance if conductance > 0 else math.inf
 
     def charges_at(self, levels):
         charges = {}
         for name in SWITCHES:
             d = levels[name]
-            per_um = self.switch_tables(name).gate_charge_c_per_um(d.vgs_on, d.vsb_on, d.vds_off, d.vsb_off)
-            charges[name] = per_um * self.width(name)
+            charges[name] = sum(self.tables.switches[shape].gate_charge_c_per_um(d.vgs_on, d.vsb_on, d.vds_off,
+                                                                                 d.vsb_off) * width
+                                for shape, width in self.parts(name))
         return charges
+
+    def junction(self, name, terminal, low, high):
+        """Junction charge of a switch node over a swing, idle wide segments included."""
+        return sum(self.tables.junctions[shape].charge_c_per_um(terminal, low, high) * width
+                   for shape, width in self.parts(name, drawn=True))
 
     def supply(self, vout):
         """Drive of each switch from the design's rails, after the bootstraps and the pump share charge."""
@@ -484,8 +497,7 @@ class Stage:
         if vout in self.known:
             return self.known[vout]
         levels = self.levels(vout)
-        r = {name: self.switch_tables(name).on_resistance_ohm_um(levels[name].vgs_on, levels[name].vsb_on)
-             / self.width(name) for name in SWITCHES}
+        r = {name: self.resistance(name, levels[name].vgs_on, levels[name].vsb_on) for name in SWITCHES}
         r_a, r_b = r["s1"] + r["s3"], r["s2"] + r["s4"]
         ssl = ssl_full(self.t_on, self.flying)
         fsl = fsl_full(r_a, r_b)
@@ -641,13 +653,8 @@ def loss_terms(result, stage, parasitics, shapes, vout, t_off, control=CONTROL_A
         gate_power[name] = 2 * charges[name] * rate * vin * (supply.cost[d.rail] - d.recovered)
 
     # junctions of the switch nodes, idle wide segments included
-    def junction(name, terminal, low, high):
-        charge = stage.tables.junctions[devices.geometry(stage.design.switches[name])].charge_c_per_um(
-            terminal, low, high)
-        return charge * stage.drawn_width(name)
-
-    top_node = junction("s1", "source", vout, vin) + junction("s2", "drain", vout, vin)
-    bottom_node = junction("s3", "drain", 0.0, vout) + junction("s4", "drain", 0.0, vout)
+    top_node = stage.junction("s1", "source", vout, vin) + stage.junction("s2", "drain", vout, vin)
+    bottom_node = stage.junction("s3", "drain", 0.0, vout) + stage.junction("s4", "drain", 0.0, vout)
 
     # bootstrap wells riding on CT and CB
     top_plate = bottom_plate = 0.0

@@ -26,6 +26,12 @@ FIELDS = {
         "area": ("area_max_um2", "um2"),
         "mim_area": ("mim_area_max_um2", "um2"),
     },
+    "sizing": {
+        "r_dead_max": ("r_dead_max_ohm", "ohm"),
+        "ripple_guard": ("ripple_guard_mv", "mV"),
+        "control_budget": ("control_budget_mw", "mW"),
+        "control_target": ("control_target_mw", "mW"),
+    },
 }
 
 
@@ -44,6 +50,10 @@ class Target:
     load_maximum_ma: float
     area_max_um2: float
     mim_area_max_um2: float
+    r_dead_max_ohm: float
+    ripple_guard_mv: float
+    control_budget_mw: float
+    control_target_mw: float
     path: Path
 
 

@@ -10,6 +10,8 @@ EXPONENTS = (
     {"fF": -15, "pF": -12, "nF": -9},
     {"nm": -9, "um": -6, "mm": -3},
     {"um2": -12, "mm2": -6},
+    {"mohm": -3, "ohm": 0, "kohm": 3},
+    {"nW": -9, "uW": -6, "mW": -3, "W": 0},
 )
 
 PATTERN = re.compile(

@@ -42,12 +42,25 @@ def unit_array(bank):
     return values, mim[0], top, columns, rows, pitch
 
 
-def outline_um(bank):
-    """Width and height of the bank's bottom plate in um, as generate draws it."""
-    _, _, _, columns, rows, pitch = unit_array(bank)
+def outline_um(bank, pitch=None):
+    """Width and height of the bank's bottom plate in um, as generate draws it.
+
+    pitch, where given, stands in for the one read from the kit's cmim."""
+    if pitch is None:
+        _, _, _, columns, rows, pitch = unit_array(bank)
+    else:
+        columns = math.ceil(math.sqrt(bank.units))
+        rows = math.ceil(bank.units / columns)
     width = columns * pitch - UNIT_GAP + 2 * PLATE_MARGIN
     height = TAB + rows * pitch - UNIT_GAP + 2 * PLATE_MARGIN
     return width / 1000.0, height / 1000.0
+
+
+def estimated_outline_um(bank):
+    """The outline with the MIM drawn at the unit's side, which the kit's cmim does, without calling it.
+
+    The sizing reads thousands of banks, and each call of the PCell takes a third of a second."""
+    return outline_um(bank, int(round(bank.side_um * 1000)) + UNIT_GAP)
 
 
 def generate(name, bank):

@@ -15,3 +15,9 @@ load_maximum = "1.5 mA"
 [limits]
 area = "400000 um2"
 mim_area = "174800 um2"
+
+[sizing]
+r_dead_max = "86.7 ohm"
+ripple_guard = "45 mV"
+control_budget = "0.10 mW"
+control_target = "0.05 mW"
