@@ -7,13 +7,15 @@ import pytest
 
 from eskerpump import design
 from eskerpump.design import DesignError, capbank
-from conftest import CASES, REPOSITORY
+from conftest import CASES, REPOSITORY, edited
 
 SWITCH_KEYS = [(f"switch.{name}", key, "um") for name in design.SWITCHES for key in design.SWITCH_FIELDS]
 KEYS = (
     SWITCH_KEYS
     + [("capacitor", key, unit) for key, unit in design.CAPACITOR_FIELDS.items()]
     + [("timing", key, unit) for key, unit in design.TIMING_FIELDS.items()]
+    + [("bootstrap", key, unit) for key, unit in design.BOOTSTRAP_FIELDS.items()]
+    + [("control", "t_off_max", "ns")]
 )
 OTHER_UNIT = {"um": "120 ns", "pF": "13 um", "ns": "3 pF"}
 
@@ -271,4 +273,93 @@ def test_unit_side_limit(default_target, write_edited, value, accepted):
         assert design.load(path, default_target).output.side_um <= 75.0
     else:
         with pytest.raises(DesignError, match=r"capacitor\.unit_side_max 75\.01 um exceeds the kit's 75 um"):
+            design.load(path, default_target)
+
+
+# drive, bootstraps, segments and control
+
+@pytest.mark.parametrize("key, value, message", [
+    ("s2", '"VDRV"', "drive.s2 reads 'VDRV', expected one of VIN, VP, VQ"),
+    ("s1_refill", '"VIN"', "drive.s1_refill reads 'VIN', expected one of VP, VQ"),
+    ("s4", '"VQ"', "drive.s4 reads 'VQ', expected one of VDRV, VIN"),
+    ("s2", None, "missing key drive.s2 (one of VIN, VP, VQ)"),
+])
+def test_drive_rails_are_checked(default_target, write_edited, key, value, message):
+    print(f"design: drive.{key} = {value}")
+    path = write_edited(design.DEFAULT, "drive", key, value)
+    with pytest.raises(DesignError) as error:
+        design.load(path, default_target)
+    assert message in str(error.value)
+
+
+def test_pump_follows_the_vp_rail(default_target, tmp_path):
+    print("design: a VP rail needs bootstrap.pump, and only a VP rail may have one")
+    text = design.DEFAULT.read_text()
+    vp = tmp_path / "vp.toml"
+    vp.write_text(edited(text, "drive", "s2", '"VP"'))
+    with pytest.raises(DesignError, match=r"missing key bootstrap\.pump \(a quantity in pF\)"):
+        design.load(vp, default_target)
+    vp.write_text(edited(text, "drive", "s2", '"VP"').replace("[bootstrap]\n", '[bootstrap]\npump = "10 pF"\n'))
+    assert design.load(vp, default_target).bootstraps_pf["pump"] == 10.0
+    stray = tmp_path / "stray.toml"
+    stray.write_text(edited(edited(text, "drive", "s2", '"VQ"'), "drive", "s1_refill", '"VQ"')
+                     .replace("[bootstrap]\n", '[bootstrap]\npump = "10 pF"\n'))
+    with pytest.raises(DesignError, match="bootstrap.pump is given but no rail is VP"):
+        design.load(stray, default_target)
+
+
+def segmented_text(wide='"80 um"', leave='"2 ns"'):
+    text = design.DEFAULT.read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("wide = ") or line.startswith("wide_leave = "):
+            continue
+        lines.append(line)
+        if line.strip() == "[switch.s3]" and wide is not None:
+            lines.append(f"wide = {wide}")
+        if line.strip() == "[control]" and leave is not None:
+            lines.append(f"wide_leave = {leave}")
+    return "\n".join(lines) + "\n"
+
+
+def test_wide_segment_is_read(default_target, tmp_path):
+    print("design: S3 with a wide segment of 80 um")
+    path = tmp_path / "segmented.toml"
+    path.write_text(segmented_text())
+    loaded = design.load(path, default_target)
+    s3 = loaded.switches["s3"]
+    assert (s3.wide_width_um, s3.wide_fingers, s3.segmented) == (80.0, 80 // s3.finger_width_um, True)
+    assert loaded.segmented and loaded.wide_leave_ns == 2.0
+
+
+@pytest.mark.parametrize("wide, leave, message", [
+    ('"30 um"', '"2 ns"', "switch.s3.wide 30 um is not a whole number of switch.s3.finger_width"),
+    ('"80 ns"', '"2 ns"', 'switch.s3.wide: read "80 ns", expected a quantity in um'),
+    ('"80 um"', None, "missing key control.wide_leave (a quantity in ns)"),
+    (None, '"2 ns"', "unknown key control.wide_leave (only a design with wide segments has one)"),
+    ('"80 um"', '"0.3 ns"', "control.wide_leave 0.3 ns must lie between timing.t_dead and control.t_off_max"),
+    ('"80 um"', '"9000 ns"', "control.wide_leave 9000 ns must lie between timing.t_dead and control.t_off_max"),
+])
+def test_segment_keys_are_checked(default_target, tmp_path, wide, leave, message):
+    print(f"design: wide {wide}, wide_leave {leave}")
+    path = tmp_path / "segmented.toml"
+    path.write_text(segmented_text(wide, leave))
+    with pytest.raises(DesignError) as error:
+        design.load(path, default_target)
+    assert message in str(error.value)
+
+
+@pytest.mark.parametrize("value, accepted", [('"0.4 ns"', False), ('"0.41 ns"', True)])
+def test_longest_t_off_above_dead_time(default_target, write_edited, value, accepted):
+    print(f"design: control.t_off_max = {value} against t_DEAD")
+    path = write_edited(design.DEFAULT, "control", "t_off_max", value)
+    text = path.read_text()
+    path.write_text(edited(text, "timing", "t_dead", '"0.4 ns"'))
+    if "wide_leave" in text:
+        path.write_text(edited(path.read_text(), "control", "wide_leave", None))
+        path.write_text(path.read_text().replace("\nwide = ", "\n# wide = "))
+    if accepted:
+        assert design.load(path, default_target).t_off_max_ns == 0.41
+    else:
+        with pytest.raises(DesignError, match=r"control\.t_off_max 0\.4 ns must exceed timing\.t_dead"):
             design.load(path, default_target)

@@ -105,9 +105,15 @@ def full_resistance(r_a, r_b, flying, vin=2.4, vout=1.0, t_on=T_ON):
     return (vin / 2 - vout) / current
 
 
+def evaluate(*arguments, **options):
+    """The model with the plan's ideal drive, which the hand calculations take, unless a drive is given."""
+    options.setdefault("drive", model.drives)
+    return model.evaluate(*arguments, **options)
+
+
 @pytest.fixture(scope="module")
 def point():
-    loaded = design.load(design.DEFAULT, target.load())
+    loaded = design.load(CASES / "designs" / "hand.toml", target.load())
     assert all((switch.width_um, switch.fingers) == (120, 6) for switch in loaded.switches.values())
     assert (loaded.flying.units, loaded.flying.side_um) == (2, 65.83)
     assert (loaded.output.units, loaded.output.side_um) == (24, 74.54)
@@ -135,7 +141,7 @@ def test_drives_at_nominal():
 def test_terms_against_hand_calculation(point):
     vin, load, vout = 2.4, 1.0e-3, 1.0
     print(f"model: every term at {vin} V and {load * 1e3} mA against a hand calculation")
-    result = model.evaluate(point, tables(), vin, load, vout, PARASITICS, SHAPES)
+    result = evaluate(point, tables(), vin, load, vout, PARASITICS, SHAPES)
 
     # loop, solved here by bisection of t_OFF on the second calculation of the steady state
     switch = RESISTANCE_OHM_UM / 120
@@ -203,6 +209,16 @@ def test_terms_against_hand_calculation(point):
         "p_out_uw": vout * load * 1e6,
         "p_in_uw": p_in * 1e6,
         "efficiency_pct": 100 * vout * load / p_in,
+        # The ideal rails neither droop nor pump, and carry no bootstrap wells
+        "p_pump_uw": 0.0,
+        "p_bootstrap_plate_uw": 0.0,
+        "v_s1_drive_v": 3.6 - vout,
+        "v_s2_drive_v": 3.6 - vout,
+        "v_s3_drive_v": vin,
+        "v_s4_drive_v": 1.2,
+        "droop_s1_mv": 0.0,
+        "droop_s3_mv": 0.0,
+        "wide_on": 0.0,
     }
     assert set(result.terms) == set(expected)
     for name, value in expected.items():
@@ -229,7 +245,7 @@ def test_combined_tends_to_each_limit():
 def test_ripple_slow_limit(point):
     vin, load, vout = 2.4, 1.0e-3, 1.0
     print("model: ripple with 1 ohm um switches against the half period's charge less half of S2's, on Cout")
-    result = model.evaluate(point, tables(1.0), vin, load, vout, PARASITICS, SHAPES)
+    result = evaluate(point, tables(1.0), vin, load, vout, PARASITICS, SHAPES)
     # Settled packets land at the start of t_ON, so the peak holds all the charge that the
     # channels carry in a half period and the step, half of S2's gate charge
     t_off = bisect(lambda trial: hand_mean(vin, load, vout, trial, switch=1.0 / 120) - vout, T_DEAD, 1e-6)
@@ -312,7 +328,7 @@ def test_evaluate_at_the_floor(point, step_ps, floor):
     # Find the load whose loop solution lies 1 ps from t_DEAD
     load = bisect(lambda trial: hand_mean(vin, trial, vout, wanted) - vout, 0.1e-3, 10e-3)
     print(f"model: evaluate at {load * 1e3:.6g} mA, solution t_DEAD {step_ps:+d} ps")
-    terms = model.evaluate(point, tables(), vin, load, vout, PARASITICS, SHAPES).terms
+    terms = evaluate(point, tables(), vin, load, vout, PARASITICS, SHAPES).terms
     print(f"  t_OFF {terms['t_off_ns']:.6g} ns, VOUT {terms['vout_v']:.7g} V, on_floor {terms['on_floor']}")
     if floor:
         reached = bisect(lambda trial: hand_mean(vin, load, trial, T_DEAD) - trial, 0.5, vout)
@@ -329,7 +345,7 @@ def test_evaluate_at_the_floor(point, step_ps, floor):
 def test_fixed_t_off_against_hand(point):
     vin, load, t_off = 2.4, 1e-3, 5e-9
     print("model: open loop at t_OFF 5 ns, VOUT where the stage puts it")
-    terms = model.evaluate(point, tables(), vin, load, 1.0, PARASITICS, SHAPES, t_off=t_off).terms
+    terms = evaluate(point, tables(), vin, load, 1.0, PARASITICS, SHAPES, t_off=t_off).terms
     reached = bisect(lambda trial: hand_mean(vin, load, trial, t_off) - trial, 0.5, vin / 2)
     assert terms["t_off_ns"] == pytest.approx(5.0)
     assert terms["vout_v"] == pytest.approx(reached, abs=1e-6)
@@ -339,17 +355,17 @@ def test_fixed_t_off_against_hand(point):
 def test_fixed_t_off_refused(point):
     for value in (-1e-9, math.nan):
         with pytest.raises(ModelError, match="t_OFF"):
-            model.evaluate(point, tables(), 2.4, 1e-3, 1.0, PARASITICS, SHAPES, t_off=value)
+            evaluate(point, tables(), 2.4, 1e-3, 1.0, PARASITICS, SHAPES, t_off=value)
 
 
 def test_drive_without_return(point):
     print("model: a drive that returns no gate charge leaves the stage the whole load")
-    kept = model.evaluate(point, tables(), 2.4, 1e-3, 1.0, PARASITICS, SHAPES, t_off=5e-9).terms
+    kept = evaluate(point, tables(), 2.4, 1e-3, 1.0, PARASITICS, SHAPES, t_off=5e-9).terms
 
     def plain(vin, vout):
         return {name: dataclasses.replace(drive, returned=0.0) for name, drive in model.drives(vin, vout).items()}
 
-    bare = model.evaluate(point, tables(), 2.4, 1e-3, 1.0, PARASITICS, SHAPES, t_off=5e-9, drive=plain).terms
+    bare = evaluate(point, tables(), 2.4, 1e-3, 1.0, PARASITICS, SHAPES, t_off=5e-9, drive=plain).terms
     assert bare["i_return_ua"] == 0.0 and kept["i_return_ua"] > 0
     assert bare["vout_v"] < kept["vout_v"]
     assert bare["p_gate_s1_uw"] == pytest.approx(kept["p_gate_s1_uw"] * 2.0 / 1.5, rel=0.02)
@@ -401,20 +417,20 @@ def test_read_parasitics_missing(tmp_path, monkeypatch):
 def test_vin_outside_the_table(point):
     print("model: VIN 3.5 V asks the on-resistance past the table's 3.3 V")
     with pytest.raises(devices.DeviceError, match="outside the table"):
-        model.evaluate(point, tables(), 3.5, 1.0e-3, 1.0, PARASITICS, SHAPES)
+        evaluate(point, tables(), 3.5, 1.0e-3, 1.0, PARASITICS, SHAPES)
 
 
 def test_garbled_resistance(point):
     print("model: an on-resistance table of nan")
     with pytest.raises(ModelError, match="must be positive numbers"):
-        model.evaluate(point, tables(math.nan), 2.4, 1.0e-3, 1.0, PARASITICS, SHAPES)
+        evaluate(point, tables(math.nan), 2.4, 1.0e-3, 1.0, PARASITICS, SHAPES)
 
 
 def test_switch_off_in_the_table(point):
     print("model: S4 off at its 1.2 V drive, an on-resistance of inf as device_tables writes it")
     corner = tables(np.where(VOLTS < 1.25, math.inf, RESISTANCE_OHM_UM))
     with pytest.raises(ModelError, match="must be positive numbers"):
-        model.evaluate(point, corner, 2.4, 1.0e-3, 1.0, PARASITICS, SHAPES)
+        evaluate(point, corner, 2.4, 1.0e-3, 1.0, PARASITICS, SHAPES)
 
 
 def test_floor_resistances_at_the_output_reached(point):
@@ -422,7 +438,7 @@ def test_floor_resistances_at_the_output_reached(point):
     # 40000 ohm um up to VGS 2.55 V and 1714 ohm um from 2.65 V, and 1.5 mA, so that the floor's
     # VOUT lands where S1's resistance moves steeply with it
     corner = tables(np.interp(VOLTS, [2.55, 2.65], [40000.0, 1714.0]))
-    terms = model.evaluate(point, corner, 2.4, 1.5e-3, 1.0, PARASITICS, SHAPES).terms
+    terms = evaluate(point, corner, 2.4, 1.5e-3, 1.0, PARASITICS, SHAPES).terms
     drive = 3.6 - terms["vout_v"]
     table = np.interp(drive, [2.55, 2.65], [40000.0, 1714.0]) / 120
     print(f"  VOUT {terms['vout_v']:.5f} V, on_floor {terms['on_floor']}, S1 {terms['r_s1_ohm']:.2f} ohm, "
@@ -481,7 +497,7 @@ def test_floating_rail_costs_one_and_returns_nothing(point):
             levels[name] = dataclasses.replace(levels[name], rail="VQ", returned=model.returned("VQ", True))
         return levels
 
-    terms = model.evaluate(point, tables(), vin, load, 1.0, PARASITICS, SHAPES, t_off=t_off, drive=floating).terms
+    terms = evaluate(point, tables(), vin, load, 1.0, PARASITICS, SHAPES, t_off=t_off, drive=floating).terms
     rate = 1 / (2 * (T_ON + t_off))
     assert terms["i_return_ua"] == 0.0
     charge = gate_charge_f("s2", vin, terms["vout_v"])
@@ -493,7 +509,7 @@ def test_floating_rail_costs_one_and_returns_nothing(point):
 def test_return_above_the_load_lifts_vout_past_half_vin(point):
     vin, load, t_off = 2.4, 0.05e-3, 0.1e-9
     print(f"model: {load * 1e3:g} mA at t_OFF {t_off * 1e9:g} ns, where the returned gate current exceeds the load")
-    terms = model.evaluate(point, tables(), vin, load, 1.0, PARASITICS, SHAPES, t_off=t_off).terms
+    terms = evaluate(point, tables(), vin, load, 1.0, PARASITICS, SHAPES, t_off=t_off).terms
     assert terms["i_return_ua"] > load * 1e6
     reached = bisect(lambda trial: hand_mean(vin, load, trial, t_off) - trial, vin / 2, vin)
     assert vin / 2 < terms["vout_v"] == pytest.approx(reached, abs=1e-6)
@@ -507,13 +523,13 @@ def test_return_beyond_any_output_refused(point):
                 for name, drive in model.drives(vin, vout).items()}
 
     with pytest.raises(ModelError, match="no steady state below VIN.*exceeds the load"):
-        model.evaluate(point, tables(), 2.4, 1e-3, 1.0, PARASITICS, SHAPES, t_off=1e-9, drive=flooding)
+        evaluate(point, tables(), 2.4, 1e-3, 1.0, PARASITICS, SHAPES, t_off=1e-9, drive=flooding)
 
 
 def test_stage_below_the_tables_refused(point):
     print("model: switches of 2 Mohm um at 1.5 mA fall below where the tables hold S1's and S2's drive")
     with pytest.raises(ModelError, match="falls below .* leaves the device tables"):
-        model.evaluate(point, tables(2e6), 2.2, 1.5e-3, 1.0, PARASITICS, SHAPES, t_off=1e-9)
+        evaluate(point, tables(2e6), 2.2, 1.5e-3, 1.0, PARASITICS, SHAPES, t_off=1e-9)
 
 
 def test_committed_unsolvable_sizing_solves(tmp_path):
@@ -549,3 +565,84 @@ def test_turn_on_charge_against_oxide(tmp_path):
     hand = channel / 2 + overlap_f_per_m * width_m * vgs
     print(f"  model {terms['q_turn_on_pc']:.4f} pC, half the channel and one overlap by hand {hand * 1e12:.4f} pC")
     assert terms["q_turn_on_pc"] == pytest.approx(hand * 1e12, rel=0.2)
+
+
+# rails, bootstraps and pump
+
+PLATE_FRACTION = 0.1
+
+
+class HandWell:
+    """Well charge of a bootstrap that is a fixed part of its capacitance, for hand counts."""
+
+    def plate_charge_c_per_f(self, v_b, low, high):
+        return PLATE_FRACTION * (high - low)
+
+
+def hand_tables():
+    found = tables()
+    found.bootstrap = HandWell()
+    return found
+
+
+def railed(tmp_path, s2, s1_refill):
+    text = (CASES / "designs" / "hand.toml").read_text()
+    text = text.replace('s2 = "VP"', f's2 = "{s2}"').replace('s1_refill = "VP"', f's1_refill = "{s1_refill}"')
+    path = tmp_path / f"{s2}-{s1_refill}.toml"
+    path.write_text(text)
+    return design.load(path, target.load())
+
+
+@pytest.mark.parametrize("s2, s1_refill", [("VP", "VQ"), ("VQ", "VP")])
+def test_rails_against_a_hand_count_of_coulombs(tmp_path, s2, s1_refill):
+    print(f"model: S2 on {s2}, S1 refilled from {s1_refill}, coulombs counted by hand")
+    point = railed(tmp_path, s2, s1_refill)
+    vin, load, t_off = 2.4, 1e-3, 5e-9
+    terms = model.evaluate(point, hand_tables(), vin, load, 1.0, PARASITICS, SHAPES, t_off=t_off).terms
+    rate = 1 / (2 * (T_ON + t_off))
+    charge = {name: terms[f"q_{name}_pc"] * 1e-12 for name in model.SWITCHES}
+    pumped, floating = ("s2", "s1") if s2 == "VP" else ("s1", "s2")
+
+    # Count what VP's pump costs beyond two coulombs: its well over a swing of VIN, and four
+    # switches that settle the pump capacitor in t_ON + t_DEAD
+    pump = 10e-12
+    width = RESISTANCE_OHM_UM / ((T_ON + T_DEAD) / (4 * pump))
+    overhead = pump * PLATE_FRACTION * vin + 4 * width * (GATE_F_PER_UM + MILLER_F_PER_UM) * vin
+    assert terms["p_pump_uw"] == pytest.approx(2 * rate * vin * overhead * 1e6, rel=1e-9)
+
+    # The ground-referenced VP returns its gate's charge into VOUT, VQ returns nothing
+    assert terms["i_return_ua"] == pytest.approx(2 * rate * charge[pumped] * 1e6, rel=1e-9)
+    assert terms[f"p_gate_{pumped}_uw"] == pytest.approx(
+        (2 * rate * vin * charge[pumped] * (2.0 - 0.5) + 2 * rate * vin * overhead) * 1e6, rel=1e-9)
+    assert terms[f"p_gate_{floating}_uw"] == pytest.approx(2 * rate * vin * charge[floating] * 1e6, rel=1e-9)
+
+    # S3's bootstrap also carries VQ's gate, so it droops by both charges
+    bootstrap_s3 = 3e-12
+    assert terms["droop_s3_mv"] == pytest.approx((charge["s3"] + charge[floating]) / bootstrap_s3 * 1e3, rel=1e-3)
+    assert terms["v_s3_drive_v"] == pytest.approx(vin - (charge["s3"] + charge[floating]) / bootstrap_s3, rel=1e-4)
+
+    # Bootstrap wells ride CT from VOUT to VIN and CB from 0 to VOUT
+    vout = terms["vout_v"]
+    wells = PLATE_FRACTION * 3e-12 * ((vin - vout) + vout)
+    assert terms["p_bootstrap_plate_uw"] == pytest.approx(rate * vin * wells * 1e6, rel=1e-9)
+
+
+def test_wide_segments_join_on_the_floor(tmp_path):
+    text = (CASES / "designs" / "hand.toml").read_text().replace("width = \"120 um\"\n", "width = \"40 um\"\nwide = \"80 um\"\n")
+    text = text.replace('t_off_max = "500 ns"', 't_off_max = "500 ns"\nwide_leave = "2 ns"')
+    path = tmp_path / "segmented.toml"
+    path.write_text(text)
+    point = design.load(path, target.load())
+    found = hand_tables()
+    found.switches[(40.0, 2, 0.45)] = found.switches[(120.0, 6, 0.45)]
+    found.switches[(80.0, 4, 0.45)] = found.switches[(120.0, 6, 0.45)]
+    found.junctions[(40.0, 2, 0.45)] = found.junctions[(120.0, 6, 0.45)]
+    found.junctions[(80.0, 4, 0.45)] = found.junctions[(120.0, 6, 0.45)]
+    light = model.evaluate(point, found, 2.4, 0.2e-3, 1.0, PARASITICS, SHAPES).terms
+    heavy = model.evaluate(point, found, 2.2, 1.5e-3, 1.0, PARASITICS, SHAPES).terms
+    print(f"model: 40 um narrow segments at 0.2 mA, wide {light['wide_on']:g}; at 1.5 mA, 2.2 V, wide {heavy['wide_on']:g}")
+    assert light["wide_on"] == 0.0 and light["r_s1_ohm"] == pytest.approx(RESISTANCE_OHM_UM / 40)
+    assert heavy["wide_on"] == 1.0 and heavy["r_s1_ohm"] == pytest.approx(RESISTANCE_OHM_UM / 120)
+    # The idle wide segments load CT and CB all the same
+    assert light["p_junction_uw"] / light["rate_mhz"] == pytest.approx(heavy["p_junction_uw"] / heavy["rate_mhz"]
+                                                                       * 2.4 / 2.2 * (1.4 / 1.2), rel=0.2)

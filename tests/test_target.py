@@ -13,7 +13,7 @@ KEYS = [
     for section, fields in target.FIELDS.items()
     for key, (field, unit) in fields.items()
 ]
-OTHER_UNIT = {"V": "2.4 mA", "mA": "0.1 V", "um2": "400000 um"}
+OTHER_UNIT = {"V": "2.4 mA", "mA": "0.1 V", "um2": "400000 um", "ohm": "86.7 mV", "mV": "45 ohm", "mW": "0.1 mA"}
 
 
 def test_default_values():
@@ -25,6 +25,8 @@ def test_default_values():
     assert loaded.vout_v == 1.0
     assert (loaded.load_minimum_ma, loaded.load_maximum_ma) == (0.1, 1.5)
     assert (loaded.area_max_um2, loaded.mim_area_max_um2) == (400000, 174800)
+    assert (loaded.r_dead_max_ohm, loaded.ripple_guard_mv) == (86.7, 45)
+    assert (loaded.control_budget_mw, loaded.control_target_mw) == (0.1, 0.05)
 
 
 def test_nokit_is_refused():

@@ -9,6 +9,7 @@ from eskerpump import design, devices, netlist, openloop, target
 from eskerpump.agreement import CompareError
 from eskerpump.design import DesignError
 from eskerpump.model import ModelError
+from eskerpump.sizing import SizingError
 from eskerpump.target import TargetError, shown
 from eskerpump.units import UnitError
 
@@ -36,7 +37,62 @@ def parser():
     check_parser.add_argument("--compare", type=Path, default=None, help="ngspice run folder and cache (default build/compare)")
     check_parser.add_argument("--tables", type=Path, default=devices.BUILD, help="device table folder (default build/devices)")
     check_parser.add_argument("-j", "--workers", type=int, default=None, help="ngspice runs at once (default one per core)")
+    size_parser = commands.add_parser("size", help="search for the design point and write it")
+    size_parser.add_argument("--target", type=Path, default=target.DEFAULT, help="target file")
+    size_parser.add_argument("--out", type=Path, default=design.DEFAULT, help="design point to write (default designs/esk_conv.toml)")
+    size_parser.add_argument("--tables", type=Path, default=devices.BUILD, help="device table folder (default build/devices)")
+    size_parser.add_argument("--single", action="store_true", help="one width per switch, no wide segments")
+    size_parser.add_argument("--generations", type=int, default=None, help="generations of the search (default the tool's)")
+    size_parser.add_argument("-j", "--workers", type=int, default=None, help="processes at once (default one per core, at most 2)")
+    study_parser = commands.add_parser("study", help="write the sizing study's tables and plot")
+    study_parser.add_argument("--target", type=Path, default=target.DEFAULT, help="target file")
+    study_parser.add_argument("--design", type=Path, default=design.DEFAULT, help="design point file")
+    study_parser.add_argument("--tables", type=Path, default=devices.BUILD, help="device table folder (default build/devices)")
+    study_parser.add_argument("--out", type=Path, default=Path("doc/sizing_tables.rst"), help="tables to write")
+    study_parser.add_argument("--plot", type=Path, default=Path("doc/sizing.png"), help="plot to write")
+    study_parser.add_argument("-j", "--workers", type=int, default=None, help="processes at once (default one per core, at most 2)")
     return main_parser
+
+
+def study(arguments):
+    from eskerpump import model as converter, sizing, study as sizing_study
+
+    converter_target = target.load(arguments.target)
+    point = design.load(arguments.design, converter_target)
+    workers = arguments.workers or min(2, devices.cores())
+    names = list(devices.corners())
+    tables, _, _ = devices.load(None, names, arguments.tables, workers=workers, others=False,
+                                shapes=sizing_study.shapes_studied())
+    parasitics = converter.read_parasitics()
+    rows = sizing.rows(converter_target)
+    print("study: the search for one width per switch", flush=True)
+    found, _ = sizing.search(tables, rows, parasitics, workers, segments=False,
+                             report=lambda line: print(line, flush=True))
+    single = sizing.finish(found.design, tables, rows, parasitics)
+    print("study: tables and plot", flush=True)
+    text = sizing_study.run(point, single, tables, rows, parasitics, "eskerpump study", arguments.plot)
+    arguments.out.write_text(text)
+    print(f"study: {arguments.out} and {arguments.plot} written", flush=True)
+
+
+def size(arguments):
+    from eskerpump import model as converter, sizing
+
+    converter_target = target.load(arguments.target)
+    names = list(devices.corners())
+    workers = arguments.workers or min(2, devices.cores())
+    start = time.monotonic()
+    tables, ran, count = devices.load(None, names, arguments.tables, workers=workers, others=False,
+                                      shapes=sizing.shapes_searched())
+    print(f"device tables: {ran} of {count} sweeps run in ngspice, {count - ran} from the cache, "
+          f"{time.monotonic() - start:.1f} s", flush=True)
+    command = "eskerpump size" + (" --single" if arguments.single else "")
+    if arguments.target != target.DEFAULT:
+        command += f" --target {shown(arguments.target)}"
+    sizing.size(converter_target, arguments.out, tables, converter.read_parasitics(), command, workers,
+                not arguments.single, arguments.generations or sizing.GENERATIONS,
+                report=lambda line: print(line, flush=True))
+    print(f"size: {time.monotonic() - start:.1f} s in all", flush=True)
 
 
 def build(arguments):
@@ -120,8 +176,12 @@ def main(argv=None):
             model(arguments)
         elif arguments.command == "check-model":
             return check_model(arguments)
+        elif arguments.command == "size":
+            size(arguments)
+        elif arguments.command == "study":
+            study(arguments)
     except (TargetError, DesignError, UnitError, openloop.RecordError, devices.DeviceError, ModelError,
-            CompareError) as exception:
+            CompareError, SizingError) as exception:
         print(f"eskerpump: error: {exception}", file=sys.stderr)
         return 2
     return 0

@@ -42,9 +42,10 @@ RIPPLE_POINTS = 400
 # since its gate charge comes from a bootstrap on CB.
 TURN_ON_SHARE = 0.5
 SWITCHES = ("s1", "s2", "s3", "s4")
-# Rounds of the bootstraps' charge sharing, each reading the gate charge at the last droop.
-# The droop is a tenth of the drive or less, so the third round moves it by under 0.1 mV.
-DROOP_ROUNDS = 4
+# Rounds of the bootstraps' charge sharing, each reading the gate charge at the last droop, and
+# how close two rounds must come
+DROOP_ROUNDS = 30
+DROOP_TOLERANCE_V = 1e-6
 # The project's rating of hv devices (plan, section "Voltage ratings")
 HV_RATING_V = 3.3
 # VP is held to VIN until VOUT passes this (plan, section "Gate drive")
@@ -478,8 +479,15 @@ class Stage:
             charges = self.charges_at(levels)
             drawn = {rail: sum(charges[name] for name, key in (("s2", "s2"), ("s1", "s1_refill"))
                                if rails[key] == rail) for rail in ("VP", "VQ")}
-            droop = {"s1": charges["s1"] / boot["s1"], "s3": (charges["s3"] + drawn["VQ"]) / boot["s3"],
-                     "pump": drawn["VP"] / boot["pump"] if pumped else 0.0}
+            shared = {"s1": charges["s1"] / boot["s1"], "s3": (charges["s3"] + drawn["VQ"]) / boot["s3"],
+                      "pump": drawn["VP"] / boot["pump"] if pumped else 0.0}
+            if max(abs(shared[key] - droop[key]) for key in droop) < DROOP_TOLERANCE_V:
+                break
+            droop = shared
+        else:
+            raise ModelError(f"{self.tables.corner}: the bootstraps' droop does not settle in {DROOP_ROUNDS} rounds "
+                             f"({', '.join(f'{key} {value:.3g} V' for key, value in shared.items())}), since a "
+                             f"gate takes more charge per volt than its bootstrap holds")
         cost = dict(RAIL_COST)
         overhead = 0.0
         if pumped:

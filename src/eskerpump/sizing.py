@@ -6,7 +6,6 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 from scipy.optimize import differential_evolution
 
 from eskerpump import devices, model
