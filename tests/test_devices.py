@@ -1,5 +1,6 @@
 """Device table tests"""
 
+import json
 import math
 import os
 import re
@@ -22,6 +23,8 @@ FINGERS = 6
 LENGTH_UM = 0.45
 GATE_CURRENT_A = 10e-6
 MIM_SIDE_UM = 65.83
+BOOTSTRAP = "sg13_hv_pmos w=40u l=2.5u ng=4"
+PLATE_CURRENT_A = 1e-6
 
 
 @pytest.fixture(scope="module")
@@ -106,8 +109,10 @@ def test_read_table_reads_good_output():
         (lambda: devices.kit_root("nokit"), "kit nokit is not available"),
         (lambda: devices.channel_sweep("sg13_hv_nmos", "nocorner"), "unknown corner 'nocorner'"),
         (lambda: devices.mim_sweep("tt", kit="nokit"), "kit nokit is not available"),
+        (lambda: devices.bootstrap_sweep("nocorner"), "unknown corner 'nocorner'"),
+        (lambda: devices.bootstrap_sweep("tt", kit="nokit"), "kit nokit is not available"),
     ],
-    ids=["corner", "device", "kit", "sweep-corner", "sweep-kit"],
+    ids=["corner", "device", "kit", "sweep-corner", "sweep-kit", "bootstrap-corner", "bootstrap-kit"],
 )
 def test_unknown_names(call, message):
     print(f"devices: refuses {message}")
@@ -120,6 +125,93 @@ def test_on_resistance_outside_table(tables, vgs, vsb):
     print(f"tables: on-resistance at VGS {vgs} V, VSB {vsb} V")
     with pytest.raises(DeviceError, match="lies outside the table"):
         tables.switches[(WIDTH_UM, FINGERS, LENGTH_UM)].on_resistance_ohm_um(vgs, vsb)
+
+
+@pytest.mark.parametrize(
+    "call, message",
+    [
+        (lambda unit: unit.capacitance_f_per_um2(3.31), ", plate capacitance: 3.31 V lies outside the table's 0 to 3.3 V"),
+        (lambda unit: unit.capacitance_f_per_um2(-0.01), ", plate capacitance: -0.01 V lies outside"),
+        (lambda unit: unit.plate_charge_c_per_f(2.4, 0.0, 3.61), ", well junction: 6.01 V lies outside the table's 0 to 6 V"),
+        (lambda unit: unit.plate_charge_c_per_f(2.4, -2.41, 0.0), ", well junction: -0.01 V lies outside"),
+        (lambda unit: unit.plate_fraction(3.31), ", plate capacitance: 3.31 V lies outside"),
+        (lambda unit: unit.plate_fraction(2.4, 0.0), ": a plate fraction needs a swing other than 0 V"),
+    ],
+    ids=["plate-high", "plate-low", "well-high", "well-low", "fraction-plate", "fraction-swing"],
+)
+def test_bootstrap_outside_table(tables, call, message):
+    print(f"bootstrap: refuses{message}")
+    with pytest.raises(DeviceError, match=f"sg13_hv_pmos bootstrap at tt{message}"):
+        call(tables.bootstrap)
+
+
+def test_bootstrap_table_refused(tmp_path):
+    sweep = devices.bootstrap_sweep("tt")
+    table, _ = devices.simulate(sweep, tmp_path)
+    width, fingers, length = devices.BOOTSTRAP_UNIT
+    outline = devices.well_outline(width, fingers, length)
+    print(f"bootstrap: table of {len(table)} columns from {sweep.kind}")
+    devices.bootstrap_tables(table, "tt", width, fingers, length, outline)
+
+    # Drop one column
+    short = {name: values for name, values in table.items() if name != "well7"}
+    print("bootstrap: table without well7")
+    with pytest.raises(DeviceError, match="sg13_hv_pmos bootstrap at tt: no column well7"):
+        devices.bootstrap_tables(short, "tt", width, fingers, length, outline)
+
+    # Flip the sign of one point
+    flipped = {**table, "plate3": -table["plate3"]}
+    print("bootstrap: table with plate3 negative")
+    with pytest.raises(DeviceError, match=r"plate capacitance -\S+ F at 0.15 V, expected positive"):
+        devices.bootstrap_tables(flipped, "tt", width, fingers, length, outline)
+
+    # Garble the cached table
+    cached = devices.cached(sweep, tmp_path)
+    cached.write_text(cached.read_text().replace("e-", "e-x", 1))
+    print(f"bootstrap: garbled {cached.name}")
+    with pytest.raises(DeviceError, match="not a number"):
+        devices.simulate(sweep, tmp_path)
+
+    # Lose the cached table and the run's output
+    cached.unlink()
+    print("bootstrap: table and run output both missing")
+    with pytest.raises(DeviceError, match="no ngspice output"):
+        devices.read_table(tmp_path / "runs" / "absent" / "table.txt", sweep)
+
+
+def test_bootstrap_well_needs_one_box(monkeypatch):
+    from eskerpump.layout import kit
+
+    drawn = kit.geometry("pmosHV", {"w": 40.0, "l": 2.5, "ng": 4})
+    well = drawn[1][devices.NWELL]
+    cases = {"no NWell": {}, "two NWell boxes": {devices.NWELL: well * 2}}
+    for name, shapes in cases.items():
+        monkeypatch.setattr(kit, "geometry", lambda cell, values, shapes=shapes: (drawn[0], shapes))
+        print(f"bootstrap: PCell with {name}")
+        with pytest.raises(DeviceError, match=f"drew {len(shapes.get(devices.NWELL, []))} NWell boxes, expected one"):
+            devices.well_outline(40.0, 4, 2.5)
+
+
+def test_bootstrap_charge_follows_the_swing(tables):
+    unit = tables.bootstrap
+    rising = unit.plate_charge_c_per_f(2.4, 0.0, 1.0)
+    falling = unit.plate_charge_c_per_f(2.4, 1.0, 0.0)
+    wider = unit.plate_charge_c_per_f(2.4, 0.0, 2.0)
+    print(f"bootstrap at V_B 2.4 V: {rising:.4g}, {falling:.4g} and {wider:.4g} C per F for 0 to 1 V, "
+          f"1 to 0 V and 0 to 2 V")
+    assert rising > 0
+    assert falling == pytest.approx(-rising, rel=1e-12)
+    assert rising < wider < 2 * rising
+    assert unit.plate_fraction(2.4, 2.0) == pytest.approx(wider / 2, rel=1e-12)
+
+
+def test_bootstrap_in_the_plan(tmp_path):
+    point = design.load(design.DEFAULT, target.load())
+    with_unit = devices.sweeps_for(point, ["tt"], others=False)
+    without = devices.sweeps_for(point, ["tt"], others=False, bootstrap=False)
+    print(f"devices: {len(with_unit)} parts with the bootstrap, {len(without)} without")
+    assert ("tt", "bootstrap") in with_unit and ("tt", "bootstrap") not in without
+    assert " w=40u l=2.5u ng=4" in with_unit[("tt", "bootstrap")][0].deck
 
 
 def test_failed_run_is_refused(tmp_path):
@@ -231,7 +323,87 @@ def test_mim_against_current_source(tables, tmp_path):
     within(measured, table, 0.02)
 
 
+@pytest.mark.parametrize("v_b", [2.4, 1.2])
+def test_bootstrap_capacitance_against_current_source(tables, tmp_path, v_b):
+    # Hold the well at V_B and charge the gate through 0.1 V about 0 V, so that the plates
+    # stay within 50 mV of V_B
+    lines = [
+        f".lib {models()}/cornerMOShv.lib mos_tt",
+        ".temp 27",
+        f"VW w 0 {v_b}",
+        f"XM1 w g w w {BOOTSTRAP}",
+        f"IG 0 g DC {PLATE_CURRENT_A:g}",
+        ".ic v(g)=-0.1",
+    ]
+    control = [
+        "tran 0.1n 120n 0 0.1n",
+        "meas tran low when v(g)=-0.05 cross=1",
+        "meas tran high when v(g)=0.05 cross=1",
+        f"let capacitance = {PLATE_CURRENT_A:g} * (high - low) / 0.1",
+        "print capacitance",
+    ]
+    title = f"bootstrap unit at V_B {v_b} V, gate charged by {PLATE_CURRENT_A:g} A"
+    output = run_deck(tmp_path / "deck", title, lines, control)
+    measured = printed(output, "capacitance")
+    table = tables.bootstrap.capacitance_f(v_b)
+    print(f"{title}: measured {measured * 1e15:.4g} fF, table {table * 1e15:.4g} fF")
+    within(measured, table, 0.02)
+
+
+@pytest.mark.parametrize("v_b", [2.4, 1.2])
+def test_bootstrap_well_charge_against_ramp(tables, tmp_path, v_b):
+    # The well floats, as a bootstrap's does while its lower plate swings, so the well rises
+    # by 1 / (1 + f) V and the plates lose f / (1 + f) V, where f is the plate fraction
+    unit = tables.bootstrap
+    well_width, well_height = unit.well_um
+    lines = [
+        f".lib {models()}/cornerMOShv.lib mos_tt",
+        f".lib {models()}/cornerDIO.lib dio_tt",
+        ".temp 27",
+        "VG g 0 PWL(0 0 10n 0 110n 1 130n 1)",
+        f"XM1 w g w w {BOOTSTRAP}",
+        f"XD w substrate ddnwpsub l={well_width:g}u w={well_height:g}u",
+        "VSUB substrate 0 0",
+        f".ic v(w)={v_b}",
+    ]
+    control = [
+        "tran 0.1n 130n 0 0.1n",
+        "meas tran charge integ i(vsub) from=0 to=130n",
+        "meas tran before find v(w) at=5n",
+        "meas tran after find v(w) at=130n",
+        "let droop = 1 - (after - before)",
+        "let fraction = droop / (after - before)",
+        "print charge droop fraction",
+    ]
+    title = f"bootstrap unit at V_B {v_b} V, lower plate ramped from 0 to 1 V"
+    output = run_deck(tmp_path / "deck", title, lines, control)
+    charge = printed(output, "charge")
+    fraction = printed(output, "fraction")
+    expected_fraction = unit.plate_fraction(v_b)
+    expected_charge = expected_fraction * unit.capacitance_f(v_b) * 1.0 / (1 + expected_fraction)
+    print(f"{title}: substrate charge {charge * 1e15:.4g} fC against {expected_charge * 1e15:.4g} fC, "
+          f"plate fraction {fraction:.4%} against {expected_fraction:.4%}")
+    within(charge, expected_charge, 0.05)
+    within(fraction, expected_fraction, 0.05)
+
+
 # Hand calculation
+
+def test_bootstrap_well_against_kit_rules(tables):
+    # Follow the PCell pmosHV_code.py: contact strips of Cnt_c + Cnt_a + Cnt_c, Cnt_f from each
+    # strip to the gate, and NWell NW_c1 beyond the active area
+    path = (devices.kit_root().parent / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json")
+    rules = json.loads(path.read_text())["techParams"]
+    unit = tables.bootstrap
+    strip = rules["Cnt_a"] + 2 * rules["Cnt_c"]
+    across = strip + unit.fingers * (unit.length_um + 2 * rules["Cnt_f"] + rules["Cnt_a"]) + 2 * rules["NW_c1"]
+    along = unit.width_um / unit.fingers + 2 * rules["NW_c1"]
+    ratio = across * along / (unit.width_um * unit.length_um)
+    print(f"bootstrap NWell {unit.well_um[0]:g} x {unit.well_um[1]:g} um from the PCell, "
+          f"{across:.4g} x {along:.4g} um by hand, {unit.well_area_per_gate_area:.4f} of the gate area")
+    assert unit.well_um == pytest.approx((across, along), abs=0.005)
+    assert unit.well_area_per_gate_area == pytest.approx(ratio, rel=1e-3)
+
 
 def test_mim_area_part_against_kit(tables):
     text = (models() / "cornerCAP.lib").read_text()

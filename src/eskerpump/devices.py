@@ -21,6 +21,14 @@ KIT = "ihp-sg13g2"
 CHANNEL_VDS = 0.01
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TIME_LIMIT_S = 300
+# Bootstrap unit of sg13_hv_pmos, width in um, fingers and length in um. The PSP model is
+# quasi-static and hides the channel's delay, which grows as L squared, so the fingers are
+# kept short at 2.5 um and the unit is made wide instead.
+BOOTSTRAP_UNIT = (40.0, 4, 2.5)
+PLATE_VOLTS = 3.3
+WELL_VOLTS = 6.0
+BOOTSTRAP_STEP_V = 0.05
+NWELL = (31, 0)
 
 
 class DeviceError(ValueError):
@@ -114,6 +122,8 @@ def header(corner_entry, libraries, kit=KIT):
     for library in libraries:
         if library == "cornerCAP.lib":
             lines.append(f".lib {models / library} cap_{corner_entry.cap}")
+        elif library == "cornerDIO.lib":
+            lines.append(f".lib {models / library} dio_{corner_entry.process}")
         else:
             lines.append(f".lib {models / library} mos_{corner_entry.process}")
     lines.append(f".temp {corner_entry.temp:g}")
@@ -156,6 +166,21 @@ def _control(sweep_line, columns):
         f"save {names}",
         sweep_line,
         f"wrdata table.txt {names}",
+        ".endc",
+        ".end",
+    ]
+
+
+def _ac_control(lets, columns):
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "ac lin 1 1e6 1e6",
+        *lets,
+        f"wrdata table.txt {' '.join(columns)}",
         ".endc",
         ".end",
     ]
@@ -235,21 +260,80 @@ def mim_sweep(corner_name, sides_um=(75.0, 25.0), limits=LIMITS, kit=KIT):
         lines.append(f"V{index} t{index} 0 DC 0 AC 1")
         lines.append(f"XC{index} t{index} 0 cap_cmim w={side:g}u l={side:g}u")
         lets.append(f"let c{index} = -imag(i(v{index})) / (2 * pi * 1e6)")
-    control = [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "ac lin 1 1e6 1e6",
-        *lets,
-        f"wrdata table.txt {' '.join(columns)}",
-        ".endc",
-        ".end",
-    ]
     sides = ", ".join(f"{side:g}" for side in sides_um)
-    deck = "\n".join([f"* cap_cmim units of {sides} um"] + lines + control)
+    deck = "\n".join([f"* cap_cmim units of {sides} um"] + lines + _ac_control(lets, columns))
     return Sweep("mim", "cap_cmim", corner_entry.name, deck + "\n", columns, (1,))
+
+
+def well_outline(width_um, fingers, length_um):
+    """Sides in um of the NWell that the kit's sg13_hv_pmos PCell draws around one device."""
+    # Import the layout package only here, since laygo2 takes over a second to load
+    from eskerpump.layout import kit as pcells
+
+    values = {"w": round(float(width_um), 4), "l": round(float(length_um), 4), "ng": int(fingers)}
+    try:
+        _, shapes = pcells.geometry("pmosHV", values)
+    except RuntimeError as exception:
+        raise DeviceError(f"sg13_hv_pmos PCell: {exception}") from None
+    wells = shapes.get(NWELL, [])
+    if len(wells) != 1:
+        raise DeviceError(f"sg13_hv_pmos PCell of {width_um:g} um in {fingers} fingers of L {length_um:g} um "
+                          f"drew {len(wells)} NWell boxes, expected one")
+    left, bottom, right, top = wells[0]
+    return round((right - left) * pcells.DBU, 4), round((top - bottom) * pcells.DBU, 4)
+
+
+def plate_grid():
+    return grid(PLATE_VOLTS, BOOTSTRAP_STEP_V)
+
+
+def well_grid():
+    return grid(WELL_VOLTS, BOOTSTRAP_STEP_V)
+
+
+def bootstrap_columns():
+    return (tuple(f"plate{index}" for index in range(len(plate_grid())))
+            + tuple(f"well{index}" for index in range(len(well_grid()))))
+
+
+def bootstrap_sweep(corner_name, width_um=None, fingers=None, length_um=None, limits=LIMITS, kit=KIT):
+    """Plate capacitance of one hv PMOS capacitor unit against V_B and its well junction's
+    capacitance against the well's voltage, one instance at each bias, in one AC point."""
+    corner_entry = corner(corner_name, limits)
+    unit_width, unit_fingers, unit_length = BOOTSTRAP_UNIT
+    width = width_um or unit_width
+    fingers = fingers or unit_fingers
+    length = length_um or unit_length
+    lines = header(corner_entry, ["cornerMOShv.lib", "cornerDIO.lib"], kit)
+    well_width, well_height = well_outline(width, fingers, length)
+    lets = []
+
+    # Plates, the gate V_B below source, drain and bulk
+    for index, plate in enumerate(plate_grid()):
+        lines.append(f"VP{index} p{index} 0 DC {plate:g}")
+        lines.append(f"VG{index} g{index} 0 DC 0 AC 1")
+        lines.append(f"XM{index} p{index} g{index} p{index} p{index} sg13_hv_pmos "
+                     f"w={width:g}u l={length:g}u ng={fingers}")
+        lets.append(f"let plate{index} = -imag(i(vg{index})) / (2 * pi * 1e6)")
+
+    # Well junctions
+    # The PSP model of sg13_hv_pmos has no junction from its bulk to the substrate, so take
+    # ddnwpsub of diodes.lib on the NWell's drawn sides. It is the outer diode of the kit's
+    # isolation box and the kit's only NWell diode with area, edge and corner parts. Its edge is
+    # an NWell against the p-well as here, and its bottom is the box's buried layer, which faces
+    # the same substrate as an NWell's bottom. xd keeps its default of 0, as the PCell draws no
+    # pWellBlock. dsub_2kv_mod of the ESD diodes has no edge part, and dsubw of sg13_hv_svaricap
+    # is fitted on wells 3.74 to 9.74 um wide with nearly all of its capacitance on the edge.
+    for index, well in enumerate(well_grid()):
+        lines.append(f"VW{index} w{index} 0 DC {well:g} AC 1")
+        lines.append(f"XW{index} w{index} 0 ddnwpsub l={well_width:g}u w={well_height:g}u")
+        lets.append(f"let well{index} = -imag(i(vw{index})) / (2 * pi * 1e6)")
+
+    title = (f"* bootstrap unit of sg13_hv_pmos, {width:g} um in {fingers} fingers of L {length:g} um, "
+             f"NWell {well_width:g} x {well_height:g} um")
+    deck = "\n".join([title] + lines + _ac_control(lets, bootstrap_columns()))
+    return Sweep(f"bootstrap-{width:g}-{fingers}-{length:g}", "sg13_hv_pmos", corner_entry.name, deck + "\n",
+                 bootstrap_columns(), (1,))
 
 
 def spiceinit(kit=KIT):
@@ -493,12 +577,97 @@ def mim_tables(table, corner_name, sides_um=(75.0, 25.0)):
 
 
 @dataclass
+class Bootstrap:
+    """Plate capacitance and well junction charge of one hv PMOS capacitor unit, its gate
+    V_B below its well."""
+
+    corner: str
+    width_um: float
+    fingers: int
+    length_um: float
+    well_um: tuple
+    plates: np.ndarray
+    capacitance: np.ndarray
+    wells: np.ndarray
+    well_charge: np.ndarray
+    listed: dict = field(init=False, repr=False)
+    label: str = field(init=False, repr=False)
+
+    def __post_init__(self):
+        names = ("plates", "capacitance", "wells", "well_charge")
+        for name in names:
+            locked = np.array(getattr(self, name), dtype=float)
+            locked.setflags(write=False)
+            setattr(self, name, locked)
+        self.listed = {name: getattr(self, name).tolist() for name in names}
+        self.label = f"sg13_hv_pmos bootstrap at {self.corner}"
+
+    @property
+    def gate_area_um2(self):
+        return self.width_um * self.length_um
+
+    @property
+    def well_area_um2(self):
+        return self.well_um[0] * self.well_um[1]
+
+    @property
+    def well_area_per_gate_area(self):
+        """Drawn NWell area of the unit over its gate area."""
+        return self.well_area_um2 / self.gate_area_um2
+
+    def capacitance_f(self, v_b):
+        """Capacitance of one unit between its plates at plate voltage v_b."""
+        return interpolate(self.listed["plates"], self.listed["capacitance"], v_b,
+                           (self.label, "plate capacitance"))
+
+    def capacitance_f_per_um2(self, v_b):
+        """Capacitance between the plates per um2 of gate area at plate voltage v_b."""
+        return self.capacitance_f(v_b) / self.gate_area_um2
+
+    def well_charge_c(self, low, high):
+        """Charge per unit that the well's junction takes as the well rises from low to high volts."""
+        what = (self.label, "well junction")
+        listed = self.listed
+        return (interpolate(listed["wells"], listed["well_charge"], high, what)
+                - interpolate(listed["wells"], listed["well_charge"], low, what))
+
+    def plate_charge_c_per_f(self, v_b, low, high):
+        """Charge that the well's junction takes per farad of plate capacitance at v_b as the
+        lower plate moves from low to high volts and the well from low + v_b to high + v_b."""
+        return self.well_charge_c(low + v_b, high + v_b) / self.capacitance_f(v_b)
+
+    def plate_fraction(self, v_b, swing=1.0):
+        """Well junction charge over plate charge as the lower plate rises by swing from 0 V."""
+        if swing == 0:
+            raise DeviceError(f"{self.label}: a plate fraction needs a swing other than 0 V")
+        return self.plate_charge_c_per_f(v_b, 0.0, swing) / swing
+
+
+def bootstrap_tables(table, corner_name, width_um, fingers, length_um, well_um):
+    label = f"sg13_hv_pmos bootstrap at {corner_name}"
+    missing = [name for name in bootstrap_columns() if name not in table]
+    if missing:
+        raise DeviceError(f"{label}: no column {', '.join(missing[:3])} in the table")
+    plates, wells = plate_grid(), well_grid()
+    capacitance = np.array([float(np.reshape(table[f"plate{index}"], -1)[0]) for index in range(len(plates))])
+    junction = np.array([float(np.reshape(table[f"well{index}"], -1)[0]) for index in range(len(wells))])
+    for name, values, axis in (("plate", capacitance, plates), ("well junction", junction, wells)):
+        worst = int(np.argmin(values))
+        if not (math.isfinite(values[worst]) and values[worst] > 0):
+            raise DeviceError(f"{label}: {name} capacitance {values[worst]:.4g} F at {axis[worst]:g} V, "
+                              f"expected positive at every bias")
+    return Bootstrap(corner_name, width_um, fingers, length_um, tuple(well_um), plates, capacitance, wells,
+                     cumulative(junction, BOOTSTRAP_STEP_V))
+
+
+@dataclass
 class CornerTables:
     corner: str
     switches: dict
     junctions: dict
     mim: Mim
     others: dict
+    bootstrap: Bootstrap = None
 
 
 def geometry(switch):
@@ -523,11 +692,14 @@ def _other_sweeps(corner_name, entry, limits, kit):
     return (channel_sweep(entry.name, corner_name, **common), miller_sweep(entry.name, corner_name, **common))
 
 
-def sweeps_for(design, corner_names, limits=LIMITS, kit=KIT, others=True):
-    """Every sweep of the design point's switches, the MIM units and the other devices, by corner and part."""
+def sweeps_for(design, corner_names, limits=LIMITS, kit=KIT, others=True, bootstrap=True):
+    """Every sweep of the design point's switches, the MIM units, the bootstrap unit and the other
+    devices, by corner and part."""
     plan = {}
     for name in corner_names:
         plan[(name, "mim")] = (mim_sweep(name, limits=limits, kit=kit),)
+        if bootstrap:
+            plan[(name, "bootstrap")] = (bootstrap_sweep(name, limits=limits, kit=kit),)
         for shape in switch_geometries(design):
             plan[(name, shape)] = _switch_sweeps(name, shape, limits, kit)
         if others:
@@ -537,9 +709,9 @@ def sweeps_for(design, corner_names, limits=LIMITS, kit=KIT, others=True):
     return plan
 
 
-def load(design, corner_names, build=BUILD, limits=LIMITS, kit=KIT, workers=None, others=True):
+def load(design, corner_names, build=BUILD, limits=LIMITS, kit=KIT, workers=None, others=True, bootstrap=True):
     """Tables of every corner named, made by ngspice where the cache does not hold them."""
-    plan = sweeps_for(design, corner_names, limits, kit, others)
+    plan = sweeps_for(design, corner_names, limits, kit, others, bootstrap)
     sweeps = [sweep for part in plan.values() for sweep in part]
     tables, ran = simulate_all(sweeps, build, kit, workers)
     made = iter(tables)
@@ -559,5 +731,10 @@ def load(design, corner_names, build=BUILD, limits=LIMITS, kit=KIT, workers=None
                 if other != "sg13_hv_nmos":
                     channel, miller = read[(name, other)]
                     other_tables[other] = device_tables(channel, miller, other, name, entry.finger_width_um, 1)
-        result[name] = CornerTables(name, switches, junctions, mim, other_tables)
+        unit = None
+        if bootstrap:
+            width, fingers, length = BOOTSTRAP_UNIT
+            unit = bootstrap_tables(read[(name, "bootstrap")][0], name, width, fingers, length,
+                                    well_outline(width, fingers, length))
+        result[name] = CornerTables(name, switches, junctions, mim, other_tables, unit)
     return result, ran, len(sweeps)
