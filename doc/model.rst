@@ -87,6 +87,12 @@ every point with ``wrdata``. Nothing in the tables is typed in.
      - ``cap_cmim`` units of 75 and 25 um, AC at 1 MHz
      - capacitance
      - area part per um2 and edge part per um
+   * - bootstrap
+     - one ``sg13_hv_pmos`` bootstrap unit, gate below source, drain and bulk by V_B from 0
+       to 3.3 V, and ``ddnwpsub`` on the unit's NWell from 0 to 6 V, both in 50 mV, one
+       instance at each bias, AC at 1 MHz
+     - capacitance
+     - plate capacitance and well junction charge of one unit
 
 .. list-table:: Devices and their sweeps
    :header-rows: 1
@@ -123,6 +129,141 @@ charge between the off state and the on state, because the model's charge depend
 the terminal voltages alone. The model adds it up along three legs. It first lowers VDS
 from the blocking voltage to 0 at VGS = 0 (the Miller part), then moves VSB from its off
 value to its on value at VGS = 0, and then raises VGS to the drive at the on-state VSB.
+
+Bootstrap capacitors
+--------------------
+
+The bootstrap capacitors are ``sg13_hv_pmos`` devices. The gate is the lower plate and
+rides on CT or CB. Source, drain and NWell are tied together as the upper plate, V_B above
+the gate, so the channel is in strong inversion. Each time the lower plate swings, the
+NWell moves against the grounded substrate and its junction takes charge that the
+bootstrap's rail must replace. The bootstrap sweep tabulates the plate capacitance and that
+junction charge for one unit at each corner, and ``load`` puts them in the ``bootstrap``
+field of each corner's tables. The model does not read them yet.
+
+.. list-table:: Bootstrap unit
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Drawn as
+   * - gate
+     - 40 um of ``sg13_hv_pmos`` in 4 fingers of 10 x 2.5 um, 100 um2
+   * - NWell
+     - 13.06 x 11.24 um, as the kit's PCell draws it at run time, 1.468 times the gate
+       area
+   * - well junction
+     - ``ddnwpsub`` of the kit's ``diodes.lib`` on the NWell's sides, xd = 0
+
+A unit of about 0.45 pF tiles a bootstrap of 2 to 20 pF in about 5 to 45 units. The PSP model is
+quasi-static, so the tables show none of the delay along the channel, which grows as L
+squared. One 10 x 10 um device had 16.2 kohm of channel at VGS 2.4 V (tt, a one-device
+deck, not kept), which with both ends tied gives a time constant of R C / 12, about 0.6 ns
+against a t_ON of 3 ns. Fingers of 2.5 um bring that to about 38 ps by the same scaling, for
+9.5 % more NWell per gate area than the 10 x 10 um device.
+
+The kit's ``sg13_hv_pmos`` has no diode from its NWell to the substrate. ``ddnwpsub`` is the
+outer diode of the kit's isolation box and the only NWell diode of the kit with area, edge
+and corner parts. Its edge is an NWell against the p-well, as the unit's is, and its
+bottom is the box's buried layer over the same substrate. The table below compares the
+kit's three candidates on the unit's NWell (tt, one AC deck, not kept).
+
+.. list-table:: Junction capacitance of the unit's NWell at 2.9 V, tt
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Diode
+     - Capacitance
+     - Fit
+   * - ``ddnwpsub`` (used)
+     - 21.5 fF
+     - area, edge and corner parts, from isolation boxes
+   * - ``dsub_2kv_mod``
+     - 5.39 fF
+     - area only, from the ESD diodes' NWell
+   * - ``dsubw`` of ``sg13_hv_svaricap``
+     - 32.4 fF
+     - nearly all on the edge, from varactor wells 3.74 to 9.74 um wide
+
+Of the 21.5 fF of ``ddnwpsub``, the edge carries 14.1 fF, the corner term 3.2 fF and the
+area 4.3 fF (by hand from its parameters). The tables take each unit in its own NWell,
+without the NWell tap that a real unit needs. Units that share one NWell lose most of the
+edge and corner terms and so take less charge than the tables say.
+
+.. list-table:: ``Bootstrap`` methods
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Method
+     - Returns
+   * - ``capacitance_f(v_b)``
+     - plate capacitance of one unit at plate voltage v_b, F
+   * - ``capacitance_f_per_um2(v_b)``
+     - the same per um2 of gate, F/um2
+   * - ``well_area_per_gate_area``
+     - drawn NWell area over gate area
+   * - ``well_charge_c(low, high)``
+     - charge of one unit's well junction as the well rises from low to high volts, C
+   * - ``plate_charge_c_per_f(v_b, low, high)``
+     - well junction charge per farad of plate capacitance at v_b as the lower plate
+       moves from low to high volts, C/F
+   * - ``plate_fraction(v_b, swing=1.0)``
+     - the plate charge for a lower plate rising from 0 V by swing, over swing
+
+V_B runs from 0 to 3.3 V and the well, the lower plate plus V_B, from 0 to 6 V. A voltage
+outside stops with an error that names the table.
+
+.. list-table:: Bootstrap unit at each corner, from a run of the five sweeps at ade413b
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - C at V_B 1.2 V
+     - C at V_B 2.4 V
+     - C at V_B 2.6 V
+     - Plate fraction, V_B 1.2 V
+     - Plate fraction, V_B 2.4 V
+     - Plate fraction, V_B 2.6 V
+   * - tt
+     - 4.366 fF/um2
+     - 4.531 fF/um2
+     - 4.536 fF/um2
+     - 5.64 %
+     - 4.75 %
+     - 4.67 %
+   * - ss_cold
+     - 4.225 fF/um2
+     - 4.392 fF/um2
+     - 4.396 fF/um2
+     - 5.51 %
+     - 4.68 %
+     - 4.59 %
+   * - ss_hot
+     - 4.159 fF/um2
+     - 4.343 fF/um2
+     - 4.351 fF/um2
+     - 5.36 %
+     - 4.46 %
+     - 4.37 %
+   * - ff_cold
+     - 4.592 fF/um2
+     - 4.724 fF/um2
+     - 4.726 fF/um2
+     - 5.07 %
+     - 4.35 %
+     - 4.27 %
+   * - ff_hot
+     - 4.511 fF/um2
+     - 4.672 fF/um2
+     - 4.678 fF/um2
+     - 4.95 %
+     - 4.14 %
+     - 4.06 %
+
+The plate fraction is for a 1 V swing of the lower plate from 0 V. The kit's diodes have no
+process corners, so the well's charge changes with temperature alone, and it falls as the
+temperature rises at these biases. The plan's estimate of about 7.5 % lies above every
+corner here.
 
 Gate drive
 ----------
@@ -417,9 +558,37 @@ simulation of a different kind, by the tests in ``tests/test_devices.py`` at tt.
      - transient, the unit charged by 10 uA from 0.5 to 1.5 V
      - 6.511 pF
      - 6.511 pF
+   * - bootstrap unit's plate capacitance, V_B 2.4 V
+     - transient, the gate charged by 1 uA from 50 mV below to 50 mV above 0 V, the well
+       held at V_B
+     - 453.1 fF
+     - 453.1 fF
+   * - the same, V_B 1.2 V
+     - the same
+     - 436.6 fF
+     - 436.6 fF
+   * - substrate charge, V_B 2.4 V
+     - transient, the gate ramped from 0 to 1 V in 100 ns, the well floating from V_B over
+       ``ddnwpsub``, the substrate current integrated
+     - 20.6 fC
+     - 20.56 fC
+   * - plate fraction, V_B 2.4 V
+     - the same, from the plates' droop over the well's rise
+     - 4.765 %
+     - 4.754 %
+   * - substrate charge, V_B 1.2 V
+     - the same transient
+     - 23.4 fC
+     - 23.32 fC
+   * - plate fraction, V_B 1.2 V
+     - the same
+     - 5.679 %
+     - 5.643 %
 
-The tests hold on-resistance within 3 %, gate charge within 5 % and the MIM unit within
-2 %. The same tests also hold the table's MIM area part to the ``cap_carea`` that the
+The tests hold on-resistance within 3 %, gate charge within 5 %, the MIM unit and the
+bootstrap unit's capacitance within 2 %, and the substrate charge and plate fraction within
+5 %. Since the well floats, it rises by 1 / (1 + f) V for a plate fraction f, and the table
+column of the substrate charge is f C / (1 + f) for 1 V. The same tests also hold the table's MIM area part to the ``cap_carea`` that the
 kit's ``cornerCAP.lib`` sets for cap_typ.
 
 The tables are swept on each switch as drawn, at its width, finger count and length. An operating point
