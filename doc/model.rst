@@ -138,8 +138,9 @@ rides on CT or CB. Source, drain and NWell are tied together as the upper plate,
 the gate, so the channel is in strong inversion. Each time the lower plate swings, the
 NWell moves against the grounded substrate and its junction takes charge that the
 bootstrap's rail must replace. The bootstrap sweep tabulates the plate capacitance and that
-junction charge for one unit at each corner, and ``load`` puts them in the ``bootstrap``
-field of each corner's tables. The model does not read them yet.
+junction charge for one unit at each corner. ``load`` with ``bootstrap=True`` puts them in
+the ``bootstrap`` field of each corner's tables, and leaves the field empty otherwise.
+``eskerpump model`` does not ask for them yet, since the model does not read them.
 
 .. list-table:: Bootstrap unit
    :header-rows: 1

@@ -31,7 +31,7 @@ PLATE_CURRENT_A = 1e-6
 def tables(tmp_path_factory):
     point = design.load(design.DEFAULT, target.load())
     build = tmp_path_factory.mktemp("devices")
-    loaded, ran, count = devices.load(point, ["tt"], build=build, workers=2, others=False)
+    loaded, ran, count = devices.load(point, ["tt"], build=build, workers=2, others=False, bootstrap=True)
     print(f"devices: {ran} of {count} sweeps run at tt into {build}")
     return loaded["tt"]
 
@@ -207,8 +207,8 @@ def test_bootstrap_charge_follows_the_swing(tables):
 
 def test_bootstrap_in_the_plan(tmp_path):
     point = design.load(design.DEFAULT, target.load())
-    with_unit = devices.sweeps_for(point, ["tt"], others=False)
-    without = devices.sweeps_for(point, ["tt"], others=False, bootstrap=False)
+    with_unit = devices.sweeps_for(point, ["tt"], others=False, bootstrap=True)
+    without = devices.sweeps_for(point, ["tt"], others=False)
     print(f"devices: {len(with_unit)} parts with the bootstrap, {len(without)} without")
     assert ("tt", "bootstrap") in with_unit and ("tt", "bootstrap") not in without
     assert " w=40u l=2.5u ng=4" in with_unit[("tt", "bootstrap")][0].deck

@@ -692,7 +692,7 @@ def _other_sweeps(corner_name, entry, limits, kit):
     return (channel_sweep(entry.name, corner_name, **common), miller_sweep(entry.name, corner_name, **common))
 
 
-def sweeps_for(design, corner_names, limits=LIMITS, kit=KIT, others=True, bootstrap=True):
+def sweeps_for(design, corner_names, limits=LIMITS, kit=KIT, others=True, bootstrap=False):
     """Every sweep of the design point's switches, the MIM units, the bootstrap unit and the other
     devices, by corner and part."""
     plan = {}
@@ -709,7 +709,7 @@ def sweeps_for(design, corner_names, limits=LIMITS, kit=KIT, others=True, bootst
     return plan
 
 
-def load(design, corner_names, build=BUILD, limits=LIMITS, kit=KIT, workers=None, others=True, bootstrap=True):
+def load(design, corner_names, build=BUILD, limits=LIMITS, kit=KIT, workers=None, others=True, bootstrap=False):
     """Tables of every corner named, made by ngspice where the cache does not hold them."""
     plan = sweeps_for(design, corner_names, limits, kit, others, bootstrap)
     sweeps = [sweep for part in plan.values() for sweep in part]
