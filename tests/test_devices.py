@@ -130,9 +130,11 @@ def test_on_resistance_outside_table(tables, vgs, vsb):
 @pytest.mark.parametrize(
     "call, message",
     [
-        (lambda unit: unit.capacitance_f_per_um2(3.31), ", plate capacitance: 3.31 V lies outside the table's 0 to 3.3 V"),
+        (lambda unit: unit.capacitance_f_per_um2(3.31),
+         ", plate capacitance: 3.31 V lies outside the table's 0 to 3.3 V"),
         (lambda unit: unit.capacitance_f_per_um2(-0.01), ", plate capacitance: -0.01 V lies outside"),
-        (lambda unit: unit.plate_charge_c_per_f(2.4, 0.0, 3.61), ", well junction: 6.01 V lies outside the table's 0 to 6 V"),
+        (lambda unit: unit.plate_charge_c_per_f(2.4, 0.0, 3.61),
+         ", well junction: 6.01 V lies outside the table's 0 to 6 V"),
         (lambda unit: unit.plate_charge_c_per_f(2.4, -2.41, 0.0), ", well junction: -0.01 V lies outside"),
         (lambda unit: unit.plate_fraction(3.31), ", plate capacitance: 3.31 V lies outside"),
         (lambda unit: unit.plate_fraction(2.4, 0.0), ": a plate fraction needs a swing other than 0 V"),
@@ -172,11 +174,12 @@ def test_bootstrap_table_refused(tmp_path):
     with pytest.raises(DeviceError, match="not a number"):
         devices.simulate(sweep, tmp_path)
 
-    # Lose the cached table and the run's output
-    cached.unlink()
-    print("bootstrap: table and run output both missing")
+    # Lose the run's output
+    output = tmp_path / "runs" / f"tt-sg13_hv_pmos-{sweep.kind}" / "table.txt"
+    output.unlink()
+    print(f"bootstrap: no {output}")
     with pytest.raises(DeviceError, match="no ngspice output"):
-        devices.read_table(tmp_path / "runs" / "absent" / "table.txt", sweep)
+        devices.read_table(output, sweep)
 
 
 def test_bootstrap_well_needs_one_box(monkeypatch):
@@ -205,7 +208,7 @@ def test_bootstrap_charge_follows_the_swing(tables):
     assert unit.plate_fraction(2.4, 2.0) == pytest.approx(wider / 2, rel=1e-12)
 
 
-def test_bootstrap_in_the_plan(tmp_path):
+def test_bootstrap_in_the_plan():
     point = design.load(design.DEFAULT, target.load())
     with_unit = devices.sweeps_for(point, ["tt"], others=False, bootstrap=True)
     without = devices.sweeps_for(point, ["tt"], others=False)
