@@ -1,14 +1,16 @@
 """The model command"""
 
-from eskerpump import cli, model
+from eskerpump import cli, design, devices, model, target
 
 
 def test_model_prints_every_term(tmp_path, capsys):
     print("model command: tt, tables made in a fresh folder")
+    point = design.load(design.DEFAULT, target.load())
+    count = sum(len(part) for part in devices.sweeps_for(point, ["tt"]).values())
     status = cli.main(["model", "--corner", "tt", "--tables", str(tmp_path), "-j", "2"])
     output = capsys.readouterr().out
     assert status == 0, output
-    assert "device tables: 10 of 10 sweeps run in ngspice, 0 from the cache" in output
+    assert f"device tables: {count} of {count} sweeps run in ngspice, 0 from the cache" in output
     tables = output.split("\n\n")[1:-1]
     assert len(tables) == len(model.operating_points())
     for text in tables:
@@ -19,7 +21,7 @@ def test_model_prints_every_term(tmp_path, capsys):
     # run again from the cache
     status = cli.main(["model", "--corner", "tt", "--tables", str(tmp_path), "-j", "2"])
     assert status == 0
-    assert "0 of 10 sweeps run in ngspice, 10 from the cache" in capsys.readouterr().out
+    assert f"0 of {count} sweeps run in ngspice, {count} from the cache" in capsys.readouterr().out
 
 
 def test_model_refuses_unknown_corner(tmp_path, capsys):
