@@ -211,7 +211,7 @@ def test_bootstrap_charge_follows_the_swing(tables):
 def test_bootstrap_in_the_plan():
     point = design.load(design.DEFAULT, target.load())
     with_unit = devices.sweeps_for(point, ["tt"], others=False, bootstrap=True)
-    without = devices.sweeps_for(point, ["tt"], others=False)
+    without = devices.sweeps_for(point, ["tt"], others=False, bootstrap=False)
     print(f"devices: {len(with_unit)} parts with the bootstrap, {len(without)} without")
     assert ("tt", "bootstrap") in with_unit and ("tt", "bootstrap") not in without
     assert " w=40u l=2.5u ng=4" in with_unit[("tt", "bootstrap")][0].deck
