@@ -414,6 +414,7 @@ class Stage:
         self.known = {}
         self.solved = {}
         self.supplies = {}
+        self.last_droop = {"s1": 0.0, "s3": 0.0, "pump": 0.0}
 
     def switch_tables(self, name):
         return self.tables.switches[devices.geometry(self.design.switches[name])]
@@ -461,7 +462,8 @@ class Stage:
             return found
         boot = {name: value * 1e-12 for name, value in self.design.bootstraps_pf.items()}
         pumped = self.design.pumped
-        droop = {"s1": 0.0, "s3": 0.0, "pump": 0.0}
+        # Start from the last output's droop, which the root finders' next output barely moves
+        droop = dict(self.last_droop)
         for _ in range(DROOP_ROUNDS):
             vp = vin + min(VDRV_V, VP_CLAMP_V) - droop["pump"]
             # VQ - VOUT is the other phase's S3 bootstrap, on CB = VOUT while this phase is in state B
@@ -495,6 +497,7 @@ class Stage:
             cost["VP"] = RAIL_COST["VP"] + overhead / drawn["VP"]
         found = Supply(levels, charges, refill, droop, cost, overhead)
         self.supplies[vout] = found
+        self.last_droop = droop
         return found
 
     def levels(self, vout):

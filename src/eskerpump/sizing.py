@@ -15,7 +15,7 @@ from eskerpump.target import shown
 from eskerpump.units import number
 
 SEED = 1
-GENERATIONS = 30
+GENERATIONS = 24
 # Members of the population per variable
 POPULATION = 5
 FINGER_UM = 20.0
@@ -25,7 +25,7 @@ NARROW_FINGERS = (1, 8)
 WIDE_FINGERS = (0, 12)
 RAIL_CHOICES = {"s2": ("VIN", "VP", "VQ"), "s1_refill": ("VP", "VQ"), "s4": ("VDRV", "VIN")}
 # Bootstrap capacitance in units of the gate charge it supplies per volt of VIN
-BOOTSTRAP_RATIO = (3.0, 30.0)
+BOOTSTRAP_RATIO = (2.0, 30.0)
 FLYING_PF = (8.0, 20.0)
 T_ON_NS = (2.5, 4.0)
 T_DEAD_NS = (0.3, 0.6)
