@@ -134,6 +134,77 @@ def test_esk_phase(default_target, tmp_path, case):
     assert int(capacitor["m"]) == loaded.flying.units
 
 
+SEGMENTED = CASES / "designs" / "segmented.toml"
+PHASE_PORTS = ["VIN", "VOUT", "VSS", "CT", "CB", "G1", "G2", "G3", "G4"]
+
+
+def without_wide(loaded, *names):
+    """The design point with the wide segments of the named switches taken away."""
+    switches = dict(loaded.switches)
+    for name in names:
+        switches[name] = dataclasses.replace(switches[name], wide_width_um=0.0, wide_fingers=0)
+    return dataclasses.replace(loaded, switches=switches)
+
+
+def test_segmented_esk_phase(default_target, tmp_path):
+    print("netlist: esk_phase of segmented.toml")
+    loaded = design.load(SEGMENTED, default_target)
+    raw = tomllib.loads(SEGMENTED.read_text())
+    header, name, ports, devices = parse(netlist.write(loaded, default_target, tmp_path)[2])
+    assert ports == PHASE_PORTS + ["G1W", "G2W", "G3W", "G4W"]
+    assert list(devices) == ["XS1", "XS1W", "XS2", "XS2W", "XS3", "XS3W", "XS4", "XS4W", "XCF"]
+    for instance, (switch, nodes) in PHASE_SWITCHES.items():
+        narrow, wide = devices[instance], devices[f"{instance}W"]
+        check_switch(narrow, loaded.switches[switch], raw["switch"][switch])
+        print(f"netlist: {instance}W {wide['w']} in {wide['ng']} fingers beside {narrow['w']} in {narrow['ng']}")
+        assert wide["nodes"] == [nodes[0], f"{nodes[1]}W", nodes[2], nodes[3]]
+        assert wide["model"] == "sg13_hv_nmos"
+        assert micrometres(wide["w"]) == loaded.switches[switch].wide_width_um == float(raw["switch"][switch]["wide"].split()[0])
+        assert micrometres(wide["l"]) == micrometres(narrow["l"])
+        assert int(wide["ng"]) == loaded.switches[switch].wide_fingers
+        assert micrometres(wide["w"]) / int(wide["ng"]) == micrometres(narrow["w"]) / int(narrow["ng"])
+        assert wide["m"] == "1"
+
+
+def test_segmented_lines(default_target, tmp_path):
+    print("netlist: wide segments of segmented.toml written without float noise")
+    loaded = design.load(SEGMENTED, default_target)
+    text = netlist.write(loaded, default_target, tmp_path)[2].read_text()
+    assert ".subckt esk_phase VIN VOUT VSS CT CB G1 G2 G3 G4 G1W G2W G3W G4W\n" in text
+    assert "XS1 VIN G1 CT VSS sg13_hv_nmos w=40u l=0.45u ng=2 m=1\nXS1W VIN G1W CT VSS sg13_hv_nmos w=80u l=0.45u ng=4 m=1\n" in text
+    assert "XS2W CT G2W VOUT VSS sg13_hv_nmos w=120u l=0.45u ng=6 m=1\n" in text
+    assert "XS3W CB G3W VOUT VSS sg13_hv_nmos w=100u l=0.45u ng=5 m=1\n" in text
+    assert "XS4W CB G4W VSS VSS sg13_hv_nmos w=80u l=0.45u ng=4 m=1\n" in text
+
+
+def test_wide_ports_follow_the_segmented_switches(default_target):
+    print("netlist: S2 without its wide segment")
+    loaded = without_wide(design.load(SEGMENTED, default_target), "s2")
+    lines = netlist.render(loaded, "esk_phase").splitlines()
+    assert lines[1].split()[2:] == PHASE_PORTS + ["G1W", "G3W", "G4W"]
+    assert [line.split()[0] for line in lines[2:-1]] == ["XS1", "XS1W", "XS2", "XS3", "XS3W", "XS4", "XS4W", "XCF"]
+
+
+def test_segments_leave_other_cells_alone(default_target):
+    print("netlist: esk_sw and esk_capbank with and without wide segments")
+    loaded = design.load(SEGMENTED, default_target)
+    plain = without_wide(loaded, "s1", "s2", "s3", "s4")
+    for cell in ("esk_sw", "esk_capbank"):
+        assert netlist.render(loaded, cell) == netlist.render(plain, cell)
+
+
+def test_unsegmented_phase_is_unchanged(default_target):
+    print("netlist: esk_phase without wide segments against the committed netlist and the segmented case")
+    loaded = design.load(design.DEFAULT, default_target)
+    assert not loaded.segmented
+    assert netlist.render(loaded, "esk_phase") == (REPOSITORY / "netlist" / "esk_phase.spice").read_text()
+    plain = without_wide(design.load(SEGMENTED, default_target), "s1", "s2", "s3", "s4")
+    assert not plain.segmented and all(s.wide_segment is None for s in plain.switches.values())
+    lines = netlist.render(plain, "esk_phase").splitlines()
+    assert lines[1].split()[2:] == PHASE_PORTS
+    assert [line.split()[0] for line in lines[2:-1]] == ["XS1", "XS2", "XS3", "XS4", "XCF"]
+
+
 def test_distinct_switch_lines(default_target, tmp_path):
     print("netlist: distinct switches written without float noise")
     loaded = design.load(CASES / "designs" / "distinct_switches.toml", default_target)

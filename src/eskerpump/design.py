@@ -41,6 +41,13 @@ class Switch:
     def segmented(self):
         return self.wide_fingers > 0
 
+    @property
+    def wide_segment(self):
+        """The wide segment as a switch of its own, or None."""
+        if not self.segmented:
+            return None
+        return Switch(self.wide_width_um, self.length_um, self.finger_width_um, self.wide_fingers)
+
 
 @dataclass(frozen=True)
 class CapBank:
