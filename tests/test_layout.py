@@ -10,7 +10,7 @@ from laygo2.object.database import Design
 
 from eskerpump import design, layout, netlist
 from eskerpump.design import DesignError
-from eskerpump.layout import gds, tech
+from eskerpump.layout import gds, phase, tech
 from conftest import CASES
 
 MIM = tech.LAYERS["MIM"]["drawing"]
@@ -95,6 +95,98 @@ def test_capbank_capacitance_matches_drawn_area(built):
     drawn_ff = area_um2 * DENSITY_FF_PER_UM2
     print(f"netlist {netlist_ff:.1f} fF, drawn {drawn_ff:.1f} fF")
     assert drawn_ff == pytest.approx(netlist_ff, rel=1e-4)
+
+
+SEGMENTED = CASES / "designs" / "segmented.toml"
+
+
+def without_wide(loaded):
+    switches = {name: dataclasses.replace(s, wide_width_um=0.0, wide_fingers=0) for name, s in loaded.switches.items()}
+    return dataclasses.replace(loaded, switches=switches)
+
+
+def widened(loaded, wide_um):
+    """The design point with every wide segment set to wide_um, in whole fingers."""
+    switches = {}
+    for name, s in loaded.switches.items():
+        fingers = round(wide_um / s.finger_width_um)
+        switches[name] = dataclasses.replace(s, wide_width_um=fingers * s.finger_width_um, wide_fingers=fingers)
+    return dataclasses.replace(loaded, switches=switches)
+
+
+def phase_extent(path):
+    """Outline width of esk_phase, and the right edge and count of its switch cells' outlines, in um."""
+    loaded, top = read(path)
+    boundary = loaded.layer(*tech.LAYERS["prBoundary"]["drawing"])
+    row = [inst.cell.bbox_per_layer(boundary).transformed(inst.trans)
+           for inst in top.each_inst() if re.fullmatch(r"esk_phase_s\dw?", inst.cell.name)]
+    outline = top.bbox_per_layer(boundary)
+    return outline.width() * loaded.dbu, max(box.right for box in row) * loaded.dbu, len(row)
+
+
+def build_phase(loaded, folder):
+    """Write esk_phase alone, as layout.build writes it."""
+    shown = ", ".join(f"{name} {s.width_um:g} + {s.wide_width_um:g} um" for name, s in loaded.switches.items())
+    print(f"building esk_phase of {shown} into {folder}")
+    writer = gds.Writer()
+    for item in phase.cells("esk_phase", loaded):
+        writer.add(item)
+    folder.mkdir(parents=True)
+    writer.write("esk_phase", folder / "esk_phase.gds")
+    return folder / "esk_phase.gds"
+
+
+@pytest.fixture(scope="module")
+def segmented(tmp_path_factory, default_target):
+    folder = tmp_path_factory.mktemp("segmented")
+    loaded = design.load(SEGMENTED, default_target)
+    print("building the segmented design point into", folder)
+    netlists = {p.stem: p for p in netlist.write(loaded, default_target, folder / "netlist")}
+    layouts = {p.stem: p for p in layout.build(loaded, default_target, folder / "gds")}
+    return loaded, netlists, layouts
+
+
+@pytest.fixture(scope="module")
+def unsegmented(segmented, tmp_path_factory):
+    return phase_extent(build_phase(without_wide(segmented[0]), tmp_path_factory.mktemp("unsegmented") / "gds"))
+
+
+def test_segmented_phase_labels_its_wide_gates(segmented):
+    _, netlists, layouts = segmented
+    expected = ports(netlists["esk_phase"])
+    found = labels(*read(layouts["esk_phase"]))
+    print("esk_phase of segmented.toml labels", sorted(found))
+    assert {"G1W", "G2W", "G3W", "G4W"} <= set(found)
+    assert set(found) == set(expected)
+    for name, places in found.items():
+        assert all(places), f"label {name} is not on its metal"
+
+
+def test_segmented_row_is_longer(segmented, unsegmented):
+    _, _, layouts = segmented
+    outline, row_end, cells = phase_extent(layouts["esk_phase"])
+    plain_outline, plain_end, plain_cells = unsegmented
+    print(f"segmented row of {cells} cells ends at {row_end:.2f} um, {plain_cells} cells without wide segments "
+          f"at {plain_end:.2f} um; outline {outline:.2f} and {plain_outline:.2f} um")
+    assert (cells, plain_cells) == (8, 4)
+    assert row_end > plain_end
+    assert outline >= plain_outline and outline >= row_end
+
+
+def test_outline_grows_with_a_row_past_the_bank(segmented, unsegmented, tmp_path):
+    plain_outline, _, _ = unsegmented
+    outline, row_end, _ = phase_extent(build_phase(widened(segmented[0], 600), tmp_path / "gds"))
+    print(f"600 um wide segments: row ends at {row_end:.2f} um, outline {outline:.2f} um against {plain_outline:.2f} um")
+    assert row_end > plain_outline
+    assert outline == pytest.approx(row_end, abs=1e-6)
+
+
+def test_phase_refuses_a_wide_segment_of_one_finger(segmented):
+    loaded, _, _ = segmented
+    narrow = dataclasses.replace(loaded.switches["s2"], wide_width_um=20.0, wide_fingers=1)
+    print("esk_phase with a wide segment of one 20 um finger on S2")
+    with pytest.raises(ValueError, match="the buses of s2w are .* narrower than a 2000 nm strap"):
+        phase.generate("esk_phase", dataclasses.replace(loaded, switches={**loaded.switches, "s2": narrow}))
 
 
 def test_layout_refuses_mim_just_over_limit(default_target, tmp_path):

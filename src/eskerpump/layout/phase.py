@@ -32,6 +32,17 @@ def _placed(box, x, y, height, mirrored):
     return (x0 + x, y0 + y, x1 + x, y1 + y)
 
 
+def segments(design_point):
+    """The row's switch cells in order, each wide segment right of its narrow one on the same nets."""
+    cells = []
+    for key, gate, mirrored, upper, lower in ROW:
+        power_switch = design_point.switches[key]
+        cells.append((key, power_switch, gate, mirrored, upper, lower))
+        if power_switch.segmented:
+            cells.append((f"{key}w", power_switch.wide_segment, f"{gate}W", mirrored, upper, lower))
+    return cells
+
+
 def generate(name, design_point):
     layout = Design(name=name, libname=tech.LIBRARY)
     placement = tech.placement_grid()
@@ -39,11 +50,12 @@ def generate(name, design_point):
                              tech.crossing_template("Metal3", "Metal4", STRAP, TRUNK))
 
     # switch cells
+    row = segments(design_point)
     switches = {}
-    for key, _, _, _, _ in ROW:
-        switches[key] = switch.generate(f"{name}_{key}", design_point.switches[key])
+    for key, power_switch, _, _, _, _ in row:
+        switches[key] = switch.generate(f"{name}_{key}", power_switch)
     height = max(s.height for s in switches.values())
-    row_width = sum(s.width for s in switches.values()) + SWITCH_GAP * (len(ROW) - 1)
+    row_width = sum(s.width for s in switches.values()) + SWITCH_GAP * (len(row) - 1)
 
     # floor plan from the bottom up
     row_x = STACK + STACK_CLEARANCE + 2000
@@ -76,7 +88,7 @@ def generate(name, design_point):
 
     # switches and their straps
     x = row_x
-    for key, gate, mirrored, upper, lower in ROW:
+    for key, _, gate, mirrored, upper, lower in row:
         placed = switches[key]
         template = placed.design.export_to_template(libname=tech.LIBRARY, cellname=placed.design.name)
         instance = template.generate(name=key, transform="MX" if mirrored else "R0")
@@ -92,9 +104,15 @@ def generate(name, design_point):
         count = max(1, min(STRAPS_PER_BUS, (upper_bus[2] - upper_bus[0]) // (2 * (STRAP + STRAP_GAP))))
         for bus, net, slot in ((upper_bus, upper, 0), (lower_bus, lower, 1)):
             span = bus[2] - bus[0]
+            if span < STRAP:
+                raise ValueError(f"{name}: the buses of {key} are {span} nm wide, narrower than a "
+                                 f"{STRAP} nm strap; give it at least two fingers")
             for index in range(count):
                 position = 2 * index + slot
-                centre_x = (bus[0] + span * (2 * position + 1) // (4 * count)) // 5 * 5
+                centre_x = bus[0] + span * (2 * position + 1) // (4 * count)
+                # Keep the strap over its bus. On a bus of two to four fingers the
+                # interleaved position leaves Via2 outside Metal2 and Metal3 beside the tap riser.
+                centre_x = min(max(centre_x, bus[0] + STRAP // 2), bus[2] - STRAP // 2) // 5 * 5
                 bus_centre = (bus[1] + bus[3]) // 2 // 5 * 5
                 trunk_centre = trunk_y[net] + TRUNK // 2
                 layout.route(grid=straps, mn=[[centre_x // 5, bus_centre // 5], [centre_x // 5, trunk_centre // 5]],
