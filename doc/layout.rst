@@ -23,8 +23,9 @@ time from ``$PDK_ROOT``. Everything above a device is drawn by the generators in
        a shared Metal5 bottom plate and TopMetal2 top plates joined by a comb
    * - ``esk_phase``
      - ``phase.py``
-     - S1 to S4 in a row under the flying capacitor, with Metal4 trunks for VIN, VOUT,
-       VSS, CT and CB and Metal3 straps from each switch's buses to its trunks
+     - S1 to S4 in a row under the flying capacitor, each wide segment right of its
+       narrow segment, with Metal4 trunks for VIN, VOUT, VSS, CT and CB and Metal3 straps
+       from each switch's buses to its trunks
 
 Switch fingers
 --------------
@@ -112,3 +113,40 @@ A switch of 20 um fingers is narrow, so its two buses have room for one Metal3 s
 each, where the 5 um fingers had three. Each strap covers its whole bus in Metal3 over
 the Via2 array. The Metal1 that joins the two gate bars adds gate wiring, 42.0 fF in
 ``esk_sw`` where the top bar alone gave 27.1 fF.
+
+On a bus of two to four fingers the generator holds each strap inside its bus, because
+the interleaved position put Via2 outside Metal2 and Metal3 too close to the substrate
+riser. It refuses a switch of one finger, whose bus is narrower than a strap.
+
+Wide segments
+-------------
+
+A wide segment is a switch cell of its own, ``esk_phase_s1w`` for S1, drawn by
+``switch.py`` at the segment's width in fingers of its switch. It sits right of its
+narrow segment, with its buses strapped to the same trunks, its substrate ring on the VSS
+trunk and the pin G1W on its Metal2 gate bar. The row grows by the wide cells, but the
+flying capacitor stays the widest part of the cell until the row outgrows it.
+
+.. list-table:: ``esk_phase`` of ``tests/cases/designs/segmented.toml``
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - Switches
+     - 40 um narrow segments, wide segments of 80, 120, 100 and 80 um for S1 to S4
+   * - Switch row
+     - 8 cells, ending 77.41 um from the left edge, where the four narrow cells end at 37.64 um
+   * - Outline
+     - 144.86 um wide, as without wide segments
+   * - ``signoff run ... --only drc,lvs,pex``
+     - PASS in DRC, LVS and extraction, 9 devices and 13 ports matched
+   * - Wiring capacitance
+     - 409.4 fF
+   * - Extracted devices
+     - 29, that is 27 fingers and 2 MIM units
+
+The sign-off runs used a copy of ``signoff/eskerpump.toml`` that lists ``esk_phase``
+alone and reads the layout and netlist that
+``eskerpump build --design tests/cases/designs/segmented.toml`` wrote. The page
+"Open-loop phase bench" gives the simulation cost of this stage.

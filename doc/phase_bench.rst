@@ -161,6 +161,34 @@ Leave out ``--schematic`` to run on the netlist that the sign-off command extrac
 once, because each run empties its output folder first. ``eskerpump record`` collects the
 runs of such a folder into a CSV record.
 
+Design points with wide segments
+--------------------------------
+
+The deck is written by hand for ``designs/esk_conv.toml``, whose switches have no wide
+segment, so X1 and X2 connect the gates G1 to G4 only. A design point with wide segments
+gives ``esk_phase`` the ports G1W to G4W after G4, and ngspice stops on the deck with "Too
+few parameters for subcircuit type". The test
+``test_bench_connects_every_port_of_the_phase`` fails as soon as the committed design
+point and the deck's X lines differ in their port count.
+
+For such a design point you edit the two X lines so that each wide gate shares the node
+of its narrow gate, in the order of the cell's wide ports. With a wide segment on every
+switch they read:
+
+.. code-block:: none
+
+   X1 VIN VOUT 0 CT1 CB1 G11 G12 G13 G14 G11 G12 G13 G14 esk_phase
+   X2 VIN VOUT 0 CT2 CB2 G21 G22 G23 G24 G21 G22 G23 G24 esk_phase
+
+Leave out the repeated node of each switch without a wide segment. Both segments then
+conduct in both transients. That is the plan at the dead-time floor, so reff_dead_ohm,
+vout_v and ripple_mv stand. The plan turns the wide segments off once t_OFF exceeds
+``control.wide_leave``, which the second transient does at the rows' off_ratio of 1 with
+the 2 ns of the test design. There the edited deck's reff_ohm reads lower than the plan's
+stage would, and vout_long_v and ripple_long_mv are not the plan's. To hold the wide
+segments off there, give them their own gate nodes and sources that follow BG11 to BG24
+while ``long`` is 0 and sit on each switch's reference while it is 1.
+
 Hand calculation
 ----------------
 
@@ -539,6 +567,16 @@ The page "Power-stage layout" gives the device count of the extracted stage.
      - 23.2 s
      - 31 s
      - ``signoff sim ... -j 1 --out /tmp/cost_plan2``
+   * - the same, run again beside the next row
+     - 0.752 us
+     - 24.0 s
+     - 32 s
+     - ``signoff sim ... -j 1`` on the build of ``designs/esk_conv.toml``
+   * - ``tests/cases/designs/segmented.toml``, the X lines above, drive 2
+     - 0.752 us
+     - 25.8 s
+     - 34 s
+     - ``signoff sim ... -j 1`` on copies of the deck and the configuration
 
 The signoff sim runs were timed with ``/usr/bin/time -v`` and include the extraction and
 matching. ngspice alone took 66.3 s for the drive-1 run.

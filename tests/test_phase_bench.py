@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from eskerpump import design, target
+from eskerpump import design, netlist, target
 from eskerpump.openloop import (
     CORNERS,
     DRIVES,
@@ -264,3 +264,36 @@ def test_bench_leaves_the_step_to_ngspice():
     print(f"phase bench: {lines}")
     assert lines and all(line == "tran $&step_value $&t_stop" for line in lines)
     assert re.search(r"^\.csparam step_value = \{t_on/10\}$", text, re.M)
+
+
+def phase_ports(point):
+    return netlist.render(point, "esk_phase").splitlines()[1].split()[2:]
+
+
+def short_instances(text, ports):
+    """Each esk_phase instance of a deck whose nodes do not match the cell's ports, with its node count."""
+    instances = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("X") and fields[-1] == "esk_phase":
+            instances[fields[0]] = len(fields) - 2
+    assert instances, "the deck has no esk_phase instance"
+    return {name: count for name, count in instances.items() if count != len(ports)}
+
+
+def test_bench_connects_every_port_of_the_phase(point):
+    ports = phase_ports(point)
+    print(f"phase bench: esk_phase of {point.path.name} has {len(ports)} ports")
+    assert short_instances(bench_text(), ports) == {}
+
+
+def test_port_check_finds_the_missing_wide_gates(default_target):
+    segmented = design.load(CASES / "designs" / "segmented.toml", default_target)
+    ports = phase_ports(segmented)
+    four = "X1 VIN VOUT 0 CT1 CB1 G11 G12 G13 G14 esk_phase\n"
+    eight = "X1 VIN VOUT 0 CT1 CB1 G11 G12 G13 G14 G11 G12 G13 G14 esk_phase\n"
+    print(f"phase bench: a four-gate X line against the {len(ports)} ports of segmented.toml")
+    assert short_instances(four, ports) == {"X1": 9}
+    assert short_instances(eight, ports) == {}
+    with pytest.raises(AssertionError, match="no esk_phase instance"):
+        short_instances("X1 VIN VOUT 0 CT1 CB1 G11 G12 G13 G14 esk_sw\n", ports)

@@ -24,9 +24,11 @@ On a fresh machine these two commands set everything up. The first builds every 
 |---|---|---|
 | `esk_sw` | D G S VSS | one multi-finger `sg13_hv_nmos` switch with its substrate ring, at the sizes of S1 |
 | `esk_capbank` | TOP BOT | the flying capacitor of one phase, an array of `cap_cmim` units of at most 75 x 75 um, top plates on TopMetal2 and the Metal5 bottom plate shared |
-| `esk_phase` | VIN VOUT VSS CT CB G1 G2 G3 G4 | S1 to S4 and Cf of one phase |
+| `esk_phase` | VIN VOUT VSS CT CB G1 G2 G3 G4, then G1W to G4W of the wide segments | S1 to S4, their wide segments and Cf of one phase |
 
 S1 joins VIN and CT, S2 joins CT and VOUT, S3 joins CB and VOUT, S4 joins CB and VSS, and Cf sits between CT (top plate) and CB (bottom plate). Every switch has its bulk on VSS.
+
+A switch whose `[switch.sN]` table has the key `wide` gets a second device, XS1W to XS4W, with the same drain, source, bulk, finger width and length and its own gate. Its gate port follows G4, in the order G1W G2W G3W G4W, and only the switches with a wide segment have one. A design point without wide segments gives the cell with four gates.
 
 `make build` writes the netlists to `build/netlist/` and the layouts to `build/gds/`. The committed copies in `netlist/` must equal the rebuilt ones, which the sign-off checks. Both generators refuse a design point whose total MIM area exceeds the target's limit, and the error gives the area.
 
