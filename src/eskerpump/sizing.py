@@ -21,8 +21,11 @@ POPULATION = 5
 FINGER_UM = 20.0
 LENGTH_UM = 0.45
 UNIT_SIDE_UM = 75.0
-NARROW_FINGERS = (1, 8)
+# The phase's layout draws switches of two fingers or more. A wide segment's count below two
+# stands for no wide segment.
+NARROW_FINGERS = (2, 8)
 WIDE_FINGERS = (0, 12)
+FEWEST_FINGERS = 2
 RAIL_CHOICES = {"s2": ("VIN", "VP", "VQ"), "s1_refill": ("VP", "VQ"), "s4": ("VDRV", "VIN")}
 # Bootstrap capacitance in units of the gate charge it supplies per volt of VIN
 BOOTSTRAP_RATIO = (2.0, 30.0)
@@ -140,6 +143,7 @@ def decode(x, tables, rows_, path=Path("designs/esk_conv.toml")):
     switches = {}
     for name in ("s1", "s2", "s3", "s4"):
         narrow, wide = int(round(values[f"{name}_narrow"])), int(round(values[f"{name}_wide"]))
+        wide = wide if wide >= FEWEST_FINGERS else 0
         switches[name] = Switch(narrow * FINGER_UM, LENGTH_UM, FINGER_UM, narrow, wide * FINGER_UM, wide)
     rails = {key: choices[int(round(values[f"rail_{key}"]))] for key, choices in RAIL_CHOICES.items()}
     flying = capbank("flying", rounded(values["flying_pf"]), UNIT_SIDE_UM)

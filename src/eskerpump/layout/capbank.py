@@ -36,10 +36,21 @@ def unit_array(bank):
     top = shapes[tech.LAYERS["TopMetal1"]["drawing"]]
     if len(mim) != 1 or len(top) != 1:
         raise ValueError(f"unexpected cmim geometry for {values}")
-    columns = math.ceil(math.sqrt(bank.units))
-    rows = math.ceil(bank.units / columns)
+    columns, rows = grid(bank.units)
     pitch = (mim[0][2] - mim[0][0]) + UNIT_GAP
     return values, mim[0], top, columns, rows, pitch
+
+
+def grid(units):
+    """Columns and rows of a bank, full where a grid of at most three to one holds every unit.
+
+    An empty place in the grid would leave Metal5 of the bottom plate wider than 30 um with no
+    MIM over it, which rule Slt.c.M5 then asks to slit."""
+    square = math.ceil(math.sqrt(units))
+    for columns in range(square, 3 * square + 1):
+        if units % columns == 0 and columns <= 3 * (units // columns):
+            return columns, units // columns
+    return square, math.ceil(units / square)
 
 
 def outline_um(bank, pitch=None):
@@ -49,8 +60,7 @@ def outline_um(bank, pitch=None):
     if pitch is None:
         _, _, _, columns, rows, pitch = unit_array(bank)
     else:
-        columns = math.ceil(math.sqrt(bank.units))
-        rows = math.ceil(bank.units / columns)
+        columns, rows = grid(bank.units)
     width = columns * pitch - UNIT_GAP + 2 * PLATE_MARGIN
     height = TAB + rows * pitch - UNIT_GAP + 2 * PLATE_MARGIN
     return width / 1000.0, height / 1000.0
