@@ -1,6 +1,7 @@
 """Agreement check tests"""
 
 import math
+from dataclasses import replace
 
 import pytest
 
@@ -18,10 +19,24 @@ def point():
 
 
 @pytest.fixture(scope="module")
+def pumped(point):
+    """The design point on the plan's earlier drive, S2 and S1's refill from VP, with a pump."""
+    return replace(point, rails={"s2": "VP", "s1_refill": "VP", "s4": "VDRV"},
+                   bootstraps_pf=dict(point.bootstraps_pf, pump=10.0))
+
+
+def segmented(design, names=("s1", "s3")):
+    """The design with a wide segment of two fingers on each switch named."""
+    switches = {name: replace(switch, wide_width_um=40.0, wide_fingers=2) if name in names else switch
+                for name, switch in design.switches.items()}
+    return replace(design, switches=switches)
+
+
+@pytest.fixture(scope="module")
 def tt_tables(point, tmp_path_factory):
-    print("agreement: device tables of the design point at tt in a fresh folder")
+    print("agreement: device tables of the design point at tt in a fresh folder, with the bench's bootstrap")
     found, _, _ = devices.load(point, ["tt"], tmp_path_factory.mktemp("tables"), others=False)
-    return found["tt"]
+    return agreement.bench_tables(found["tt"])
 
 
 # limits of one comparison
@@ -69,6 +84,37 @@ def test_vout_comparison_limit(offset, missed):
     assert comparison.deviation == pytest.approx(offset)
     assert comparison.missed == missed
     assert "limit 5 mV" in comparison.line()
+
+
+@pytest.mark.parametrize("ngspice, missed", [(-10.1, True), (-9.9, False), (10.1, True), (9.9, False)])
+def test_signed_comparison_limit(ngspice, missed):
+    print(f"agreement: a return of nothing against {ngspice} uA, within 10 uA")
+    comparison = compare("case", "gate current returned into VOUT", "uA", 0.0, ngspice, 10.0, True, signed=True)
+    assert comparison.missed == missed
+    assert comparison.deviation == pytest.approx(-ngspice)
+    assert "limit 10 uA" in comparison.line()
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, None, "0", True])
+def test_signed_comparison_refuses_unreadable_figures(value):
+    print(f"agreement: a signed comparison refuses {value!r}")
+    with pytest.raises(CompareError, match="is not a number"):
+        compare("case", "returned", "uA", value, 1.0, 10.0, True, signed=True)
+    with pytest.raises(CompareError, match="is not a number"):
+        compare("case", "returned", "uA", 1.0, value, 10.0, True, signed=True)
+
+
+def test_signed_comparison_must_be_absolute():
+    print("agreement: a relative comparison of figures that may be zero is refused")
+    with pytest.raises(CompareError, match="must be absolute"):
+        compare("case", "returned", "uA", 0.0, 1.0, signed=True)
+
+
+@pytest.mark.parametrize("limit", [0.0, -1.0, math.nan])
+def test_comparison_refuses_a_limit_of_nothing(limit):
+    print(f"agreement: a limit of {limit} is refused")
+    with pytest.raises(CompareError, match="limit"):
+        compare("case", "returned", "uA", 0.0, 1.0, limit, True, signed=True)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -188,17 +234,39 @@ def figures(**changes):
     return values
 
 
-def test_measured_against_hand(point):
-    print("agreement: R_OUT, efficiency and gate charge of a run against a hand calculation")
+@pytest.mark.parametrize("rails, costs", [
+    ({"s2": "VQ", "s1_refill": "VQ", "s4": "VDRV"}, (1, 1)),
+    ({"s2": "VP", "s1_refill": "VP", "s4": "VDRV"}, (2, 2)),
+    ({"s2": "VIN", "s1_refill": "VQ", "s4": "VIN"}, (1, 1)),
+    ({"s2": "VQ", "s1_refill": "VP", "s4": "VDRV"}, (2, 1)),
+])
+def test_measured_against_hand(point, rails, costs):
+    print(f"agreement: R_OUT, efficiency and gate charge of a run on rails {rails} against a hand calculation")
     t_off = 7.3e-9
-    found = agreement.measured(figures(), point, 2.4, 1e-3, t_off, "complete.txt")
+    found = agreement.measured(figures(), replace(point, rails=rails), 2.4, 1e-3, t_off, "complete.txt")
     window = 10 * 2 * (3e-9 + t_off)
-    # VIN, VDRV, VP and VP again for S3, S4, S1 and S2: costs 1, 1, 2 and 2
-    drawn = 9.57265e-11 + 2 * 1.21415e-11 + 2 * 1.25549e-11 + 1.2512e-11 + 5.42908e-12
+    # VIN's own charge, then S1, S2, S3 and S4 at their rails' costs; S3 and S4 cost 1 from VIN or VDRV
+    cost_s1, cost_s2 = costs
+    drawn = 9.57265e-11 + cost_s1 * 1.21415e-11 + cost_s2 * 1.25549e-11 + 1.2512e-11 + 5.42908e-12
     assert found["r_out_ohm"] == pytest.approx((1.2 - 1.0036) / 1e-3)
     assert found["efficiency_pct"] == pytest.approx(100 * 1.0036e-3 / (2.4 * drawn / window))
     assert found["ripple_mv"] == pytest.approx(1e3 * (1.02006 - 0.980855))
     assert found["q_s4_pc"] == pytest.approx(5.42908 / 20)
+
+
+@pytest.mark.parametrize("name", ["q_s1_c", "q_s2_c", "q_s3_c", "q_s4_c", "q_in_c"])
+def test_measured_refuses_a_missing_rail(point, name):
+    print(f"agreement: a run without {name} is refused")
+    values = figures()
+    del values[name]
+    with pytest.raises(CompareError, match=f"no {name} in the run's figures"):
+        agreement.measured(values, point, 2.4, 1e-3, 7.3e-9, "case")
+
+
+def test_measured_refuses_a_rail_without_cost(point):
+    print("agreement: a rail that the model gives no cost is refused")
+    with pytest.raises(CompareError, match="rail 'VX' of S2 has no cost"):
+        agreement.measured(figures(), replace(point, rails=dict(point.rails, s2="VX")), 2.4, 1e-3, 7.3e-9, "case")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -228,7 +296,7 @@ def test_rail_settle_check(point, rail, ratio, settled):
     print(f"agreement: {rail} delivers {ratio} times its first half's charge in the second, VOUT holding")
     first = figures()[f"q_{rail}_first_c"]
     changed = figures(vout_first_v=1.0036, vout_second_v=1.0036, **{f"q_{rail}_second_c": first * ratio})
-    reason = agreement.unsettled(changed, 2.4)
+    reason = agreement.unsettled(changed, 2.4, point)
     assert (reason is None) == settled, reason
     if not settled:
         assert "second, more than 1% apart" in reason
@@ -238,23 +306,25 @@ def test_rail_settle_check(point, rail, ratio, settled):
 
 @pytest.mark.parametrize("rail", ["s1", "s3"])
 @pytest.mark.parametrize("part, settled", [(1.01, False), (-1.01, False), (0.99, True), (-0.99, True)])
-def test_bootstrap_store_check(rail, part, settled):
+def test_bootstrap_store_check(point, rail, part, settled):
     print(f"agreement: the bootstraps of {rail.upper()} store {part} % of their rail's charge, every half alike")
     values = figures()
     for pairs in agreement.BOOTSTRAPS.values():
         for top, _ in pairs:
             values[f"boot_{top}_end_v"] = values[f"boot_{top}_from_v"]
     top = agreement.BOOTSTRAPS[rail][0][0]
-    values[f"boot_{top}_end_v"] += part / 100 * values[f"q_{rail}_c"] / agreement.BOOTSTRAP_F
-    reason = agreement.unsettled(values, 2.4)
+    # The design point's own capacitance, 3 pF on S1 and 9 pF on S3
+    capacitance = point.bootstraps_pf[rail] * 1e-12
+    values[f"boot_{top}_end_v"] += part / 100 * values[f"q_{rail}_c"] / capacitance
+    reason = agreement.unsettled(values, 2.4, point)
     assert (reason is None) == settled, reason
     if not settled:
         assert f"the bootstraps of {rail.upper()} store" in reason
 
 
-def test_settled_fixture():
+def test_settled_fixture(point):
     print("agreement: the committed run is settled on VOUT and every rail")
-    assert agreement.unsettled(figures(), 2.4) is None
+    assert agreement.unsettled(figures(), 2.4, point) is None
 
 
 # points and variants
@@ -284,6 +354,19 @@ def edited_points(tmp_path, key, value):
     path = tmp_path / "points.toml"
     path.write_text("[[point]]\n".join([head, "\n".join(lines) + "\n\n", *rest]))
     return path
+
+
+def test_resolve_marks_the_t_dead_points(point):
+    print("agreement: a t_dead point takes the sizing's t_DEAD and switches its wide segments, a timed one does not")
+    points = {found.name: found for found in agreement.read_points(POINTS)}
+    floor = agreement.resolve(points["design point ss_hot floor"], point)
+    assert floor.t_off == pytest.approx(point.t_dead_ns * 1e-9) and floor.at_dead
+    timed = agreement.resolve(points["design point"], point)
+    assert timed is points["design point"] and not timed.at_dead
+    split = segmented(point)
+    assert agreement.Run(floor, "sizing", split, None).wide_on
+    assert not agreement.Run(timed, "sizing", split, None).wide_on
+    assert not agreement.Run(floor, "sizing", point, None).wide_on
 
 
 def test_points_take_the_sizing_s_t_dead(tmp_path):
@@ -335,6 +418,9 @@ def test_variants(point):
     third = points[2]
     wide = agreement.variant(point, "wide", third)
     assert wide.switches["s1"].width_um == 120 * third.wide and wide.switches["s1"].fingers == 6 * third.wide
+    split = agreement.variant(segmented(point), "wide", third).switches
+    assert (split["s1"].wide_width_um, split["s1"].wide_fingers) == (40 * third.wide, 2 * third.wide)
+    assert not split["s2"].segmented
     assert wide.flying == point.flying
     assert wide.output.capacitance_pf == pytest.approx(point.output.capacitance_pf * agreement.OUTPUT, rel=1e-3)
     large = agreement.variant(point, "large", third)
@@ -345,11 +431,12 @@ def test_variants(point):
         agreement.variant(point, "narrow", third)
 
 
-def test_start_in_the_slow_limit(point, tt_tables):
+def test_start_in_the_slow_limit(point, pumped, tt_tables):
     print("agreement: the runs' start against the slow-limit hand calculation")
     flying = tt_tables.mim.capacitance_f(point.flying.side_um, point.flying.units)
     output = tt_tables.mim.capacitance_f(point.output.side_um, point.output.units)
-    begin = agreement.start(point, tt_tables, 2.4, 1e-3, 7.3e-9, returned=False)
+    held = agreement.held(point, tt_tables, 2.4, 1e-3)
+    begin = agreement.start(point, tt_tables, 2.4, 1e-3, 7.3e-9, held)
     # VOUT ends t_ON where the flying capacitors leave it and falls by I t_OFF / Cout before the next
     low = 1.2 - 1e-3 * 10.3e-9 / (4 * flying) - 1e-3 * 7.3e-9 / output
     print(f"  VOUT {begin.vout} V against {low:.4f} V")
@@ -357,19 +444,36 @@ def test_start_in_the_slow_limit(point, tt_tables):
     # In the slow limit the flying capacitor swings between VOUT and VIN - VOUT
     assert begin.ct1 == pytest.approx(begin.vout, abs=0.05)
     assert begin.cb2 == pytest.approx(begin.vout, abs=0.05)
-    # The gate charge that S1 and S2 return into VOUT lifts it
-    assert agreement.start(point, tt_tables, 2.4, 1e-3, 7.3e-9).vout > begin.vout + 0.005
+    # The gate charge that S1 and S2 return from VP lifts VOUT, and VQ returns none
+    lifted = agreement.start(pumped, tt_tables, 2.4, 1e-3, 7.3e-9).vout
+    level = agreement.start(pumped, tt_tables, 2.4, 1e-3, 7.3e-9, agreement.held(pumped, tt_tables, 2.4, 1e-3)).vout
+    print(f"  VOUT with VP {lifted} V, held {level} V; with VQ {agreement.start(point, tt_tables, 2.4, 1e-3, 7.3e-9).vout} V")
+    assert lifted > level + 0.005
+    assert agreement.start(point, tt_tables, 2.4, 1e-3, 7.3e-9).vout < begin.vout + 0.002
 
 
-def test_start_of_the_bootstraps(point, tt_tables):
-    print("agreement: each bootstrap starts where its refill leaves it, less its gate charge in phase 2")
-    begin = agreement.start(point, tt_tables, 2.4, 1e-3, 7.3e-9)
-    vp = 2.4 + model.VDRV_V
-    assert begin.r11 == pytest.approx(vp) and begin.r13 == pytest.approx(2.4)
-    assert begin.ct2 == pytest.approx(2.4) and begin.cb1 == 0.0
-    # 0.6 pC from 100 pF droops some 6 mV
-    assert 0.003 < (2.4 + vp - begin.ct1) - begin.r21 < 0.010
-    assert 0.003 < (begin.cb2 + 2.4) - begin.r23 < 0.010
+@pytest.mark.parametrize("sizing", ["design point", "pumped"])
+def test_start_of_the_bootstraps(point, pumped, tt_tables, sizing):
+    print(f"agreement: each bootstrap of the {sizing} starts where its refill leaves it, less its gate charge")
+    design = point if sizing == "design point" else pumped
+    begin = agreement.start(design, tt_tables, 2.4, 1e-3, 7.3e-9)
+    supply = model.Stage(design, tt_tables, 2.4, 1e-3).supply(begin.vout)
+    charges = supply.charges
+    s1, s3 = (design.bootstraps_pf[name] * 1e-12 for name in ("s1", "s3"))
+    assert begin.ct2 == pytest.approx(2.4) and begin.cb1 == 0.0 and begin.r13 == pytest.approx(2.4)
+    if sizing == "design point":
+        # S1 refills from VQ, which S3's bootstrap supplies with S2's gate and S1's refill
+        droop_s3 = (charges["s1"] + charges["s2"] + charges["s3"]) / s3
+        rail = begin.vout + 2.4 - droop_s3
+    else:
+        # S1 refills from VP, which droops by the charge of S1 and S2 on the 10 pF pump
+        droop_s3 = charges["s3"] / s3
+        rail = 2.4 + model.VDRV_V - (charges["s1"] + charges["s2"]) / 10e-12
+    print(f"  S3's droop {droop_s3 * 1e3:.0f} mV, S1's rail {rail:.4f} V")
+    # The model's levels lag its last round of droop by up to 0.5 mV, so hold each within 1 mV
+    assert begin.r11 == pytest.approx(rail, abs=1e-3)
+    assert begin.r21 - begin.ct2 == pytest.approx(rail - begin.ct1 - charges["s1"] / s1, abs=1e-3)
+    assert begin.r23 - begin.cb2 == pytest.approx(2.4 - droop_s3, abs=1e-3)
 
 
 def test_ending_starts_the_next_run():
@@ -415,44 +519,151 @@ def test_run_never_settled_fails(point, monkeypatch, tmp_path):
     assert len(texts) == agreement.RESTARTS + 1
 
 
-def test_returned_current_against_held_rails(point):
+def returned_case(third, bench_in, held_in):
+    terms = model.Result("tt", 2.4, 1e-3, {"p_out_uw": 1000.0, "p_in_uw": 1900.0, "p_control_uw": 100.0,
+                                           "p_pump_uw": 0.0, "r_eff_ohm": 200.0, "r_ssl_ohm": 200.0,
+                                           "r_fsl_ohm": 75.0, "i_return_ua": 118.0, "rate_mhz": 50.0,
+                                           **{f"q_{name}_pc": 0.6 for name in model.SWITCHES}})
+    bench = {"efficiency_pct": 53.0, "r_out_ohm": 196.0, "i_in_ua": bench_in,
+             **{f"q_{name}_pc": 0.6 for name in model.SWITCHES}}
+    held = dict(bench, i_in_ua=held_in)
+    return {"sizing": (terms, bench), "held": (terms, held), "wide": (terms, {"r_out_ohm": 200.0}),
+            "large": (terms, {"r_out_ohm": 75.0})}
+
+
+def test_returned_current_against_held_rails(pumped):
     print("agreement: the bench's returned current is twice the input current saved against held rails")
     third = agreement.read_points(POINTS)[2]
     assert third.returned
-    terms = model.Result("tt", 2.4, 1e-3, {"p_out_uw": 1000.0, "p_in_uw": 1900.0, "p_control_uw": 100.0,
-                                           "r_eff_ohm": 200.0, "r_ssl_ohm": 200.0, "r_fsl_ohm": 75.0,
-                                           "i_return_ua": 118.0,
-                                           **{f"q_{name}_pc": 0.6 for name in model.SWITCHES}})
-    bench = {"efficiency_pct": 53.0, "r_out_ohm": 196.0, "i_in_ua": 465.0, **{f"q_{name}_pc": 0.6 for name in model.SWITCHES}}
-    held = dict(bench, i_in_ua=508.0)
-    results = {"sizing": (terms, bench), "held": (terms, held), "wide": (terms, {"r_out_ohm": 200.0}),
-               "large": (terms, {"r_out_ohm": 75.0})}
-    found = {comparison.what: comparison for comparison in agreement.comparisons_of(third, results)}
+    results = returned_case(third, 465.0, 508.0)
+    found = {comparison.what: comparison for comparison in agreement.comparisons_of(third, results, pumped)}
     returned = found["gate current returned into VOUT"]
     assert returned.ngspice == pytest.approx(86.0) and returned.model == 118.0 and returned.missed
+    assert not returned.absolute
     # Held rails that draw less than the run itself leave nothing to compare
     with pytest.raises(CompareError, match="not a positive number"):
-        agreement.comparisons_of(third, dict(results, held=(terms, dict(bench, i_in_ua=460.0))))
+        agreement.comparisons_of(third, returned_case(third, 465.0, 460.0), pumped)
 
 
-def test_held_drive_returns_nothing():
-    print("agreement: the runs of one limit hold their rails, so the model returns nothing into VOUT")
-    assert all(drive.returned == 0.0 for drive in agreement.held(2.2, 1.0).values())
-    assert agreement.held(2.2, 1.0)["s2"].vgs_on == model.drives(2.2, 1.0)["s2"].vgs_on
+@pytest.mark.parametrize("saved, missed", [(9.05, True), (8.95, False), (-9.05, True), (-8.95, False)])
+def test_returned_current_on_vq(point, saved, missed):
+    print(f"agreement: on VQ the model returns nothing, against a bench that saves {saved} uA of VIN")
+    third = agreement.read_points(POINTS)[2]
+    assert point.rails["s2"] == point.rails["s1_refill"] == "VQ" and not agreement.returns(point)
+    results = returned_case(third, 465.0, 465.0 + saved)
+    results["sizing"][0].terms["i_return_ua"] = 0.0
+    found = {comparison.what: comparison for comparison in agreement.comparisons_of(third, results, point)}
+    returned = found["gate current returned into VOUT"]
+    # 15 % of S1's and S2's gate current, 2 x 50 MHz x 1.2 pC = 120 uA, is 18 uA, twice 9 uA saved
+    assert returned.absolute and returned.limit == pytest.approx(18.0)
+    assert returned.ngspice == pytest.approx(2 * saved) and returned.missed == missed
+
+
+@pytest.mark.parametrize("rail, returning", [("VP", True), ("VIN", True), ("VQ", False)])
+def test_returns_follow_s2_and_s1_refill(point, rail, returning):
+    print(f"agreement: S2 on {rail} with S1's refill on VQ returns gate charge: {returning}")
+    assert agreement.returns(replace(point, rails=dict(point.rails, s2=rail))) == returning
+    if rail != "VIN":
+        assert agreement.returns(replace(point, rails=dict(point.rails, s1_refill=rail))) == returning
+
+
+def test_stage_efficiency_leaves_out_the_pump():
+    print("agreement: the model's efficiency leaves out the control allowance and the pump")
+    terms = {"p_out_uw": 1000.0, "p_in_uw": 2000.0, "p_control_uw": 100.0, "p_pump_uw": 150.0}
+    assert agreement.stage_efficiency(terms) == pytest.approx(100 * 1000 / 1750)
+    assert agreement.stage_efficiency(dict(terms, p_pump_uw=0.0)) == pytest.approx(100 * 1000 / 1900)
+
+
+def test_bench_tables_hold_an_ideal_bootstrap(point, pumped, tt_tables):
+    print("agreement: on the bench's tables the model charges no bootstrap well, and a pump only its switches")
+    parasitics, shapes = model.read_parasitics(), model.outlines(point)
+    for design in (point, pumped):
+        terms = model.evaluate(design, tt_tables, 2.4, 1e-3, 1.0, parasitics, shapes, t_off=7.3e-9).terms
+        print(f"  {design.rails}: plate {terms['p_bootstrap_plate_uw']} uW, pump {terms['p_pump_uw']:.1f} uW")
+        assert terms["p_bootstrap_plate_uw"] == 0.0
+        assert (terms["p_pump_uw"] > 0) == (design is pumped)
+    assert tt_tables.bootstrap.plate_charge_c_per_f(1.2, 0.0, 2.4) == 0.0
+
+
+def test_held_drive_returns_nothing(point, pumped, tt_tables):
+    print("agreement: the held runs take the design's rails at their ideal levels, with nothing returned")
+    on_vq = agreement.held(point, tt_tables, 2.2, 1e-3)(2.2, 1.0)
+    assert all(drive.returned == 0.0 for drive in on_vq.values())
+    assert [on_vq[name].rail for name in model.SWITCHES] == ["VQ", "VQ", "VIN", "VDRV"]
+    assert on_vq["s2"].vgs_on == pytest.approx(2.2, abs=1e-6) and on_vq["s1"].vgs_on == pytest.approx(2.2, abs=1e-6)
+    on_vp = agreement.held(pumped, tt_tables, 2.2, 1e-3)(2.2, 1.0)
+    assert all(drive.returned == 0.0 for drive in on_vp.values())
+    assert on_vp["s2"].vgs_on == pytest.approx(model.drives(2.2, 1.0)["s2"].vgs_on, abs=1e-6)
+    assert on_vp["s1"].vgs_on == pytest.approx(model.drives(2.2, 1.0)["s1"].vgs_on, abs=1e-6)
+    assert on_vp["s3"].vgs_on == pytest.approx(2.2, abs=1e-6)
+
+
+BEGIN = agreement.Start(1.0, 1.1, -0.01, 2.4, 1.05, 3.6, 4.9, 2.4, 3.4)
 
 
 def test_deck_of_each_kind(point):
     print("agreement: the deck holds the stage, the rails and the start")
-    begin = agreement.Start(1.0, 1.1, -0.01, 2.4, 1.05, 3.6, 4.9, 2.4, 3.4)
-    plain = agreement.deck("case", point, "tt", 2.4, 1e-3, 7.3e-9, 80e-15, begin)
+    plain = agreement.deck("case", point, "tt", 2.4, 1e-3, 7.3e-9, 80e-15, BEGIN)
     assert ".subckt esk_phase" in plain and "CPLATE1 CB1 0 8e-14" in plain
     assert "SF12 G12 VOUT 0 B gate_off" in plain and "BL2" not in plain
     assert ".ic v(VOUT)=1.0 v(CT1)=1.1 v(CB1)=-0.01 v(CT2)=2.4 v(CB2)=1.05" in plain
     assert ".ic v(R11)=3.6 v(R21)=4.9 v(R13)=2.4 v(R23)=3.4" in plain
-    isolated = agreement.deck("case", point, "tt", 2.4, 1e-3, 7.3e-9, 0.0, begin, isolated=True)
+    isolated = agreement.deck("case", point, "tt", 2.4, 1e-3, 7.3e-9, 0.0, BEGIN, isolated=True)
     assert "SF12 G12 L2 0 B gate_off" in isolated and "BL2 L2 0 V = v(VOUT)" in isolated
     assert "CPLATE" not in isolated and "v(R11)" not in isolated
     assert "tran $&step_value $&t_stop" in plain and "set num_threads=1" in plain
+
+
+def test_vq_deck_floats_on_vout(point):
+    print("agreement: a VQ deck draws S2's gate and S1's refill from a source on VOUT, and holds it when isolated")
+    plain = agreement.deck("case", point, "tt", 2.4, 1e-3, 7.3e-9, 80e-15, BEGIN)
+    assert "VVQ VQ VOUT DC {vdd}" in plain
+    assert "VQ12 VQ R12 DC 0" in plain and "VQ22 VQ R22 DC 0" in plain
+    assert "VQ11 VQ P11 DC 0" in plain and "VQ13 VINB P13 DC 0" in plain
+    assert "VQ14 VDRV R14 DC 0" in plain and "VVP" not in plain
+    isolated = agreement.deck("case", point, "tt", 2.4, 1e-3, 7.3e-9, 0.0, BEGIN, isolated=True)
+    assert "BVQ VQ 0 V = v(VOUT) + {vdd}" in isolated and "VVQ" not in isolated
+    assert "BR11 R11S 0 V = v(CT1) + {vdd}" in isolated
+
+
+def test_vp_deck_takes_ground_referenced_rails(pumped):
+    print("agreement: a VP deck draws S2's gate and S1's refill from VP, held against ground")
+    plain = agreement.deck("case", pumped, "tt", 2.4, 1e-3, 7.3e-9, 80e-15, BEGIN)
+    assert "VVP VP 0 DC {vp}" in plain and "VQ12 VP R12 DC 0" in plain and "VQ11 VP P11 DC 0" in plain
+    assert "VVQ" not in plain and "BVQ" not in plain
+    isolated = agreement.deck("case", pumped, "tt", 2.4, 1e-3, 7.3e-9, 0.0, BEGIN, isolated=True)
+    assert "BR11 R11S 0 V = v(CT1) + {vp} - v(VOUT)" in isolated
+    on_vin = replace(pumped, rails={"s2": "VIN", "s1_refill": "VP", "s4": "VIN"})
+    text = agreement.deck("case", on_vin, "tt", 2.4, 1e-3, 7.3e-9, 80e-15, BEGIN)
+    assert "VQ12 VINB R12 DC 0" in text and "VQ24 VINB R24 DC 0" in text and "VVDRV" not in text
+
+
+def test_deck_takes_the_sizing_s_bootstraps(point, pumped):
+    print("agreement: the bootstraps take the sizing's capacitance")
+    plain = agreement.deck("case", point, "tt", 2.4, 1e-3, 7.3e-9, 80e-15, BEGIN)
+    assert "CBOOT11 R11 CT1 3e-12" in plain and "CBOOT21 R21 CT2 3e-12" in plain
+    assert "CBOOT13 R13 CB1 9e-12" in plain and "CBOOT23 R23 CB2 9e-12" in plain
+    larger = replace(pumped, bootstraps_pf={"s1": 4.5, "s3": 2.0, "pump": 10.0})
+    text = agreement.deck("case", larger, "tt", 2.4, 1e-3, 7.3e-9, 80e-15, BEGIN)
+    assert "CBOOT21 R21 CT2 4.5e-12" in text and "CBOOT23 R23 CB2 2e-12" in text
+    assert "the junction of each bootstrap's well" in plain.lower()
+
+
+def test_wide_gates_follow_the_t_dead_points(point):
+    print("agreement: wide gates switch with their narrow ones at t_DEAD and stay at their low side elsewhere")
+    split = segmented(point)
+    floor = agreement.deck("case", split, "ss_hot", 2.2, 1.5e-3, 0.4e-9, 80e-15, BEGIN, wide_on=True)
+    assert "X1 VIN VOUT 0 CT1 CB1 G11 G12 G13 G14 G11W G13W esk_phase" in floor
+    assert "X2 VIN VOUT 0 CT2 CB2 G21 G22 G23 G24 G21W G23W esk_phase" in floor
+    assert "SN11W G11W R11 A 0 gate_on" in floor and "SF11W G11W CT1 0 A gate_off" in floor
+    assert "SN23W G23W R23 B 0 gate_on" in floor and "SF23W G23W CB2 0 B gate_off" in floor
+    assert "G12W" not in floor and "RW" not in floor
+    timed = agreement.deck("case", split, "tt", 2.4, 1e-3, 7.3e-9, 80e-15, BEGIN)
+    assert "RW11 G11W CT1 100" in timed and "RW23 G23W CB2 100" in timed and "SN11W" not in timed
+    isolated = agreement.deck("case", split, "tt", 2.4, 1e-3, 7.3e-9, 0.0, BEGIN, isolated=True)
+    assert "RW11 G11W L11 100" in isolated
+    narrow = agreement.deck("case", point, "ss_hot", 2.2, 1.5e-3, 0.4e-9, 80e-15, BEGIN, wide_on=True)
+    assert "G11W" not in narrow and "X1 VIN VOUT 0 CT1 CB1 G11 G12 G13 G14 esk_phase" in narrow
 
 
 # the open-loop record

@@ -1,5 +1,6 @@
 """Model agreement with ngspice"""
 
+import copy
 import gc
 import math
 import re
@@ -38,14 +39,19 @@ VOUT_TOLERANCE_V = 5e-3
 TIME_LIMIT_S = 900
 # Switch each gate through this resistance. At 20 ohm the wide runs left Newton stuck on a gate edge.
 GATE_SWITCH_OHM = 100
-# Each bootstrap holds about 160 times the design point's gate charge, so that it droops some 6 mV
-BOOTSTRAP_F = 100e-12
+# Bootstraps of the held rails' model, in pF, so large that none droops, as the held rails are ideal
+HELD_BOOTSTRAP_PF = 1e9
 LIBRARIES = ("cornerMOShv.lib", "cornerCAP.lib")
 RAILS = ("in", "s1", "s2", "s3", "s4")
 HALVES = ("", "_first", "_second")
 NODES = ("vout", "ct1", "cb1", "ct2", "cb2", "r11", "r21", "r13", "r23")
 # Bootstraps by the rail that refills them: top node and the node it rides on
 BOOTSTRAPS = {"s1": (("r11", "ct1"), ("r21", "ct2")), "s3": (("r13", "cb1"), ("r23", "cb2"))}
+# Key of the design's [drive] table that names each switch's rail; S3 always takes VIN
+DRIVE_KEYS = {"s1": "s1_refill", "s2": "s2", "s4": "s4"}
+# Gates of both phases: name, the control that turns it on and its low side's key
+GATES = (("11", "A", "s11"), ("13", "A", "s13"), ("12", "B", "s2"), ("14", "B", "s4"),
+         ("21", "B", "s21"), ("23", "B", "s23"), ("22", "A", "s2"), ("24", "A", "s4"))
 FIGURES = (
     "window_s",
     "vout_mean_v",
@@ -87,6 +93,7 @@ class Point:
     speed: bool = False
     vout: bool = False
     returned: bool = False
+    at_dead: bool = False
 
 
 def read_points(path=POINTS):
@@ -139,9 +146,17 @@ def read_points(path=POINTS):
     return points
 
 
+def resolve(point, sizing):
+    """The point with its t_OFF in seconds, the sizing's t_DEAD where it names it, and at_dead set there."""
+    if point.t_off is not None:
+        return point
+    return replace(point, t_off=sizing.t_dead_ns * 1e-9, at_dead=True)
+
+
 def wide(design, factor):
-    """The design point with every switch factor times wider, in as many more fingers."""
-    switches = {name: replace(switch, width_um=switch.width_um * factor, fingers=switch.fingers * factor)
+    """The design point with every switch and wide segment factor times wider, in as many more fingers."""
+    switches = {name: replace(switch, width_um=switch.width_um * factor, fingers=switch.fingers * factor,
+                              wide_width_um=switch.wide_width_um * factor, wide_fingers=switch.wide_fingers * factor)
                 for name, switch in design.switches.items()}
     return replace(design, switches=switches)
 
@@ -185,47 +200,69 @@ class Start:
     r23: float
 
 
-def held(vin, vout):
-    """The plan's drive with nothing returned into VOUT, as the runs of one limit hold their rails."""
-    return {name: replace(level, returned=0.0) for name, level in model.drives(vin, vout).items()}
+class IdealBootstrap:
+    """The bench's bootstrap, an ideal capacitor whose well takes no charge."""
+
+    def plate_charge_c_per_f(self, v_b, low, high):
+        return 0.0
 
 
-def start(design, tables, vin, load, t_off, returned=True):
+def bench_tables(tables):
+    """The tables with the bench's ideal bootstrap in place of the kit's.
+
+    The model charges each bootstrap's well to the substrate (p_bootstrap_plate_uw and the VP
+    pump's plate in p_pump_uw). The bench's bootstraps have no well yet, so the model reads them
+    ideal too. Take the kit's table here once the bench's template holds the well's diode."""
+    found = copy.copy(tables)
+    found.bootstrap = IdealBootstrap()
+    return found
+
+
+def held(design, tables, vin, load):
+    """Drive of the design's rails at their ideal levels with nothing returned into VOUT, as the
+    held runs and the runs of one limit hold their rails against ground."""
+    ideal = replace(design, bootstraps_pf={key: HELD_BOOTSTRAP_PF for key in design.bootstraps_pf})
+    stage = model.Stage(ideal, tables, vin, load)
+
+    def drive(vin, vout):
+        return {name: replace(level, returned=0.0) for name, level in stage.supply(vout).levels.items()}
+
+    return drive
+
+
+def rails_of(design):
+    """Rail of each switch's gate charge, as the design point chooses it."""
+    return {name: design.rails[DRIVE_KEYS[name]] if name in DRIVE_KEYS else "VIN" for name in model.SWITCHES}
+
+
+def start(design, tables, vin, load, t_off, drive=None, wide_on=False):
     """Steady state that a run starts from, by the model's linear stage on the tables' resistances.
 
     Phase 1 stands at the end of state B (CT1 at the flying voltage, CB1 at 0) and phase 2 at the
     end of state A (CT2 at VIN). Each bootstrap stands where its refill left it, less the gate
-    charge it gave in phase 2. With returned, S1's and S2's gate charge lowers the load."""
-    t_on = design.t_on_ns * 1e-9
-    flying = tables.mim.capacitance_f(design.flying.side_um, design.flying.units)
-    c_out = tables.mim.capacitance_f(design.output.side_um, design.output.units)
-    rate = 1 / (2 * (t_on + t_off))
-    vout = vin / 2 - load * (t_on + t_off) / (4 * flying)
+    charge it gave in phase 2, as the model's supply of the design's rails gives them. drive, where
+    given, stands for the design's rails as in model.evaluate."""
+    stage = model.Stage(design, tables, vin, load, drive, wide_on)
+    t_on = stage.t_on
+    vout = vin / 2 - load * (t_on + t_off) / (4 * stage.flying)
     # Take three passes, since the drive of S1 and S2 follows VOUT
     for _ in range(3):
-        levels = model.drives(vin, vout)
-        r, charges, back = {}, {}, 0.0
-        for name in model.SWITCHES:
-            switch_tables = tables.switches[devices.geometry(design.switches[name])]
-            width = design.switches[name].width_um
-            level = levels[name]
-            r[name] = switch_tables.on_resistance_ohm_um(level.vgs_on, level.vsb_on) / width
-            charges[name] = switch_tables.gate_charge_c_per_um(level.vgs_on, level.vsb_on, level.vds_off,
-                                                               level.vsb_off) * width
-            if returned:
-                back += 2 * charges[name] * rate * level.returned
-        r_a, r_b = r["s1"] + r["s3"], r["s2"] + r["s4"]
-        vout = model.steady_state(vin, load - back, t_on, t_off, r_a, r_b, flying, c_out).low
-    a, b = model.settled_fractions(t_on, r_a * flying, r_b * flying)
+        vout = stage.output(vout, t_off).low
+    limits = stage.limits(vout)
+    supply = stage.supply(vout)
+    a, b = model.settled_fractions(t_on, limits.r_a * stage.flying, limits.r_b * stage.flying)
     series, parallel = vin - vout, vout
     after_b = (parallel * (1 - b) + b * series * (1 - a)) / (1 - a * b)
     after_a = series + (after_b - series) * a
-    vp = vin + min(model.VDRV_V, model.VP_CLAMP_V)
-    # S1's bootstrap fills to VP while CT falls to its lowest at the end of state B, and S3's
-    # to VIN while CB = 0
+    # A drive of ideal rails refills each bootstrap to the level that it drives at
+    refill = supply.refill or {"s1": supply.levels["s1"].vgs_on, "s3": supply.levels["s3"].vgs_on}
+    droop = {name: supply.droop.get(name, 0.0) for name in ("s1", "s3")}
+    # S1's bootstrap fills to its rail, VP or VQ on VOUT, while CT falls to its lowest at the end
+    # of state B, and S3's to VIN while CB = 0
+    rail = vout + refill["s1"]
     found = {"vout": vout, "ct1": after_b, "cb1": 0.0, "ct2": vin, "cb2": vin - after_a,
-             "r11": vp, "r21": vin + vp - after_b - charges["s1"] / BOOTSTRAP_F,
-             "r13": vin, "r23": vin - after_a + vin - charges["s3"] / BOOTSTRAP_F}
+             "r11": rail, "r21": vin + rail - after_b - droop["s1"],
+             "r13": refill["s3"], "r23": vin - after_a + refill["s3"] - droop["s3"]}
     return Start(**{name: round(value, 4) for name, value in found.items()})
 
 
@@ -238,10 +275,17 @@ def spice(value):
     return f"{value:.6g}"
 
 
-def deck(name, design, corner_name, vin, load, t_off, plate_f, begin, isolated=False, kit=devices.KIT):
-    """Text of one run of the agreement bench; isolated keeps the gate charge out of the stage."""
+def deck(name, design, corner_name, vin, load, t_off, plate_f, begin, isolated=False, wide_on=False,
+         kit=devices.KIT):
+    """Text of one run of the agreement bench; isolated keeps the gate charge out of the stage, and wide_on
+    switches the wide segments with their narrow ones."""
     header = devices.header(devices.corner(corner_name), LIBRARIES, kit)
     vp = vin + min(model.VDRV_V, model.VP_CLAMP_V)
+    rails = rails_of(design)
+    low = ({"s11": "L11", "s21": "L21", "s13": "L13", "s23": "L23", "s2": "L2", "s4": "0"} if isolated else
+           {"s11": "CT1", "s21": "CT2", "s13": "CB1", "s23": "CB2", "s2": "VOUT", "s4": "0"})
+    gates = [(gate, control, low[key]) for gate, control, key in GATES]
+    segmented = [name[1] for name in model.SWITCHES if design.switches[name].segmented]
     values = {
         "name": name,
         "header": header,
@@ -257,11 +301,17 @@ def deck(name, design, corner_name, vin, load, t_off, plate_f, begin, isolated=F
         "output": design.output,
         "plate": spice(plate_f) if plate_f else None,
         "gate_switch": GATE_SWITCH_OHM,
-        "bootstrap": spice(BOOTSTRAP_F),
+        "bootstrap_s1": spice(design.bootstraps_pf["s1"] * 1e-12),
+        "bootstrap_s3": spice(design.bootstraps_pf["s3"] * 1e-12),
         "start": begin,
         "isolated": isolated,
-        "low": ({"s11": "L11", "s21": "L21", "s13": "L13", "s23": "L23", "s2": "L2"} if isolated else
-                {"s11": "CT1", "s21": "CT2", "s13": "CB1", "s23": "CB2", "s2": "VOUT"}),
+        "rails": rails,
+        "used": {rail for rail in rails.values()},
+        "node": {"VIN": "VINB", "VP": "VP", "VDRV": "VDRV", "VQ": "VQ"},
+        "gates": gates,
+        "segmented": segmented,
+        "wide_gates": [gate for gate in gates if gate[0][1] in segmented],
+        "wide_on": wide_on,
         "halves": HALVES,
         "sources": ("11", "21", "12", "22", "13", "23", "14", "24"),
         "nodes": NODES,
@@ -327,7 +377,7 @@ def simulate(text, build=BUILD, kit=devices.KIT, models=None):
     return Outcome(figures, run.seconds, True, folder)
 
 
-def unsettled(figures, vin):
+def unsettled(figures, vin, design):
     """Why a run is not settled, or None: VOUT or a rail's charge differs between the window's halves,
     or a rail's bootstraps store part of its charge."""
     vout = figures["vout_mean_v"]
@@ -344,7 +394,8 @@ def unsettled(figures, vin):
     # Catch a bootstrap that creeps too slowly for the halves to differ, by the charge that it
     # stores over the window
     for rail, pairs in BOOTSTRAPS.items():
-        stored = sum(BOOTSTRAP_F * (figures[f"boot_{top}_end_v"] - figures[f"boot_{top}_from_v"]) for top, _ in pairs)
+        capacitance = design.bootstraps_pf[rail] * 1e-12
+        stored = sum(capacitance * (figures[f"boot_{top}_end_v"] - figures[f"boot_{top}_from_v"]) for top, _ in pairs)
         delivered = figures[f"q_{rail}_c"]
         if abs(stored) > RAIL_DRIFT * abs(delivered):
             return (f"the bootstraps of {rail.upper()} store {stored:.4g} C over the window, more than "
@@ -354,6 +405,9 @@ def unsettled(figures, vin):
 
 def measured(figures, design, vin, load, t_off, where):
     """Output resistance, efficiency, ripple and gate charge per turn-on of one run."""
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise CompareError(f"{where}: no {', '.join(missing)} in the run's figures")
     period = 2 * (design.t_on_ns * 1e-9 + t_off)
     window = figures["window_s"]
     if abs(window - MEASURE_PERIODS * period) > 1e-6 * window:
@@ -361,15 +415,19 @@ def measured(figures, design, vin, load, t_off, where):
     vout = figures["vout_mean_v"]
     if not 0 < vout < vin / 2:
         raise CompareError(f"{where}: mean VOUT {vout:g} V lies outside 0 to VIN/2")
-    reason = unsettled(figures, vin)
+    reason = unsettled(figures, vin, design)
     if reason:
         raise CompareError(f"{where}: not settled, {reason}")
-    levels = model.drives(vin, vout)
+    # Weigh each rail's charge by what it costs from VIN. VQ's charge, which the bench draws
+    # from VOUT, costs one coulomb from VIN in the converter, where VIN refills S3's bootstrap.
     charges = {name: figures[f"q_{name}_c"] for name in model.SWITCHES}
-    for name, charge in charges.items():
-        if charge <= 0:
-            raise CompareError(f"{where}: the rail of {name.upper()} delivered {charge:g} C")
-    drawn = figures["q_in_c"] + sum(model.RAIL_COST[levels[name].rail] * charge for name, charge in charges.items())
+    drawn = figures["q_in_c"]
+    for name, rail in rails_of(design).items():
+        if rail not in model.RAIL_COST:
+            raise CompareError(f"{where}: the rail {rail!r} of {name.upper()} has no cost per coulomb")
+        if charges[name] <= 0:
+            raise CompareError(f"{where}: the rail of {name.upper()} delivered {charges[name]:g} C")
+        drawn += model.RAIL_COST[rail] * charges[name]
     p_in = vin * drawn / window
     p_out = vout * load
     result = {
@@ -415,7 +473,8 @@ class Comparison:
     def line(self):
         mark = ("MISS, listed" if self.listed else "MISS") if self.missed else "ok"
         if self.absolute:
-            off = f"{self.deviation * 1e3:+.1f} m{self.unit}, limit {self.limit * 1e3:g} m{self.unit}"
+            scale, unit = (1e3, "m" + self.unit) if self.unit == "V" else (1.0, self.unit)
+            off = f"{self.deviation * scale:+.1f} {unit}, limit {self.limit * scale:.3g} {unit}"
         else:
             off = f"{self.deviation:+.1%}"
         return (f"{mark:4} {self.point}: {self.what}: model {self.model:.4g} {self.unit}, "
@@ -426,13 +485,23 @@ def slug(text):
     return re.sub(r"[^a-z0-9]+", "_", text.lower()).strip("_")
 
 
-def compare(point, what, unit, model_value, ngspice_value, limit=None, absolute=False):
-    """One comparison, refused where either figure is not a positive number; the limit is TOLERANCE unless given."""
+def compare(point, what, unit, model_value, ngspice_value, limit=None, absolute=False, signed=False):
+    """One comparison, refused where either figure is not a positive number; the limit is TOLERANCE unless given.
+
+    signed admits figures of zero or below in an absolute comparison, as a return that the model
+    puts at nothing."""
+    if signed and not absolute:
+        raise CompareError(f"{point}: {what}: a comparison of figures that may be zero or below must be absolute")
     for label, value in (("model", model_value), ("ngspice", ngspice_value)):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        number = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+        if signed and not number:
+            raise CompareError(f"{point}: {what}: the {label} figure {value!r} is not a number")
+        if not signed and not (number and value > 0):
             raise CompareError(f"{point}: {what}: the {label} figure {value!r} is not a positive number")
-    return Comparison(point, what, unit, float(model_value), float(ngspice_value),
-                      TOLERANCE if limit is None else limit, absolute)
+    limit = TOLERANCE if limit is None else limit
+    if not (isinstance(limit, (int, float)) and math.isfinite(limit) and limit > 0):
+        raise CompareError(f"{point}: {what}: the limit {limit!r} is not a positive number")
+    return Comparison(point, what, unit, float(model_value), float(ngspice_value), limit, absolute)
 
 
 def worst(comparisons):
@@ -470,12 +539,22 @@ def mark_listed(comparisons, rows, whole=True):
 
 
 def stage_efficiency(terms):
-    """The model's efficiency without the control allowance, which the bench does not hold."""
-    return 100 * terms["p_out_uw"] / (terms["p_in_uw"] - terms["p_control_uw"])
+    """The model's efficiency without the control allowance and a VP pump's overhead, which the bench
+    does not hold.
+
+    The bench's VP is an ideal source, so its pump's plate and switches (p_pump_uw, which the model
+    adds through VP's cost) are left out, and the term is 0 where no rail is VP. The bootstraps'
+    wells are left out by bench_tables."""
+    return 100 * terms["p_out_uw"] / (terms["p_in_uw"] - terms["p_control_uw"] - terms["p_pump_uw"])
 
 
-def comparisons_of(point, results):
-    """Comparisons of one point from {kind: (model Result, measured figures)}."""
+def returns(design):
+    """Whether the model returns gate charge into VOUT, which a rail held against ground does for S2 and S1's refill."""
+    return any(model.returned(design.rails[key], True) for key in ("s2", "s1_refill"))
+
+
+def comparisons_of(point, results, design):
+    """Comparisons of one point from {kind: (model Result, measured figures)} on its sizing."""
     terms, bench = results["sizing"][0].terms, results["sizing"][1]
     found = [
         compare(point.name, "efficiency", "%", stage_efficiency(terms), bench["efficiency_pct"]),
@@ -492,7 +571,14 @@ def comparisons_of(point, results):
         # A coulomb that the gates return into VOUT saves half a coulomb from VIN, so the
         # return is twice what VIN draws less than with every rail held against ground
         saved = results["held"][1]["i_in_ua"] - bench["i_in_ua"]
-        found.append(compare(point.name, "gate current returned into VOUT", "uA", terms["i_return_ua"], 2 * saved))
+        if returns(design):
+            found.append(compare(point.name, "gate current returned into VOUT", "uA", terms["i_return_ua"], 2 * saved))
+        else:
+            # With S2 and S1's refill on VQ the model returns nothing, so compare in uA, within
+            # 15 % of the gate current of S1 and S2, which a rail held against ground would return
+            gate = 2 * terms["rate_mhz"] * (terms["q_s1_pc"] + terms["q_s2_pc"])
+            found.append(compare(point.name, "gate current returned into VOUT", "uA", terms["i_return_ua"], 2 * saved,
+                                 TOLERANCE * gate, absolute=True, signed=True))
     if point.ripple:
         found.append(compare(point.name, "ripple", "mV", terms["ripple_mv"], bench["ripple_mv"]))
     if point.gate_charge:
@@ -522,10 +608,15 @@ class Run:
     def isolated(self):
         return self.kind != "sizing"
 
+    @property
+    def wide_on(self):
+        """Whether the wide segments switch, which they do where the point sits at the sizing's t_DEAD."""
+        return self.point.at_dead and self.design.segmented
+
     def text(self, begin):
         point = self.point
         return deck(self.label, self.design, point.corner, point.vin, point.load, point.t_off, self.plate, begin,
-                    isolated=self.isolated)
+                    isolated=self.isolated, wide_on=self.wide_on)
 
 
 def tables_for(runs, workers=None, build=devices.BUILD):
@@ -540,7 +631,7 @@ def tables_for(runs, workers=None, build=devices.BUILD):
                                                   others=False)
         ran, count = ran + made_ran, count + made_count
         for corner_name, corner_tables in made.items():
-            found[(*key, corner_name)] = corner_tables
+            found[(*key, corner_name)] = bench_tables(corner_tables)
     return found, ran, count
 
 
@@ -554,7 +645,7 @@ def settle(run, build, kit, models):
     for restart in range(RESTARTS + 1):
         outcome = simulate(run.text(begin), build, kit, models)
         run.seconds += outcome.seconds
-        reason = unsettled(outcome.figures, run.point.vin)
+        reason = unsettled(outcome.figures, run.point.vin, run.design)
         if not reason:
             run.outcome, run.restarts = outcome, restart
             return run
@@ -594,7 +685,8 @@ def speed(runs, tables, target, parasitics):
             began = time.perf_counter()
             for run in chosen:
                 model.evaluate(run.design, run_tables(tables, run), run.point.vin, run.point.load, target.vout_v,
-                               parasitics, run.shapes, t_off=run.point.t_off, drive=drive_of(run))
+                               parasitics, run.shapes, t_off=run.point.t_off, drive=drive_of(run, tables),
+                               wide=run.wide_on)
             timings.append(time.perf_counter() - began)
     finally:
         gc.enable()
@@ -617,8 +709,7 @@ def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_bui
     runs, resolved = [], []
     for point in points:
         sizing = designs.load(point.sizing, target)
-        if point.t_off is None:
-            point = replace(point, t_off=sizing.t_dead_ns * 1e-9)
+        point = resolve(point, sizing)
         resolved.append(point)
         kinds = ("sizing",) + (LIMIT_KINDS if point.wide else ()) + (("held",) if point.returned else ())
         for kind in kinds:
@@ -635,7 +726,7 @@ def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_bui
     for run in runs:
         point = run.point
         run.begin = start(run.design, run_tables(tables, run), point.vin, point.load, point.t_off,
-                          returned=not run.isolated)
+                          drive_of(run, tables), run.wide_on)
         # The runs of one limit leave the bottom plate out, since at 50 times Cf it would
         # take a third of the load
         run.plate = 0.0 if run.kind in LIMIT_KINDS else model.plate_f(parasitics, run.shapes.flying)
@@ -652,11 +743,13 @@ def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_bui
         results = {}
         for run in (run for run in runs if run.point is point):
             terms = model.evaluate(run.design, run_tables(tables, run), point.vin, point.load, target.vout_v,
-                                   parasitics, run.shapes, t_off=point.t_off, drive=drive_of(run))
+                                   parasitics, run.shapes, t_off=point.t_off, drive=drive_of(run, tables),
+                                   wide=run.wide_on)
             bench = measured(run.outcome.figures, run.design, point.vin, point.load, point.t_off,
                              f"{run.label} ({shown(run.outcome.folder)})")
             results[run.kind] = (terms, bench)
-        found.extend(comparisons_of(point, results))
+        sizing = next(run.design for run in runs if run.point is point and run.kind == "sizing")
+        found.extend(comparisons_of(point, results, sizing))
     comparisons, stale = mark_listed(found, listed_rows(pending),
                                      whole=Path(points_path).resolve() == POINTS.resolve())
     for comparison in comparisons:
@@ -675,9 +768,12 @@ def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_bui
     return comparisons, stale
 
 
-def drive_of(run):
-    """The model's drive for a run: the plan's, or with nothing returned where the bench holds the rails."""
-    return held if run.isolated else model.drives
+def drive_of(run, tables):
+    """The model's drive for a run: the design's own, or its rails held with nothing returned where
+    the bench holds them."""
+    if not run.isolated:
+        return None
+    return held(run.design, run_tables(tables, run), run.point.vin, run.point.load)
 
 
 def record(target=None, path=RECORD, design_path=RECORD_DESIGN, workers=None, tables_build=devices.BUILD):
