@@ -455,14 +455,46 @@ Each run is a deck made from ``src/eskerpump/templates/agreement.sp.j2``. It hol
 phases of the sizing's ``esk_phase`` netlist from the same generator as
 ``netlist/esk_phase.spice``, the output bank, a constant load and the flying
 capacitors' bottom plates from the drawn outline and the kit's Metal5 rules. Ideal
-switches of 100 ohm move each gate between its domain's low side and its rail at the
-plan's drive. S1 and S3 run from 100 pF bootstrap capacitors topped up through ideal
-diodes, S1's from VP and S3's from a VIN rail of its own, S2 from VP and S4 from VDRV.
+switches of 100 ohm move each gate between its domain's low side and the rail that the
+sizing's ``[drive]`` table names.
+
+.. list-table:: Rails of the bench
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Rail
+     - Source in the bench
+     - Feeds
+   * - VIN
+     - a DC source of VIN of the gates' own, so that VIN carries the stage's charge alone
+     - S3's bootstraps, and S2 or S4 where the sizing names VIN
+   * - VP
+     - a DC source of VIN + min(VDRV, 1.3 V)
+     - S2 and S1's bootstraps where the sizing names VP
+   * - VQ
+     - a DC source of VIN floating on VOUT, so that the bench draws from VOUT what VQ's
+       bottom plate takes
+     - S2 and S1's bootstraps where the sizing names VQ
+   * - VDRV
+     - a DC source of 1.2 V
+     - S4 where the sizing names VDRV
+
+S1 and S3 run from bootstrap capacitors of the sizing's ``[bootstrap]`` table, each topped
+up through an ideal diode, S1's from its refill rail while CT = VOUT and S3's from VIN while
+CB = 0. The bootstraps are ideal capacitors. The template marks where the junction of each
+bootstrap's well to the substrate goes once the device tables hold its charge. Where a
+sizing has wide segments, the bench switches each wide gate with its narrow one at the
+points whose t_off is ``t_dead`` and holds it at its low side elsewhere, as the model does.
+
 A sense source in each rail gives the charge that it delivers, integrated by the
 trapezoid rule, and the efficiency is VOUT I over VIN times the charge drawn from VIN
-plus each rail's charge at its cost per coulomb. The net energy of an ideal source on a
-gate is not used, as the plan's second review (T3) requires. The model's efficiency in
-these comparisons leaves out the control allowance, which the bench does not hold.
+plus each rail's charge at its cost per coulomb, 1 for VIN, VDRV and VQ and 2 for VP. The
+net energy of an ideal source on a gate is not used, as the plan's second review (T3)
+requires. The model's efficiency in these comparisons leaves out the control allowance,
+the VP pump's plate and switches (``p_pump_uw``) and the bootstraps' wells
+(``p_bootstrap_plate_uw``, which the check gives the model as ideal), since the bench
+holds none of them. The bench's VP and VQ are ideal sources, so they do not droop, while
+the model lowers VP by the pump's droop and VQ by the S3 bootstrap's.
 
 Each run starts from the model's steady state, with each bootstrap where its refill
 leaves it less the charge that it gave its gate, settles for 30 periods and measures 10.
@@ -500,9 +532,12 @@ times wider, and for the fast limit Cf is ``large`` times larger. Both then run 
 times Cout, since the limit terms take VOUT as fixed, with every rail and low side held
 against ground so that no gate charge enters the stage, and without the bottom plate,
 which at fifty times Cf would take a third of the load. The model evaluates these runs
-with nothing returned into VOUT, as the bench holds them. A point with ``returned`` also
-runs the sizing itself with every rail held, and the gate current returned into VOUT is
-twice the input current that the run saves against it.
+on the sizing's rails at their ideal levels with nothing returned into VOUT, as the bench
+holds them. A point with ``returned`` also runs the sizing itself with every rail held,
+and the gate current returned into VOUT is twice the input current that the run saves
+against it. Where S2 and S1's refill both take VQ the model returns nothing, and the
+check compares the bench's return with it in uA, within 15 % of S1's and S2's gate
+current, which a rail held against ground would return.
 
 .. list-table:: Sizings
    :header-rows: 1
@@ -604,7 +639,9 @@ Results
 
 The figures below come from ``make check-model`` in CI's run of 14f44c4 on 8 cores
 (section "Cost in CI"). The deviation is the model's, as a part of the ngspice figure,
-and for VOUT in mV.
+and for VOUT in mV. That run drove every sizing at the plan's earlier drive (VP, VP, VIN
+and VDRV) on 100 pF bootstraps, before the bench and the model followed the design
+point's rails and bootstraps, and CI has not run the check again since.
 
 .. list-table:: The model against ngspice
    :header-rows: 1
