@@ -15,7 +15,7 @@ LOGS = CASES / "agreement"
 
 @pytest.fixture(scope="module")
 def point():
-    return design.load(design.DEFAULT, target.load())
+    return design.load(CASES / "designs" / "floating.toml", target.load())
 
 
 @pytest.fixture(scope="module")
@@ -34,9 +34,9 @@ def segmented(design, names=("s1", "s3")):
 
 @pytest.fixture(scope="module")
 def tt_tables(point, tmp_path_factory):
-    print("agreement: device tables of the design point at tt in a fresh folder, with the bench's bootstrap")
+    print("agreement: device tables of the design point at tt in a fresh folder")
     found, _, _ = devices.load(point, ["tt"], tmp_path_factory.mktemp("tables"), others=False)
-    return agreement.bench_tables(found["tt"])
+    return found["tt"]
 
 
 # limits of one comparison
@@ -574,15 +574,18 @@ def test_stage_efficiency_leaves_out_the_pump():
     assert agreement.stage_efficiency(dict(terms, p_pump_uw=0.0)) == pytest.approx(100 * 1000 / 1900)
 
 
-def test_bench_tables_hold_an_ideal_bootstrap(point, pumped, tt_tables):
-    print("agreement: on the bench's tables the model charges no bootstrap well, and a pump only its switches")
-    parasitics, shapes = model.read_parasitics(), model.outlines(point)
-    for design in (point, pumped):
-        terms = model.evaluate(design, tt_tables, 2.4, 1e-3, 1.0, parasitics, shapes, t_off=7.3e-9).terms
-        print(f"  {design.rails}: plate {terms['p_bootstrap_plate_uw']} uW, pump {terms['p_pump_uw']:.1f} uW")
-        assert terms["p_bootstrap_plate_uw"] == 0.0
-        assert (terms["p_pump_uw"] > 0) == (design is pumped)
-    assert tt_tables.bootstrap.plate_charge_c_per_f(1.2, 0.0, 2.4) == 0.0
+def test_bench_wells_follow_the_bootstraps(point, tt_tables):
+    print("agreement: the bench's wells count the kit's units in each bootstrap")
+    found = agreement.wells(point, tt_tables, 2.4)
+    unit = tt_tables.bootstrap.capacitance_f(2.4)
+    assert [node for node, *_ in found] == ["R11", "R21", "R13", "R23"]
+    assert found[0][3] == pytest.approx(point.bootstraps_pf["s1"] * 1e-12 / unit)
+    assert found[2][3] == pytest.approx(point.bootstraps_pf["s3"] * 1e-12 / unit)
+    text = agreement.deck("wells", point, "tt", 2.4, 1e-3, 5e-9, 0.0, agreement.Start(*([1.0] * 9)), wells=found)
+    assert text.count(" ddnwpsub ") == 4 and "cornerDIO.lib" in text
+    held = agreement.deck("wells", point, "tt", 2.4, 1e-3, 5e-9, 0.0, agreement.Start(*([1.0] * 9)), isolated=True,
+                          wells=found)
+    assert " ddnwpsub " not in held
 
 
 def test_held_drive_returns_nothing(point, pumped, tt_tables):

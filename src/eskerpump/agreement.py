@@ -1,6 +1,5 @@
 """Model agreement with ngspice"""
 
-import copy
 import gc
 import math
 import re
@@ -41,7 +40,7 @@ TIME_LIMIT_S = 900
 GATE_SWITCH_OHM = 100
 # Bootstraps of the held rails' model, in pF, so large that none droops, as the held rails are ideal
 HELD_BOOTSTRAP_PF = 1e9
-LIBRARIES = ("cornerMOShv.lib", "cornerCAP.lib")
+LIBRARIES = ("cornerMOShv.lib", "cornerCAP.lib", "cornerDIO.lib")
 RAILS = ("in", "s1", "s2", "s3", "s4")
 HALVES = ("", "_first", "_second")
 NODES = ("vout", "ct1", "cb1", "ct2", "cb2", "r11", "r21", "r13", "r23")
@@ -200,22 +199,17 @@ class Start:
     r23: float
 
 
-class IdealBootstrap:
-    """The bench's bootstrap, an ideal capacitor whose well takes no charge."""
+def wells(design, tables, vin):
+    """Each bootstrap top's well junction as (node, well sides in um, units of the kit's unit).
 
-    def plate_charge_c_per_f(self, v_b, low, high):
-        return 0.0
-
-
-def bench_tables(tables):
-    """The tables with the bench's ideal bootstrap in place of the kit's.
-
-    The model charges each bootstrap's well to the substrate (p_bootstrap_plate_uw and the VP
-    pump's plate in p_pump_uw). The bench's bootstraps have no well yet, so the model reads them
-    ideal too. Take the kit's table here once the bench's template holds the well's diode."""
-    found = copy.copy(tables)
-    found.bootstrap = IdealBootstrap()
-    return found
+    Count the units from the bootstrap's capacitance at VIN, about where it stands."""
+    width, height = devices.well_outline(*devices.BOOTSTRAP_UNIT)
+    unit = tables.bootstrap.capacitance_f(vin)
+    found = []
+    for key, nodes in (("s1", ("R11", "R21")), ("s3", ("R13", "R23"))):
+        units = design.bootstraps_pf[key] * 1e-12 / unit
+        found += [(node, width, height, units) for node in nodes]
+    return tuple(found)
 
 
 def held(design, tables, vin, load):
@@ -276,7 +270,7 @@ def spice(value):
 
 
 def deck(name, design, corner_name, vin, load, t_off, plate_f, begin, isolated=False, wide_on=False,
-         kit=devices.KIT):
+         kit=devices.KIT, wells=()):
     """Text of one run of the agreement bench; isolated keeps the gate charge out of the stage, and wide_on
     switches the wide segments with their narrow ones."""
     header = devices.header(devices.corner(corner_name), LIBRARIES, kit)
@@ -303,6 +297,7 @@ def deck(name, design, corner_name, vin, load, t_off, plate_f, begin, isolated=F
         "gate_switch": GATE_SWITCH_OHM,
         "bootstrap_s1": spice(design.bootstraps_pf["s1"] * 1e-12),
         "bootstrap_s3": spice(design.bootstraps_pf["s3"] * 1e-12),
+        "wells": [] if isolated else list(wells),
         "start": begin,
         "isolated": isolated,
         "rails": rails,
@@ -543,8 +538,8 @@ def stage_efficiency(terms):
     does not hold.
 
     The bench's VP is an ideal source, so its pump's plate and switches (p_pump_uw, which the model
-    adds through VP's cost) are left out, and the term is 0 where no rail is VP. The bootstraps'
-    wells are left out by bench_tables."""
+    adds through VP's cost) are left out, and the term is 0 where no rail is VP. The bench holds the
+    bootstraps' wells as the kit's diode, so the model's well term stays in."""
     return 100 * terms["p_out_uw"] / (terms["p_in_uw"] - terms["p_control_uw"] - terms["p_pump_uw"])
 
 
@@ -595,6 +590,7 @@ class Run:
     design: object
     shapes: object
     plate: float = 0.0
+    wells: tuple = ()
     begin: Start = None
     outcome: Outcome = None
     seconds: float = 0.0
@@ -616,7 +612,7 @@ class Run:
     def text(self, begin):
         point = self.point
         return deck(self.label, self.design, point.corner, point.vin, point.load, point.t_off, self.plate, begin,
-                    isolated=self.isolated, wide_on=self.wide_on)
+                    isolated=self.isolated, wide_on=self.wide_on, wells=self.wells)
 
 
 def tables_for(runs, workers=None, build=devices.BUILD):
@@ -631,7 +627,7 @@ def tables_for(runs, workers=None, build=devices.BUILD):
                                                   others=False)
         ran, count = ran + made_ran, count + made_count
         for corner_name, corner_tables in made.items():
-            found[(*key, corner_name)] = bench_tables(corner_tables)
+            found[(*key, corner_name)] = corner_tables
     return found, ran, count
 
 
@@ -730,6 +726,7 @@ def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_bui
         # The runs of one limit leave the bottom plate out, since at 50 times Cf it would
         # take a third of the load
         run.plate = 0.0 if run.kind in LIMIT_KINDS else model.plate_f(parasitics, run.shapes.flying)
+        run.wells = wells(run.design, run_tables(tables, run), point.vin)
 
     # ngspice
     print(f"ngspice: {len(runs)} runs under {shown(build)}", flush=True)

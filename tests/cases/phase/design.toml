@@ -29,3 +29,17 @@ unit_side_max = "75 um"
 [timing]
 t_on = "3 ns"
 t_dead = "0.4 ns"
+
+# The record's bench drives every gate from ideal sources, so the model reads none of these
+[drive]
+s2 = "VP"
+s1_refill = "VP"
+s4 = "VDRV"
+
+[bootstrap]
+s1 = "3 pF"
+s3 = "3 pF"
+pump = "10 pF"  # each phase
+
+[control]
+t_off_max = "500 ns"

@@ -4,6 +4,102 @@
 # times larger, to compare each limit's term alone. A point with returned also runs the
 # sizing with every rail held against ground, to compare the gate current returned into
 # VOUT. A t_off of "t_dead" takes the sizing's own.
+# The design point's t_OFF values are where `make model` puts the loop (efficiency at 1 mA, ripple at
+# 2.6 V, 1.5 mA); the floor points run both segments at t_DEAD.
+
+[[point]]
+name = "design point"
+sizing = "design_point.toml"
+corner = "tt"
+vin = "2.4 V"
+load = "1 mA"
+t_off = "6.1 ns"
+wide = 4
+large = 50
+gate_charge = true
+speed = true
+returned = true
+
+[[point]]
+name = "design point ff_cold"
+sizing = "design_point.toml"
+corner = "ff_cold"
+vin = "2.4 V"
+load = "1 mA"
+t_off = "8.72 ns"
+speed = true
+
+[[point]]
+name = "design point ss_hot"
+sizing = "design_point.toml"
+corner = "ss_hot"
+vin = "2.4 V"
+load = "1 mA"
+t_off = "3.3 ns"
+speed = true
+
+[[point]]
+name = "design point tt 2.6 V"
+sizing = "design_point.toml"
+corner = "tt"
+vin = "2.6 V"
+load = "1.5 mA"
+t_off = "6.72 ns"
+ripple = true
+
+[[point]]
+name = "design point ss_cold 2.6 V"
+sizing = "design_point.toml"
+corner = "ss_cold"
+vin = "2.6 V"
+load = "1.5 mA"
+t_off = "6.54 ns"
+ripple = true
+
+[[point]]
+name = "design point ss_hot 2.6 V"
+sizing = "design_point.toml"
+corner = "ss_hot"
+vin = "2.6 V"
+load = "1.5 mA"
+t_off = "3.92 ns"
+ripple = true
+
+[[point]]
+name = "design point ff_cold 2.6 V"
+sizing = "design_point.toml"
+corner = "ff_cold"
+vin = "2.6 V"
+load = "1.5 mA"
+t_off = "9.2 ns"
+ripple = true
+
+[[point]]
+name = "design point ff_hot 2.6 V"
+sizing = "design_point.toml"
+corner = "ff_hot"
+vin = "2.6 V"
+load = "1.5 mA"
+t_off = "5.89 ns"
+ripple = true
+
+[[point]]
+name = "design point ss_cold floor"
+sizing = "design_point.toml"
+corner = "ss_cold"
+vin = "2.2 V"
+load = "1.5 mA"
+t_off = "t_dead"
+vout = true
+
+[[point]]
+name = "design point ss_hot floor"
+sizing = "design_point.toml"
+corner = "ss_hot"
+vin = "2.2 V"
+load = "1.5 mA"
+t_off = "t_dead"
+vout = true
 
 [[point]]
 name = "slow"
@@ -24,110 +120,6 @@ load = "1 mA"
 t_off = "1 ns"
 wide = 20
 large = 10
-
-[[point]]
-name = "design point"
-sizing = "design_point.toml"
-corner = "tt"
-vin = "2.4 V"
-load = "1 mA"
-t_off = "7.3 ns"
-wide = 4
-large = 50
-gate_charge = true
-speed = true
-returned = true
-
-[[point]]
-name = "design point ss_cold"
-sizing = "design_point.toml"
-corner = "ss_cold"
-vin = "2.4 V"
-load = "1 mA"
-t_off = "7.3 ns"
-speed = true
-
-[[point]]
-name = "design point ss_hot"
-sizing = "design_point.toml"
-corner = "ss_hot"
-vin = "2.4 V"
-load = "1 mA"
-t_off = "7.3 ns"
-speed = true
-
-[[point]]
-name = "design point ff_cold"
-sizing = "design_point.toml"
-corner = "ff_cold"
-vin = "2.4 V"
-load = "1 mA"
-t_off = "7.3 ns"
-speed = true
-
-[[point]]
-name = "design point ff_hot"
-sizing = "design_point.toml"
-corner = "ff_hot"
-vin = "2.4 V"
-load = "1 mA"
-t_off = "7.3 ns"
-speed = true
-
-[[point]]
-name = "design point tt 2.6 V"
-sizing = "design_point.toml"
-corner = "tt"
-vin = "2.6 V"
-load = "1.5 mA"
-t_off = "7.47 ns"
-ripple = true
-
-[[point]]
-name = "design point ss_cold 2.6 V"
-sizing = "design_point.toml"
-corner = "ss_cold"
-vin = "2.6 V"
-load = "1.5 mA"
-t_off = "6.58 ns"
-ripple = true
-
-[[point]]
-name = "design point ss_hot 2.6 V"
-sizing = "design_point.toml"
-corner = "ss_hot"
-vin = "2.6 V"
-load = "1.5 mA"
-t_off = "6.24 ns"
-ripple = true
-
-[[point]]
-name = "design point ff_cold 2.6 V"
-sizing = "design_point.toml"
-corner = "ff_cold"
-vin = "2.6 V"
-load = "1.5 mA"
-t_off = "8.55 ns"
-ripple = true
-
-[[point]]
-name = "design point ff_hot 2.6 V"
-sizing = "design_point.toml"
-corner = "ff_hot"
-vin = "2.6 V"
-load = "1.5 mA"
-t_off = "8.2 ns"
-ripple = true
-
-# At the t_DEAD floor VOUT shows a return of gate charge counted on the wrong rail
-[[point]]
-name = "design point ss_hot floor"
-sizing = "design_point.toml"
-corner = "ss_hot"
-vin = "2.2 V"
-load = "1.5 mA"
-t_off = "t_dead"
-vout = true
 
 [[point]]
 name = "narrow ss_hot"
