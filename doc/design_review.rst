@@ -411,14 +411,28 @@ run that covers the finding in this release, or else the step of the plan (secti
      - high
      - Count the pump in the model, and take VQ from the other phase's S3 bootstrap
        first.
-     - Not covered yet. Step 3 brings the pump and VQ terms.
+     - The model prices VP at two coulombs from VIN plus its pump's well charge over a
+       swing of VIN and the gate charge of four switches that settle the pump capacitor in
+       t_ON + t_DEAD, and lowers VP by the pump's droop (``p_pump_uw``). VQ is the other
+       phase's S3 bootstrap, which the model loads with this phase's S2 gate and S1 refill
+       and lowers by that droop. ``tests/test_model.py`` counts both rails' coulombs by
+       hand with VP and VQ in both orders. The optimiser chose VIN for S2 and VQ for S1's
+       refill, and the study on ``doc/sizing.rst`` gives every pair of rails with its
+       margins. The agreement bench holds VP and VQ as ideal sources, so the pump's own
+       cost and both droops are the model's alone.
    * - V3 Bootstrap plate charge
      - At 30 times the gate charge the bootstraps cost 0.40 mW at ss_hot with hv NMOS
        capacitors and 0.12 mW with hv PMOS ones, against 22 uW counted for all junctions.
      - high
      - hv PMOS bootstraps with the well on the upper plate, their plate charge in the
        junction term.
-     - Not covered yet. Step 3 brings the bootstrap terms and step 4 the bootstraps.
+     - The device tables hold the kit's hv PMOS capacitor and its well's diode at every
+       corner, held to a transient at tt (``tests/test_devices.py``), and the model puts
+       each bootstrap's well charge over CT's and CB's swing in ``p_bootstrap_plate_uw``.
+       The fraction is 4.1 % to 4.8 % for a 1 V swing at 2.4 V, not 7.5 %. The sizing
+       sizes each bootstrap as a ratio to the gate charge it supplies, and the agreement
+       bench puts the kit's diode on every bootstrap's top. The bootstraps themselves are
+       step 4.
    * - V4 Gate-to-bulk voltage unchecked
      - At VIN 2.6 V S2's gate sits 3.6 V above its bulk in every state B, S1's about
        5.2 V.

@@ -566,11 +566,12 @@ def comparisons_of(point, results, design):
         # A coulomb that the gates return into VOUT saves half a coulomb from VIN, so the
         # return is twice what VIN draws less than with every rail held against ground
         saved = results["held"][1]["i_in_ua"] - bench["i_in_ua"]
-        if returns(design):
+        if "VQ" not in (design.rails["s2"], design.rails["s1_refill"]):
             found.append(compare(point.name, "gate current returned into VOUT", "uA", terms["i_return_ua"], 2 * saved))
         else:
-            # With S2 and S1's refill on VQ the model returns nothing, so compare in uA, within
-            # 15 % of the gate current of S1 and S2, which a rail held against ground would return
+            # Where S2 or S1's refill is on VQ the bench may take more from VOUT than it returns, so
+            # compare in uA, within 15 % of the gate current of S1 and S2, which a rail held
+            # against ground would return
             gate = 2 * terms["rate_mhz"] * (terms["q_s1_pc"] + terms["q_s2_pc"])
             found.append(compare(point.name, "gate current returned into VOUT", "uA", terms["i_return_ua"], 2 * saved,
                                  TOLERANCE * gate, absolute=True, signed=True))

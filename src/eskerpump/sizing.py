@@ -33,9 +33,10 @@ FLYING_PF = (8.0, 20.0)
 T_ON_NS = (2.5, 4.0)
 T_DEAD_NS = (0.3, 0.6)
 # Worst ripple error of the model against ngspice at the design point's five corners at VIN 2.6 V
-# and 1.5 mA (+0.9 % at ff_cold in the CI run of 14f44c4), within the 5 % that lets the sizing
-# hold ripple to the specification's 60 mV less that error instead of the 45 mV guard
-RIPPLE_AGREEMENT = 0.009
+# and 1.5 mA (-4.2 % at ss_hot, make check-model on the optimiser's point with the bench's wells),
+# within the 5 % that lets the sizing hold ripple to the specification's 60 mV less that error
+# instead of the 45 mV guard
+RIPPLE_AGREEMENT = 0.042
 RIPPLE_AGREED = 0.05
 RIPPLE_LIMIT_MV = 60.0
 FLOOR_CORNERS = ("ss_cold", "ss_hot")

@@ -13,7 +13,7 @@ sizing = "design_point.toml"
 corner = "tt"
 vin = "2.4 V"
 load = "1 mA"
-t_off = "6.1 ns"
+t_off = "6.54 ns"
 wide = 4
 large = 50
 gate_charge = true
@@ -26,7 +26,7 @@ sizing = "design_point.toml"
 corner = "ff_cold"
 vin = "2.4 V"
 load = "1 mA"
-t_off = "8.72 ns"
+t_off = "8.6 ns"
 speed = true
 
 [[point]]
@@ -35,7 +35,7 @@ sizing = "design_point.toml"
 corner = "ss_hot"
 vin = "2.4 V"
 load = "1 mA"
-t_off = "3.3 ns"
+t_off = "4.03 ns"
 speed = true
 
 [[point]]
@@ -44,7 +44,7 @@ sizing = "design_point.toml"
 corner = "tt"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "6.72 ns"
+t_off = "7.01 ns"
 ripple = true
 
 [[point]]
@@ -53,7 +53,7 @@ sizing = "design_point.toml"
 corner = "ss_cold"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "6.54 ns"
+t_off = "6.5 ns"
 ripple = true
 
 [[point]]
@@ -62,7 +62,7 @@ sizing = "design_point.toml"
 corner = "ss_hot"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "3.92 ns"
+t_off = "4.64 ns"
 ripple = true
 
 [[point]]
@@ -71,7 +71,7 @@ sizing = "design_point.toml"
 corner = "ff_cold"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "9.2 ns"
+t_off = "8.87 ns"
 ripple = true
 
 [[point]]
@@ -80,7 +80,7 @@ sizing = "design_point.toml"
 corner = "ff_hot"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "5.89 ns"
+t_off = "6.66 ns"
 ripple = true
 
 [[point]]
