@@ -269,12 +269,14 @@ corner here.
 Gate drive
 ----------
 
-The model drives every switch as the plan's table in section "Gate drive" does, with
-VDRV = 1.2 V and VP = VIN + VDRV.
+The design point's ``[drive]`` table chooses S2's rail (VIN, VP or VQ), S1's refill rail (VP or
+VQ) and S4's rail (VDRV or VIN), and its ``[bootstrap]`` table gives the bootstrap of S1 and of
+S3, and the VP pump's capacitor where a rail is VP. VDRV is 1.2 V, VP is VIN + VDRV and VQ is
+VOUT + VIN, the other phase's S3 bootstrap.
 
 .. list-table:: Drive of each switch
    :header-rows: 1
-   :widths: 10 16 14 10 14 10 14 12
+   :widths: 10 22 22 10 12 10 14
 
    * - Switch
      - Charge from
@@ -282,54 +284,56 @@ VDRV = 1.2 V and VP = VIN + VDRV.
      - VSB on
      - VDS off
      - VSB off
-     - Cost per C
      - Into VOUT
    * - S1
-     - VP, bootstrap
-     - VP - VOUT
+     - its bootstrap, refilled from its rail while CT = VOUT
+     - refill level less the bootstrap's droop
      - VIN
      - VIN - VOUT
      - VOUT
-     - 2
-     - all
+     - all from VP, none from VQ
    * - S2
-     - VP
-     - VP - VOUT
+     - its rail
+     - VIN - VOUT, VP - VOUT or VQ - VOUT
      - VOUT
      - VIN - VOUT
      - VOUT
-     - 2
-     - all
+     - all from VIN and VP, none from VQ
    * - S3
-     - VIN, bootstrap
-     - VIN
+     - its bootstrap, refilled from VIN while CB = 0
+     - VIN less the bootstrap's droop
      - VOUT
      - VOUT
      - 0
-     - 1
      - none
    * - S4
-     - VDRV
-     - VDRV
+     - its rail
+     - VDRV or VIN
      - 0
      - VOUT
      - 0
-     - 1
      - none
 
-The cost is the charge drawn from VIN for each coulomb that the rail delivers. VDRV is a
-linear regulator from VIN, and VP comes from a VIN + VDRV pump. S2's driver discharges
-its gate into VOUT, and S1's bootstrap is topped up from VP while CT = VOUT, so that
-charge also flows on into VOUT through S2. In VOUT a coulomb saves half a coulomb from
-VIN, and it lowers the current that the stage itself must carry. S3's bootstrap is
-topped up while CB = 0, so its charge goes to ground.
+Each bootstrap droops by the gate charge it gives over its capacitance, and S3's also by the
+charge of the other phase's S2 gate and S1 refill where those are on VQ. The model solves this
+charge sharing by rounds until two rounds agree within 1 uV, reading each gate's charge at the
+last round's drive. VP droops by its load over the pump's capacitor.
 
-What reaches VOUT depends on the rail's reference. VIN, VP and VDRV are held against
-ground, so their charge returns where a gate or a bootstrap lets it go into VOUT. The
-rail VQ = VOUT + VIN of the plan floats on VOUT. The coulomb that it delivers is taken
-from VOUT by its own bottom plate, so none of it counts as returned, and it costs one
-coulomb from VIN. The model knows VQ's cost and reference, and the sizing study brings
-its use (review of the third plan, V1).
+The cost is the charge drawn from VIN for each coulomb that the rail delivers: one from VIN,
+VDRV and VQ, two from VP plus its pump's own charge. The pump's capacitor sends its well's charge
+to the substrate over a swing of VIN, and its four switches, sized to settle it in t_ON + t_DEAD,
+take gate charge from VIN (``p_pump_uw``). A coulomb that a ground-referenced rail lets go into
+VOUT saves half a coulomb from VIN and lowers the current that the stage must carry. VQ floats on
+VOUT, so its charge is taken from VOUT by its own bottom plate and none of it counts as returned
+(review of the third plan, V1).
+
+Each bootstrap's well rides on CT or CB, so its junction to the substrate takes charge over CT's
+swing from VOUT to VIN and CB's from 0 to VOUT. The model adds that charge at the bootstrap's
+voltage to the junction term as ``p_bootstrap_plate_uw``. A wide segment's junctions load CT
+and CB at every load, and its channel and gate charge count only while it is on.
+
+A drive function passed to ``evaluate`` stands for ideal rails in place of the design's, as the
+open-loop record's bench and the hand calculations of the tests use them.
 
 Equations
 ---------
@@ -453,6 +457,10 @@ generators draw them.
 
 Results for the design point
 ----------------------------
+
+The figures of this section and of the agreement's results below belong to the hand-set design
+point and the runs they name. The optimiser's design point and its confirmation in ngspice are on
+the sizing study's page.
 
 These figures come from ``make model`` on the committed design point in CI's run of
 14f44c4 on 8 cores (section "Cost in CI"), with every table made by ngspice in that run.

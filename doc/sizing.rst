@@ -1,0 +1,197 @@
+Sizing study
+============
+
+The committed design point ``designs/esk_conv.toml`` is the optimiser's. Each power switch has a
+narrow segment that switches at every load and, on S1 to S4, a wide segment that joins it only while
+the loop sits on its t_DEAD floor. S2 switches between VOUT and VIN, S1's bootstrap refills from VQ,
+the other phase's S3 bootstrap, and S4 switches to VDRV. This page gives the search, the decisions
+it supports with each row's margin, what the control must do for the segments, and the
+confirmation in ngspice.
+
+You write the design point with ``eskerpump size`` and the study's tables and plot with
+``eskerpump study``. Both read the device tables from ``build/devices``, which ``make model`` fills.
+
+The search
+----------
+
+``src/eskerpump/sizing.py`` searches with SciPy's differential evolution, which takes integer
+variables (finger counts and rails) beside continuous ones, a fixed seed and a fixed count of
+generations, and evaluates a generation in parallel with the same result on any number of
+processes. SciPy is already one of the project's packages. Optuna would add a package and a
+database of trials for no gain on 17 variables.
+
+.. list-table:: Variables
+   :header-rows: 1
+
+   * - Variable
+     - Range
+   * - narrow segment of S1 to S4
+     - 2 to 8 fingers of 20 um
+   * - wide segment of S1 to S4
+     - none, or 2 to 12 fingers of 20 um
+   * - S2's rail, S1's refill rail, S4's rail
+     - VIN, VP or VQ; VP or VQ; VDRV or VIN
+   * - bootstraps of S1 and S3, VP pump
+     - 2 to 30 times the gate charge each supplies per volt of VIN
+   * - Cf per phase
+     - 8 to 20 pF
+   * - t_ON, t_DEAD
+     - 2.5 to 4 ns, 0.3 to 0.6 ns
+
+Cout takes what the MIM rule leaves beside both flying banks. The phase's layout draws switches of
+two fingers or more, so a wide segment of one finger counts as none.
+
+.. list-table:: Hard constraints
+   :header-rows: 1
+
+   * - Constraint
+     - Limit
+     - Where
+   * - MIM area
+     - 174,800 um2
+     - the target
+   * - R_eff at t_OFF = t_DEAD, both segments on
+     - 86.7 ohm
+     - ss_cold and ss_hot, VIN 2.2 V, 1.5 mA
+   * - model ripple
+     - 57.6 mV
+     - every corner, VIN 2.6 V, 1.5 mA
+   * - every gate drive and bootstrap voltage
+     - 3.3 V
+     - VIN 2.6 V, VP released at VOUT 0.6 V
+
+The ripple limit is the specification's 60 mV less the model's worst ripple error against ngspice,
+4.2 %, which lies within the 5 % that allows it in place of the 45 mV guard. The objective is the
+worst-corner efficiency at 1 mA and VIN 2.4 V with the control allowance of 0.10 mW. A point that
+misses a constraint scores below every point that meets them all. A target whose constraints no
+point meets ends with the binding constraint and its best value, and the command writes nothing.
+
+``eskerpump size`` runs 24 generations of 85 points, 2,125 evaluations. On 2 processes it took
+50 s from a warm table cache in a run by hand on commit 64fe85c, while helpers shared the machine.
+``tests/test_sizing.py`` runs it again and requires the committed file back byte for byte.
+
+Decisions
+---------
+
+The tables below come from ``eskerpump study`` on commit 64fe85c. The study searches again with
+one width per switch, then scales the committed point's narrow or wide segments and swaps its
+rails, with every bootstrap resized at the committed ratio. Efficiency is in %, VOUT in V at
+t_DEAD with both segments on, ripple in mV. The margins are the worst efficiency above 55 %, the
+lowest VOUT at the floor above 0.95 V in mV, and the sizing's ripple limit less the worst of the
+two ripple figures.
+
+Two segments against one width
+   Both meet the three rows in the model. Two segments give the worst efficiency 3.4 points above
+   one width, since the narrow segments switch at 1 mA and the wide ones carry only the full-power
+   floor. The design point takes two segments.
+
+Rails
+   S2 on VIN and S1's refill on VQ lead every other pair by 2.5 points or more. VIN returns S2's
+   gate charge into VOUT and costs half a coulomb net, and its drive of VIN - VOUT is enough once
+   the wide segment adds width on the floor. Every pair with VP misses the efficiency row, since its
+   pump adds its well's charge and four switches to two coulombs.
+
+Width
+   Narrower segments trade ripple for VOUT, and wider ones lose efficiency to gate charge at every
+   corner. The ripple margin closes first above the committed width.
+
+.. include:: sizing_tables.rst
+
+.. figure:: sizing.png
+
+   Worst efficiency at 1 mA, VIN 2.4 V and lowest VOUT on the floor at VIN 2.2 V against the width
+   switched at 1 mA, with the committed wide segments kept and with one width per switch. Drawn by
+   ``eskerpump study`` on commit 64fe85c.
+
+The control of the segments
+---------------------------
+
+The control joins the wide segments when the OTA holds t_OFF on the t_DEAD floor, and releases
+them when t_OFF rises above ``wide_leave`` in ``[control]``, 3.34 ns. That value is 1.25 times
+the t_OFF at which, with both segments on, the narrow ones alone would just reach the floor, the
+model's largest over the five corners at VIN 2.2, 2.4 and 2.6 V and 1.5 mA. The margin is the
+hysteresis, so that the segments do not toggle from period to period at the load where they
+change. The VCO's t_OFF runs from t_DEAD to ``t_off_max``, 273 ns, one and a half times the
+model's longest at 0.1 mA and VIN 2.6 V.
+
+At 1 mA and VIN 2.4 V the narrow segments regulate alone at every corner, with t_OFF at least
+4.03 ns at ss_hot, above ``wide_leave``. Across the step from 0.2 to 1.0 mA with 80 ns edges the
+wide segments therefore stay off once the loop settles. The droop comparator ends t_OFF early
+during the step, which is not the OTA's floor, so the control must take the join from the OTA's
+t_OFF alone, or the first droop would join the wide segments for no gain and cost their gate
+charge until t_OFF passes ``wide_leave``. At VIN 2.2 V and 1.5 mA the narrow segments alone sit
+on the floor at every corner, and with the wide ones on the loop regulates on the floor at tt,
+ss_cold and ss_hot and just above it at ff_cold and ff_hot, with t_OFF of 1.01 and 0.57 ns,
+below ``wide_leave``.
+
+Confirmation in ngspice
+-----------------------
+
+``make check-model`` runs the optimiser's point on the power stage's schematic with rail-switched
+gates, the bootstraps at the design's capacitance with the kit's well diode, VQ as a source on
+VOUT and S2 on VIN, at the t_OFF where the model puts the loop. The figures below come from a run
+by hand on commit 64fe85c with the pending list of this page's commit. Efficiency here leaves
+out the control allowance, as the bench has no control.
+
+.. list-table:: The design point in ngspice
+   :header-rows: 1
+
+   * - Point
+     - Figure
+     - Model
+     - ngspice
+     - Deviation
+   * - 1 mA, VIN 2.4 V, tt, t_OFF 6.54 ns
+     - efficiency
+     - 70.64 %
+     - 67.06 %
+     - +5.3 %
+   * - 1 mA, VIN 2.4 V, ff_cold, t_OFF 8.6 ns
+     - efficiency
+     - 72.18 %
+     - 69.04 %
+     - +4.5 %
+   * - 1 mA, VIN 2.4 V, ss_hot, t_OFF 4.03 ns
+     - efficiency
+     - 67.83 %
+     - 63.56 %
+     - +6.7 %
+   * - 1.5 mA, VIN 2.2 V, ss_cold, t_DEAD
+     - VOUT
+     - 0.9892 V
+     - 0.9822 V
+     - +7.0 mV, listed miss
+   * - 1.5 mA, VIN 2.2 V, ss_hot, t_DEAD
+     - VOUT
+     - 0.976 V
+     - 0.9702 V
+     - +5.8 mV, listed miss
+   * - 1.5 mA, VIN 2.6 V, ff_cold, t_OFF 8.87 ns
+     - ripple
+     - 54.88 mV
+     - 56.0 mV
+     - -2.0 %
+   * - 1.5 mA, VIN 2.6 V, tt, t_OFF 7.01 ns
+     - ripple
+     - 46.73 mV
+     - 47.84 mV
+     - -2.3 %
+
+Efficiency lies within 15 % and ripple within 5 % at every corner, the worst -3.3 % at ss_hot.
+VOUT on the floor misses the 5 mV limit at both slow corners, the model reading high. In ngspice
+R_eff at t_DEAD is 86.55 ohm at ss_hot, 0.15 ohm under the sizing's 86.7 ohm, so the 20 mV
+margin of vout_heavy holds by a hair on the bench. The model reads it 4.5 % low, mainly because
+it lowers VQ by the S3 bootstrap's load, which the bench's ideal VQ does not, and reads S3's and
+S4's gate charge low where the flying pair floats. Both misses are ``tests:check-model:`` rows
+on the pending list.
+
+What is not in these figures
+----------------------------
+
+The model counts no charge of the drivers' buffers or the level shifters, since ``esk_gdrv`` is
+not drawn, and the bench switches every gate through ideal switches. Both read efficiency high by
+that charge. The bench holds VP and VQ as ideal sources, so the pump's own cost and the droop of
+VQ are the model's alone. Ripple at 0.1 mA and VIN 2.6 V reaches 71.4 mV at ff_cold in the model,
+where no row of the specification applies, but its trough lies below the droop comparator's
+threshold, which the control's step must take into account. No row is out of reach in the model,
+so no attempts are recorded.

@@ -39,6 +39,8 @@ A switch whose `[switch.sN]` table has the key `wide` gets a second device, XS1W
 | `make build` | netlists and layouts from source into `build/` |
 | `make model` | device tables from ngspice into `build/devices/`, then the model's table at every corner |
 | `make check-model` | the model against ngspice on the sizings of `tests/cases/sizings/`, runs kept in `build/compare/` |
+| `.venv/bin/eskerpump size` | searches for the design point and writes `designs/esk_conv.toml` |
+| `.venv/bin/eskerpump study` | writes the sizing study's tables `doc/sizing_tables.rst` and plot `doc/sizing.png` |
 | `make test` | the tests (pytest) |
 | `make signoff` | build, then `signoff run signoff/eskerpump.toml` |
 | `make clean` | removes `build/` |
@@ -54,6 +56,10 @@ You can also call the tool as `.venv/bin/eskerpump build --target T --design D -
 
 `src/eskerpump/ngspice.py` runs every ngspice deck of the tool, in a fresh folder with one thread, a time limit and its own processor time.
 
+## Sizing
+
+`eskerpump size` searches the widths of both segments of S1 to S4, the gate-drive rails, the bootstraps, Cf, t_ON and t_DEAD with the model, and writes the committed design point with a header that names the command. It uses SciPy's differential evolution, which the project already installs: it takes the integer finger counts and rail choices beside the continuous values, runs under a fixed seed and a fixed count of evaluations, and gives the same point on any number of processes. It holds R_eff at t_DEAD, the model's ripple, the MIM area and the hv rating as hard constraints and maximises the worst-corner efficiency at 1 mA. A target that no point meets ends with the binding constraint and its best value, and nothing is written. `doc/sizing.rst` gives the study, the decisions and the confirmation in ngspice.
+
 ## Open-loop bench
 
 `benches/phase.sp` clocks two phases 180 degrees apart into a `cap_cmim` output bank. Ideal sources drive the gates as the plan's gate drive will (the parameter `drive`, 2 for the plan's drive, 0 and 1 for the earlier drive of VIN - VOUT). It prints the output resistance at the dead-time floor and at t_OFF = off_ratio t_ON, the mean output, its ripple and how far the flying capacitors' nodes swing. `doc/phase_bench.rst` gives its results over corners and drive choices.
@@ -66,3 +72,4 @@ You can also call the tool as `.venv/bin/eskerpump build --target T --design D -
 | `doc/phase_bench.rst` | the open-loop bench and its recorded runs |
 | `doc/layout.rst` | the power-stage layout and the finger rule of every switch |
 | `doc/model.rst` | the device tables and the converter model, its equations, its agreement with ngspice and where it is known to be wrong |
+| `doc/sizing.rst` | the sizing study: segments against one width, the rails, the control of the segments and the design point in ngspice |
