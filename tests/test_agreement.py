@@ -333,10 +333,11 @@ def test_committed_points():
     print("agreement: the committed points")
     points = agreement.read_points(POINTS)
     assert [point.name for point in points][:3] == ["slow", "fast", "design point"]
-    assert sum(point.speed for point in points) == 5
+    assert sum(point.speed for point in points) == 3
     assert [point.name for point in points if point.gate_charge] == [
         "design point", "narrow ss_hot", "narrow ss_hot floor", "unsolvable"]
-    assert [point.name for point in points if point.vout] == ["design point ss_hot floor", "narrow ss_hot floor"]
+    assert [point.name for point in points if point.vout] == [
+        "design point ss_cold floor", "design point ss_hot floor", "narrow ss_hot floor"]
     assert [point.name for point in points if point.returned] == ["design point", "narrow ss_hot"]
     assert all(point.t_off is None for point in points if point.vout)
     assert sorted(point.corner for point in points if point.ripple and point.vin == 2.6) == [
@@ -649,7 +650,9 @@ def test_deck_takes_the_sizing_s_bootstraps(point, pumped):
     larger = replace(pumped, bootstraps_pf={"s1": 4.5, "s3": 2.0, "pump": 10.0})
     text = agreement.deck("case", larger, "tt", 2.4, 1e-3, 7.3e-9, 80e-15, BEGIN)
     assert "CBOOT21 R21 CT2 4.5e-12" in text and "CBOOT23 R23 CB2 2e-12" in text
-    assert "the junction of each bootstrap's well" in plain.lower()
+    wells = agreement.deck("case", point, "tt", 2.4, 1e-3, 7.3e-9, 80e-15, BEGIN,
+                           wells=(("R11", 13.06, 11.24, 6.6),))
+    assert "XWR11 R11 0 ddnwpsub l=13.06u w=11.24u mf=6.6" in wells and "ddnwpsub" not in plain
 
 
 def test_wide_gates_follow_the_t_dead_points(point):

@@ -18,6 +18,8 @@ KEYS = (
     + [("control", "t_off_max", "ns")]
 )
 OTHER_UNIT = {"um": "120 ns", "pF": "13 um", "ns": "3 pF"}
+# The first hand-set design point, whose figures these tests hold
+HAND = CASES / "designs" / "hand.toml"
 
 
 def plain(text, unit):
@@ -35,18 +37,19 @@ def test_default_matches_file(default_target):
     for name in design.SWITCHES:
         switch = loaded.switches[name]
         values = raw["switch"][name]
-        assert switch.width_um == plain(values["width"], "um") == 120
+        assert switch.width_um == plain(values["width"], "um")
+        assert switch.wide_width_um == (plain(values["wide"], "um") if "wide" in values else 0.0)
         assert switch.length_um == plain(values["length"], "um") == 0.45
         assert switch.finger_width_um == plain(values["finger_width"], "um") == 20
-        assert switch.fingers == 6
-    assert loaded.flying.capacitance_pf_requested == plain(raw["capacitor"]["flying"], "pF") == 13
-    assert loaded.output.capacitance_pf_requested == plain(raw["capacitor"]["output"], "pF") == 200
-    assert loaded.t_on_ns == plain(raw["timing"]["t_on"], "ns") == 3
-    assert loaded.t_dead_ns == plain(raw["timing"]["t_dead"], "ns") == 0.4
+        assert switch.fingers * 20 == switch.width_um
+    assert loaded.flying.capacitance_pf_requested == plain(raw["capacitor"]["flying"], "pF")
+    assert loaded.output.capacitance_pf_requested == plain(raw["capacitor"]["output"], "pF")
+    assert loaded.t_on_ns == plain(raw["timing"]["t_on"], "ns")
+    assert loaded.t_dead_ns == plain(raw["timing"]["t_dead"], "ns")
 
 
 def test_default_capacitor_banks(default_target):
-    loaded = design.load(design.DEFAULT, default_target)
+    loaded = design.load(HAND, default_target)
     print(f"design: flying {loaded.flying}, output {loaded.output}, MIM {loaded.mim_area_um2:.1f} um2")
     assert (loaded.flying.units, loaded.flying.side_um) == (2, 65.83)
     assert (loaded.output.units, loaded.output.side_um) == (24, 74.54)
@@ -256,7 +259,7 @@ def test_mim_case_totals(default_target):
 
 def test_check_mim_with_unequal_limits(default_target):
     print("design: check_mim against a limit just below and just above the default total")
-    loaded = design.load(design.DEFAULT, default_target)
+    loaded = design.load(HAND, default_target)
     area = loaded.mim_area_um2
     tighter = dataclasses.replace(default_target, mim_area_max_um2=area - 0.01)
     looser = dataclasses.replace(default_target, mim_area_max_um2=area + 0.01)

@@ -25,11 +25,13 @@ GATE_CURRENT_A = 10e-6
 MIM_SIDE_UM = 65.83
 BOOTSTRAP = "sg13_hv_pmos w=40u l=2.5u ng=4"
 PLATE_CURRENT_A = 1e-6
+# The first hand-set design point, whose figures these tests hold
+HAND = CASES / "designs" / "hand.toml"
 
 
 @pytest.fixture(scope="module")
 def tables(tmp_path_factory):
-    point = design.load(design.DEFAULT, target.load())
+    point = design.load(HAND, target.load())
     build = tmp_path_factory.mktemp("devices")
     loaded, ran, count = devices.load(point, ["tt"], build=build, workers=2, others=False, bootstrap=True)
     print(f"devices: {ran} of {count} sweeps run at tt into {build}")
@@ -421,7 +423,7 @@ def test_mim_area_part_against_kit(tables):
 
 
 def test_switch_length_reaches_the_decks(write_edited):
-    edited = write_edited(design.DEFAULT, "switch.s2", "length", '"0.5 um"')
+    edited = write_edited(HAND, "switch.s2", "length", '"0.5 um"')
     point = design.load(edited, target.load())
     plan = devices.sweeps_for(point, ["tt"], others=False)
     decks = [sweep.deck for part in plan.values() for sweep in part]

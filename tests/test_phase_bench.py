@@ -21,11 +21,13 @@ from conftest import CASES, REPOSITORY
 
 RECORD = CASES / "phase" / "extracted.csv"
 EARLIER = CASES / "phase" / "earlier_extracted.csv"
+# The first hand-set design point, whose figures these tests hold
+HAND = CASES / "designs" / "hand.toml"
 
 
 @pytest.fixture(scope="module")
 def point():
-    return design.load(design.DEFAULT, target.load())
+    return design.load(HAND, target.load())
 
 
 @pytest.fixture(scope="module")
@@ -281,7 +283,8 @@ def short_instances(text, ports):
     return {name: count for name, count in instances.items() if count != len(ports)}
 
 
-def test_bench_connects_every_port_of_the_phase(point):
+def test_bench_connects_every_port_of_the_phase(default_target):
+    point = design.load(design.DEFAULT, default_target)
     ports = phase_ports(point)
     print(f"phase bench: esk_phase of {point.path.name} has {len(ports)} ports")
     assert short_instances(bench_text(), ports) == {}

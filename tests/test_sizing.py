@@ -38,7 +38,7 @@ def test_r_dead_just_past_its_limit(rows, r_dead, excess):
     assert (figures(r_dead=(r_dead, 10.0)).violations(rows)["r_dead"] > 0) == excess
 
 
-@pytest.mark.parametrize("ripple, excess", [(60 / 1.009 + 1e-6, True), (60 / 1.009 - 1e-6, False)])
+@pytest.mark.parametrize("ripple, excess", [(60 / 1.042 + 1e-6, True), (60 / 1.042 - 1e-6, False)])
 def test_ripple_just_past_its_limit(rows, ripple, excess):
     print(f"sizing: ripple {ripple} mV against {rows.ripple_max_mv} mV")
     assert (figures(ripple=(ripple, 1.0)).violations(rows)["ripple"] > 0) == excess
@@ -55,10 +55,10 @@ def test_worst_corner_in_either_order(rows, values):
     print(f"sizing: R_eff at t_DEAD {values} by corner")
     assert figures(r_dead=values).violations(rows)["r_dead"] == pytest.approx(90.0 / 86.7 - 1)
     ripple = tuple(value * 0.7 for value in values)
-    assert figures(ripple=ripple).violations(rows)["ripple"] == pytest.approx(63.0 / (60 / 1.009) - 1)
+    assert figures(ripple=ripple).violations(rows)["ripple"] == pytest.approx(63.0 / (60 / 1.042) - 1)
 
 
-@pytest.mark.parametrize("agreement, limit", [(0.009, 60 / 1.009), (0.05, 60 / 1.05), (0.0501, 45.0), (None, 45.0)])
+@pytest.mark.parametrize("agreement, limit", [(0.042, 60 / 1.042), (0.05, 60 / 1.05), (0.0501, 45.0), (None, 45.0)])
 def test_ripple_limit_follows_the_agreement(default_target, agreement, limit):
     print(f"sizing: model ripple agreement {agreement}")
     assert sizing.ripple_limit(default_target, agreement) == pytest.approx(limit)

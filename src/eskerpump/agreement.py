@@ -591,11 +591,11 @@ class Run:
     design: object
     shapes: object
     plate: float = 0.0
-    wells: tuple = ()
     begin: Start = None
     outcome: Outcome = None
     seconds: float = 0.0
     restarts: int = 0
+    wells: tuple = ()
 
     @property
     def label(self):

@@ -8,6 +8,26 @@
 # 2.6 V, 1.5 mA); the floor points run both segments at t_DEAD.
 
 [[point]]
+name = "slow"
+sizing = "slow.toml"
+corner = "tt"
+vin = "2.4 V"
+load = "1 mA"
+t_off = "1 ns"
+wide = 1
+large = 50
+
+[[point]]
+name = "fast"
+sizing = "fast.toml"
+corner = "tt"
+vin = "2.4 V"
+load = "1 mA"
+t_off = "1 ns"
+wide = 20
+large = 10
+
+[[point]]
 name = "design point"
 sizing = "design_point.toml"
 corner = "tt"
@@ -102,26 +122,6 @@ t_off = "t_dead"
 vout = true
 
 [[point]]
-name = "slow"
-sizing = "slow.toml"
-corner = "tt"
-vin = "2.4 V"
-load = "1 mA"
-t_off = "1 ns"
-wide = 1
-large = 50
-
-[[point]]
-name = "fast"
-sizing = "fast.toml"
-corner = "tt"
-vin = "2.4 V"
-load = "1 mA"
-t_off = "1 ns"
-wide = 20
-large = 10
-
-[[point]]
 name = "narrow ss_hot"
 sizing = "narrow.toml"
 corner = "ss_hot"
@@ -142,6 +142,7 @@ vout = true
 gate_charge = true
 
 # S3 wider than S2, so that their charges into VOUT at turn-off do not cancel
+
 [[point]]
 name = "unequal ff_cold"
 sizing = "unequal.toml"
@@ -152,6 +153,7 @@ t_off = "1.5 ns"
 ripple = true
 
 # A sizing whose gate charge returned into VOUT, in its wide run, exceeds the load
+
 [[point]]
 name = "unsolvable"
 sizing = "unsolvable.toml"
