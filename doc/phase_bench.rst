@@ -164,30 +164,27 @@ runs of such a folder into a CSV record.
 Design points with wide segments
 --------------------------------
 
-The deck is written by hand for ``designs/esk_conv.toml``, whose switches have no wide
-segment, so X1 and X2 connect the gates G1 to G4 only. A design point with wide segments
-gives ``esk_phase`` the ports G1W to G4W after G4, and ngspice stops on the deck with "Too
-few parameters for subcircuit type". The test
-``test_bench_connects_every_port_of_the_phase`` fails as soon as the committed design
-point and the deck's X lines differ in their port count.
-
-For such a design point you edit the two X lines so that each wide gate shares the node
-of its narrow gate, in the order of the cell's wide ports. With a wide segment on every
-switch they read:
+The deck is written by hand. The committed design point has a wide segment on every switch,
+so ``esk_phase`` has the ports G1W to G4W after G4, and X1 and X2 give each wide gate the node
+of its narrow gate:
 
 .. code-block:: none
 
    X1 VIN VOUT 0 CT1 CB1 G11 G12 G13 G14 G11 G12 G13 G14 esk_phase
    X2 VIN VOUT 0 CT2 CB2 G21 G22 G23 G24 G21 G22 G23 G24 esk_phase
 
-Leave out the repeated node of each switch without a wide segment. Both segments then
-conduct in both transients. That is the plan at the dead-time floor, so reff_dead_ohm,
-vout_v and ripple_mv stand. The plan turns the wide segments off once t_OFF exceeds
-``control.wide_leave``, which the second transient does at the rows' off_ratio of 1 with
-the 2 ns of the test design. There the edited deck's reff_ohm reads lower than the plan's
-stage would, and vout_long_v and ripple_long_mv are not the plan's. To hold the wide
-segments off there, give them their own gate nodes and sources that follow BG11 to BG24
-while ``long`` is 0 and sit on each switch's reference while it is 1.
+For a design point whose switches lack a wide segment, leave out that switch's repeated node.
+The test ``test_bench_connects_every_port_of_the_phase`` fails as soon as the committed design
+point and the deck's X lines differ in their port count, since ngspice would stop with "Too
+few parameters for subcircuit type".
+
+Both segments conduct in both transients. That is the plan at the dead-time floor, so
+reff_dead_ohm, vout_v and ripple_mv stand. The plan turns the wide segments off once t_OFF
+exceeds ``control.wide_leave``, 3.34 ns, which the second transient does not reach at the
+rows' off_ratio of 1 (t_OFF 3 ns), so reff_ohm, vout_long_v and ripple_long_mv stand too. At a
+larger off_ratio the deck's stage would be wider than the plan's. To hold the wide segments off
+there, give them their own gate nodes and sources that follow BG11 to BG24 while ``long`` is 0
+and sit on each switch's reference while it is 1.
 
 Hand calculation
 ----------------
@@ -577,6 +574,11 @@ The page "Power-stage layout" gives the device count of the extracted stage.
      - 25.8 s
      - 34 s
      - ``signoff sim ... -j 1`` on copies of the deck and the configuration
+   * - the optimiser's design point, 35 fingers per phase, drive 2
+     - 0.752 us
+     - 41.3 s
+     - 55 s
+     - ``signoff sim signoff/eskerpump.toml phase --corner tt --at vdd=2.2 --at iload=1.5m --at drive=2 --at off_ratio=1 -j 1 --out /tmp/simc``
 
 The signoff sim runs were timed with ``/usr/bin/time -v`` and include the extraction and
 matching. ngspice alone took 66.3 s for the drive-1 run.

@@ -66,9 +66,28 @@ worst-corner efficiency at 1 mA and VIN 2.4 V with the control allowance of 0.10
 misses a constraint scores below every point that meets them all. A target whose constraints no
 point meets ends with the binding constraint and its best value, and the command writes nothing.
 
-``eskerpump size`` runs 24 generations of 85 points, 2,125 evaluations. On 2 processes it took
-50 s from a warm table cache in a run by hand on commit 64fe85c, while helpers shared the machine.
-``tests/test_sizing.py`` runs it again and requires the committed file back byte for byte.
+``eskerpump size`` runs 24 generations of 85 points, 2,125 evaluations. ``tests/test_sizing.py``
+runs it again and requires the committed file back byte for byte.
+
+.. list-table:: ``taskset -c 0,1 eskerpump size -j 2``, runs by hand
+   :header-rows: 1
+
+   * - Device tables
+     - Tables
+     - Search
+     - In all
+   * - in ``build/devices`` already
+     - from the cache
+     - 41.8 s
+     - 46.0 s
+   * - an empty folder (``--tables /tmp/coldtables``)
+     - 190 sweeps, 17.4 s
+     - about 41 s
+     - 59.8 s
+
+From an empty folder the command ends just inside 60 s, and its process with Python's start
+took 61.4 s of wall time. ``make model`` fills the cache for the design point's own
+geometries before the tests run in CI.
 
 Decisions
 ---------

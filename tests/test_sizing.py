@@ -145,3 +145,12 @@ def test_written_point_reads_back(default_target):
     print("sizing: the committed point written again")
     body = [line for line in again.splitlines() if not line.startswith("#")]
     assert body == [line for line in design.DEFAULT.read_text().splitlines() if not line.startswith("#")]
+
+
+@pytest.mark.parametrize("vin, excess", [(2.6, False), (2.71, True)])
+def test_vp_refill_past_the_rating(rows, vin, excess):
+    point = design.load(CASES / "designs" / "hand.toml", target.load())
+    found = sizing.ratings(point, vin)
+    print(f"sizing: S1's bootstrap from VP at VIN {vin} V reads {found['S1 bootstrap']:.3f} V")
+    assert found["S1 bootstrap"] == pytest.approx(vin + 1.2 - 0.6)
+    assert (figures(rating=found["S1 bootstrap"]).violations(rows)["rating"] > 0) == excess

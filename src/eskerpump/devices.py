@@ -459,6 +459,18 @@ def interpolate2(rows, columns, values, row, column, what):
                        blend(above[column_index], above[column_index + 1], column_weight), row_weight))
 
 
+def lock(table, names):
+    """Lock a table's arrays and return them as plain lists.
+
+    The model reads the lists thousands of times a second, and a change to a locked array
+    cannot leave them behind."""
+    for name in names:
+        locked = np.array(getattr(table, name), dtype=float)
+        locked.setflags(write=False)
+        setattr(table, name, locked)
+    return {name: getattr(table, name).tolist() for name in names}
+
+
 @dataclass
 class Tables:
     """Per-um tables of one device geometry at one corner."""
@@ -478,14 +490,8 @@ class Tables:
     label: str = field(init=False, repr=False)
 
     def __post_init__(self):
-        # Look up in plain lists, which the model reads thousands of times a second, and lock
-        # the arrays, since a change to them would not reach the lists
-        names = ("gates", "bodies", "drains", "resistance", "gate_charge", "body_charge", "miller_charge")
-        for name in names:
-            locked = np.array(getattr(self, name), dtype=float)
-            locked.setflags(write=False)
-            setattr(self, name, locked)
-        self.listed = {name: getattr(self, name).tolist() for name in names}
+        self.listed = lock(self, ("gates", "bodies", "drains", "resistance", "gate_charge", "body_charge",
+                                  "miller_charge"))
         self.label = f"{self.device} at {self.corner}"
 
     def on_resistance_ohm_um(self, vgs, vsb):
@@ -594,12 +600,7 @@ class Bootstrap:
     label: str = field(init=False, repr=False)
 
     def __post_init__(self):
-        names = ("plates", "capacitance", "wells", "well_charge")
-        for name in names:
-            locked = np.array(getattr(self, name), dtype=float)
-            locked.setflags(write=False)
-            setattr(self, name, locked)
-        self.listed = {name: getattr(self, name).tolist() for name in names}
+        self.listed = lock(self, ("plates", "capacitance", "wells", "well_charge"))
         self.label = f"sg13_hv_pmos bootstrap at {self.corner}"
 
     @property

@@ -98,13 +98,15 @@ def ripple_limit(target, agreement=RIPPLE_AGREEMENT):
 
 
 def rows(target, agreement=RIPPLE_AGREEMENT):
-    loads = {"efficiency": 1e-3, "light": target.load_minimum_ma * 1e-3}
+    loads = {}
     for name, vin, load in model.operating_points():
         for row in name.split(", "):
             if row == "efficiency":
                 loads["efficiency"] = load
             elif row == "efficiency_light":
                 loads["light"] = load
+    if set(loads) != {"efficiency", "light"}:
+        raise SizingError("the specification has no efficiency or efficiency_light row of the load bench")
     heavy = target.load_maximum_ma * 1e-3
     return Rows((target.vin_nominal_v, loads["efficiency"]), (target.vin_minimum_v, heavy),
                 (target.vin_maximum_v, heavy), (target.vin_nominal_v, loads["light"]),
@@ -161,6 +163,7 @@ def decode(x, tables, rows_, path=Path("designs/esk_conv.toml")):
 def bootstrap_sizes(switches, rails, tables, vin, ratios):
     """Bootstrap capacitances from ratios to the gate charge each supplies per volt of VIN, at tt."""
     reference = tables["tt"].switches
+    # Read every ratio at the one output of 1 V, so that a ratio means the same at any target
     vout = 1.0
 
     def charge(name, vsb_on, vds_off, vsb_off):
@@ -183,11 +186,10 @@ def bootstrap_sizes(switches, rails, tables, vin, ratios):
     return sizes
 
 
-def ratings(point):
+def ratings(point, vin):
     """Largest gate drive and bootstrap voltage at the highest VIN, against the hv rating.
 
     VP is held to VIN until VOUT passes its release level, so a VP rail's drive peaks there."""
-    vin = 2.6
     vp = vin + min(model.VDRV_V, model.VP_CLAMP_V)
     above = {"VIN": vin - model.VP_RELEASE_V, "VP": vp - model.VP_RELEASE_V, "VQ": vin}
     found = {"S1 bootstrap": above[point.rails["s1_refill"]], "S2 drive": above[point.rails["s2"]],
@@ -221,7 +223,7 @@ class Figures:
 def figures(point, tables, rows_, parasitics, full=True):
     """Figures of a design point; with full False it stops at the first violated row."""
     outline = model.Outlines(capbank_outline(point.flying), capbank_outline(point.output), {})
-    found = Figures({}, {}, {}, {}, ratings(point))
+    found = Figures({}, {}, {}, {}, ratings(point, rows_.ripple[0]))
     if not full and found.violations(rows_)["rating"] > 0:
         return found
     vin, load = rows_.floor
