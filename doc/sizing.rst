@@ -74,7 +74,7 @@ runs it again and requires the committed file back byte for byte.
 
    * - Device tables
      - Tables
-     - Search
+     - Search and writing
      - In all
    * - in ``build/devices`` already
      - from the cache
@@ -82,7 +82,7 @@ runs it again and requires the committed file back byte for byte.
      - 46.0 s
    * - an empty folder (``--tables /tmp/coldtables``)
      - 190 sweeps, 17.4 s
-     - about 41 s
+     - 42.4 s after the tables
      - 59.8 s
 
 From an empty folder the command ends just inside 60 s, and its process with Python's start
