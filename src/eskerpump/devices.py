@@ -669,6 +669,7 @@ class CornerTables:
     mim: Mim
     others: dict
     bootstrap: Bootstrap = None
+    drivers: dict = None
 
 
 def geometry(switch):
@@ -721,7 +722,7 @@ def sweeps_for(design, corner_names, limits=LIMITS, kit=KIT, others=True, shapes
 
 
 def load(design, corner_names, build=BUILD, limits=LIMITS, kit=KIT, workers=None, others=True, shapes=None,
-         bootstrap=True):
+         bootstrap=True, drivers=True):
     """Tables of every corner named, made by ngspice where the cache does not hold them."""
     shapes = shapes or switch_geometries(design)
     plan = sweeps_for(design, corner_names, limits, kit, others, shapes, bootstrap)
@@ -750,4 +751,13 @@ def load(design, corner_names, build=BUILD, limits=LIMITS, kit=KIT, workers=None
             unit = bootstrap_tables(read[(name, "bootstrap")][0], name, width, fingers, length,
                                     well_outline(width, fingers, length))
         result[name] = CornerTables(name, switches, junctions, mim, other_tables, unit)
-    return result, ran, len(sweeps)
+    count = len(sweeps)
+    if drivers and design is not None and getattr(design, "drivers", None):
+        # Import here, since the overhead tables build on this module
+        from eskerpump import overhead
+
+        found, driver_ran, driver_count = overhead.load(design, corner_names, build, kit, workers, limits)
+        for name in corner_names:
+            result[name].drivers = found[name]
+        ran, count = ran + driver_ran, count + driver_count
+    return result, ran, count

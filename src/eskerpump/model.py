@@ -42,6 +42,8 @@ RIPPLE_POINTS = 400
 # since its gate charge comes from a bootstrap on CB.
 TURN_ON_SHARE = 0.5
 SWITCHES = ("s1", "s2", "s3", "s4")
+# Switches whose bootstraps a refill switch tops up, each with a driver of its own
+REFILLED = ("s1", "s3")
 # Rounds of the bootstraps' charge sharing, each reading the gate charge at the last droop, and
 # how close two rounds must come
 DROOP_ROUNDS = 30
@@ -112,6 +114,7 @@ class Supply:
     droop: dict
     cost: dict
     pump_overhead_c: float
+    drivers: dict = field(default_factory=dict)
 
 
 def pump_overhead(stage, vin, delivered):
@@ -414,7 +417,8 @@ class Stage:
         self.known = {}
         self.solved = {}
         self.supplies = {}
-        self.last_droop = {"s1": 0.0, "s3": 0.0, "pump": 0.0}
+        self.last_droop = {"s1": 0.0, "s3": 0.0, "pump": 0.0, "refill_s1": 0.0, "refill_s3": 0.0}
+        self.drivers = getattr(tables, "drivers", None) or {}
 
     def switch_tables(self, name):
         return self.tables.switches[devices.geometry(self.design.switches[name])]
@@ -445,6 +449,31 @@ class Stage:
                                 for shape, width in self.parts(name))
         return charges
 
+    def driver_charges(self, levels):
+        """Charge per turn-on that each switch's drivers draw beyond its gate, the refill's driver too."""
+        found = {}
+        for name in SWITCHES:
+            keys = [name] + ([f"{name}w"] if self.wide and self.design.switches[name].segmented else [])
+            if name in REFILLED:
+                keys.append(f"refill_{name}")
+            missing = [key for key in keys if key not in self.drivers]
+            if missing:
+                raise ModelError(f"{self.tables.corner}: no overhead table of driver {', '.join(missing)}")
+            found[name] = sum(self.drivers[key].charge_c(levels[name].vgs_on) for key in keys)
+        return found
+
+    def refill_drop(self, name, vgs, deficit):
+        """Voltage that a bootstrap stays short of its rail after its refill switch has had t_ON.
+
+        The switch recovers the deficit d + D of each turn-on with time constant R C, so the
+        drop d that it leaves solves (d + D) exp(-t_ON / R C) = d."""
+        refill = self.design.refills[name]
+        tables = self.tables.others["sg13_hv_pmos"]
+        resistance = tables.on_resistance_ohm_um(vgs, 0.0) / refill.switch.width_um
+        boot = self.design.bootstraps_pf[name] * 1e-12
+        decay = math.exp(-self.t_on / (resistance * boot))
+        return deficit * decay / (1 - decay)
+
     def junction(self, name, terminal, low, high):
         """Junction charge of a switch node over a swing, idle wide segments included."""
         return sum(self.tables.junctions[shape].charge_c_per_um(terminal, low, high) * width
@@ -464,25 +493,31 @@ class Stage:
         pumped = self.design.pumped
         # Start from the last output's droop, which the root finders' next output barely moves
         droop = dict(self.last_droop)
+        real = bool(self.drivers)
         for _ in range(DROOP_ROUNDS):
             vp = vin + min(VDRV_V, VP_CLAMP_V) - droop["pump"]
             # VQ - VOUT is the other phase's S3 bootstrap, on CB = VOUT while this phase is in state B
-            vq = vin - droop["s3"]
+            vq = vin - droop["refill_s3"] - droop["s3"]
             above = {"VIN": vin - vout, "VP": vp - vout, "VQ": vq}
             refill = {"s1": above[rails["s1_refill"]], "s3": vin}
             levels = {
-                "s1": Drive(rails["s1_refill"], refill["s1"] - droop["s1"], vin, vin - vout, vout,
-                            returned(rails["s1_refill"], True)),
+                "s1": Drive(rails["s1_refill"], refill["s1"] - droop["refill_s1"] - droop["s1"], vin, vin - vout,
+                            vout, returned(rails["s1_refill"], True)),
                 "s2": Drive(rails["s2"], above[rails["s2"]], vout, vin - vout, vout, returned(rails["s2"], True)),
-                "s3": Drive("VIN", vin - droop["s3"], vout, vout, 0.0, returned("VIN", False)),
+                "s3": Drive("VIN", vin - droop["refill_s3"] - droop["s3"], vout, vout, 0.0, returned("VIN", False)),
                 "s4": Drive(rails["s4"], VDRV_V if rails["s4"] == "VDRV" else vin, 0.0, vout, 0.0,
                             returned(rails["s4"], False)),
             }
             charges = self.charges_at(levels)
-            drawn = {rail: sum(charges[name] for name, key in (("s2", "s2"), ("s1", "s1_refill"))
+            drivers = self.driver_charges(levels) if real else {name: 0.0 for name in SWITCHES}
+            taken = {name: charges[name] + drivers[name] for name in SWITCHES}
+            drawn = {rail: sum(taken[name] for name, key in (("s2", "s2"), ("s1", "s1_refill"))
                                if rails[key] == rail) for rail in ("VP", "VQ")}
-            shared = {"s1": charges["s1"] / boot["s1"], "s3": (charges["s3"] + drawn["VQ"]) / boot["s3"],
-                      "pump": drawn["VP"] / boot["pump"] if pumped else 0.0}
+            shared = {"s1": taken["s1"] / boot["s1"], "s3": (taken["s3"] + drawn["VQ"]) / boot["s3"],
+                      "pump": drawn["VP"] / boot["pump"] if pumped else 0.0, "refill_s1": 0.0, "refill_s3": 0.0}
+            if real:
+                shared["refill_s3"] = self.refill_drop("s3", vin, shared["s3"])
+                shared["refill_s1"] = self.refill_drop("s1", refill["s1"], shared["s1"])
             if max(abs(shared[key] - droop[key]) for key in droop) < DROOP_TOLERANCE_V:
                 break
             droop = shared
@@ -495,7 +530,7 @@ class Stage:
         if pumped:
             overhead = pump_overhead(self, vin, drawn["VP"])
             cost["VP"] = RAIL_COST["VP"] + overhead / drawn["VP"]
-        found = Supply(levels, charges, refill, droop, cost, overhead)
+        found = Supply(levels, charges, refill, droop, cost, overhead, drivers)
         self.supplies[vout] = found
         self.last_droop = droop
         return found
@@ -657,11 +692,15 @@ def loss_terms(result, stage, parasitics, shapes, vout, t_off, control=CONTROL_A
     # gate charge and its cost at the rail
     supply = stage.supply(vout)
     levels, charges = supply.levels, supply.charges
-    gate_power = {}
+    gate_power, driver_power = {}, {}
     for name in SWITCHES:
         d = levels[name]
         result.add(f"q_{name}_pc", charges[name] * 1e12)
         gate_power[name] = 2 * charges[name] * rate * vin * (supply.cost[d.rail] - d.recovered)
+        # A driver's own charge leaves by the domain's low side, as its gate's does
+        driver = supply.drivers.get(name, 0.0)
+        result.add(f"q_driver_{name}_pc", driver * 1e12)
+        driver_power[name] = 2 * driver * rate * vin * (supply.cost[d.rail] - d.recovered)
 
     # junctions of the switch nodes, idle wide segments included
     top_node = stage.junction("s1", "source", vout, vin) + stage.junction("s2", "drain", vout, vin)
@@ -684,10 +723,12 @@ def loss_terms(result, stage, parasitics, shapes, vout, t_off, control=CONTROL_A
     p_bootstrap = rate * vin * (top_plate + bottom_plate)
     p_bottom = rate * vin * plate * vout
     p_gate = sum(gate_power.values())
-    p_in = vin * load / 2 + p_junction + p_bootstrap + p_bottom + p_gate + control
+    p_driver = sum(driver_power.values())
+    p_in = vin * load / 2 + p_junction + p_bootstrap + p_bottom + p_gate + p_driver + control
     result.add("p_conduction_uw", p_conduction * 1e6)
     for name in SWITCHES:
         result.add(f"p_gate_{name}_uw", gate_power[name] * 1e6)
+        result.add(f"p_driver_{name}_uw", driver_power[name] * 1e6)
     result.add("p_pump_uw", 2 * rate * vin * supply.pump_overhead_c * 1e6)
     result.add("p_junction_uw", p_junction * 1e6)
     result.add("p_bootstrap_plate_uw", p_bootstrap * 1e6)
@@ -704,6 +745,8 @@ def drive_terms(result, stage, vout):
         result.add(f"v_{name}_drive_v", supply.levels[name].vgs_on)
     result.add("droop_s1_mv", supply.droop.get("s1", 0.0) * 1e3)
     result.add("droop_s3_mv", supply.droop.get("s3", 0.0) * 1e3)
+    result.add("refill_drop_s1_mv", supply.droop.get("refill_s1", 0.0) * 1e3)
+    result.add("refill_drop_s3_mv", supply.droop.get("refill_s3", 0.0) * 1e3)
     result.add("wide_on", 1.0 if stage.wide else 0.0)
 
 
