@@ -311,8 +311,13 @@ def test_pump_follows_the_vp_rail(default_target, tmp_path):
         design.load(stray, default_target)
 
 
+def undriven(text):
+    """A design point's text without the tables of its drivers, which follow every other table."""
+    return text[:text.index("\n[driver.")] + "\n"
+
+
 def segmented_text(wide='"80 um"', leave='"2 ns"'):
-    text = design.DEFAULT.read_text()
+    text = undriven(design.DEFAULT.read_text())
     lines = []
     for line in text.splitlines():
         if line.startswith("wide = ") or line.startswith("wide_leave = "):
@@ -359,7 +364,7 @@ def test_longest_t_off_above_dead_time(default_target, write_edited, value, acce
     text = path.read_text()
     path.write_text(edited(text, "timing", "t_dead", '"0.4 ns"'))
     if "wide_leave" in text:
-        path.write_text(edited(path.read_text(), "control", "wide_leave", None))
+        path.write_text(edited(undriven(path.read_text()), "control", "wide_leave", None))
         path.write_text(path.read_text().replace("\nwide = ", "\n# wide = "))
     if accepted:
         assert design.load(path, default_target).t_off_max_ns == 0.41

@@ -141,7 +141,7 @@ def segmented(tmp_path_factory, default_target):
     folder = tmp_path_factory.mktemp("segmented")
     loaded = design.load(SEGMENTED, default_target)
     print("building the segmented design point into", folder)
-    netlists = {p.stem: p for p in netlist.write(loaded, default_target, folder / "netlist")}
+    netlists = {p.stem: p for p in netlist.write(loaded, default_target, folder / "netlist", netlist.STAGE_CELLS)}
     layouts = {p.stem: p for p in layout.build(loaded, default_target, folder / "gds")}
     return loaded, netlists, layouts
 

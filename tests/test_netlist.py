@@ -57,7 +57,7 @@ def check_switch(device, switch, values):
 @pytest.fixture
 def written(default_target, tmp_path):
     loaded = design.load(HAND, default_target)
-    paths = netlist.write(loaded, default_target, tmp_path / "netlist")
+    paths = netlist.write(loaded, default_target, tmp_path / "netlist", netlist.STAGE_CELLS)
     return loaded, {path.stem: path for path in paths}
 
 
@@ -111,7 +111,7 @@ def test_esk_capbank(written):
 @pytest.mark.parametrize("case", [HAND, CASES / "designs" / "distinct_switches.toml", CASES / "designs" / "mim_under.toml"])
 def test_capbank_capacitance(default_target, tmp_path, case):
     loaded = design.load(case, default_target)
-    paths = netlist.write(loaded, default_target, tmp_path)
+    paths = netlist.write(loaded, default_target, tmp_path, netlist.STAGE_CELLS)
     device = parse(paths[1])[3]["XC1"]
     capacitance = micrometres(device["w"]) * micrometres(device["l"]) * int(device["m"]) * 1.5e-3
     print(f"netlist: {case.name} esk_capbank {capacitance:.4f} pF, requested {loaded.flying.capacitance_pf_requested} pF")
@@ -124,7 +124,7 @@ def test_esk_phase(default_target, tmp_path, case):
     print(f"netlist: esk_phase of {case.name}")
     loaded = design.load(case, default_target)
     raw = tomllib.loads(case.read_text())
-    paths = netlist.write(loaded, default_target, tmp_path)
+    paths = netlist.write(loaded, default_target, tmp_path, netlist.STAGE_CELLS)
     header, name, ports, devices = parse(paths[2])
     assert ports == ["VIN", "VOUT", "VSS", "CT", "CB", "G1", "G2", "G3", "G4"]
     assert list(devices) == ["XS1", "XS2", "XS3", "XS4", "XCF"]
@@ -153,7 +153,7 @@ def test_segmented_esk_phase(default_target, tmp_path):
     print("netlist: esk_phase of segmented.toml")
     loaded = design.load(SEGMENTED, default_target)
     raw = tomllib.loads(SEGMENTED.read_text())
-    header, name, ports, devices = parse(netlist.write(loaded, default_target, tmp_path)[2])
+    header, name, ports, devices = parse(netlist.write(loaded, default_target, tmp_path, netlist.STAGE_CELLS)[2])
     assert ports == PHASE_PORTS + ["G1W", "G2W", "G3W", "G4W"]
     assert list(devices) == ["XS1", "XS1W", "XS2", "XS2W", "XS3", "XS3W", "XS4", "XS4W", "XCF"]
     for instance, (switch, nodes) in PHASE_SWITCHES.items():
@@ -172,7 +172,7 @@ def test_segmented_esk_phase(default_target, tmp_path):
 def test_segmented_lines(default_target, tmp_path):
     print("netlist: wide segments of segmented.toml written without float noise")
     loaded = design.load(SEGMENTED, default_target)
-    text = netlist.write(loaded, default_target, tmp_path)[2].read_text()
+    text = netlist.write(loaded, default_target, tmp_path, netlist.STAGE_CELLS)[2].read_text()
     assert ".subckt esk_phase VIN VOUT VSS CT CB G1 G2 G3 G4 G1W G2W G3W G4W\n" in text
     assert "XS1 VIN G1 CT VSS sg13_hv_nmos w=40u l=0.45u ng=2 m=1\nXS1W VIN G1W CT VSS sg13_hv_nmos w=80u l=0.45u ng=4 m=1\n" in text
     assert "XS2W CT G2W VOUT VSS sg13_hv_nmos w=120u l=0.45u ng=6 m=1\n" in text
@@ -212,7 +212,7 @@ def test_unsegmented_phase_is_unchanged(default_target):
 def test_distinct_switch_lines(default_target, tmp_path):
     print("netlist: distinct switches written without float noise")
     loaded = design.load(CASES / "designs" / "distinct_switches.toml", default_target)
-    text = netlist.write(loaded, default_target, tmp_path)[2].read_text()
+    text = netlist.write(loaded, default_target, tmp_path, netlist.STAGE_CELLS)[2].read_text()
     assert "XS1 VIN G1 CT VSS sg13_hv_nmos w=120u l=0.45u ng=24 m=1\n" in text
     assert "XS2 CT G2 VOUT VSS sg13_hv_nmos w=100u l=0.5u ng=25 m=1\n" in text
     assert "XS3 CB G3 VOUT VSS sg13_hv_nmos w=90u l=0.6u ng=20 m=1\n" in text
@@ -223,8 +223,8 @@ def test_distinct_switch_lines(default_target, tmp_path):
 def test_output_is_the_same_in_any_folder(default_target, tmp_path):
     print("netlist: identical bytes in two folders")
     loaded = design.load(HAND, default_target)
-    first = netlist.write(loaded, default_target, tmp_path / "first")
-    second = netlist.write(loaded, default_target, tmp_path / "second" / "deeper")
+    first = netlist.write(loaded, default_target, tmp_path / "first", netlist.STAGE_CELLS)
+    second = netlist.write(loaded, default_target, tmp_path / "second" / "deeper", netlist.STAGE_CELLS)
     for one, other in zip(first, second):
         assert one.read_bytes() == other.read_bytes()
 
@@ -235,14 +235,14 @@ def test_mim_over_is_refused_before_writing(default_target, tmp_path):
     relaxed = dataclasses.replace(default_target, mim_area_max_um2=400000)
     loaded = design.load(case, relaxed)
     with pytest.raises(DesignError, match=r"total MIM area 174800\.6 um2 exceeds the limit of 174800 um2"):
-        netlist.write(loaded, default_target, tmp_path / "netlist")
+        netlist.write(loaded, default_target, tmp_path / "netlist", netlist.STAGE_CELLS)
     assert not (tmp_path / "netlist").exists()
 
 
 def test_mim_under_is_written(default_target, tmp_path):
     print("netlist: MIM just under the limit")
     loaded = design.load(CASES / "designs" / "mim_under.toml", default_target)
-    paths = netlist.write(loaded, default_target, tmp_path)
+    paths = netlist.write(loaded, default_target, tmp_path, netlist.STAGE_CELLS)
     assert "XC1 TOP BOT cap_cmim w=67.65u l=67.65u m=2\n" in paths[1].read_text()
 
 

@@ -86,12 +86,15 @@ def size(arguments):
                                       shapes=sizing.shapes_searched())
     print(f"device tables: {ran} of {count} sweeps run in ngspice, {count - ran} from the cache, "
           f"{time.monotonic() - start:.1f} s", flush=True)
+    from eskerpump import drivers
+
+    buffers = drivers.tables(arguments.tables, workers)
     command = "eskerpump size" + (" --single" if arguments.single else "")
     if arguments.target != target.DEFAULT:
         command += f" --target {shown(arguments.target)}"
     sizing.size(converter_target, arguments.out, tables, converter.read_parasitics(), command, workers,
                 not arguments.single, arguments.generations or sizing.GENERATIONS,
-                report=lambda line: print(line, flush=True))
+                report=lambda line: print(line, flush=True), buffers=buffers)
     print(f"size: {time.monotonic() - start:.1f} s in all", flush=True)
 
 

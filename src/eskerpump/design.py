@@ -19,7 +19,13 @@ TIMING_FIELDS = {"t_on": "ns", "t_dead": "ns"}
 # Rails that each choice of the plan's table in section "Gate drive" may take
 RAILS = {"s2": ("VIN", "VP", "VQ"), "s1_refill": ("VP", "VQ"), "s4": ("VDRV", "VIN")}
 BOOTSTRAP_FIELDS = {"s1": "pF", "s3": "pF"}
-TABLES = ("switch", "capacitor", "timing", "drive", "bootstrap", "control")
+TABLES = ("switch", "capacitor", "timing", "drive", "bootstrap", "control", "driver", "refill", "bootstrap_units")
+DRIVE_TABLES = ("driver", "refill", "bootstrap_units")
+CHAINS = ("s1", "s1w", "s2", "s2w", "s3", "s3w", "s4", "s4w")
+REFILLS = ("s1", "s3")
+STAGE_FIELDS = ("nmos_width", "nmos_fingers", "pmos_width", "pmos_fingers")
+REFILL_FIELDS = ("width", "fingers", "length", "inverter_nmos_width", "inverter_nmos_fingers",
+                 "inverter_pmos_width", "inverter_pmos_fingers", "inverter_length")
 
 
 class DesignError(ValueError):
@@ -50,6 +56,39 @@ class Switch:
 
 
 @dataclass(frozen=True)
+class Inverter:
+    nmos_width_um: float
+    nmos_fingers: int
+    pmos_width_um: float
+    pmos_fingers: int
+    length_um: float
+
+
+@dataclass(frozen=True)
+class Chain:
+    """Buffer chain of one switch segment, stages from input to output."""
+
+    domain: str
+    hv: bool
+    stages: list
+
+
+@dataclass(frozen=True)
+class RefillSwitch:
+    width_um: float
+    fingers: int
+    length_um: float
+
+
+@dataclass(frozen=True)
+class Refill:
+    """hv PMOS that refills a bootstrap, and the inverter that drives its gate."""
+
+    switch: RefillSwitch
+    inverter: Inverter
+
+
+@dataclass(frozen=True)
 class CapBank:
     name: str
     capacitance_pf_requested: float
@@ -77,6 +116,13 @@ class Design:
     bootstraps_pf: dict
     t_off_max_ns: float
     wide_leave_ns: float
+    drivers: dict = None
+    refills: dict = None
+    bootstrap_units: dict = None
+
+    @property
+    def driven(self):
+        return self.drivers is not None
 
     @property
     def mim_area_um2(self):
@@ -207,6 +253,108 @@ def read_control(data, segmented, t_dead, where):
     return t_off_max, leave
 
 
+def chain_domain(name):
+    return name.rstrip("w")
+
+
+def hv_domain(name, rails):
+    """Whether a domain's devices are hv, which every domain but an S4 on VDRV needs."""
+    return not (name == "s4" and rails["s4"] == "VDRV")
+
+
+def whole_number(found, dotted, where):
+    if isinstance(found, bool) or not isinstance(found, int) or found < 1:
+        raise DesignError(f"{where}: {dotted} reads {found!r}, expected a whole number above 0")
+    return found
+
+
+def read_inverter(found, prefix, length, dotted, where, index=None):
+    def value(key, unit=None):
+        item = found[f"{prefix}{key}"]
+        name = f"{dotted}.{prefix}{key}"
+        if index is not None:
+            item, name = item[index], f"{name}[{index}]"
+        return quantity_of(item, name, unit, where) if unit else whole_number(item, name, where)
+
+    return Inverter(value("nmos_width", "um"), value("nmos_fingers"), value("pmos_width", "um"),
+                    value("pmos_fingers"), length)
+
+
+def read_chain(data, name, rails, where):
+    dotted = f"driver.{name}"
+    found = data["driver"].get(name)
+    if not isinstance(found, dict):
+        raise DesignError(f"{where}: missing table [{dotted}] with keys {', '.join(STAGE_FIELDS)}, length "
+                          f"(run eskerpump size)")
+    keys = STAGE_FIELDS + ("length",)
+    for key in found:
+        if key not in keys:
+            raise DesignError(f"{where}: unknown key {dotted}.{key}")
+    for key in keys:
+        if key not in found:
+            raise DesignError(f"{where}: missing key {dotted}.{key}")
+    length = quantity_of(found["length"], f"{dotted}.length", "um", where)
+    counts = set()
+    for key in STAGE_FIELDS:
+        if not isinstance(found[key], list) or not found[key]:
+            raise DesignError(f"{where}: {dotted}.{key} reads {found[key]!r}, expected a list of one value per stage")
+        counts.add(len(found[key]))
+    if len(counts) != 1:
+        raise DesignError(f"{where}: the lists of {dotted} differ in length, expected one value per stage in each")
+    stages = [read_inverter(found, "", length, dotted, where, index) for index in range(counts.pop())]
+    if len(stages) % 2:
+        raise DesignError(f"{where}: {dotted} has {len(stages)} stages, expected an even count for a "
+                          f"non-inverting chain")
+    return Chain(chain_domain(name), hv_domain(chain_domain(name), rails), stages)
+
+
+def read_refill(data, name, where):
+    dotted = f"refill.{name}"
+    found = data["refill"].get(name)
+    if not isinstance(found, dict):
+        raise DesignError(f"{where}: missing table [{dotted}] with keys {', '.join(REFILL_FIELDS)} "
+                          f"(run eskerpump size)")
+    for key in found:
+        if key not in REFILL_FIELDS:
+            raise DesignError(f"{where}: unknown key {dotted}.{key}")
+    for key in REFILL_FIELDS:
+        if key not in found:
+            raise DesignError(f"{where}: missing key {dotted}.{key}")
+    switch = RefillSwitch(quantity_of(found["width"], f"{dotted}.width", "um", where),
+                          whole_number(found["fingers"], f"{dotted}.fingers", where),
+                          quantity_of(found["length"], f"{dotted}.length", "um", where))
+    length = quantity_of(found["inverter_length"], f"{dotted}.inverter_length", "um", where)
+    return Refill(switch, read_inverter(found, "inverter_", length, dotted, where))
+
+
+def read_drive_tables(data, segmented_switches, rails, where):
+    """Buffer chains, refill switches and bootstrap unit counts, or None for a point sized before them."""
+    given = [key for key in DRIVE_TABLES if key in data]
+    if not given:
+        return None, None, None
+    for key in DRIVE_TABLES:
+        if not isinstance(data.get(key), dict):
+            raise DesignError(f"{where}: missing table [{key}], which [{given[0]}] needs (run eskerpump size)")
+    names = [name for name in CHAINS if not name.endswith("w") or chain_domain(name) in segmented_switches]
+    for key in data["driver"]:
+        if key not in names:
+            raise DesignError(f"{where}: unknown key driver.{key}")
+    drivers = {name: read_chain(data, name, rails, where) for name in names}
+    for key in data["refill"]:
+        if key not in REFILLS:
+            raise DesignError(f"{where}: unknown key refill.{key}")
+    refills = {name: read_refill(data, name, where) for name in REFILLS}
+    units = {}
+    for key in data["bootstrap_units"]:
+        if key not in REFILLS:
+            raise DesignError(f"{where}: unknown key bootstrap_units.{key}")
+    for key in REFILLS:
+        if key not in data["bootstrap_units"]:
+            raise DesignError(f"{where}: missing key bootstrap_units.{key} (a whole number of units)")
+        units[key] = whole_number(data["bootstrap_units"][key], f"bootstrap_units.{key}", where)
+    return drivers, refills, units
+
+
 def load(path, target):
     """Read and check a design point against a target."""
     where = f"design point {shown(path)}"
@@ -243,7 +391,9 @@ def load(path, target):
 
     segmented = any(switch.segmented for switch in switches.values())
     t_off_max, leave = read_control(data, segmented, timing["t_dead"], where)
+    segmented_switches = [name for name, switch in switches.items() if switch.segmented]
+    drivers, refills, units = read_drive_tables(data, segmented_switches, rails, where)
     design = Design(switches, flying, output, timing["t_on"], timing["t_dead"], Path(path), rails, bootstraps,
-                    t_off_max, leave)
+                    t_off_max, leave, drivers, refills, units)
     check_mim(design, target)
     return design

@@ -1,5 +1,6 @@
 """Converter sizing"""
 
+import dataclasses
 import math
 import multiprocessing
 import time
@@ -8,7 +9,7 @@ from pathlib import Path
 
 from scipy.optimize import differential_evolution
 
-from eskerpump import devices, model
+from eskerpump import devices, drivers, model
 from eskerpump.design import Design, DesignError, Switch, capbank, check_mim
 from eskerpump.model import ModelError
 from eskerpump.target import shown
@@ -373,6 +374,44 @@ def finish(point, tables, rows_, parasitics):
                   point.rails, point.bootstraps_pf, float(t_off_max), leave)
 
 
+def drive(point, tables, rows_, buffers):
+    """The design point with its buffer chains, refill switches and bootstrap units."""
+    try:
+        found = drivers.size_point(point, tables[drivers.TABLE_CORNER], buffers, rows_.efficiency[0], rows_.floor[0],
+                                   rows_.vout_v, model.VDRV_V)
+    except drivers.DriverError as exception:
+        raise SizingError(str(exception)) from None
+    return dataclasses.replace(point, drivers=found[0], refills=found[1], bootstrap_units=found[2])
+
+
+def quantities(values, unit):
+    return "[" + ", ".join(f'"{number(value)} {unit}"' for value in values) + "]"
+
+
+def drive_text(point):
+    lines = []
+    for name, chain in point.drivers.items():
+        stages = chain.stages
+        lines += [f"[driver.{name}]",
+                  f"nmos_width = {quantities([stage.nmos_width_um for stage in stages], 'um')}",
+                  f"nmos_fingers = [{', '.join(str(stage.nmos_fingers) for stage in stages)}]",
+                  f"pmos_width = {quantities([stage.pmos_width_um for stage in stages], 'um')}",
+                  f"pmos_fingers = [{', '.join(str(stage.pmos_fingers) for stage in stages)}]",
+                  f'length = "{number(stages[0].length_um)} um"', ""]
+    for name, refill in point.refills.items():
+        switch, inverter = refill.switch, refill.inverter
+        lines += [f"[refill.{name}]", f'width = "{number(switch.width_um)} um"', f"fingers = {switch.fingers}",
+                  f'length = "{number(switch.length_um)} um"',
+                  f'inverter_nmos_width = "{number(inverter.nmos_width_um)} um"',
+                  f"inverter_nmos_fingers = {inverter.nmos_fingers}",
+                  f'inverter_pmos_width = "{number(inverter.pmos_width_um)} um"',
+                  f"inverter_pmos_fingers = {inverter.pmos_fingers}",
+                  f'inverter_length = "{number(inverter.length_um)} um"', ""]
+    lines.append("[bootstrap_units]")
+    lines += [f"{name} = {count}" for name, count in point.bootstrap_units.items()]
+    return lines
+
+
 def text(point, command, evaluations):
     """The design point file, with a header that says what wrote it."""
     lines = ["# Design point of esk_conv",
@@ -396,11 +435,13 @@ def text(point, command, evaluations):
     lines += ["", "[control]", f't_off_max = "{number(point.t_off_max_ns)} ns"']
     if point.segmented:
         lines.append(f'wide_leave = "{number(point.wide_leave_ns)} ns"')
+    if point.driven:
+        lines += [""] + drive_text(point)
     return "\n".join(lines) + "\n"
 
 
 def size(target, out, tables, parasitics, command, workers=1, segments=True, generations=GENERATIONS,
-         agreement=RIPPLE_AGREEMENT, report=print):
+         agreement=RIPPLE_AGREEMENT, report=print, buffers=None):
     """Search, check and write the design point; refuse with the binding constraint where none is found."""
     rows_ = rows(target, agreement)
     report(f"size: {len(variables(segments))} variables, {generations} generations of "
@@ -413,6 +454,9 @@ def size(target, out, tables, parasitics, command, workers=1, segments=True, gen
             raise SizingError("no design point meets every row, and the model solved none of the last generation")
         raise SizingError(refuse(*missed, rows_))
     point = finish(found.design, tables, rows_, parasitics)
+    if buffers is None:
+        buffers = drivers.tables(workers=workers)
+    point = drive(point, tables, rows_, buffers)
     check_mim(point, target)
     Path(out).write_text(text(point, command, found.evaluations))
     report(f"size: {shown(out)} written after {found.evaluations} evaluations in {found.seconds:.1f} s")
