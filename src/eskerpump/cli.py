@@ -9,6 +9,7 @@ from eskerpump import design, devices, netlist, openloop, target
 from eskerpump.agreement import CompareError
 from eskerpump.design import DesignError
 from eskerpump.model import ModelError
+from eskerpump.overhead import OverheadError
 from eskerpump.sizing import SizingError
 from eskerpump.target import TargetError, shown
 from eskerpump.units import UnitError
@@ -184,7 +185,7 @@ def main(argv=None):
         elif arguments.command == "study":
             study(arguments)
     except (TargetError, DesignError, UnitError, openloop.RecordError, devices.DeviceError, ModelError,
-            CompareError, SizingError) as exception:
+            CompareError, SizingError, OverheadError) as exception:
         print(f"eskerpump: error: {exception}", file=sys.stderr)
         return 2
     return 0

@@ -459,7 +459,9 @@ class Stage:
             missing = [key for key in keys if key not in self.drivers]
             if missing:
                 raise ModelError(f"{self.tables.corner}: no overhead table of driver {', '.join(missing)}")
-            found[name] = sum(self.drivers[key].charge_c(levels[name].vgs_on) for key in keys)
+            # A refill switch's gate is the refill driver's own load
+            found[name] = sum(self.drivers[key].charge_c(levels[name].vgs_on, load=key.startswith("refill"))
+                              for key in keys)
         return found
 
     def refill_drop(self, name, vgs, deficit):
@@ -822,6 +824,14 @@ TERMS = (
     ("p_gate_s2_uw", "uW", "S2 gate loss at its rail, less VOUT's return", "max"),
     ("p_gate_s3_uw", "uW", "S3 gate loss, from VIN", "max"),
     ("p_gate_s4_uw", "uW", "S4 gate loss at its rail", "max"),
+    ("q_driver_s1_pc", "pC", "S1's drivers and its refill's driver, charge per turn-on beyond the gate", ""),
+    ("q_driver_s2_pc", "pC", "S2's drivers, charge per turn-on beyond the gate", ""),
+    ("q_driver_s3_pc", "pC", "S3's drivers and its refill's driver, charge per turn-on beyond the gate", ""),
+    ("q_driver_s4_pc", "pC", "S4's drivers, charge per turn-on beyond the gate", ""),
+    ("p_driver_s1_uw", "uW", "S1's drivers at S1's rail, less VOUT's return", "max"),
+    ("p_driver_s2_uw", "uW", "S2's drivers at S2's rail, less VOUT's return", "max"),
+    ("p_driver_s3_uw", "uW", "S3's drivers, from VIN", "max"),
+    ("p_driver_s4_uw", "uW", "S4's drivers at S4's rail", "max"),
     ("p_pump_uw", "uW", "VP pump's plate and switch charge", "max"),
     ("p_junction_uw", "uW", "junction loss of CT and CB", "max"),
     ("p_bootstrap_plate_uw", "uW", "bootstrap well charge on CT and CB", "max"),
@@ -836,6 +846,8 @@ TERMS = (
     ("v_s4_drive_v", "V", "S4 drive", "min"),
     ("droop_s1_mv", "mV", "S1 bootstrap droop", "max"),
     ("droop_s3_mv", "mV", "S3 bootstrap droop, VQ's load included", "max"),
+    ("refill_drop_s1_mv", "mV", "S1's bootstrap short of its rail after its refill switch", "max"),
+    ("refill_drop_s3_mv", "mV", "S3's bootstrap short of VIN after its refill switch", "max"),
     ("wide_on", "", "1 where the wide segments are on", "max"),
 )
 

@@ -17,6 +17,7 @@ LOW_SIDE_V = {"s1": 1.0, "s2": 1.0, "s3": 0.0, "s4": 0.0}
 INPUT_EDGE_NS = 0.1
 HALF_PERIOD_NS = 8.0
 TIME_LIMIT_S = 300
+SWITCHED_SHARE = 0.5
 ROW = re.compile(r"^overhead_row\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -52,13 +53,21 @@ class Overhead:
     def __post_init__(self):
         self.listed = devices.lock(self, ("supplies", "supply_charge", "gate_charge"))
 
-    def charge_c(self, supply_v):
-        """Overhead charge per turn-on at a domain supply."""
+    def charge_c(self, supply_v, load=False):
+        """Charge per period that the driver draws from a domain supply, less its load's gate
+        charge unless load says to keep it."""
         what = (f"driver {self.name} at {self.corner}", "overhead charge")
         listed = self.listed
+        # Scale the lowest supply's charge down in proportion below it, where the loop's search
+        # may pass but the driver no longer switches its load fully
+        lowest = float(listed["supplies"][0])
+        scale = 1.0
+        if supply_v < lowest:
+            supply_v, scale = lowest, supply_v / lowest
         total = devices.interpolate(listed["supplies"], listed["supply_charge"], supply_v, what)
-        gate = devices.interpolate(listed["supplies"], listed["gate_charge"], supply_v, what)
-        return total - gate
+        if not load:
+            total -= devices.interpolate(listed["supplies"], listed["gate_charge"], supply_v, what)
+        return scale * total
 
 
 def _device(name, kind, drain, gate, source, bulk, width_um, fingers, length_um):
@@ -92,8 +101,10 @@ def deck(name, corner_name, stages, load, hv, domain, limits=devices.LIMITS, kit
                              stage.length_um))
         node = out
     lines += ["VGATE out g DC 0", load]
-    # Measure the second period, after the first has set every node
-    start, middle, stop = 2 * half, 3 * half, 4 * half
+    # Measure the second period, after the first has set every node, and the load's gate
+    # while the output is high
+    start, stop = 2 * half, 4 * half
+    high = (3 * half, 4 * half) if len(stages) % 2 == 0 else (2 * half, 3 * half)
     control = [
         ".control",
         "set num_threads=1",
@@ -102,7 +113,7 @@ def deck(name, corner_name, stages, load, hv, domain, limits=devices.LIMITS, kit
         "  reset",
         f"  tran 10p {stop:g}n",
         f"  meas tran supplied integ i(vsup) from={start:g}n to={stop:g}n",
-        f"  meas tran gate integ i(vgate) from={middle:g}n to={stop:g}n",
+        f"  meas tran gate integ i(vgate) from={high[0]:g}n to={high[1]:g}n",
         "  echo overhead_row $swing $&supplied $&gate",
         "end",
         ".endc",
@@ -164,10 +175,18 @@ def read(output, sweep):
     if not np.all(np.isfinite(data)):
         raise OverheadError(f"driver {sweep.name} at {sweep.corner}: a value that is not finite")
     # ngspice counts a source's current into its positive node, so a supply that delivers reads negative
-    supplied, gate = -data[:, 1], data[:, 2]
-    if np.any(supplied <= 0) or np.any(gate <= 0):
-        raise OverheadError(f"driver {sweep.name} at {sweep.corner}: a supply or gate charge that is not positive")
-    return Overhead(sweep.name, sweep.corner, data[:, 0], supplied, gate)
+    supplies, supplied, gate = data[:, 0], -data[:, 1], data[:, 2]
+    # Keep the supplies from which the driver switches its load fully, each at least half the
+    # gate charge that the highest supply gives scaled to it. A driver may fail at the lowest.
+    switching = gate >= SWITCHED_SHARE * gate[-1] * supplies / supplies[-1]
+    first = int(np.argmax(switching))
+    if not switching[-1] or not np.all(switching[first:]):
+        raise OverheadError(f"driver {sweep.name} at {sweep.corner}: it does not switch its load at "
+                            f"{', '.join(f'{v:g}' for v in supplies[~switching])} V above lower supplies that it does")
+    if np.any(supplied[first:] <= 0) or len(supplies) - first < 2:
+        raise OverheadError(f"driver {sweep.name} at {sweep.corner}: a supply charge that is not positive, or fewer "
+                            f"than two supplies that switch")
+    return Overhead(sweep.name, sweep.corner, supplies[first:], supplied[first:], gate[first:])
 
 
 def cached(sweep, build=devices.BUILD, models=None):
