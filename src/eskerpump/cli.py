@@ -1,6 +1,7 @@
 """eskerpump command line"""
 
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
@@ -10,6 +11,7 @@ from eskerpump.agreement import CompareError
 from eskerpump.design import DesignError
 from eskerpump.model import ModelError
 from eskerpump.sizing import SizingError
+from eskerpump.stress import StressError
 from eskerpump.target import TargetError, shown
 from eskerpump.units import UnitError
 
@@ -51,7 +53,42 @@ def parser():
     study_parser.add_argument("--out", type=Path, default=Path("doc/sizing_tables.rst"), help="tables to write")
     study_parser.add_argument("--plot", type=Path, default=Path("doc/sizing.png"), help="plot to write")
     study_parser.add_argument("-j", "--workers", type=int, default=None, help="processes at once (default one per core, at most 2)")
+    stress_parser = commands.add_parser("stress", help="judge every device's terminal voltages in an ngspice run")
+    stress_parser.add_argument("waves", type=Path, help="raw file that the deck wrote with write")
+    stress_parser.add_argument("netlist", type=Path, nargs="?", default=None,
+                               help="deck that made it (default run.sp beside the raw file)")
+    stress_parser.add_argument("--post", action="store_true",
+                               help="run as a sign-off post script: paths from $SIGNOFF_DIR, exit 0 once judged")
     return main_parser
+
+
+def stress(arguments):
+    from eskerpump import stress as device_stress
+
+    waves, netlist_path = arguments.waves, arguments.netlist
+    if arguments.post:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise device_stress.StressError("--post: SIGNOFF_DIR is not set")
+        waves = Path(folder) / waves
+        netlist_path = Path(folder) / netlist_path if netlist_path else None
+    netlist_path = netlist_path or waves.parent / "run.sp"
+    result = device_stress.check(waves, netlist_path)
+    print(f"stress of {shown(waves)} on {shown(netlist_path)}")
+    print(f"kit SOA values from {', '.join(sorted({shown(path) for path in result.soa_sources.values()}))}")
+    print(device_stress.table(result.findings, result.others, result.plots))
+    finding, pair, margin = device_stress.worst(result.findings)
+    print(f"least margin: {finding.transistor.name} {pair}, {finding.rating - margin:.3f} V against {finding.rating:.1f} V")
+    over = result.over
+    if over:
+        print(f"over the rating: {', '.join(item.transistor.name for item in over)}")
+    print(f"stress_margin_v = {margin:.4f}")
+    if over and not arguments.post:
+        print(f"stress: FAIL, {len(over)} of {len(result.findings)} devices over their rating")
+        return 1
+    print(f"stress: {'judged' if arguments.post else 'PASS'}, {len(result.findings)} devices, "
+          f"{len(over)} over their rating, {len(result.others)} other elements not judged")
+    return 0
 
 
 def study(arguments):
@@ -180,8 +217,10 @@ def main(argv=None):
             size(arguments)
         elif arguments.command == "study":
             study(arguments)
+        elif arguments.command == "stress":
+            return stress(arguments)
     except (TargetError, DesignError, UnitError, openloop.RecordError, devices.DeviceError, ModelError,
-            CompareError, SizingError) as exception:
+            CompareError, SizingError, StressError) as exception:
         print(f"eskerpump: error: {exception}", file=sys.stderr)
         return 2
     return 0
