@@ -76,6 +76,9 @@ def stress(arguments):
     result = device_stress.check(waves, netlist_path)
     print(f"stress of {shown(waves)} on {shown(netlist_path)}")
     print(f"kit SOA values from {', '.join(sorted({shown(path) for path in result.soa_sources.values()}))}")
+    print("Peaks are magnitudes. VGB off is the peak over the samples where the channel is off, "
+          "the larger of VGS and VGD below the threshold (VSG and VDG for a PMOS).")
+    print("thresholds held: " + ", ".join(f"{model} {value:.3f} V" for model, value in device_stress.THRESHOLDS.items()))
     print(device_stress.table(result.findings, result.others, result.plots))
     finding, pair, margin = device_stress.worst(result.findings)
     print(f"least margin: {finding.transistor.name} {pair}, {finding.rating - margin:.3f} V against {finding.rating:.1f} V")

@@ -84,7 +84,6 @@ class Netlist:
     top: list
     subcircuits: dict
     globals: set
-    files: list
 
 
 @dataclass
@@ -143,7 +142,6 @@ def read_waves(path):
 
 
 def _read_plot(path, data, position):
-    where = f"waveforms {shown(path)}, plot {{}}"
     header = {}
     names = []
     in_variables = False
@@ -165,7 +163,7 @@ def _read_plot(path, data, position):
             break
         header[key] = value.strip()
     plot_name = header.get("plotname", "")
-    where = where.format(repr(plot_name))
+    where = f"waveforms {shown(path)}, plot {plot_name!r}"
     if "title" not in header or "plotname" not in header:
         raise StressError(f"{where}: not an ngspice raw file (no Title or Plotname line)")
     if "real" not in header.get("flags", "").lower():
@@ -182,7 +180,7 @@ def _read_plot(path, data, position):
         block = data[position:position + size]
         if len(block) != size:
             raise StressError(f"{where}: {len(block)} bytes of values, {size} expected")
-        values = np.frombuffer(block, dtype="<f8").reshape(points, count).copy()
+        values = np.frombuffer(block, dtype="<f8").reshape(points, count)
         position += size
     else:
         values, position = _read_ascii(where, data, position, count, points)
@@ -260,7 +258,7 @@ def _kit_models():
 def read_netlist(path):
     """The elements and subcircuits of a deck, with its .include files, the kit's own files left out."""
     path = Path(path)
-    netlist = Netlist([], {}, set(), [])
+    netlist = Netlist([], {}, set())
     kit_models = _kit_models()
     _read_file(path, True, netlist, kit_models, [])
     return netlist
@@ -270,7 +268,6 @@ def _read_file(path, top, netlist, kit_models, stack):
     resolved = path.resolve()
     if resolved in stack:
         raise StressError(f"netlist {shown(path)}: includes itself")
-    netlist.files.append(path)
     current = None
     in_control = False
     for line in _logical_lines(path, top):
@@ -331,11 +328,11 @@ def flatten(netlist):
     """Kit MOS devices with the saved node of each terminal, and every other element."""
     transistors = []
     others = []
-    _expand(netlist, netlist.top, {}, "", [], transistors, others)
+    _expand(netlist, kit_devices(), netlist.top, {}, "", [], transistors, others)
     return transistors, others
 
 
-def _expand(netlist, elements, ports, prefix, stack, transistors, others):
+def _expand(netlist, kit, elements, ports, prefix, stack, transistors, others):
     def node(name):
         if name in GROUND:
             return "0"
@@ -362,10 +359,10 @@ def _expand(netlist, elements, ports, prefix, stack, transistors, others):
                 if len(element.nodes) != len(inner.ports):
                     raise StressError(f"{full}: {len(element.nodes)} nodes on {model} of {len(inner.ports)} ports")
                 mapping = {port: node(name) for port, name in zip(inner.ports, element.nodes)}
-                _expand(netlist, inner.elements, mapping, full + ".", stack + [model], transistors, others)
+                _expand(netlist, kit, inner.elements, mapping, full + ".", stack + [model], transistors, others)
             elif model in UNRATED:
                 raise StressError(f"{full}: kit device {model} holds a gate but has no rating in the plan")
-            elif model in kit_devices():
+            elif model in kit:
                 others.append(Other(full, model))
             else:
                 raise StressError(f"{full}: unknown device model {model}")
@@ -440,11 +437,9 @@ def _model_cards(text):
 
 def judge(transistors, plots, soa):
     findings = []
-    transient = []
     for index, plot in enumerate(plots, start=1):
         if plot.names[0] != "time":
             raise StressError(f"plot {index} ({plot.name}) is not a transient run, its scale is {plot.names[0]}")
-        transient.append(plot)
     missing = sorted({node for transistor in transistors for node in transistor.nodes.values()
                       if node != "0" and any(f"v({node})" not in plot.names for plot in plots)})
     if missing:
