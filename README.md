@@ -41,6 +41,7 @@ A switch whose `[switch.sN]` table has the key `wide` gets a second device, XS1W
 | `make check-model` | the model against ngspice on the sizings of `tests/cases/sizings/`, runs kept in `build/compare/` |
 | `.venv/bin/eskerpump size` | searches for the design point and writes `designs/esk_conv.toml` |
 | `.venv/bin/eskerpump study` | writes the sizing study's tables `doc/sizing_tables.rst` and plot `doc/sizing.png` |
+| `.venv/bin/eskerpump stress RAW [DECK]` | judges every MOS device's terminal voltages in an ngspice raw file against the plan's ratings, `doc/gate_drive.rst` |
 | `make test` | the tests (pytest) |
 | `make signoff` | build, then `signoff run signoff/eskerpump.toml` |
 | `make clean` | removes `build/` |
