@@ -63,8 +63,10 @@ FIGURES = (
     *(f"boot_{top}_{when}_v" for pairs in BOOTSTRAPS.values() for top, _ in pairs for when in ("from", "end")),
 )
 POINT_KEYS = {"name", "sizing", "corner", "vin", "load", "t_off", "wide", "large", "gate_charge", "ripple", "speed",
-              "vout", "returned"}
-FLAGS = ("gate_charge", "ripple", "speed", "vout", "returned")
+              "vout", "returned", "drivers"}
+FLAGS = ("gate_charge", "ripple", "speed", "vout", "returned", "drivers")
+# Rails that esk_gdrv serves, which a point with real drivers must have
+DRIVER_RAILS = {"s2": "VIN", "s1_refill": "VQ", "s4": "VDRV"}
 FACTORS = ("wide", "large")
 RUN_KINDS = ("sizing", "wide", "large", "held")
 # Runs that change the sizing to take one limit term alone
@@ -92,6 +94,7 @@ class Point:
     speed: bool = False
     vout: bool = False
     returned: bool = False
+    drivers: bool = False
     at_dead: bool = False
 
 
@@ -137,6 +140,9 @@ def read_points(path=POINTS):
             flags[factor] = value
         if bool(flags["wide"]) != bool(flags["large"]):
             raise CompareError(f"{where}: give both wide and large, or neither")
+        if flags["drivers"] and (flags["wide"] or flags["returned"] or flags["gate_charge"]):
+            raise CompareError(f"{where}: a point with real drivers runs its sizing alone, without wide, large, "
+                               f"returned or gate_charge")
         try:
             devices.corner(entry["corner"])
         except devices.DeviceError as exception:
@@ -270,16 +276,19 @@ def spice(value):
 
 
 def deck(name, design, corner_name, vin, load, t_off, plate_f, begin, isolated=False, wide_on=False,
-         kit=devices.KIT, wells=()):
+         kit=devices.KIT, wells=(), drivers=False):
     """Text of one run of the agreement bench; isolated keeps the gate charge out of the stage, and wide_on
     switches the wide segments with their narrow ones."""
-    header = devices.header(devices.corner(corner_name), LIBRARIES, kit)
+    header = devices.header(devices.corner(corner_name), LIBRARIES + (("cornerMOSlv.lib",) if drivers else ()), kit)
     vp = vin + min(model.VDRV_V, model.VP_CLAMP_V)
     rails = rails_of(design)
     low = ({"s11": "L11", "s21": "L21", "s13": "L13", "s23": "L23", "s2": "L2", "s4": "0"} if isolated else
            {"s11": "CT1", "s21": "CT2", "s13": "CB1", "s23": "CB2", "s2": "VOUT", "s4": "0"})
     gates = [(gate, control, low[key]) for gate, control, key in GATES]
     segmented = [name[1] for name in model.SWITCHES if design.switches[name].segmented]
+    if drivers and (design.rails != DRIVER_RAILS or len(segmented) != len(model.SWITCHES)):
+        raise CompareError(f"{name}: esk_gdrv serves every switch in two segments on the rails "
+                           f"{DRIVER_RAILS}, and the sizing has {design.rails}")
     values = {
         "name": name,
         "header": header,
@@ -308,7 +317,9 @@ def deck(name, design, corner_name, vin, load, t_off, plate_f, begin, isolated=F
         "wide_gates": [gate for gate in gates if gate[0][1] in segmented],
         "wide_on": wide_on,
         "halves": HALVES,
-        "sources": ("11", "21", "12", "22", "13", "23", "14", "24"),
+        "sources": ("12", "22", "14", "24") if drivers else ("11", "21", "12", "22", "13", "23", "14", "24"),
+        "drivers": drivers,
+        "gdrv": netlist.render(design, "esk_gdrv").rstrip("\n") if drivers else "",
         "nodes": NODES,
         "bootstraps": [pair for pairs in BOOTSTRAPS.values() for pair in pairs],
     }
@@ -372,7 +383,7 @@ def simulate(text, build=BUILD, kit=devices.KIT, models=None):
     return Outcome(figures, run.seconds, True, folder)
 
 
-def unsettled(figures, vin, design):
+def unsettled(figures, vin, design, drivers=False):
     """Why a run is not settled, or None: VOUT or a rail's charge differs between the window's halves,
     or a rail's bootstraps store part of its charge."""
     vout = figures["vout_mean_v"]
@@ -391,14 +402,15 @@ def unsettled(figures, vin, design):
     for rail, pairs in BOOTSTRAPS.items():
         capacitance = design.bootstraps_pf[rail] * 1e-12
         stored = sum(capacitance * (figures[f"boot_{top}_end_v"] - figures[f"boot_{top}_from_v"]) for top, _ in pairs)
-        delivered = figures[f"q_{rail}_c"]
+        # Real drivers refill both bootstraps from VIN through S2's port, S1's by way of VQ
+        delivered = figures["q_s2_c"] if drivers else figures[f"q_{rail}_c"]
         if abs(stored) > RAIL_DRIFT * abs(delivered):
             return (f"the bootstraps of {rail.upper()} store {stored:.4g} C over the window, more than "
                     f"{RAIL_DRIFT:.0%} of the {delivered:.4g} C that their rail delivers")
     return None
 
 
-def measured(figures, design, vin, load, t_off, where):
+def measured(figures, design, vin, load, t_off, where, drivers=False):
     """Output resistance, efficiency, ripple and gate charge per turn-on of one run."""
     missing = [name for name in FIGURES if name not in figures]
     if missing:
@@ -410,14 +422,16 @@ def measured(figures, design, vin, load, t_off, where):
     vout = figures["vout_mean_v"]
     if not 0 < vout < vin / 2:
         raise CompareError(f"{where}: mean VOUT {vout:g} V lies outside 0 to VIN/2")
-    reason = unsettled(figures, vin, design)
+    reason = unsettled(figures, vin, design, drivers)
     if reason:
         raise CompareError(f"{where}: not settled, {reason}")
     # Weigh each rail's charge by what it costs from VIN. VQ's charge, which the bench draws
     # from VOUT, costs one coulomb from VIN in the converter, where VIN refills S3's bootstrap.
     charges = {name: figures[f"q_{name}_c"] for name in model.SWITCHES}
     drawn = figures["q_in_c"]
-    for name, rail in rails_of(design).items():
+    # Real drivers take S1's refill from VQ inside the bench, and S3's refill from S2's port
+    served = ("s2", "s4") if drivers else model.SWITCHES
+    for name, rail in ((name, rail) for name, rail in rails_of(design).items() if name in served):
         if rail not in model.RAIL_COST:
             raise CompareError(f"{where}: the rail {rail!r} of {name.upper()} has no cost per coulomb")
         if charges[name] <= 0:
@@ -432,8 +446,8 @@ def measured(figures, design, vin, load, t_off, where):
         "vout_v": vout,
         "i_in_ua": 1e6 * figures["q_in_c"] / window,
     }
-    for name, charge in charges.items():
-        result[f"q_{name}_pc"] = 1e12 * charge / (2 * MEASURE_PERIODS)
+    for name in served:
+        result[f"q_{name}_pc"] = 1e12 * charges[name] / (2 * MEASURE_PERIODS)
     return result
 
 
@@ -606,6 +620,10 @@ class Run:
         return self.kind != "sizing"
 
     @property
+    def drivers(self):
+        return self.point.drivers and self.kind == "sizing"
+
+    @property
     def wide_on(self):
         """Whether the wide segments switch, which they do where the point sits at the sizing's t_DEAD."""
         return self.point.at_dead and self.design.segmented
@@ -613,7 +631,7 @@ class Run:
     def text(self, begin):
         point = self.point
         return deck(self.label, self.design, point.corner, point.vin, point.load, point.t_off, self.plate, begin,
-                    isolated=self.isolated, wide_on=self.wide_on, wells=self.wells)
+                    isolated=self.isolated, wide_on=self.wide_on, wells=self.wells, drivers=self.drivers)
 
 
 def tables_for(runs, workers=None, build=devices.BUILD):
@@ -624,8 +642,9 @@ def tables_for(runs, workers=None, build=devices.BUILD):
         wanted.setdefault(key, (run.design, set()))[1].add(run.point.corner)
     found, ran, count = {}, 0, 0
     for key, (design, corner_names) in wanted.items():
+        # Real drivers need the hv PMOS table for their refill switches
         made, made_ran, made_count = devices.load(design, sorted(corner_names), build, workers=workers,
-                                                  others=False)
+                                                  others=bool(getattr(design, "drivers", None)))
         ran, count = ran + made_ran, count + made_count
         for corner_name, corner_tables in made.items():
             found[(*key, corner_name)] = corner_tables
@@ -642,7 +661,7 @@ def settle(run, build, kit, models):
     for restart in range(RESTARTS + 1):
         outcome = simulate(run.text(begin), build, kit, models)
         run.seconds += outcome.seconds
-        reason = unsettled(outcome.figures, run.point.vin, run.design)
+        reason = unsettled(outcome.figures, run.point.vin, run.design, run.drivers)
         if not reason:
             run.outcome, run.restarts = outcome, restart
             return run
@@ -744,7 +763,7 @@ def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_bui
                                    parasitics, run.shapes, t_off=point.t_off, drive=drive_of(run, tables),
                                    wide=run.wide_on)
             bench = measured(run.outcome.figures, run.design, point.vin, point.load, point.t_off,
-                             f"{run.label} ({shown(run.outcome.folder)})")
+                             f"{run.label} ({shown(run.outcome.folder)})", run.drivers)
             results[run.kind] = (terms, bench)
         sizing = next(run.design for run in runs if run.point is point and run.kind == "sizing")
         found.extend(comparisons_of(point, results, sizing))
