@@ -176,9 +176,10 @@ def read(output, sweep):
         raise OverheadError(f"driver {sweep.name} at {sweep.corner}: a value that is not finite")
     # ngspice counts a source's current into its positive node, so a supply that delivers reads negative
     supplies, supplied, gate = data[:, 0], -data[:, 1], data[:, 2]
-    # Keep the supplies from which the driver switches its load fully, each at least half the
-    # gate charge that the highest supply gives scaled to it. A driver may fail at the lowest.
-    switching = gate >= SWITCHED_SHARE * gate[-1] * supplies / supplies[-1]
+    # Keep the supplies from which the driver switches its load fully, each giving at least half
+    # the largest gate charge per volt. A driver may fail at the lowest.
+    per_volt = gate / supplies
+    switching = per_volt >= SWITCHED_SHARE * np.max(per_volt)
     first = int(np.argmax(switching))
     if not switching[-1] or not np.all(switching[first:]):
         raise OverheadError(f"driver {sweep.name} at {sweep.corner}: it does not switch its load at "
