@@ -8,8 +8,11 @@ from eskerpump.design import (CHAINS, REFILLS, Chain, DesignError, Inverter, Ref
                               hv_domain)
 from eskerpump.units import number
 
-# Ratio of each stage's load charge to its input charge
-TAPER = 10.0
+# Ratio of the last stage's load charge to its input charge, and of every earlier stage's. A
+# front taper below the last one keeps the first stage's edge, which sets the turn-off delay,
+# short for little charge.
+TAPER = 14.0
+FRONT_TAPER = 6.0
 # PMOS width over NMOS width in every inverter
 PMOS_RATIO = {"hv": 2.0, "lv": 2.0}
 LENGTH_UM = {"hv": 0.45, "lv": 0.13}
@@ -21,8 +24,9 @@ WIDTH_STEP_UM = 0.05
 # Largest first-stage NMOS that a chain of two stages may show its input before it takes two more
 INPUT_NMOS_MAX_UM = 2.0
 OVERHEAD_BUDGET = 0.2
-# Junction and crowbar charge of a stage per coulomb of gate charge that it drives
-SELF_LOAD = 0.5
+# Junction, crowbar and input charge of a chain per coulomb of its stages' gate charge, the
+# largest that tests/cases/drivers/taper.py measured at taper 14 over tt, ss_hot, ss_cold and ff_hot
+SELF_LOAD = {"hv": 1.11, "lv": 1.36}
 REFILL_LENGTH_UM = 0.4
 # Time constants of the refill, its on-resistance into the bootstrap, inside t_ON
 REFILL_TIME_CONSTANTS = 3.0
@@ -68,11 +72,12 @@ def input_f(stage, domain):
 
 
 def chain(width_um, domain, taper=TAPER):
-    """Stages from input to output that drive a switch of width_um, each taper times its input."""
+    """Stages from input to output that drive a switch of width_um, the last at taper times its
+    input and the others at the front taper."""
     load = width_um * domain.switch_f_per_um
     stages = []
     while True:
-        stage = inverter(load / taper, domain)
+        stage = inverter(load / (FRONT_TAPER if stages else taper), domain)
         stages.insert(0, stage)
         load = input_f(stage, domain)
         if len(stages) % 2 == 0 and stage.nmos_width_um <= INPUT_NMOS_MAX_UM:
@@ -82,7 +87,7 @@ def chain(width_um, domain, taper=TAPER):
 def overhead(stages, width_um, domain):
     """Estimated overhead charge of a chain over its switch's gate charge."""
     gates = sum(input_f(stage, domain) for stage in stages)
-    return (1 + SELF_LOAD) * gates / (width_um * domain.switch_f_per_um)
+    return (1 + SELF_LOAD[domain.family]) * gates / (width_um * domain.switch_f_per_um)
 
 
 def size(switches, domains, bootstrap_pf, unit_pf, refill_ohm_um, refill_gate_f_per_um, t_on_ns, taper=TAPER):
@@ -108,8 +113,10 @@ def size(switches, domains, bootstrap_pf, unit_pf, refill_ohm_um, refill_gate_f_
         width = refill_ohm_um * capacitance * REFILL_TIME_CONSTANTS / (t_on_ns * 1e-9)
         width, fingers = fingers_of(width, "hv")
         gate = width * refill_gate_f_per_um
+        # Drive the refill's gate at the front taper, since the refill must be off before the
+        # bootstrap's lower plate rises, or the bootstrap empties back into its rail
         refills[name] = Refill(RefillSwitch(width, fingers, REFILL_LENGTH_UM),
-                               inverter(gate / taper, domains[name]))
+                               inverter(gate / FRONT_TAPER, domains[name]))
     units = {name: max(1, math.ceil(bootstrap_pf[name] / unit_pf - 1e-9)) for name in REFILLS}
     return drivers, refills, units
 
