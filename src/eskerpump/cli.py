@@ -106,6 +106,7 @@ def study(arguments):
                                 shapes=sizing_study.shapes_studied())
     parasitics = converter.read_parasitics()
     rows = sizing.rows(converter_target)
+    sizing.estimated(tables, drivers.tables(arguments.tables, workers), rows)
     print("study: the search for one width per switch", flush=True)
     found, _ = sizing.search(tables, rows, parasitics, workers, segments=False,
                              report=lambda line: print(line, flush=True))

@@ -670,6 +670,7 @@ class CornerTables:
     others: dict
     bootstrap: Bootstrap = None
     drivers: dict = None
+    estimate: object = None
 
 
 def geometry(switch):

@@ -4,7 +4,7 @@ import dataclasses
 import math
 from dataclasses import dataclass
 
-from eskerpump import devices
+from eskerpump import devices, model
 from eskerpump.design import (CHAINS, REFILLS, Chain, DesignError, Inverter, Refill, RefillSwitch, chain_domain,
                               hv_domain)
 from eskerpump.units import number
@@ -191,3 +191,11 @@ def size_point(point, corner_tables, buffer_tables, vin, vin_minimum, vout, vdrv
                     point.t_on_ns)
     except DesignError as exception:
         raise DriverError(str(exception)) from None
+
+
+def estimate(buffer_tables, vin_minimum):
+    """The model's bound on drivers that this rule will size, for a search that sizes them after."""
+    refill_ohm_um = buffer_tables[("refill", REFILL_CORNER)].on_resistance_ohm_um(vin_minimum, 0.0)
+    gate = per_um(buffer_tables[("refill", TABLE_CORNER)], vin_minimum)
+    return model.Estimate(OVERHEAD_BUDGET, REFILL_TIME_CONSTANTS, refill_ohm_um * gate,
+                          (1 + SELF_LOAD["hv"]) / FRONT_TAPER)

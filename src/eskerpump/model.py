@@ -105,6 +105,25 @@ def drives(vin, vout, vdrv=VDRV_V):
 
 
 @dataclass(frozen=True)
+class Estimate:
+    """Drivers of a design point not sized yet, as the sizing rule bounds them.
+
+    Each chain takes at most chain_share of its switch's gate charge. Each refill switch has
+    time_constants of its own R C in t_ON, so its gate holds refill_seconds (on-resistance times
+    gate capacitance, per um) times that ratio times the bootstrap's capacitance, and its inverter
+    adds driver_share of that."""
+
+    chain_share: float
+    time_constants: float
+    refill_seconds: float
+    driver_share: float
+
+    def refill_charge_c(self, boot_f, supply_v, t_on):
+        gate = self.refill_seconds * self.time_constants / t_on * boot_f * supply_v
+        return gate * (1 + self.driver_share)
+
+
+@dataclass(frozen=True)
 class Supply:
     """Each switch's drive after the bootstraps' and the pump's droop, and what each rail costs."""
 
@@ -419,6 +438,7 @@ class Stage:
         self.supplies = {}
         self.last_droop = {"s1": 0.0, "s3": 0.0, "pump": 0.0, "refill_s1": 0.0, "refill_s3": 0.0}
         self.drivers = getattr(tables, "drivers", None) or {}
+        self.estimate = None if self.drivers else getattr(tables, "estimate", None)
 
     def switch_tables(self, name):
         return self.tables.switches[devices.geometry(self.design.switches[name])]
@@ -449,9 +469,16 @@ class Stage:
                                 for shape, width in self.parts(name))
         return charges
 
-    def driver_charges(self, levels):
+    def driver_charges(self, levels, charges):
         """Charge per turn-on that each switch's drivers draw beyond its gate, the refill's driver too."""
         found = {}
+        if self.estimate is not None:
+            for name in SWITCHES:
+                found[name] = self.estimate.chain_share * charges[name]
+                if name in REFILLED:
+                    boot = self.design.bootstraps_pf[name] * 1e-12
+                    found[name] += self.estimate.refill_charge_c(boot, levels[name].vgs_on, self.t_on)
+            return found
         for name in SWITCHES:
             keys = [name] + ([f"{name}w"] if self.wide and self.design.switches[name].segmented else [])
             if name in REFILLED:
@@ -469,11 +496,14 @@ class Stage:
 
         The switch recovers the deficit d + D of each turn-on with time constant R C, so the
         drop d that it leaves solves (d + D) exp(-t_ON / R C) = d."""
-        refill = self.design.refills[name]
-        tables = self.tables.others["sg13_hv_pmos"]
-        resistance = tables.on_resistance_ohm_um(vgs, 0.0) / refill.switch.width_um
-        boot = self.design.bootstraps_pf[name] * 1e-12
-        decay = math.exp(-self.t_on / (resistance * boot))
+        if self.estimate is not None:
+            decay = math.exp(-self.estimate.time_constants)
+        else:
+            refill = self.design.refills[name]
+            tables = self.tables.others["sg13_hv_pmos"]
+            resistance = tables.on_resistance_ohm_um(vgs, 0.0) / refill.switch.width_um
+            boot = self.design.bootstraps_pf[name] * 1e-12
+            decay = math.exp(-self.t_on / (resistance * boot))
         return deficit * decay / (1 - decay)
 
     def junction(self, name, terminal, low, high):
@@ -495,7 +525,7 @@ class Stage:
         pumped = self.design.pumped
         # Start from the last output's droop, which the root finders' next output barely moves
         droop = dict(self.last_droop)
-        real = bool(self.drivers)
+        real = bool(self.drivers) or self.estimate is not None
         for _ in range(DROOP_ROUNDS):
             vp = vin + min(VDRV_V, VP_CLAMP_V) - droop["pump"]
             # VQ - VOUT is the other phase's S3 bootstrap, on CB = VOUT while this phase is in state B
@@ -511,7 +541,7 @@ class Stage:
                             returned(rails["s4"], False)),
             }
             charges = self.charges_at(levels)
-            drivers = self.driver_charges(levels) if real else {name: 0.0 for name in SWITCHES}
+            drivers = self.driver_charges(levels, charges) if real else {name: 0.0 for name in SWITCHES}
             taken = {name: charges[name] + drivers[name] for name in SWITCHES}
             drawn = {rail: sum(taken[name] for name, key in (("s2", "s2"), ("s1", "s1_refill"))
                                if rails[key] == rail) for rail in ("VP", "VQ")}

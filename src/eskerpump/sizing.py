@@ -41,6 +41,11 @@ RIPPLE_AGREEMENT = 0.042
 RIPPLE_AGREED = 0.05
 RIPPLE_LIMIT_MV = 60.0
 FLOOR_CORNERS = ("ss_cold", "ss_hot")
+# Least supply of an hv driver's domain at the floor. Below it the taper-14 chain's overhead
+# passes a fifth of its switch's gate charge at ss_hot (0.194 at 1.6 V, 0.254 at 1.4 V) and at
+# 1.2 V the gate does not finish its edge in t_ON, by the chain bench of tests/cases/drivers.
+DRIVER_SUPPLY_MIN_V = 1.6
+DRIVEN = ("s1", "s2", "s3")
 # Margin of the wide segment's release above the t_OFF where it would just rejoin
 HYSTERESIS = 1.25
 # Margin of the VCO's longest t_OFF above the loop's at the lightest load
@@ -209,12 +214,15 @@ class Figures:
     vout_floor: dict
     ripple: dict
     rating: dict
+    supply: dict = dataclasses.field(default_factory=dict)
 
     def violations(self, rows_):
         """Each hard constraint's excess over its limit, as a fraction of the limit; 0 where met."""
         found = {}
         if self.r_dead:
             found["r_dead"] = max(0.0, max(self.r_dead.values()) / rows_.r_dead_max_ohm - 1)
+        if self.supply:
+            found["supply"] = max(0.0, DRIVER_SUPPLY_MIN_V / min(self.supply.values()) - 1)
         if self.ripple:
             found["ripple"] = max(0.0, max(self.ripple.values()) / rows_.ripple_max_mv - 1)
         found["rating"] = max(0.0, max(self.rating.values()) / model.HV_RATING_V - 1)
@@ -233,7 +241,9 @@ def figures(point, tables, rows_, parasitics, full=True):
                                t_off=point.t_dead_ns * 1e-9, wide=True).terms
         found.r_dead[corner] = terms["r_eff_ohm"]
         found.vout_floor[corner] = terms["vout_v"]
-    if not full and found.violations(rows_)["r_dead"] > 0:
+        found.supply[corner] = min(terms[f"v_{name}_drive_v"] for name in DRIVEN)
+    violations = found.violations(rows_)
+    if not full and (violations["r_dead"] > 0 or violations["supply"] > 0):
         return found
     vin, load = rows_.ripple
     for corner, corner_tables in tables.items():
@@ -330,9 +340,10 @@ def binding(result, tables, rows_, parasitics):
         except (ModelError, DesignError, SizingError, devices.DeviceError):
             continue
         for name, excess in found.violations(rows_).items():
-            values = {"r_dead": found.r_dead, "ripple": found.ripple, "rating": found.rating}[name]
+            values = {"r_dead": found.r_dead, "ripple": found.ripple, "rating": found.rating,
+                      "supply": found.supply}[name]
             if values:
-                worst = max(values.values())
+                worst = min(values.values()) if name == "supply" else max(values.values())
                 best[name] = min(best.get(name, (math.inf, math.inf)), (excess, worst))
     missed = {name: value for name, value in best.items() if value[0] > 0}
     if not missed:
@@ -343,14 +354,16 @@ def binding(result, tables, rows_, parasitics):
 
 LIMIT_TEXT = {"r_dead": ("R_eff at t_OFF = t_DEAD", "ohm", "r_dead_max_ohm"),
               "ripple": ("ripple at VIN 2.6 V", "mV", "ripple_max_mv"),
-              "rating": ("largest drive or bootstrap voltage", "V", None)}
+              "rating": ("largest drive or bootstrap voltage", "V", None),
+              "supply": ("least supply of an hv driver at the floor", "V", None)}
 
 
 def refuse(name, value, rows_):
     what, unit, field = LIMIT_TEXT[name]
-    limit = getattr(rows_, field) if field else model.HV_RATING_V
+    limit = getattr(rows_, field) if field else (DRIVER_SUPPLY_MIN_V if name == "supply" else model.HV_RATING_V)
+    side = "falls short of" if name == "supply" else "exceeds"
     return (f"no design point meets every row: the binding constraint is {what}, whose best value "
-            f"{value:.4g} {unit} exceeds its limit of {limit:.4g} {unit}")
+            f"{value:.4g} {unit} {side} its limit of {limit:.4g} {unit}")
 
 
 def finish(point, tables, rows_, parasitics):
@@ -372,6 +385,14 @@ def finish(point, tables, rows_, parasitics):
         leave = round(max(rejoin * HYSTERESIS, 2 * point.t_dead_ns), 2)
     return Design(point.switches, point.flying, point.output, point.t_on_ns, point.t_dead_ns, point.path,
                   point.rails, point.bootstraps_pf, float(t_off_max), leave)
+
+
+def estimated(tables, buffers, rows_):
+    """Give every corner's tables the bound on drivers that the sizing rule will size after the search."""
+    bound = drivers.estimate(buffers, rows_.floor[0])
+    for corner_tables in tables.values():
+        corner_tables.estimate = bound
+    return tables
 
 
 def drive(point, tables, rows_, buffers):
@@ -447,6 +468,9 @@ def size(target, out, tables, parasitics, command, workers=1, segments=True, gen
     report(f"size: {len(variables(segments))} variables, {generations} generations of "
            f"{POPULATION * len(variables(segments))}, seed {SEED}, {workers} workers; ripple held to "
            f"{rows_.ripple_max_mv:.1f} mV, R_eff at t_DEAD to {rows_.r_dead_max_ohm:g} ohm")
+    if buffers is None:
+        buffers = drivers.tables(workers=workers)
+    estimated(tables, buffers, rows_)
     found, result = search(tables, rows_, parasitics, workers, segments, generations, report=report)
     if found.score >= INFEASIBLE:
         missed = binding(result, tables, rows_, parasitics)
@@ -454,8 +478,6 @@ def size(target, out, tables, parasitics, command, workers=1, segments=True, gen
             raise SizingError("no design point meets every row, and the model solved none of the last generation")
         raise SizingError(refuse(*missed, rows_))
     point = finish(found.design, tables, rows_, parasitics)
-    if buffers is None:
-        buffers = drivers.tables(workers=workers)
     point = drive(point, tables, rows_, buffers)
     check_mim(point, target)
     Path(out).write_text(text(point, command, found.evaluations))
