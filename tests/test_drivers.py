@@ -9,6 +9,7 @@ from eskerpump.design import DesignError, Inverter, Switch
 from conftest import CASES, REPOSITORY, edited
 
 HAND = CASES / "designs" / "hand.toml"
+DRIVERS = CASES / "designs" / "drivers.toml"
 # Round capacitances per um for the hand calculations
 HV = drivers.Domain("hv", 2.4, 2e-15, 2e-15, 1e-15)
 LV = drivers.Domain("lv", 1.2, 2e-15, 2e-15, 1e-15)
@@ -111,7 +112,7 @@ def test_rails_without_a_driver_are_refused(rails):
 # design point
 
 def test_design_point_api(default_target):
-    point = design.load(design.DEFAULT, default_target)
+    point = design.load(DRIVERS, default_target)
     print(f"drivers: {len(point.drivers)} chains, refills {list(point.refills)}, units {point.bootstrap_units}")
     assert list(point.drivers) == list(design.CHAINS)
     for name, chain in point.drivers.items():
@@ -164,13 +165,13 @@ GARBLED = [
 @pytest.mark.parametrize("section, key, value, message", GARBLED)
 def test_garbled_driver_tables_are_refused(default_target, write_edited, section, key, value, message):
     print(f"drivers: {section}.{key} = {value}")
-    path = write_edited(design.DEFAULT, section, key, value)
+    path = write_edited(DRIVERS, section, key, value)
     with pytest.raises(DesignError, match=message):
         design.load(path, default_target)
 
 
 def test_odd_stage_count_is_refused(default_target, tmp_path):
-    text = design.DEFAULT.read_text()
+    text = DRIVERS.read_text()
     for key, value in (("nmos_width", '["0.3 um"]'), ("nmos_fingers", "[1]"), ("pmos_width", '["0.5 um"]'),
                        ("pmos_fingers", "[1]")):
         text = edited(text, "driver.s1", key, value)
@@ -183,7 +184,7 @@ def test_odd_stage_count_is_refused(default_target, tmp_path):
 
 @pytest.mark.parametrize("table", ["[refill.s1]", "[driver.s4w]"])
 def test_missing_driver_table_is_named(default_target, tmp_path, table):
-    text = design.DEFAULT.read_text()
+    text = DRIVERS.read_text()
     start = text.index(table)
     end = text.index("\n\n", start) + 2
     path = tmp_path / "missing.toml"
@@ -194,7 +195,7 @@ def test_missing_driver_table_is_named(default_target, tmp_path, table):
 
 
 def test_wide_chain_of_a_narrow_switch_is_refused(default_target, tmp_path):
-    text = design.DEFAULT.read_text().replace('wide = "60 um"\nlength', "length", 1)
+    text = DRIVERS.read_text().replace('wide = "60 um"\nlength', "length", 1)
     path = tmp_path / "narrow.toml"
     path.write_text(text)
     print("drivers: [driver.s1w] for an S1 without a wide segment")
@@ -217,7 +218,7 @@ def parse(text):
 
 
 def test_esk_gdrv_ports_and_devices(default_target):
-    point = design.load(design.DEFAULT, default_target)
+    point = design.load(DRIVERS, default_target)
     ports, devices = parse(netlist.render(point, "esk_gdrv"))
     stages = sum(len(chain.stages) for chain in point.drivers.values())
     print(f"drivers: esk_gdrv with {len(devices)} devices, {stages} stages")
@@ -241,7 +242,7 @@ def test_esk_gdrv_ports_and_devices(default_target):
 
 
 def test_esk_gdrv_on_vq_and_vin(default_target, tmp_path):
-    text = edited(edited(design.DEFAULT.read_text(), "drive", "s2", '"VQ"'), "drive", "s4", '"VIN"')
+    text = edited(edited(DRIVERS.read_text(), "drive", "s2", '"VQ"'), "drive", "s4", '"VIN"')
     path = tmp_path / "vq.toml"
     path.write_text(text)
     point = design.load(path, default_target)
@@ -264,7 +265,7 @@ def test_taper_deck_renders(default_target):
     spec.loader.exec_module(taper)
     from eskerpump import devices
 
-    point = design.load(design.DEFAULT, default_target)
+    point = design.load(DRIVERS, default_target)
     stages = point.drivers["s1"].stages
     text = taper.deck("s1", stages, "hv", 60.0, devices.corner("tt"), 2.4)
     assert "XN2 out n1 low 0 sg13_hv_nmos" in text and "XS low gate low 0 sg13_hv_nmos w=60u l=0.45u ng=3" in text
