@@ -65,8 +65,8 @@ FIGURES = (
 POINT_KEYS = {"name", "sizing", "corner", "vin", "load", "t_off", "wide", "large", "gate_charge", "ripple", "speed",
               "vout", "returned", "drivers"}
 FLAGS = ("gate_charge", "ripple", "speed", "vout", "returned", "drivers")
-# Rails that esk_gdrv serves, which a point with real drivers must have
-DRIVER_RAILS = {"s2": "VIN", "s1_refill": "VQ", "s4": "VDRV"}
+# Control of each phase's states: the pulse that turns on S1 and S3, then S2 and S4
+STATES = {"1": ("A", "B"), "2": ("B", "A")}
 FACTORS = ("wide", "large")
 RUN_KINDS = ("sizing", "wide", "large", "held")
 # Runs that change the sizing to take one limit term alone
@@ -286,9 +286,7 @@ def deck(name, design, corner_name, vin, load, t_off, plate_f, begin, isolated=F
            {"s11": "CT1", "s21": "CT2", "s13": "CB1", "s23": "CB2", "s2": "VOUT", "s4": "0"})
     gates = [(gate, control, low[key]) for gate, control, key in GATES]
     segmented = [name[1] for name in model.SWITCHES if design.switches[name].segmented]
-    if drivers and (design.rails != DRIVER_RAILS or len(segmented) != len(model.SWITCHES)):
-        raise CompareError(f"{name}: esk_gdrv serves every switch in two segments on the rails "
-                           f"{DRIVER_RAILS}, and the sizing has {design.rails}")
+    lines, inputs = driver_bench(design, wide_on) if drivers else ([], [])
     values = {
         "name": name,
         "header": header,
@@ -319,11 +317,49 @@ def deck(name, design, corner_name, vin, load, t_off, plate_f, begin, isolated=F
         "halves": HALVES,
         "sources": ("12", "22", "14", "24") if drivers else ("11", "21", "12", "22", "13", "23", "14", "24"),
         "drivers": drivers,
+        "driver_lines": lines,
+        "driver_inputs": inputs,
         "gdrv": netlist.render(design, "esk_gdrv").rstrip("\n") if drivers else "",
         "nodes": NODES,
         "bootstraps": [pair for pairs in BOOTSTRAPS.values() for pair in pairs],
     }
     return netlist.environment().get_template("agreement.sp.j2").render(values)
+
+
+def driver_bench(design, wide_on):
+    """Instance lines of both phases' esk_gdrv and their inputs as (name, node, low side, high side, control).
+
+    Each port of the cell takes its phase's bench node. An input swings over its domain with the
+    state that turns its switch on, a refill input with the other, and a wide segment's input
+    stays at its low side unless wide_on."""
+    text = netlist.render(design, "esk_gdrv")
+    ports = next(line.split()[2:] for line in text.splitlines() if line.startswith(".subckt"))
+    lines, inputs = [], []
+    for phase, (on, off) in STATES.items():
+        other = "2" if phase == "1" else "1"
+        high = {"s1": f"R{phase}1", "s3": f"R{phase}3",
+                "s2": {"VIN": f"R{phase}2", "VQ": f"R{other}3"}[design.rails["s2"]],
+                "s4": {"VIN": f"R{phase}2", "VDRV": f"R{phase}4"}[design.rails["s4"]]}
+        low = {"s1": f"CT{phase}", "s2": "VOUT", "s3": f"CB{phase}", "s4": "0"}
+        control = {"s1": on, "s3": on, "s2": off, "s4": off}
+        nodes = {"VIN": f"R{phase}2", "VOUT": "VOUT", "VSS": "0", "VDRV": f"R{phase}4", "VQ": f"R{other}3",
+                 "CT": f"CT{phase}", "CB": f"CB{phase}", "BS1": f"R{phase}1", "BS3": f"R{phase}3",
+                 "R1": f"F{phase}1", "R3": f"F{phase}3"}
+        for port in ports:
+            found = re.fullmatch(r"(IN|G)([1-4])(W?)", port)
+            if found:
+                kind, switch, wide_mark = found.groups()
+                nodes[port] = f"{'I' if kind == 'IN' else 'G'}{phase}{switch}{wide_mark}"
+                if kind == "IN":
+                    key = f"s{switch}"
+                    active = control[key] if (not wide_mark or wide_on) else None
+                    inputs.append((f"I{phase}{switch}{wide_mark}", nodes[port], low[key], high[key], active))
+            elif port not in nodes:
+                raise CompareError(f"esk_gdrv port {port} has no node in the agreement bench")
+        for refill, key in (("R1", "s1"), ("R3", "s3")):
+            inputs.append((f"F{phase}{refill[1]}", nodes[refill], low[key], high[key], off))
+        lines.append(f"XD{phase} {' '.join(nodes[port] for port in ports)} esk_gdrv")
+    return lines, inputs
 
 
 def read_log(text, where):
@@ -429,9 +465,16 @@ def measured(figures, design, vin, load, t_off, where, drivers=False):
     # from VOUT, costs one coulomb from VIN in the converter, where VIN refills S3's bootstrap.
     charges = {name: figures[f"q_{name}_c"] for name in model.SWITCHES}
     drawn = figures["q_in_c"]
-    # Real drivers take S1's refill from VQ inside the bench, and S3's refill from S2's port
-    served = ("s2", "s4") if drivers else model.SWITCHES
-    for name, rail in ((name, rail) for name, rail in rails_of(design).items() if name in served):
+    if drivers:
+        # Real drivers draw on the bench's VIN through S2's sources and on VDRV through S4's,
+        # one coulomb from VIN each, and take VQ from the other phase inside the bench
+        if charges["s2"] <= 0 or charges["s4"] < 0:
+            raise CompareError(f"{where}: the drivers drew {charges['s2']:g} C from VIN and {charges['s4']:g} C "
+                               f"from VDRV")
+        drawn += model.RAIL_COST["VIN"] * charges["s2"] + model.RAIL_COST["VDRV"] * charges["s4"]
+    for name, rail in rails_of(design).items():
+        if drivers:
+            break
         if rail not in model.RAIL_COST:
             raise CompareError(f"{where}: the rail {rail!r} of {name.upper()} has no cost per coulomb")
         if charges[name] <= 0:
@@ -446,7 +489,7 @@ def measured(figures, design, vin, load, t_off, where, drivers=False):
         "vout_v": vout,
         "i_in_ua": 1e6 * figures["q_in_c"] / window,
     }
-    for name in served:
+    for name in () if drivers else model.SWITCHES:
         result[f"q_{name}_pc"] = 1e12 * charges[name] / (2 * MEASURE_PERIODS)
     return result
 
@@ -638,7 +681,7 @@ def tables_for(runs, workers=None, build=devices.BUILD):
     """Device tables of every run's design point at its corner, keyed by (run kind, sizing, corner)."""
     wanted = {}
     for run in runs:
-        key = (run.kind, run.point.sizing.resolve())
+        key = (run.kind, run.point.sizing.resolve(), run.drivers)
         wanted.setdefault(key, (run.design, set()))[1].add(run.point.corner)
     found, ran, count = {}, 0, 0
     for key, (design, corner_names) in wanted.items():
@@ -652,7 +695,7 @@ def tables_for(runs, workers=None, build=devices.BUILD):
 
 
 def run_tables(tables, run):
-    return tables[(run.kind, run.point.sizing.resolve(), run.point.corner)]
+    return tables[(run.kind, run.point.sizing.resolve(), run.drivers, run.point.corner)]
 
 
 def settle(run, build, kit, models):
@@ -730,6 +773,11 @@ def check(points_path=POINTS, build=BUILD, workers=None, target=None, tables_bui
         kinds = ("sizing",) + (LIMIT_KINDS if point.wide else ()) + (("held",) if point.returned else ())
         for kind in kinds:
             design = variant(sizing, kind, point)
+            # Keep the drivers' charge out of the model where the bench switches the gates ideally
+            if not (point.drivers and kind == "sizing"):
+                design = replace(design, drivers=None, refills=None, bootstrap_units=None)
+            elif not design.drivers:
+                raise CompareError(f"{point.name}: {shown(point.sizing)} has no driver tables")
             runs.append(Run(point, kind, design, model.outlines(design)))
 
     # device tables

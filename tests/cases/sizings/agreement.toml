@@ -33,7 +33,7 @@ sizing = "design_point.toml"
 corner = "tt"
 vin = "2.4 V"
 load = "1 mA"
-t_off = "6.54 ns"
+t_off = "6.49 ns"
 wide = 4
 large = 50
 gate_charge = true
@@ -46,7 +46,7 @@ sizing = "design_point.toml"
 corner = "ff_cold"
 vin = "2.4 V"
 load = "1 mA"
-t_off = "8.6 ns"
+t_off = "8.04 ns"
 speed = true
 
 [[point]]
@@ -55,7 +55,7 @@ sizing = "design_point.toml"
 corner = "ss_hot"
 vin = "2.4 V"
 load = "1 mA"
-t_off = "4.03 ns"
+t_off = "4.49 ns"
 speed = true
 
 [[point]]
@@ -64,7 +64,7 @@ sizing = "design_point.toml"
 corner = "tt"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "7.01 ns"
+t_off = "6.7 ns"
 ripple = true
 
 [[point]]
@@ -73,7 +73,7 @@ sizing = "design_point.toml"
 corner = "ss_cold"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "6.5 ns"
+t_off = "6.12 ns"
 ripple = true
 
 [[point]]
@@ -82,7 +82,7 @@ sizing = "design_point.toml"
 corner = "ss_hot"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "4.64 ns"
+t_off = "4.83 ns"
 ripple = true
 
 [[point]]
@@ -91,7 +91,7 @@ sizing = "design_point.toml"
 corner = "ff_cold"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "8.87 ns"
+t_off = "8.15 ns"
 ripple = true
 
 [[point]]
@@ -100,7 +100,7 @@ sizing = "design_point.toml"
 corner = "ff_hot"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "6.66 ns"
+t_off = "6.54 ns"
 ripple = true
 
 [[point]]
@@ -164,3 +164,21 @@ t_off = "0.8 ns"
 wide = 3
 large = 30
 gate_charge = true
+
+[[point]]
+name = "design point with drivers"
+sizing = "design_point.toml"
+corner = "tt"
+vin = "2.4 V"
+load = "1 mA"
+t_off = "6.49 ns"
+drivers = true
+
+[[point]]
+name = "design point with drivers ss_hot"
+sizing = "design_point.toml"
+corner = "ss_hot"
+vin = "2.4 V"
+load = "1 mA"
+t_off = "4.49 ns"
+drivers = true
