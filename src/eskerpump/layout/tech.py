@@ -28,6 +28,7 @@ LAYERS = {
     "TopVia2": {"drawing": (133, 0)},
     "TopMetal2": {"drawing": (134, 0), "pin": (134, 2), "text": (134, 25)},
     "pSD": {"drawing": (14, 0)},
+    "NWell": {"drawing": (31, 0)},
     "ThickGateOx": {"drawing": (44, 0)},
     "MIM": {"drawing": (36, 0)},
     "prBoundary": {"drawing": (189, 4)},
