@@ -3,25 +3,34 @@
 from pathlib import Path
 
 from .. import design as design_module
-from . import capbank, gds, phase, switch
+from .. import devices, netlist
+from . import capbank, gdrv, gds, phase, switch
 
-CELLS = ["esk_sw", "esk_capbank", "esk_phase"]
+STAGE_CELLS = ["esk_sw", "esk_capbank", "esk_phase"]
+CELLS = STAGE_CELLS + ["esk_gdrv"]
 
 
-def build(design_point, target, out_dir):
+def designs(name, design_point):
+    if name == "esk_sw":
+        return [switch.cell(name, design_point.switches["s1"]).design]
+    if name == "esk_capbank":
+        return [capbank.cell(name, design_point.flying).design]
+    if name == "esk_gdrv":
+        netlist.check_driven(design_point, name)
+        return gdrv.cells(name, design_point, devices.BOOTSTRAP_UNIT)
+    return phase.cells(name, design_point)
+
+
+def build(design_point, target, out_dir, cells=CELLS):
     design_module.check_mim(design_point, target)
+    if "esk_gdrv" in cells:
+        netlist.check_driven(design_point, "esk_gdrv")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
-    for name in CELLS:
+    for name in cells:
         writer = gds.Writer()
-        if name == "esk_sw":
-            designs = [switch.cell(name, design_point.switches["s1"]).design]
-        elif name == "esk_capbank":
-            designs = [capbank.cell(name, design_point.flying).design]
-        else:
-            designs = phase.cells(name, design_point)
-        for item in designs:
+        for item in designs(name, design_point):
             writer.add(item)
         path = out_dir / f"{name}.gds"
         writer.write(name, path)

@@ -447,9 +447,7 @@ def generate(name, design_point, unit):
     return design, width, height
 
 
-def cells(name, design_point, unit=None):
-    """The driver cell, children first; PCells are the kit's."""
-    from .. import devices
-
-    design, _, _ = generate(name, design_point, unit or devices.BOOTSTRAP_UNIT)
+def cells(name, design_point, unit):
+    """The driver cell and the cells below it, children first. It has none but the kit's PCells."""
+    design, _, _ = generate(name, design_point, unit)
     return [design]
