@@ -48,13 +48,11 @@ STACK_WIDTH = 800
 OUTPUT = 2000
 TRUNK = 3000
 TRUNK_GAP = 1500
-TRUNK_LEFT = 2500
 PIN = 2000
-RIGHT_MARGIN = 3000
+ROW_WIDTH = 60000
 
 DOMAINS = {"s1": ("CT", "BS1"), "s2": ("VOUT", "VIN"), "s3": ("CB", "BS3"), "s4": ("VSS", "VDRV")}
 ORDER = ["s4", "s2", "s3", "s1"]
-SUPPLIES = ["VSS", "VDRV", "VOUT", "VIN", "CB", "BS3", "CT", "BS1", "VQ"]
 
 
 @dataclass
@@ -81,8 +79,7 @@ class Row:
     hv: bool
     low: str
     high: str
-    kind: str
-    content: object
+    groups: list = field(default_factory=list)
     nmos_finger: int = 0
     pmos_finger: int = 0
     bottom: int = 0
@@ -255,43 +252,6 @@ def capacitor_unit(drawing, row, unit, left):
     return Item(left, device.activ[2], block)
 
 
-def rows_of(design_point, unit):
-    """Rows from the bottom up: each domain's chains, then its refill and bootstrap."""
-    domains = dict(DOMAINS)
-    domains["s2"] = ("VOUT", design_point.rails["s2"])
-    rows = []
-    for domain in ORDER:
-        low, high = domains[domain]
-        for key in (domain, f"{domain}w"):
-            chain = design_point.drivers.get(key)
-            if chain is not None:
-                rows.append(Row(key, domain, chain.hv, low, high, "chain", chain))
-        if domain in design_point.refills:
-            rows.append(Row(f"{domain}_refill", domain, True, low, high, "refill", design_point.refills[domain]))
-            rows.append(Row(f"{domain}_bootstrap", domain, True, low, high, "bootstrap",
-                            design_point.bootstrap_units[domain]))
-    for row in rows:
-        nmos_name, pmos_name = DEVICES[row.hv]
-        if row.kind == "chain":
-            stages = row.content.stages
-        elif row.kind == "refill":
-            stages = [row.content.inverter]
-        else:
-            stages = []
-        for stage in stages:
-            nmos = finger_of(nmos_name, values_of(stage.nmos_width_um, stage.nmos_fingers, stage.length_um))
-            pmos = finger_of(pmos_name, values_of(stage.pmos_width_um, stage.pmos_fingers, stage.length_um))
-            row.nmos_finger = max(row.nmos_finger, nmos)
-            row.pmos_finger = max(row.pmos_finger, pmos)
-        if row.kind == "refill":
-            switch = row.content.switch
-            finger = finger_of(pmos_name, values_of(switch.width_um, switch.fingers, switch.length_um))
-            row.pmos_finger = max(row.pmos_finger, finger)
-        elif row.kind == "bootstrap":
-            row.pmos_finger = finger_of(pmos_name, values_of(*unit))
-    return rows
-
-
 def port(prefix, chain):
     """Port of a chain: s1 gives IN1 or G1, s1w gives IN1W or G1W."""
     return f"{prefix}{chain[1]}{'W' if chain.endswith('w') else ''}"
@@ -313,7 +273,7 @@ def landing(design, block, side):
 
 
 def input_stack(design, block, side):
-    """Metal1 to Metal4 at a gate block's end, for an input that arrives on Metal4."""
+    """Metal1 to Metal4 at a gate block's end, where the input's pin sits."""
     width = min(STACK_WIDTH, block[2] - block[0])
     if side == "left":
         box = (block[0], block[1], block[0] + width, block[3])
@@ -323,45 +283,124 @@ def input_stack(design, block, side):
     return box
 
 
-def draw_row(drawing, row, left, unit):
-    """Items of one row from x = left; returns the outputs to route to the cell's right edge."""
+@dataclass
+class Group:
+    kind: str
+    key: str
+    content: object
+    width: int = 0
+
+
+@dataclass
+class Drawn:
+    right: int
+    items: list
+    pins: list = field(default_factory=list)
+    bus: tuple = None
+
+
+def draw_group(drawing, row, group, left, unit):
+    """One chain, refill or bootstrap unit from x = left, with the pins it carries."""
     design = drawing.design
-    x = left + ITEM_MARGIN
-    outputs = []
-    inputs = []
-    if row.kind == "chain":
-        stages = row.content.stages
-        previous = None
+    if group.kind == "chain":
+        stages = group.content.stages
+        items, pins = [], []
+        x = left
         for index, stage in enumerate(stages):
             last = index == len(stages) - 1
             item = inverter(drawing, row, stage, x, strap=OUTPUT if last else STRAP)
-            if previous is None:
-                inputs.append((port("IN", row.name), input_stack(design, item.block, "left")))
-            else:
+            if items:
                 box = landing(design, item.block, "left")
-                gate_line(design, row, previous.strap[0], box[2])
-            row.items.append(item)
-            previous = item
+                gate_line(design, row, items[-1].strap[0], box[2])
+            else:
+                pins.append((port("IN", group.key), "Metal4", input_stack(design, item.block, "left")))
+            items.append(item)
             x = item.right + ITEM_GAP
-        outputs.append((port("G", row.name), previous.strap))
-    elif row.kind == "refill":
-        switch = pmos_switch(drawing, row, row.content.switch, x)
-        x = switch.right + ITEM_GAP
-        driver = inverter(drawing, row, row.content.inverter, x, strap_side="left")
+
+        # Lift the output to Metal3 over the whole strap, where the switch's gate is taken
+        strap = items[-1].strap
+        rect(design, "Metal3", strap)
+        cut_array(design, "Via2", strap)
+        pins.append((port("G", group.key), "Metal3", strap))
+        return Drawn(items[-1].right, items, pins)
+    if group.kind == "refill":
+        switch = pmos_switch(drawing, row, group.content.switch, left)
+        driver = inverter(drawing, row, group.content.inverter, switch.right + ITEM_GAP, strap_side="left")
         box = landing(design, switch.block, "right")
         gate_line(design, row, box[0], driver.strap[2])
-        inputs.append((f"R{row.domain[1]}", input_stack(design, driver.block, "right")))
-        row.items += [switch, driver]
+        pins = [(f"R{group.key[1]}", "Metal4", input_stack(design, driver.block, "right"))]
+        return Drawn(driver.right, [switch, driver], pins, switch.bus)
+    item = capacitor_unit(drawing, row, unit, left)
+    return Drawn(item.right, [item])
+
+
+def domains_of(design_point):
+    domains = dict(DOMAINS)
+    domains["s2"] = ("VOUT", design_point.rails["s2"])
+    domains["s4"] = ("VSS", design_point.rails["s4"])
+    return domains
+
+
+def groups_of(design_point, domain):
+    """A domain's refill first, whose rail leaves on the left, then its chains and bootstrap units."""
+    groups = []
+    if domain in design_point.refills:
+        groups.append(Group("refill", domain, design_point.refills[domain]))
+    for key in (domain, f"{domain}w"):
+        if key in design_point.drivers:
+            groups.append(Group("chain", key, design_point.drivers[key]))
+    for _ in range(design_point.bootstrap_units.get(domain, 0)):
+        groups.append(Group("unit", domain, None))
+    return groups
+
+
+def fingers(row, group, unit):
+    """Largest NMOS and PMOS finger of a group, which set its row's height."""
+    nmos_name, pmos_name = DEVICES[row.hv]
+    if group.kind == "chain":
+        stages = group.content.stages
+    elif group.kind == "refill":
+        stages = [group.content.inverter]
     else:
-        for _ in range(row.content):
-            item = capacitor_unit(drawing, row, unit, x)
-            row.items.append(item)
-            x = item.right + ITEM_GAP
-    return inputs, outputs
+        return 0, finger_of(pmos_name, values_of(*unit))
+    nmos = max(finger_of(nmos_name, values_of(s.nmos_width_um, s.nmos_fingers, s.length_um)) for s in stages)
+    pmos = max(finger_of(pmos_name, values_of(s.pmos_width_um, s.pmos_fingers, s.length_um)) for s in stages)
+    if group.kind == "refill":
+        switch = group.content.switch
+        pmos = max(pmos, finger_of(pmos_name, values_of(switch.width_um, switch.fingers, switch.length_um)))
+    return nmos, pmos
 
 
-def rails(drawing, row, left, right, trunks):
-    """Substrate taps, the domain's rails and well, each rail to its trunk on Metal2."""
+def rows_of(design_point, unit):
+    """Rows from the bottom up, each domain's groups packed into rows no wider than ROW_WIDTH."""
+    scratch = Drawing("scratch")
+    rows = []
+    for domain in ORDER:
+        low, high = domains_of(design_point)[domain]
+        groups = groups_of(design_point, domain)
+        if not groups:
+            continue
+        hv = all(g.content.hv for g in groups if g.kind == "chain")
+        for group in groups:
+            trial = Row(domain, domain, hv, low, high)
+            group.width = draw_group(scratch, trial, group, 0, unit).right + ITEM_GAP
+        limit = max(ROW_WIDTH, max(g.width for g in groups))
+        row = None
+        for group in groups:
+            if row is None or sum(g.width for g in row.groups) + group.width > limit:
+                row = Row(f"{domain}_{len(rows)}", domain, hv, low, high)
+                rows.append(row)
+            row.groups.append(group)
+    for row in rows:
+        for group in row.groups:
+            nmos, pmos = fingers(row, group, unit)
+            row.nmos_finger = max(row.nmos_finger, nmos)
+            row.pmos_finger = max(row.pmos_finger, pmos)
+    return rows
+
+
+def rails(drawing, row, left, right):
+    """Substrate taps, the domain's rails and well; returns each rail's Metal2 box by net."""
     design = drawing.design
     tap_left, tap_right = left + 300, right - 300
     drawing.instance("ptap1", {"w": (tap_right - tap_left) / 1000.0, "l": TAP / 1000.0},
@@ -375,76 +414,108 @@ def rails(drawing, row, left, right, trunks):
         (row.low, (left, row.bottom + LOW_RAIL[0], right, row.bottom + LOW_RAIL[1])),
         (row.high, (left, high_low, right, high_high)),
     ]
-    for net, box in boxes:
+    for _, box in boxes:
         rect(design, "Metal1", box)
         rect(design, "Metal2", box)
         cut_array(design, "Via1", box)
-        trunk = trunks[net]
-        rect(design, "Metal2", (trunk[0], box[1], box[0] + ITEM_MARGIN, box[3]))
-        cut_array(design, "Via2", (trunk[0], box[1], trunk[1], box[3]))
     rect(design, "NWell", (left, row.pmos_bottom - WELL_ENCLOSURE, right, high_high + WELL_ENCLOSURE))
 
     # one pSD over every PMOS and its gate bar, so that no notch is left between stages
     first, last = row.items[0], row.items[-1]
     rect(design, "pSD", (first.left - 180, row.pmos_bottom - GATE_BAR[1] - 180,
                          last.right + 180, row.pmos_bottom + max(row.pmos_finger, DRAIN_SPAN) + 400))
+    return boxes
+
+
+def columns(spans):
+    """Trunk column of each net, nets whose spans lie apart sharing one; VSS takes the first."""
+    placed = []
+    found = {}
+    for net in sorted(spans, key=lambda n: (n != "VSS", spans[n][0])):
+        low, high = spans[net]
+        for index, taken in enumerate(placed):
+            if all(high + TRUNK_GAP <= other_low or low >= other_high + TRUNK_GAP for other_low, other_high in taken):
+                taken.append((low, high))
+                found[net] = index
+                break
+        else:
+            placed.append([(low, high)])
+            found[net] = len(placed) - 1
+    return found, len(placed)
+
+
+def spans_of(rows, refill_rails):
+    """Height over which each net's trunk meets the rails, from the rows' plan alone."""
+    spans = {}
+
+    def add(net, low, high):
+        first, last = spans.get(net, (low, high))
+        spans[net] = (min(first, low), max(last, high))
+
+    for row in rows:
+        add("VSS", row.bottom + TAP_Y, row.bottom + TAP_Y + TAP)
+        add(row.low, row.bottom + LOW_RAIL[0], row.bottom + LOW_RAIL[1])
+        add(row.high, *row.high_rail)
+        for group in row.groups:
+            if group.kind == "refill":
+                add(refill_rails[group.key], row.pmos_bottom, row.high_rail[0])
+    return spans
 
 
 def generate(name, design_point, unit):
     drawing = Drawing(name)
     design = drawing.design
     rows = rows_of(design_point, unit)
-    used = set()
-    for row in rows:
-        used.update({"VSS", row.low, row.high})
-        if row.kind == "refill":
-            used.add("VQ" if row.domain == "s1" else "VIN")
-    nets = [net for net in SUPPLIES if net in used]
-    trunks = {}
-    x = TRUNK_LEFT
-    for net in nets:
-        trunks[net] = (x, x + TRUNK)
-        x += TRUNK + TRUNK_GAP
-    left = x + TRUNK_GAP
+    refill_rails = {"s1": design_point.rails["s1_refill"], "s3": "VIN"}
 
     # rows from the bottom up
     y = 0
-    routes = []
     for index, row in enumerate(rows):
-        if index and row.hv and not rows[index - 1].hv:
+        if index and row.hv != rows[index - 1].hv:
             y += LV_TO_HV
         row.bottom = y
-        inputs, outputs = draw_row(drawing, row, left, unit)
-        routes.append((row, inputs, outputs))
         y = row.top
     height = y
-    width = max(item.right for row in rows for item in row.items) + ITEM_MARGIN + RIGHT_MARGIN
 
-    for row, inputs, outputs in routes:
-        right = width - RIGHT_MARGIN + ITEM_MARGIN
-        rails(drawing, row, left, right, trunks)
+    # Share trunk columns between nets of rows apart, which keeps the cell narrow
+    spans = spans_of(rows, refill_rails)
+    column, used = columns(spans)
+    trunks = {net: (TRUNK_GAP + index * (TRUNK + TRUNK_GAP), TRUNK_GAP + index * (TRUNK + TRUNK_GAP) + TRUNK)
+              for net, index in column.items()}
+    left = used * (TRUNK + TRUNK_GAP) + TRUNK_GAP
+
+    # groups
+    pins = []
+    connections = []
+    for row in rows:
+        x = left + ITEM_MARGIN
+        for group in row.groups:
+            drawn = draw_group(drawing, row, group, x, unit)
+            row.items += drawn.items
+            pins += drawn.pins
+            if drawn.bus is not None:
+                connections.append((refill_rails[group.key], drawn.bus))
+            x = drawn.right + ITEM_GAP
+    right = max(item.right for row in rows for item in row.items) + ITEM_MARGIN
+
+    # rails and trunks
+    for row in rows:
+        connections += rails(drawing, row, left, right)
         if row.hv:
-            rect(design, "ThickGateOx", (left, row.bottom, width, row.top))
-        for port, box in inputs:
-            line = (0, box[1], box[2], box[3])
-            rect(design, "Metal4", line)
-            pin(design, port, "Metal4", (0, box[1], PIN, box[3]))
-        for port, strap in outputs:
-            middle = grid((row.gate_level[0] + row.gate_level[1]) // 2)
-            line = (strap[0], middle - OUTPUT // 2, width, middle + OUTPUT // 2)
-            rect(design, "Metal2", line)
-            pin(design, port, "Metal2", (width - PIN, line[1], width, line[3]))
-        if row.kind == "refill":
-            bus = row.items[0].bus
-            trunk = trunks["VQ" if row.domain == "s1" else "VIN"]
-            rect(design, "Metal2", (trunk[0], bus[1], bus[2], bus[3]))
-            cut_array(design, "Via2", (trunk[0], bus[1], trunk[1], bus[3]))
+            rect(design, "ThickGateOx", (left, row.bottom, right, row.top))
+    for net, box in connections:
+        x0, x1 = trunks[net]
+        rect(design, "Metal2", (x0, box[1], box[0] + ITEM_MARGIN, box[3]))
+        cut_array(design, "Via2", (x0, box[1], x1, box[3]))
+    for net, (low, high) in spans.items():
+        x0, x1 = trunks[net]
+        rect(design, "Metal3", (x0, low, x1, high))
+        pins.append((net, "Metal3", (x0, high - PIN, x1, high)))
 
-    for net, (x0, x1) in trunks.items():
-        rect(design, "Metal3", (x0, 0, x1, height))
-        pin(design, net, "Metal3", (x0, height - PIN, x1, height))
-    rect(design, "prBoundary", (0, 0, width, height))
-    return design, width, height
+    for net, layer, box in pins:
+        pin(design, net, layer, box)
+    rect(design, "prBoundary", (0, 0, right, height))
+    return design, right, height
 
 
 def cells(name, design_point, unit):
