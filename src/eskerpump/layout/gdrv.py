@@ -49,7 +49,8 @@ OUTPUT = 2000
 TRUNK = 3000
 TRUNK_GAP = 1500
 PIN = 2000
-ROW_WIDTH = 60000
+WIDTH_STEP = 1000
+ASPECT = 2
 
 DOMAINS = {"s1": ("CT", "BS1"), "s2": ("VOUT", "VIN"), "s3": ("CB", "BS3"), "s4": ("VSS", "VDRV")}
 ORDER = ["s4", "s2", "s3", "s1"]
@@ -289,6 +290,7 @@ class Group:
     key: str
     content: object
     width: int = 0
+    fingers: tuple = (0, 0)
 
 
 @dataclass
@@ -355,7 +357,7 @@ def groups_of(design_point, domain):
 
 
 def fingers(row, group, unit):
-    """Largest NMOS and PMOS finger of a group, which set its row's height."""
+    """Largest NMOS and PMOS finger of a group, which set the height of its row."""
     nmos_name, pmos_name = DEVICES[row.hv]
     if group.kind == "chain":
         stages = group.content.stages
@@ -371,10 +373,26 @@ def fingers(row, group, unit):
     return nmos, pmos
 
 
-def rows_of(design_point, unit):
-    """Rows from the bottom up, each domain's groups packed into rows no wider than ROW_WIDTH."""
-    scratch = Drawing("scratch")
+def pack(domains, limit):
+    """Rows of each domain's groups in order, none wider than limit unless one group is."""
     rows = []
+    for domain, low, high, hv, groups in domains:
+        width = 0
+        row = None
+        for group in groups:
+            if row is None or width + group.width > limit:
+                row = Row(f"{domain}_{len(rows)}", domain, hv, low, high)
+                rows.append(row)
+                width = 0
+            row.groups.append(group)
+            width += group.width
+    return rows
+
+
+def rows_of(design_point, unit):
+    """Rows from the bottom up, packed at the row width that gives the smallest outline."""
+    scratch = Drawing("scratch")
+    domains = []
     for domain in ORDER:
         low, high = domains_of(design_point)[domain]
         groups = groups_of(design_point, domain)
@@ -384,19 +402,43 @@ def rows_of(design_point, unit):
         for group in groups:
             trial = Row(domain, domain, hv, low, high)
             group.width = draw_group(scratch, trial, group, 0, unit).right + ITEM_GAP
-        limit = max(ROW_WIDTH, max(g.width for g in groups))
-        row = None
-        for group in groups:
-            if row is None or sum(g.width for g in row.groups) + group.width > limit:
-                row = Row(f"{domain}_{len(rows)}", domain, hv, low, high)
-                rows.append(row)
-            row.groups.append(group)
-    for row in rows:
-        for group in row.groups:
-            nmos, pmos = fingers(row, group, unit)
-            row.nmos_finger = max(row.nmos_finger, nmos)
-            row.pmos_finger = max(row.pmos_finger, pmos)
-    return rows
+            trial.nmos_finger, trial.pmos_finger = fingers(trial, group, unit)
+            group.fingers = (trial.nmos_finger, trial.pmos_finger)
+        domains.append((domain, low, high, hv, groups))
+
+    # Try each row width from the widest group up, and keep the smallest outline of those
+    # at most ASPECT times as tall as wide
+    groups = [g for *_, found in domains for g in found]
+    refill_rails = refill_rails_of(design_point)
+    best = None
+    for limit in range(max(g.width for g in groups), sum(g.width for g in groups) + WIDTH_STEP, WIDTH_STEP):
+        rows = pack(domains, limit)
+        for row in rows:
+            row.nmos_finger = max(g.fingers[0] for g in row.groups)
+            row.pmos_finger = max(g.fingers[1] for g in row.groups)
+        height = stack_rows(rows)
+        _, used = columns(spans_of(rows, refill_rails))
+        width = used * (TRUNK + TRUNK_GAP) + TRUNK_GAP + max(sum(g.width for g in row.groups) for row in rows)
+        score = (height > ASPECT * width, width * height)
+        if best is None or score < best[0]:
+            best = (score, rows)
+    stack_rows(best[1])
+    return best[1]
+
+
+def refill_rails_of(design_point):
+    return {"s1": design_point.rails["s1_refill"], "s3": "VIN"}
+
+
+def stack_rows(rows):
+    """Set each row's bottom from y = 0 up, with a gap where thin and thick oxide meet; returns the top."""
+    y = 0
+    for index, row in enumerate(rows):
+        if index and row.hv != rows[index - 1].hv:
+            y += LV_TO_HV
+        row.bottom = y
+        y = row.top
+    return y
 
 
 def rails(drawing, row, left, right):
@@ -466,16 +508,8 @@ def generate(name, design_point, unit):
     drawing = Drawing(name)
     design = drawing.design
     rows = rows_of(design_point, unit)
-    refill_rails = {"s1": design_point.rails["s1_refill"], "s3": "VIN"}
-
-    # rows from the bottom up
-    y = 0
-    for index, row in enumerate(rows):
-        if index and row.hv != rows[index - 1].hv:
-            y += LV_TO_HV
-        row.bottom = y
-        y = row.top
-    height = y
+    refill_rails = refill_rails_of(design_point)
+    height = rows[-1].top
 
     # Share trunk columns between nets of rows apart, which keeps the cell narrow
     spans = spans_of(rows, refill_rails)
