@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from laygo2.object.database import Design
 
-from eskerpump import design, layout, netlist
+from eskerpump import design, devices, layout, netlist
 from eskerpump.design import DesignError
 from eskerpump.layout import gds, phase, tech
 from conftest import CASES
@@ -142,7 +142,7 @@ def segmented(tmp_path_factory, default_target):
     loaded = design.load(SEGMENTED, default_target)
     print("building the segmented design point into", folder)
     netlists = {p.stem: p for p in netlist.write(loaded, default_target, folder / "netlist", netlist.STAGE_CELLS)}
-    layouts = {p.stem: p for p in layout.build(loaded, default_target, folder / "gds")}
+    layouts = {p.stem: p for p in layout.build(loaded, default_target, folder / "gds", layout.STAGE_CELLS)}
     return loaded, netlists, layouts
 
 
@@ -201,8 +201,58 @@ def test_layout_refuses_mim_just_over_limit(default_target, tmp_path):
 def test_layout_accepts_mim_just_under_limit(default_target, tmp_path):
     loaded = design.load(CASES / "designs" / "mim_under.toml", default_target)
     print(f"drawn MIM {loaded.mim_area_um2:.1f} um2 against {default_target.mim_area_max_um2:.1f} um2")
-    written = layout.build(loaded, default_target, tmp_path / "gds")
-    assert [p.name for p in written] == [f"{cell}.gds" for cell in layout.CELLS]
+    written = layout.build(loaded, default_target, tmp_path / "gds", layout.STAGE_CELLS)
+    assert [p.name for p in written] == [f"{cell}.gds" for cell in layout.STAGE_CELLS]
+
+
+NWELL = tech.LAYERS["NWell"]["drawing"]
+WELL_SPACE_NM = 1800
+OUTPUT_NM = 2000
+BOOTSTRAP_LENGTH_NM = 2500
+
+
+def test_gdrv_wells_stay_apart(built):
+    _, _, layouts = built
+    loaded, top = read(layouts["esk_gdrv"])
+    wells = db.Region(top.begin_shapes_rec(loaded.layer(*NWELL))).merged()
+    close = wells.space_check(WELL_SPACE_NM)
+    print(f"esk_gdrv: {wells.count()} NWell regions, {close.count()} pairs closer than {WELL_SPACE_NM} nm")
+    assert wells.count() >= 4
+    assert close.is_empty()
+
+
+def test_gdrv_gate_pins_are_wide(built):
+    _, _, layouts = built
+    loaded, top = read(layouts["esk_gdrv"])
+    pins = db.Region(top.shapes(loaded.layer(*tech.LAYERS["Metal3"]["pin"])))
+    for shape in top.shapes(loaded.layer(*tech.LAYERS["Metal3"]["text"])).each():
+        name = shape.text.string
+        if not re.fullmatch(r"G\dW?", name):
+            continue
+        point = db.Region(db.Box(shape.text.x - 1, shape.text.y - 1, shape.text.x + 1, shape.text.y + 1))
+        box = pins.interacting(point).bbox()
+        print(f"esk_gdrv pin {name}: {box.width()} x {box.height()} nm")
+        assert min(box.width(), box.height()) >= OUTPUT_NM
+
+
+def test_gdrv_holds_every_bootstrap_finger(built):
+    loaded_point, _, layouts = built
+    loaded, top = read(layouts["esk_gdrv"])
+    poly = db.Region(top.begin_shapes_rec(loaded.layer(*tech.LAYERS["GatPoly"]["drawing"])))
+    activ = db.Region(top.begin_shapes_rec(loaded.layer(*tech.LAYERS["Activ"]["drawing"])))
+    gates = [p.bbox() for p in (poly & activ).each()]
+    long = [g for g in gates if g.width() == BOOTSTRAP_LENGTH_NM]
+    units = sum(loaded_point.bootstrap_units.values())
+    print(f"esk_gdrv: {len(long)} gates of {BOOTSTRAP_LENGTH_NM} nm for {units} bootstrap units")
+    assert len(long) == units * devices.BOOTSTRAP_UNIT[1]
+
+
+def test_gdrv_refuses_a_design_point_without_drivers(segmented, default_target, tmp_path):
+    loaded, _, _ = segmented
+    print("esk_gdrv of segmented.toml, which has no driver tables")
+    with pytest.raises(DesignError, match="needs the tables"):
+        layout.build(loaded, default_target, tmp_path / "gds", ["esk_gdrv"])
+    assert not (tmp_path / "gds").exists()
 
 
 def test_writer_refuses_unknown_layer(tmp_path):
