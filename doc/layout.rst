@@ -1,7 +1,7 @@
-Power-stage layout
-==================
+Layout
+======
 
-``make build`` draws three cells from the design point through laygo2 and writes them
+``make build`` draws four cells from the design point through laygo2 and writes them
 with klayout.db. The transistors and MIM units are the kit's own PCells, loaded at run
 time from ``$PDK_ROOT``. Everything above a device is drawn by the generators in
 ``src/eskerpump/layout/``.
@@ -26,6 +26,10 @@ time from ``$PDK_ROOT``. Everything above a device is drawn by the generators in
      - S1 to S4 in a row under the flying capacitor, each wide segment right of its
        narrow segment, with Metal4 trunks for VIN, VOUT, VSS, CT and CB and Metal3 straps
        from each switch's buses to its trunks
+   * - ``esk_gdrv``
+     - ``gdrv.py``
+     - the gate drivers of one phase, the two refill switches with their inverters and
+       the two bootstrap capacitors, in rows of one domain each
 
 Switch fingers
 --------------
@@ -94,17 +98,21 @@ the open-loop bench hold 48 switch devices where 5 um fingers gave 192. The page
      - Wiring capacitance
      - Extracted devices
    * - ``esk_sw``
-     - 191.5 um2
-     - 42.0 fF
-     - 6
+     - 132.2 um2
+     - 29.6 fF
+     - 3
    * - ``esk_capbank``
-     - 9,579 um2
-     - 99.3 fF
+     - 11,956 um2
+     - 116.7 fF
      - 2
    * - ``esk_phase``
-     - 16,484 um2
-     - 301.5 fF
-     - 26
+     - 19,636 um2
+     - 458.5 fF
+     - 37
+   * - ``esk_gdrv``
+     - 7,904 um2
+     - 325.6 fF
+     - 84
 
 The extracted devices are the PSP devices and MIM units of the netlist that the sign-off
 wrote to ``build/signoff/eskerpump/netlists/``. Each MIM unit is its own device.
@@ -150,3 +158,79 @@ The sign-off runs used a copy of ``signoff/eskerpump.toml`` that lists ``esk_pha
 alone and reads the layout and netlist that
 ``eskerpump build --design tests/cases/designs/segmented.toml`` wrote. The page
 "Open-loop phase bench" gives the simulation cost of this stage.
+
+Gate drivers
+------------
+
+``esk_gdrv`` holds the drivers of one phase at the sizes of the design point's tables
+``[driver.*]``, ``[refill.*]`` and ``[bootstrap_units]``. Each domain has rows of its own,
+from the bottom up S4, S2, S3 and S1. A row holds, from its bottom, a substrate tap strip
+on VSS, the domain's low rail, the NMOS, the gate bars, the PMOS in the domain's NWell and
+the high rail over the well's tap strip. The gate bars of a stage sit between its NMOS and
+its PMOS and share one Metal1 block. The stages of a chain follow each other from left to
+right, each output strap joined on Metal2 to the next stage's gate block.
+
+In a domain's rows the refill comes first, because its rail leaves on Metal2 to the left,
+then the chains and then the bootstrap units. The generator tries every row width from the
+widest item up and keeps the smallest outline that is at most twice as tall as wide.
+
+.. list-table:: Ports of ``esk_gdrv``
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Ports
+     - Layer
+     - Place
+   * - VIN, VOUT, VSS, VDRV, VQ, CT, CB, BS1, BS3
+     - Metal3
+     - the top end of the net's trunk, left of the rows
+   * - IN1 to IN4W, R1, R3
+     - Metal4
+     - over the input stage's gate block
+   * - G1 to G4W
+     - Metal3
+     - over the last stage's output strap
+
+Nets whose rows lie apart share one trunk column, so you find some supply pins inside the
+outline and not on its top edge. Every net has one trunk.
+
+The wires that carry a switch's gate charge take a peak of a few mA at each edge.
+
+.. list-table:: Widths of the wires that carry gate charge
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Wire
+     - Width
+   * - output strap of the last stage, Metal2 under Metal3
+     - 2 um
+   * - low and high rails of each row, Metal1 under Metal2
+     - 2 um
+   * - each rail's branch to its trunk, Metal2
+     - 2 um
+   * - trunks, Metal3
+     - 3 um
+
+These widths are not checked against a current-density rule, which neither the kit's
+KLayout deck nor its ngspice models state.
+
+Each row has its own NWell and the wells of two rows lie more than 4 um apart, where the
+kit asks for 1.8 um between wells of different nets.
+
+Driver fingers are contacted at one end only, on the bar between the NMOS and the PMOS.
+The kit's model assumes both ends (ngcon = 2), so a simulation sees a quarter of the poly
+resistance that is drawn. The finger of the most poly resistance, in the refill PMOS of S3
+with 8.3 um at L = 0.4 um, has 145 ohm of poly end to end at 7.0 ohm/sq, 48 ohm as drawn
+against 12 ohm in the model. That resistance lies in series with the output of the small
+inverter that drives the gate.
+
+.. list-table:: ``esk_gdrv`` of ``designs/esk_conv.toml``
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - Outline
+     - 66.83 um wide, 118.27 um tall
+   * - ``signoff run signoff/eskerpump.toml --only drc,lvs,pex``
+     - PASS in DRC, LVS and extraction, 40 devices and 27 ports matched
