@@ -110,9 +110,9 @@ the open-loop bench hold 48 switch devices where 5 um fingers gave 192. The page
      - 458.5 fF
      - 37
    * - ``esk_gdrv``
-     - 7,904 um2
-     - 325.6 fF
-     - 84
+     - 7,597 um2
+     - 321.0 fF
+     - 83
 
 The extracted devices are the PSP devices and MIM units of the netlist that the sign-off
 wrote to ``build/signoff/eskerpump/netlists/``. Each MIM unit is its own device.
@@ -231,6 +231,6 @@ inverter that drives the gate.
    * - Item
      - Value
    * - Outline
-     - 66.83 um wide, 118.27 um tall
+     - 66.83 um wide, 113.67 um tall
    * - ``signoff run signoff/eskerpump.toml --only drc,lvs,pex``
      - PASS in DRC, LVS and extraction, 40 devices and 27 ports matched
