@@ -10,7 +10,7 @@ from laygo2.object.database import Design
 
 from eskerpump import design, devices, layout, netlist
 from eskerpump.design import DesignError
-from eskerpump.layout import gds, phase, tech
+from eskerpump.layout import gdrv, gds, phase, tech
 from conftest import CASES
 
 MIM = tech.LAYERS["MIM"]["drawing"]
@@ -245,6 +245,35 @@ def test_gdrv_holds_every_bootstrap_finger(built):
     units = sum(loaded_point.bootstrap_units.values())
     print(f"esk_gdrv: {len(long)} gates of {BOOTSTRAP_LENGTH_NM} nm for {units} bootstrap units")
     assert len(long) == units * devices.BOOTSTRAP_UNIT[1]
+
+
+def widened_drivers(loaded):
+    """The design point with four-stage chains of many fingers, odd and even, in every domain."""
+    stages = {True: [design.Inverter(0.3, 1, 0.3, 1, 0.45), design.Inverter(2.05, 1, 4.15, 1, 0.45),
+                     design.Inverter(9.0, 3, 18.0, 5, 0.45), design.Inverter(30.0, 3, 50.0, 5, 0.45)],
+              False: [design.Inverter(0.15, 1, 0.15, 1, 0.13), design.Inverter(1.5, 1, 3.0, 1, 0.13),
+                      design.Inverter(5.0, 1, 10.0, 2, 0.13), design.Inverter(15.0, 3, 35.0, 7, 0.13)]}
+    drivers = {key: dataclasses.replace(chain, stages=stages[chain.hv]) for key, chain in loaded.drivers.items()}
+    return dataclasses.replace(loaded, drivers=drivers)
+
+
+def test_gdrv_draws_every_finger(built, tmp_path):
+    loaded_point, _, _ = built
+    wide = widened_drivers(loaded_point)
+    writer = gds.Writer()
+    for item in gdrv.cells("esk_gdrv", wide, devices.BOOTSTRAP_UNIT):
+        writer.add(item)
+    writer.write("esk_gdrv", tmp_path / "esk_gdrv.gds")
+    loaded, top = read(tmp_path / "esk_gdrv.gds")
+    poly = db.Region(top.begin_shapes_rec(loaded.layer(*tech.LAYERS["GatPoly"]["drawing"])))
+    activ = db.Region(top.begin_shapes_rec(loaded.layer(*tech.LAYERS["Activ"]["drawing"])))
+    gates = (poly & activ).count()
+    expected = sum(s.nmos_fingers + s.pmos_fingers for c in wide.drivers.values() for s in c.stages)
+    expected += sum(r.switch.fingers + r.inverter.nmos_fingers + r.inverter.pmos_fingers
+                    for r in wide.refills.values())
+    expected += sum(wide.bootstrap_units.values()) * devices.BOOTSTRAP_UNIT[1]
+    print(f"esk_gdrv with four-stage chains: {gates} gates drawn, {expected} fingers in the design point")
+    assert gates == expected
 
 
 def test_gdrv_refuses_a_design_point_without_drivers(segmented, default_target, tmp_path):
