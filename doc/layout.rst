@@ -111,7 +111,7 @@ the open-loop bench hold 48 switch devices where 5 um fingers gave 192. The page
      - 37
    * - ``esk_gdrv``
      - 7,597 um2
-     - 321.0 fF
+     - 320.7 fF
      - 83
 
 The extracted devices are the PSP devices and MIM units of the netlist that the sign-off
