@@ -194,7 +194,7 @@ widest item up and keeps the smallest outline that is at most twice as tall as w
 Nets whose rows lie apart share one trunk column, so you find some supply pins inside the
 outline and not on its top edge. Every net has one trunk.
 
-The wires that carry a switch's gate charge take a peak of a few mA at each edge.
+The wires that carry a switch's gate charge are sized for a peak of a few mA at each edge.
 
 .. list-table:: Widths of the wires that carry gate charge
    :header-rows: 1
