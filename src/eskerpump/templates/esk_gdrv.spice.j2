@@ -7,7 +7,8 @@
 } %}
 {% set names = ["s1", "s2", "s3", "s4"] %}
 {{ spice.header("esk_gdrv", source) }}
-.subckt esk_gdrv VIN VOUT VSS VDRV VQ CT CB BS1 BS3 IN1 IN2 IN3 IN4{% for name in names if name ~ "w" in drivers %} IN{{ name[1] }}W{% endfor %} R1 R3 G1 G2 G3 G4{% for name in names if name ~ "w" in drivers %} G{{ name[1] }}W{% endfor +%}
+{% set rails_used = [rails["s2"], rails["s1_refill"], rails["s4"]] %}
+.subckt esk_gdrv VIN VOUT VSS{% if "VDRV" in rails_used %} VDRV{% endif %}{% if "VQ" in rails_used %} VQ{% endif %} CT CB BS1 BS3 IN1 IN2 IN3 IN4{% for name in names if name ~ "w" in drivers %} IN{{ name[1] }}W{% endfor %} R1 R3 G1 G2 G3 G4{% for name in names if name ~ "w" in drivers %} G{{ name[1] }}W{% endfor +%}
 {% for key, chain in drivers.items() %}
 {% set low, high = domains[chain.domain] %}
 {% set label = key[1:] | upper %}
