@@ -96,7 +96,7 @@ def stress(arguments):
 
 
 def study(arguments):
-    from eskerpump import model as converter, sizing, study as sizing_study
+    from eskerpump import drivers, model as converter, sizing, study as sizing_study
 
     converter_target = target.load(arguments.target)
     point = design.load(arguments.design, converter_target)
