@@ -241,11 +241,15 @@ def ripple(charge, load, t_on, tau_a, tau_b, c_out, step=0.0):
 
 @dataclass(frozen=True)
 class Output:
-    """Output voltage of the periodic steady state."""
+    """Output voltage of the periodic steady state, and each flying capacitor's voltage as t_ON begins.
+
+    series is the capacitor that enters state A, parallel the one that enters state B."""
 
     mean: float
     end_on: float
     low: float
+    series: float = math.nan
+    parallel: float = math.nan
 
 
 def product(left, right):
@@ -347,7 +351,7 @@ def steady_state(vin, load, t_on, t_off, r_a, r_b, flying, c_out):
     end_on = dot(on[2], start) + forced[2]
     area = dot(once[2], start) + dot(twice[2], drive)
     area += t_off * end_on - load * t_off**2 / (2 * c_out)
-    return Output(area / (t_on + t_off), end_on, start[2])
+    return Output(area / (t_on + t_off), end_on, start[2], start[0], start[1])
 
 
 def root(function, low, high, tolerance, what):
