@@ -71,6 +71,10 @@
 .csparam edge_value = {edge}
 .csparam wide_value = {wide}
 .csparam refill_before_value = {refill_before}
+.csparam delay_s1_value = {delay_s1}
+.csparam delay_s2_value = {delay_s2}
+.csparam delay_s3_value = {delay_s3}
+.csparam delay_s4_value = {delay_s4}
 .csparam period_value = {period}
 .csparam settle_value = {settle_periods}
 .csparam measure_value = {measure_periods}
@@ -187,78 +191,88 @@ if vdd_value > 2.55
 end
 
 * gates as parts of their domain's supply
-let n11 = (v(g11) - v(ct1))/(v(bs1_1) - v(ct1))
-let n12 = (v(g12) - v(vout))/(v(vin) - v(vout))
-let n13 = (v(g13) - v(cb1))/(v(bs3_1) - v(cb1))
-let n14 = v(g14)/v(vdrv)
-let n21 = (v(g21) - v(ct2))/(v(bs1_2) - v(ct2))
-let n22 = (v(g22) - v(vout))/(v(vin) - v(vout))
-let n23 = (v(g23) - v(cb2))/(v(bs3_2) - v(cb2))
-let n24 = v(g24)/v(vdrv)
+let level_s1 = (v(g11) - v(ct1))/(v(bs1_1) - v(ct1))
+let level_s2 = (v(g12) - v(vout))/(v(vin) - v(vout))
+let level_s3 = (v(g13) - v(cb1))/(v(bs3_1) - v(cb1))
+let level_s4 = v(g14)/v(vdrv)
+let level_s1w = (v(g11w) - v(ct1))/(v(bs1_1) - v(ct1))
+let level_s2w = (v(g12w) - v(vout))/(v(vin) - v(vout))
+let level_s3w = (v(g13w) - v(cb1))/(v(bs3_1) - v(cb1))
+let level_s4w = v(g14w)/v(vdrv)
+let other_s1 = (v(g21) - v(ct2))/(v(bs1_2) - v(ct2))
+let other_s2 = (v(g22) - v(vout))/(v(vin) - v(vout))
+let other_s3 = (v(g23) - v(cb2))/(v(bs3_2) - v(cb2))
+let other_s4 = v(g24)/v(vdrv)
 
-* delay and edges of each domain, phase 1 in the first measured period
-meas tran delay_s1_on trig v(u11) val=0.5 rise=1 td=$&t_from targ n11 val=0.5 rise=1 td=$&t_from
-meas tran delay_s1_off trig v(u11) val=0.5 fall=1 td=$&t_from targ n11 val=0.5 fall=1 td=$&t_from
-meas tran delay_s2_on trig v(u12) val=0.5 rise=1 td=$&t_from targ n12 val=0.5 rise=1 td=$&t_from
-meas tran delay_s2_off trig v(u12) val=0.5 fall=1 td=$&t_from targ n12 val=0.5 fall=1 td=$&t_from
-meas tran delay_s3_on trig v(u13) val=0.5 rise=1 td=$&t_from targ n13 val=0.5 rise=1 td=$&t_from
-meas tran delay_s3_off trig v(u13) val=0.5 fall=1 td=$&t_from targ n13 val=0.5 fall=1 td=$&t_from
-meas tran delay_s4_on trig v(u14) val=0.5 rise=1 td=$&t_from targ n14 val=0.5 rise=1 td=$&t_from
-meas tran delay_s4_off trig v(u14) val=0.5 fall=1 td=$&t_from targ n14 val=0.5 fall=1 td=$&t_from
-meas tran rise_s1 trig n11 val=0.1 rise=1 td=$&t_from targ n11 val=0.9 rise=1 td=$&t_from
-meas tran fall_s1 trig n11 val=0.9 fall=1 td=$&t_from targ n11 val=0.1 fall=1 td=$&t_from
-meas tran rise_s2 trig n12 val=0.1 rise=1 td=$&t_from targ n12 val=0.9 rise=1 td=$&t_from
-meas tran fall_s2 trig n12 val=0.9 fall=1 td=$&t_from targ n12 val=0.1 fall=1 td=$&t_from
-meas tran rise_s3 trig n13 val=0.1 rise=1 td=$&t_from targ n13 val=0.9 rise=1 td=$&t_from
-meas tran fall_s3 trig n13 val=0.9 fall=1 td=$&t_from targ n13 val=0.1 fall=1 td=$&t_from
-meas tran rise_s4 trig n14 val=0.1 rise=1 td=$&t_from targ n14 val=0.9 rise=1 td=$&t_from
-meas tran fall_s4 trig n14 val=0.9 fall=1 td=$&t_from targ n14 val=0.1 fall=1 td=$&t_from
-let delay_s1_on_ns = 1e9*delay_s1_on
-let delay_s1_off_ns = 1e9*delay_s1_off
-let delay_s2_on_ns = 1e9*delay_s2_on
-let delay_s2_off_ns = 1e9*delay_s2_off
-let delay_s3_on_ns = 1e9*delay_s3_on
-let delay_s3_off_ns = 1e9*delay_s3_off
-let delay_s4_on_ns = 1e9*delay_s4_on
-let delay_s4_off_ns = 1e9*delay_s4_off
-let rise_s1_ns = 1e9*rise_s1
-let fall_s1_ns = 1e9*fall_s1
-let rise_s2_ns = 1e9*rise_s2
-let fall_s2_ns = 1e9*fall_s2
-let rise_s3_ns = 1e9*rise_s3
-let fall_s3_ns = 1e9*fall_s3
-let rise_s4_ns = 1e9*rise_s4
-let fall_s4_ns = 1e9*fall_s4
-echo "delay_s1_on_ns = $&delay_s1_on_ns"
-echo "delay_s1_off_ns = $&delay_s1_off_ns"
-echo "delay_s2_on_ns = $&delay_s2_on_ns"
-echo "delay_s2_off_ns = $&delay_s2_off_ns"
-echo "delay_s3_on_ns = $&delay_s3_on_ns"
-echo "delay_s3_off_ns = $&delay_s3_off_ns"
-echo "delay_s4_on_ns = $&delay_s4_on_ns"
-echo "delay_s4_off_ns = $&delay_s4_off_ns"
-echo "rise_s1_ns = $&rise_s1_ns"
-echo "fall_s1_ns = $&fall_s1_ns"
-echo "rise_s2_ns = $&rise_s2_ns"
-echo "fall_s2_ns = $&fall_s2_ns"
-echo "rise_s3_ns = $&rise_s3_ns"
-echo "fall_s3_ns = $&fall_s3_ns"
-echo "rise_s4_ns = $&rise_s4_ns"
-echo "fall_s4_ns = $&fall_s4_ns"
+* input edges at 50 %, phase 1 in the first measured period
+let on_s1 = t_from + delay_s1_value + edge_value/2
+let on_s3 = t_from + delay_s3_value + edge_value/2
+let on_s2 = t_from + t_on_value + t_off_value + delay_s2_value + edge_value/2
+let on_s4 = t_from + t_on_value + t_off_value + delay_s4_value + edge_value/2
+let on_s1w = on_s1
+let on_s2w = on_s2
+let on_s3w = on_s3
+let on_s4w = on_s4
 
-* skew of the drivers in each state, the inputs' own delays left out
-let skew_a_ns = max(abs(delay_s1_on_ns - delay_s3_on_ns), abs(delay_s1_off_ns - delay_s3_off_ns))
-let skew_b_ns = max(abs(delay_s2_on_ns - delay_s4_on_ns), abs(delay_s2_off_ns - delay_s4_off_ns))
+* delay and edges of each chain
+set chains = ( s1 s2 s3 s4 )
+if wide_value > 0.5
+  set chains = ( s1 s2 s3 s4 s1w s2w s3w s4w )
+end
+foreach chain $chains
+  let on_at = on_{$chain}
+  let off_at = on_at + t_on_value
+  meas tran up_{$chain} when level_{$chain}=0.5 rise=1 td=$&on_at
+  meas tran down_{$chain} when level_{$chain}=0.5 fall=1 td=$&off_at
+  meas tran up_low_{$chain} when level_{$chain}=0.1 rise=1 td=$&on_at
+  meas tran up_high_{$chain} when level_{$chain}=0.9 rise=1 td=$&on_at
+  meas tran down_high_{$chain} when level_{$chain}=0.9 fall=1 td=$&off_at
+  meas tran down_low_{$chain} when level_{$chain}=0.1 fall=1 td=$&off_at
+  let on_delay_{$chain} = 1e9*(up_{$chain} - on_at)
+  let off_delay_{$chain} = 1e9*(down_{$chain} - off_at)
+  let value = on_delay_{$chain}
+  echo "delay_{$chain}_on_ns = $&value"
+  let value = off_delay_{$chain}
+  echo "delay_{$chain}_off_ns = $&value"
+  let value = 1e9*(up_high_{$chain} - up_low_{$chain})
+  echo "rise_{$chain}_ns = $&value"
+  let value = 1e9*(down_low_{$chain} - down_high_{$chain})
+  echo "fall_{$chain}_ns = $&value"
+end
+
+* skew of the chains of each state, the inputs' own delays left out
+if wide_value < 0.5
+  foreach chain s1 s2 s3 s4
+    let on_delay_{$chain}w = on_delay_{$chain}
+    let off_delay_{$chain}w = off_delay_{$chain}
+  end
+end
+let a_on = max(max(on_delay_s1, on_delay_s3), max(on_delay_s1w, on_delay_s3w)) - min(min(on_delay_s1, on_delay_s3), min(on_delay_s1w, on_delay_s3w))
+let a_off = max(max(off_delay_s1, off_delay_s3), max(off_delay_s1w, off_delay_s3w)) - min(min(off_delay_s1, off_delay_s3), min(off_delay_s1w, off_delay_s3w))
+let b_on = max(max(on_delay_s2, on_delay_s4), max(on_delay_s2w, on_delay_s4w)) - min(min(on_delay_s2, on_delay_s4), min(on_delay_s2w, on_delay_s4w))
+let b_off = max(max(off_delay_s2, off_delay_s4), max(off_delay_s2w, off_delay_s4w)) - min(min(off_delay_s2, off_delay_s4), min(off_delay_s2w, off_delay_s4w))
+let skew_a_ns = max(a_on, a_off)
+let skew_b_ns = max(b_on, b_off)
 echo "skew_a_ns = $&skew_a_ns"
 echo "skew_b_ns = $&skew_b_ns"
 
+* order of the turn-offs, positive where S1 follows S3 and S2 follows S4
+let order_a_ns = 1e9*(down_s1 - down_s3)
+let order_b_ns = 1e9*(down_s2 - down_s4)
+echo "order_a_ns = $&order_a_ns"
+echo "order_b_ns = $&order_b_ns"
+
 * dead time at the gates, A to B on phase 1 and B to A on phase 2
-meas tran gap_s1_s2 trig n11 val=0.5 fall=1 td=$&t_from targ n12 val=0.5 rise=1 td=$&t_from
-meas tran gap_s3_s4 trig n13 val=0.5 fall=1 td=$&t_from targ n14 val=0.5 rise=1 td=$&t_from
-meas tran gap_s2_s1 trig n22 val=0.5 fall=1 td=$&t_from targ n21 val=0.5 rise=1 td=$&t_from
-meas tran gap_s4_s3 trig n24 val=0.5 fall=1 td=$&t_from targ n23 val=0.5 rise=1 td=$&t_from
-let dead_top_ns = 1e9*min(gap_s1_s2, gap_s2_s1)
-let dead_bottom_ns = 1e9*min(gap_s3_s4, gap_s4_s3)
+let back_off_2 = t_from + t_on_value + delay_s2_value + edge_value/2
+let back_off_4 = t_from + t_on_value + delay_s4_value + edge_value/2
+let back_on_1 = on_s2 - delay_s2_value + delay_s1_value
+let back_on_3 = on_s2 - delay_s2_value + delay_s3_value
+meas tran back_down_2 when other_s2=0.5 fall=1 td=$&back_off_2
+meas tran back_down_4 when other_s4=0.5 fall=1 td=$&back_off_4
+meas tran back_up_1 when other_s1=0.5 rise=1 td=$&back_on_1
+meas tran back_up_3 when other_s3=0.5 rise=1 td=$&back_on_3
+let dead_top_ns = 1e9*min(up_s2 - down_s1, back_up_1 - back_down_2)
+let dead_bottom_ns = 1e9*min(up_s4 - down_s3, back_up_3 - back_down_4)
 echo "dead_top_ns = $&dead_top_ns"
 echo "dead_bottom_ns = $&dead_bottom_ns"
 
@@ -269,8 +283,6 @@ let t_shared = t_from + t_on_value - edge_value
 let t_refilled = t_from + 2*t_on_value + t_off_value - refill_before_value - edge_value
 meas tran boot_s1_v find boot_s1 at=$&t_shared
 meas tran boot_s3_v find boot_s3 at=$&t_shared
-meas tran refilled_s1 find boot_s1 at=$&t_refilled
-meas tran refilled_s3 find boot_s3 at=$&t_refilled
 meas tran rail_s1 find v(bs3_2) at=$&t_refilled
 meas tran rail_s3 find v(vin) at=$&t_refilled
 meas tran top_s1 find v(bs1_1) at=$&t_refilled
@@ -285,29 +297,26 @@ echo "refill_drop_s1_mv = $&refill_drop_s1_mv"
 echo "refill_drop_s3_mv = $&refill_drop_s3_mv"
 echo "boot_max_v = $&boot_max_v"
 
-* supply charge of each driver per turn-on, from its rail or back at its low side
+* supply charge of each driver per turn-on, from VQ and VDRV or back at its low side
 meas tran charge_s1 integ i(vdq1) from=$&t_from to=$&t_stop
 meas tran charge_s2 integ i(vdout1) from=$&t_from to=$&t_stop
 meas tran charge_s3 integ i(vdcb1) from=$&t_from to=$&t_stop
 meas tran charge_s4 integ i(vddrv1) from=$&t_from to=$&t_stop
-meas tran charge_vin integ i(vdin1) from=$&t_from to=$&t_stop
-meas tran charge_ct integ i(vdct1) from=$&t_from to=$&t_stop
 let supply_s1_pc = 1e12*charge_s1/measure_value
 let supply_s2_pc = 1e12*charge_s2/measure_value
 let supply_s3_pc = 1e12*charge_s3/measure_value
 let supply_s4_pc = 1e12*charge_s4/measure_value
-let supply_vin_pc = 1e12*charge_vin/measure_value
-let return_ct_pc = 1e12*charge_ct/measure_value
 
-* gate charge of each switch per turn-on, both segments
+* Count an idle wide segment's gate current out of its switch's gate charge. The driver
+* holds that gate while CB swings, and the current it passes nets out over a period.
 let t_a = t_from
 let t_a_end = t_from + t_on_value
-let t_b = t_from + t_on_value + t_off_value
+let t_b = t_a_end + t_off_value
 let t_b_end = t_b + t_on_value
-let i_s1 = i(vg11) + i(vg11w)
-let i_s2 = i(vg12) + i(vg12w)
-let i_s3 = i(vg13) + i(vg13w)
-let i_s4 = i(vg14) + i(vg14w)
+let i_s1 = i(vg11) + wide_value*i(vg11w)
+let i_s2 = i(vg12) + wide_value*i(vg12w)
+let i_s3 = i(vg13) + wide_value*i(vg13w)
+let i_s4 = i(vg14) + wide_value*i(vg14w)
 meas tran gate_s1 integ i_s1 from=$&t_a to=$&t_a_end
 meas tran gate_s3 integ i_s3 from=$&t_a to=$&t_a_end
 meas tran gate_s2 integ i_s2 from=$&t_b to=$&t_b_end
@@ -324,8 +333,6 @@ echo "supply_s1_pc = $&supply_s1_pc"
 echo "supply_s2_pc = $&supply_s2_pc"
 echo "supply_s3_pc = $&supply_s3_pc"
 echo "supply_s4_pc = $&supply_s4_pc"
-echo "supply_vin_pc = $&supply_vin_pc"
-echo "return_ct_pc = $&return_ct_pc"
 echo "gate_s1_pc = $&gate_s1_pc"
 echo "gate_s2_pc = $&gate_s2_pc"
 echo "gate_s3_pc = $&gate_s3_pc"
@@ -368,10 +375,10 @@ echo "ct_above_vin_v = $&ct_above_vin_v"
 echo "cb_min_v = $&cb_min_v"
 
 * charge through the switches while the pair floats, after A on phase 1 and after B on phase 2
-meas tran float_a_from when n11=0.1 fall=1 td=$&t_from
-meas tran float_a_to when n14=0.1 rise=1 td=$&t_from
-meas tran float_b_from when n22=0.1 fall=1 td=$&t_from
-meas tran float_b_to when n23=0.1 rise=1 td=$&t_from
+meas tran float_a_from when level_s1=0.1 fall=1 td=$&on_s1
+meas tran float_a_to when level_s4=0.1 rise=1 td=$&on_s4
+meas tran float_b_from when other_s2=0.1 fall=1 td=$&back_off_2
+meas tran float_b_to when other_s3=0.1 rise=1 td=$&back_on_3
 let float_a_ns = 1e9*(float_a_to - float_a_from)
 let float_b_ns = 1e9*(float_b_to - float_b_from)
 echo "float_a_ns = $&float_a_ns"
