@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,6 +15,12 @@ POINTS = {"low": (2.2, 1.5e-3), "high": (2.6, 1.5e-3), "middle": (2.4, 1.0e-3)}
 # The deck cannot tell ss from ff, so every corner runs the loop solution of this one
 CORNER = "tt"
 DECK = Path(__file__).resolve().parents[2] / "benches" / "gdrv.sp"
+# How far the deck's numbers may lie from the model's: t_OFF in ns, voltages in V
+TOLERANCES = {"t_off": 0.01, "wide": 0.0, "vout": 0.002, "series": 0.002, "parallel": 0.002,
+              "droop_s1": 0.002, "droop_s3": 0.002}
+SCALES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*(.*?)\s*$", re.M)
+NUMBER = re.compile(r"([+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?)([munp]?)")
 
 
 @dataclass(frozen=True)
@@ -56,9 +63,14 @@ def start(point, tables, vin, load, vout_target, parasitics=None, shapes=None):
     output = stage.output(vout, t_off)
     droop = stage.supply(vout).droop
     found = Start(t_off, wide, output.low, output.series, output.parallel, droop["s1"], droop["s3"])
+    return checked(found, f"{tables.corner}, VIN {vin:g} V, {load * 1e3:g} mA")
+
+
+def checked(found, where):
+    """A start whose every value is a number, or an error that names the first that is not."""
     for name, value in vars(found).items():
         if not (isinstance(value, bool) or math.isfinite(value)):
-            raise ModelError(f"{tables.corner}, VIN {vin:g} V, {load * 1e3:g} mA: {name} {value!r} is not a number")
+            raise ModelError(f"{where}: {name} {value!r} is not a number")
     return found
 
 
@@ -80,6 +92,50 @@ def deck_lines(found):
             unit = "n" if stem == "t_off" else ""
             lines.append(f".param {stem}_{name} = {value:g}{unit}")
     return lines
+
+
+def deck_numbers(text, where="deck"):
+    """Every .param of a deck that holds a plain number, in SI units; expressions are left out."""
+    found = {}
+    for name, value in PARAMETER.findall(text):
+        if value.startswith("{"):
+            continue
+        match = NUMBER.fullmatch(value)
+        if not match:
+            raise ModelError(f"{where}: .param {name} = {value!r} is neither a number nor an expression")
+        if name in found:
+            raise ModelError(f"{where}: .param {name} is given twice")
+        found[name] = float(match.group(1)) * SCALES[match.group(2)]
+    return found
+
+
+def held(text, where="deck"):
+    """The numbers that a deck holds for each point, in the units of Start.parameters."""
+    numbers = deck_numbers(text, where)
+    found = {}
+    for name in POINTS:
+        values = {}
+        for key in TOLERANCES:
+            parameter = f"{key}_{name}"
+            if parameter not in numbers:
+                raise ModelError(f"{where}: no .param {parameter}")
+            values[key] = numbers[parameter] * (1e9 if key == "t_off" else 1.0)
+        found[name] = values
+    return found
+
+
+def mismatches(deck, model_starts):
+    """Each number of the deck that lies further from the model than its tolerance, as text."""
+    found = []
+    for name, point_start in model_starts.items():
+        if name not in deck:
+            raise ModelError(f"the deck holds no point {name}")
+        expected = point_start.parameters()
+        for key, tolerance in TOLERANCES.items():
+            difference = deck[name][key] - expected[key]
+            if not math.isfinite(difference) or abs(difference) > tolerance:
+                found.append(f"{key}_{name}: deck {deck[name][key]:g}, model {expected[key]:g}")
+    return found
 
 
 def main(argv=None):
