@@ -59,7 +59,7 @@
 .param refill_before = 0.2n
 
 * windows in whole periods
-.param settle_periods = {at_low > 0.5 ? 24 : 10}
+.param settle_periods = {at_low > 0.5 ? 12 : 10}
 .param measure_periods = {at_low > 0.5 ? 4 : 2}
 
 .csparam vdd_value = {vdd}
@@ -374,35 +374,52 @@ let cb_min_v = min(cb1_min, cb2_min)
 echo "ct_above_vin_v = $&ct_above_vin_v"
 echo "cb_min_v = $&cb_min_v"
 
-* charge through the switches while the pair floats, after A on phase 1 and after B on phase 2
-meas tran float_a_from when level_s1=0.1 fall=1 td=$&on_s1
-meas tran float_a_to when level_s4=0.1 rise=1 td=$&on_s4
-meas tran float_b_from when other_s2=0.1 fall=1 td=$&back_off_2
-meas tran float_b_to when other_s3=0.1 rise=1 td=$&back_on_3
+* charge through the switches while the pair floats, from the last gate of a state below
+* 10 % to the first of the next above it, after A on phase 1 and after B on phase 2
+meas tran low_s1 when level_s1=0.1 fall=1 td=$&on_s1
+meas tran low_s3 when level_s3=0.1 fall=1 td=$&on_s3
+meas tran high_s2 when level_s2=0.1 rise=1 td=$&on_s2
+meas tran high_s4 when level_s4=0.1 rise=1 td=$&on_s4
+meas tran other_low_s2 when other_s2=0.1 fall=1 td=$&back_off_2
+meas tran other_low_s4 when other_s4=0.1 fall=1 td=$&back_off_4
+meas tran other_high_s1 when other_s1=0.1 rise=1 td=$&back_on_1
+meas tran other_high_s3 when other_s3=0.1 rise=1 td=$&back_on_3
+let float_a_from = max(low_s1, low_s3)
+let float_a_to = min(high_s2, high_s4)
+let float_b_from = max(other_low_s2, other_low_s4)
+let float_b_to = min(other_high_s1, other_high_s3)
 let float_a_ns = 1e9*(float_a_to - float_a_from)
 let float_b_ns = 1e9*(float_b_to - float_b_from)
 echo "float_a_ns = $&float_a_ns"
 echo "float_b_ns = $&float_b_ns"
 let float_a_vin_pc = 0
 let float_a_vout_pc = 0
-let float_b_vss_pc = 0
+let float_a_vss_pc = 0
+let float_b_vin_pc = 0
 let float_b_vout_pc = 0
+let float_b_vss_pc = 0
 if float_a_ns > 0
   meas tran float_a_vin integ i(vpin1) from=$&float_a_from to=$&float_a_to
   meas tran float_a_vout integ i(vpout1) from=$&float_a_from to=$&float_a_to
+  meas tran float_a_vss integ i(vpss1) from=$&float_a_from to=$&float_a_to
   let float_a_vin_pc = -1e12*float_a_vin
   let float_a_vout_pc = 1e12*float_a_vout
+  let float_a_vss_pc = 1e12*float_a_vss
 end
 if float_b_ns > 0
-  meas tran float_b_vss integ i(vpss2) from=$&float_b_from to=$&float_b_to
+  meas tran float_b_vin integ i(vpin2) from=$&float_b_from to=$&float_b_to
   meas tran float_b_vout integ i(vpout2) from=$&float_b_from to=$&float_b_to
-  let float_b_vss_pc = -1e12*float_b_vss
-  let float_b_vout_pc = -1e12*float_b_vout
+  meas tran float_b_vss integ i(vpss2) from=$&float_b_from to=$&float_b_to
+  let float_b_vin_pc = -1e12*float_b_vin
+  let float_b_vout_pc = 1e12*float_b_vout
+  let float_b_vss_pc = 1e12*float_b_vss
 end
 echo "float_a_vin_pc = $&float_a_vin_pc"
 echo "float_a_vout_pc = $&float_a_vout_pc"
-echo "float_b_vss_pc = $&float_b_vss_pc"
+echo "float_a_vss_pc = $&float_a_vss_pc"
+echo "float_b_vin_pc = $&float_b_vin_pc"
 echo "float_b_vout_pc = $&float_b_vout_pc"
+echo "float_b_vss_pc = $&float_b_vss_pc"
 .endc
 
 .end
