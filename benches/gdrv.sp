@@ -44,18 +44,19 @@
 .param droop_s3 = {at_low*droop_s3_low + at_high*droop_s3_high + at_middle*droop_s3_middle}
 .param period = {2*(t_on + t_off)}
 
-* Delay each domain's input so that S3 and S4 switch first and S1 and S2 last. The
-* switch that turns off last leaves its charge on the floating pair, and S1 and S2 hold
-* the least of it.
-.param delay_s1 = 0.15n
-.param delay_s2 = 0.15n
-.param delay_s3 = 0
-.param delay_s4 = 0
+* Delay the S3 and S4 inputs so that each state's two gates fall together. The S4 chain
+* runs from VDRV and turns off about 1.1 ns before the S2 chain, and the S3 chain about
+* 0.4 ns before the S1 chain. A gate that falls long before its partner leaves the pair
+* to float while the other switch still conducts, which took CB 0.1 V lower at ss_hot.
+.param delay_s1 = 0
+.param delay_s2 = 0
+.param delay_s3 = 0.4n
+.param delay_s4 = 1n
 
 * Open the refill switches only once both phases have reached their state, and close them
 * before either leaves it, since a refill switch open across a transition empties its
 * bootstrap backwards.
-.param refill_after = 0.5n
+.param refill_after = 1.5n
 .param refill_before = 0.2n
 
 * windows in whole periods
@@ -342,7 +343,8 @@ echo "overhead_s2_pct = $&overhead_s2_pct"
 echo "overhead_s3_pct = $&overhead_s3_pct"
 echo "overhead_s4_pct = $&overhead_s4_pct"
 
-* output and efficiency, a coulomb of VDRV at the cost of one of VIN
+* output and efficiency, a coulomb of VDRV at the cost of one of VIN, and the input power
+* beyond the ideal 2:1 converter's
 meas tran vout_mean avg v(vout) from=$&t_from to=$&t_stop
 meas tran vout_max max v(vout) from=$&t_from to=$&t_stop
 meas tran vout_min min v(vout) from=$&t_from to=$&t_stop
@@ -352,11 +354,13 @@ let vout_v = vout_mean
 let ripple_mv = 1000*(vout_max - vout_min)
 let p_in_uw = -1e6*vdd_value*(i_vin + i_vdrv)
 let p_out_uw = 1e6*iload_value*vout_mean
+let p_switching_uw = p_in_uw - 1e6*vdd_value*iload_value/2
 let efficiency_pct = 100*p_out_uw/p_in_uw
 let efficiency_control_pct = 100*p_out_uw/(p_in_uw + 100)
 echo "vout_v = $&vout_v"
 echo "ripple_mv = $&ripple_mv"
 echo "p_in_uw = $&p_in_uw"
+echo "p_switching_uw = $&p_switching_uw"
 echo "efficiency_pct = $&efficiency_pct"
 echo "efficiency_control_pct = $&efficiency_control_pct"
 if t_off_value < 1.001*t_dead_value
