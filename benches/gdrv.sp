@@ -424,6 +424,28 @@ echo "float_a_vss_pc = $&float_a_vss_pc"
 echo "float_b_vin_pc = $&float_b_vin_pc"
 echo "float_b_vout_pc = $&float_b_vout_pc"
 echo "float_b_vss_pc = $&float_b_vss_pc"
+
+* charge through S1 while S2 is on and through S4 while S3 is on, both gates above 10 %
+let overlap_top_pc = 0
+let overlap_bottom_pc = 0
+if low_s1 > high_s2
+  meas tran overlap_a_top integ i(vpin1) from=$&high_s2 to=$&low_s1
+  let overlap_top_pc = overlap_top_pc + 1e12*overlap_a_top
+end
+if other_low_s2 > other_high_s1
+  meas tran overlap_b_top integ i(vpin2) from=$&other_high_s1 to=$&other_low_s2
+  let overlap_top_pc = overlap_top_pc + 1e12*overlap_b_top
+end
+if low_s3 > high_s4
+  meas tran overlap_a_bottom integ i(vpss1) from=$&high_s4 to=$&low_s3
+  let overlap_bottom_pc = overlap_bottom_pc + 1e12*overlap_a_bottom
+end
+if other_low_s4 > other_high_s3
+  meas tran overlap_b_bottom integ i(vpss2) from=$&other_high_s3 to=$&other_low_s4
+  let overlap_bottom_pc = overlap_bottom_pc + 1e12*overlap_b_bottom
+end
+echo "overlap_top_pc = $&overlap_top_pc"
+echo "overlap_bottom_pc = $&overlap_bottom_pc"
 .endc
 
 .end
