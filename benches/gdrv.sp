@@ -44,10 +44,10 @@
 .param droop_s3 = {at_low*droop_s3_low + at_high*droop_s3_high + at_middle*droop_s3_middle}
 .param period = {2*(t_on + t_off)}
 
-* Delay the S3 and S4 inputs so that each state's two gates fall together. The S4 chain
-* runs from VDRV and turns off about 1.1 ns before the S2 chain, and the S3 chain about
-* 0.4 ns before the S1 chain. A gate that falls long before its partner leaves the pair
-* to float while the other switch still conducts, which took CB 0.1 V lower at ss_hot.
+* Delay the S3 and S4 inputs so that each state's two gates fall together. At VIN 2.6 V the
+* S4 chain turns off about 1.2 ns before the S2 chain, and the S3 chain about 0.3 ns before
+* the S1 chain. A gate that falls long before its partner leaves the pair afloat while the
+* other switch still conducts, which took CB 0.08 V lower at ss_hot.
 .param delay_s1 = 0
 .param delay_s2 = 0
 .param delay_s3 = 0.4n
