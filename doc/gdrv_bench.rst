@@ -335,8 +335,8 @@ These runs used the drivers of commit b4b8010 on the schematic. The commands wer
 
 .. code-block:: sh
 
-   signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2,2.6 --at iload=1.5m -j 2 --out runs/set2
-   signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.4 --at iload=1m -j 2 --out runs/set2m
+   signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2,2.6 --at iload=1.5m -j 2 --out /work/helpers/drivebench/runs/set2
+   signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.4 --at iload=1m -j 2 --out /work/helpers/drivebench/runs/set2m
 
 .. list-table:: Figures at tt
    :header-rows: 1
