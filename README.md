@@ -64,12 +64,17 @@ You can also call the tool as `.venv/bin/eskerpump build --target T --design D -
 
 `benches/phase.sp` clocks two phases 180 degrees apart into a `cap_cmim` output bank. Ideal sources drive the gates as the plan's gate drive will (the parameter `drive`, 2 for the plan's drive, 0 and 1 for the earlier drive of VIN - VOUT). It prints the output resistance at the dead-time floor and at t_OFF = off_ratio t_ON, the mean output, its ripple and how far the flying capacitors' nodes swing. `doc/phase_bench.rst` gives its results over corners and drive choices.
 
+## Gate-drive bench
+
+`benches/gdrv.sp` runs the same two phases with an `esk_gdrv` each, from the model's loop solution at tt and the analytic steady state. Ideal pulses stand in for the level shifters. It prints each chain's delays and edges, the skew of each state, the bootstraps, each driver's charge beside its switch's gate charge, efficiency and how far the flying pair swings. `python -m eskerpump.drive_bench` prints the points that the deck holds. `doc/gdrv_bench.rst` gives its results over corners.
+
 ## Documents
 
 | Document | Content |
 |---|---|
 | `doc/design_review.rst` | the project's review table, one row per finding with the test or run that covers it |
 | `doc/phase_bench.rst` | the open-loop bench and its recorded runs |
+| `doc/gdrv_bench.rst` | the gate-drive bench and its runs |
 | `doc/layout.rst` | the power-stage layout and the finger rule of every switch |
 | `doc/model.rst` | the device tables and the converter model, its equations, its agreement with ngspice and where it is known to be wrong |
 | `doc/sizing.rst` | the sizing study: segments against one width, the rails, the control of the segments and the design point in ngspice |
