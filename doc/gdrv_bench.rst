@@ -113,24 +113,24 @@ its partner leaves the pair afloat while the other switch still conducts.
      - 0.18
      - -0.28
      - 0.939
-     - 61.4
+     - 61.6
    * - tt
      - aligned
      - 0.16
      - -0.22
-     - 0.976
+     - 0.977
      - 64.3
    * - ss_hot
      - zero
      - 0.12
      - -0.33
      - 0.799
-     - 51.5
+     - 51.7
    * - ss_hot
      - aligned
      - 0.08
      - -0.25
-     - 0.859
+     - 0.858
      - 55.8
 
 The runs with delays of zero were the sign-off's decks of the aligned runs below, with
@@ -331,7 +331,7 @@ stress check. Give ``--out`` a folder of your own when you run several at once.
 Results on the schematic
 ------------------------
 
-These runs used the drivers of commit b4b8010 on the schematic. The commands were
+These runs used the drivers of commit aaa0bdb on the schematic. The commands were
 
 .. code-block:: sh
 
@@ -347,93 +347,97 @@ These runs used the drivers of commit b4b8010 on the schematic. The commands wer
      - 2.6 V, 1.5 mA
      - 2.4 V, 1 mA
    * - delay S1 on, off (ns)
-     - 0.85, 2.89
-     - 0.54, 1.10
-     - 0.60, 1.30
+     - 0.88, 2.95
+     - 0.54, 1.11
+     - 0.60, 1.31
    * - delay S2 on, off (ns)
-     - 2.20, 2.55
+     - 2.18, 2.53
      - 0.93, 1.46
      - 1.19, 1.76
    * - delay S3 on, off (ns)
-     - 0.56, 1.02
+     - 0.57, 1.04
      - 0.64, 0.77
-     - 0.65, 0.84
+     - 0.65, 0.85
    * - delay S4 on, off (ns)
      - 0.18, 0.23
      - 0.19, 0.24
      - 0.18, 0.24
    * - rise, fall S1 (ns)
-     - 1.64, 2.02
-     - 1.09, 0.81
-     - 1.25, 0.94
+     - 1.68, 2.09
+     - 1.10, 0.81
+     - 1.26, 0.94
    * - rise, fall S2 (ns)
-     - 2.60, 2.20
-     - 1.70, 1.06
-     - 2.03, 1.30
+     - 2.59, 2.18
+     - 1.71, 1.06
+     - 2.02, 1.30
    * - rise, fall S3 (ns)
-     - 1.29, 1.01
-     - 1.02, 0.67
-     - 1.16, 0.70
+     - 1.31, 1.01
+     - 1.03, 0.67
+     - 1.17, 0.70
    * - rise, fall S4 (ns)
      - 0.34, 0.21
      - 0.37, 0.22
      - 0.38, 0.22
    * - skew A, B (ns)
-     - 1.88, 2.33
-     - 0.33, 1.22
+     - 1.91, 2.32
+     - 0.34, 1.22
      - 0.46, 1.52
+   * - order A, B (ns)
+     - 1.51, 1.30
+     - -0.06, 0.22
+     - 0.06, 0.52
    * - dead time S1 to S2, S3 to S4 (ns)
-     - -1.23, 0.20
+     - -1.18, 0.21
      - 6.08, 6.81
-     - 5.37, 6.36
+     - 5.38, 6.36
    * - overlap charge S1 and S2, S3 and S4 (pC)
-     - 2.37, 0.67
+     - 2.28, 0.73
      - 0, 0
      - 0, 0
    * - bootstrap S1, S3 (V)
-     - 1.31, 1.98
-     - 2.08, 2.52
-     - 1.85, 2.32
+     - 1.29, 1.96
+     - 2.07, 2.51
+     - 1.84, 2.31
    * - refill drop S1, S3 (mV)
-     - 210, 49
-     - 108, -5
-     - 128, 26
+     - 218, 85
+     - 109, 10
+     - 128, 38
    * - highest bootstrap (V)
-     - 2.18
-     - 2.69
-     - 2.46
+     - 2.15
+     - 2.67
+     - 2.44
    * - supply and gate charge S1 (pC)
-     - 0.291, 0.235
-     - 0.299, 0.244
-     - 0.256, 0.208
+     - 0.285, 0.230
+     - 0.298, 0.243
+     - 0.254, 0.207
    * - supply and gate charge S2 (pC)
-     - 0.308, 0.255
+     - 0.310, 0.257
      - 0.254, 0.222
      - 0.210, 0.181
    * - supply and gate charge S3 (pC)
-     - 0.559, 0.410
-     - 0.374, 0.224
-     - 0.347, 0.204
+     - 0.551, 0.405
+     - 0.369, 0.223
+     - 0.341, 0.203
    * - supply and gate charge S4 (pC)
      - 0.764, 0.673
      - 0.250, 0.224
      - 0.251, 0.223
    * - overhead S1, S2, S3, S4 (%)
      - 24, 21, 36, 14
-     - 23, 14, 67, 12
-     - 23, 16, 70, 12
+     - 23, 14, 65, 12
+     - 23, 16, 67, 13
    * - VOUT (V), ripple (mV)
-     - 0.944, 10.6
-     - 0.976, 44.0
+     - 0.941, 11.0
+     - 0.977, 44.0
      - 0.955, 27.5
    * - input power, switching part (uW)
      - 3214, 1564
-     - 2278, 328
-     - 1483, 283
+     - 2276, 326
+     - 1481, 281
    * - efficiency, with the control's 0.10 mW (%)
-     - 44.1, 42.7
+     - 43.9, 42.6
      - 64.3, 61.6
-     - 64.4, 60.3
+     - 64.5, 60.4
    * - CT above VIN, lowest CB (V)
      - 0.14, -0.15
      - 0.16, -0.22
@@ -441,7 +445,7 @@ These runs used the drivers of commit b4b8010 on the schematic. The commands wer
 
 At VIN 2.6 V and 2.4 V every corner kept CT within 0.24 V above VIN and CB above -0.28 V,
 and the pair passed less than 0.02 pC through any pin while it floated. The bootstraps
-stayed below 2.73 V across their plates at every corner.
+stayed below 2.70 V across their plates at every corner.
 
 .. list-table:: The corners at a glance
    :header-rows: 1
@@ -457,36 +461,36 @@ stayed below 2.73 V across their plates at every corner.
      - VOUT (V)
    * - ss_cold
      - 2.2
-     - 1.98
-     - 2.07
-     - -0.90
+     - 1.99
+     - 2.05
+     - -0.86
      - 0.21
      - -0.13
-     - 0.873
+     - 0.867
    * - ss_hot
      - 2.2
-     - 2.25
-     - 2.47
-     - -1.29
-     - -0.24
-     - -0.14
-     - 0.810
+     - 2.26
+     - 2.37
+     - -1.48
+     - -0.32
+     - -0.12
+     - 0.782
    * - ff_cold
      - 2.2
-     - 0.73
+     - 0.75
      - 1.96
-     - -1.10
-     - 0.45
+     - -1.09
+     - 0.43
      - -0.03
-     - 1.006
+     - 1.005
    * - ff_hot
      - 2.2
-     - 1.69
-     - 2.63
-     - -1.51
+     - 1.75
+     - 2.60
+     - -1.46
      - 0.04
      - -0.13
-     - 0.985
+     - 0.982
    * - ss_cold
      - 2.6
      - 0.34
@@ -499,21 +503,21 @@ stayed below 2.73 V across their plates at every corner.
      - 2.6
      - 0.51
      - 1.47
-     - 5.95
+     - 5.96
      - 0.08
      - -0.25
-     - 0.859
+     - 0.858
    * - ff_cold
      - 2.6
      - 0.22
      - 0.97
      - 6.26
      - 0.15
-     - -0.22
+     - -0.21
      - 1.037
    * - ff_hot
      - 2.6
-     - 0.35
+     - 0.36
      - 1.32
      - 6.07
      - 0.09
@@ -529,12 +533,12 @@ stayed below 2.73 V across their plates at every corner.
      - 0.932
    * - ss_hot
      - 2.4
-     - 0.71
+     - 0.72
      - 1.79
-     - 5.26
+     - 5.27
      - 0.12
      - -0.28
-     - 0.851
+     - 0.850
    * - ff_cold
      - 2.4
      - 0.28
@@ -545,31 +549,31 @@ stayed below 2.73 V across their plates at every corner.
      - 1.016
    * - ff_hot
      - 2.4
-     - 0.47
+     - 0.48
      - 1.64
      - 5.34
      - 0.15
      - -0.19
-     - 0.957
+     - 0.952
 
 What stays outside
 ------------------
 
 At VIN 2.2 V S1 and S2 conduct together at every corner. S1's turn-off delay less S2's
-turn-on delay, added to S2's turn-off delay less S1's turn-on delay, comes to 1.15 ns at
-ff_cold and up to 3.07 ns at ss_hot, more than the 0.94 ns of two dead times. No delay of a
+turn-on delay, added to S2's turn-off delay less S1's turn-on delay, comes to 1.17 ns at
+ff_cold and up to 3.25 ns at ss_hot, more than the 0.94 ns of two dead times. No delay of a
 whole domain's pulse can then part them, since delaying S2 to clear S1's turn-off makes
-S2's own turn-off overlap S1's next turn-on. At tt that passes 2.37 pC through S1 per period, and the
-input beyond the ideal converter's is 1.56 mW. ff_cold also takes CT 0.45 V above VIN. S1's
-driver runs from a bootstrap of only 1.31 V there, against the model's 1.54 V, because the
-refill leaves it 210 mV short of VQ.
+S2's own turn-off overlap S1's next turn-on. At tt that passes 2.28 pC through S1 per period, and the
+input beyond the ideal converter's is 1.56 mW. ff_cold also takes CT 0.43 V above VIN. At tt
+S1's driver runs from a bootstrap of only 1.29 V, against the model's 1.54 V, because the
+refill leaves it 218 mV short of VQ.
 
-skew_b misses at every point and corner, at 0.97 ns to 2.63 ns, because the S2 chain is
+skew_b misses at every point and corner, at 0.97 ns to 2.60 ns, because the S2 chain is
 slower than the S4 chain by that much. The 1 ns S4 delay aligns their turn-offs within
-0.47 ns at VIN 2.6 V and leaves S2 up to 1.61 ns late at 2.2 V. skew_a misses at VIN 2.2 V,
+0.47 ns at VIN 2.6 V and leaves S2 up to 1.59 ns late at 2.2 V. skew_a misses at VIN 2.2 V,
 at ss_hot at every VIN, and at ss_cold and ff_hot at 2.4 V.
 
-The S3 driver draws 36 % to 71 % more charge than S3's gate, and the S1 driver 19 % to 28 %.
+The S3 driver draws 34 % to 68 % more charge than S3's gate, and the S1 driver 19 % to 30 %.
 The S3 domain also drives the gate of the 24.9 um refill switch every period, which is the
 likely cause, but the bench does not part that charge from the chain's.
 
@@ -577,14 +581,286 @@ Against the model
 -----------------
 
 At tt, VIN 2.4 V and 1 mA the model puts the gate, junction, bootstrap-well and bottom-plate
-terms at 215.5 uW, where the bench's input beyond the ideal converter is 282.6 uW at the same
+terms at 215.5 uW, where the bench's input beyond the ideal converter is 280.9 uW at the same
 t_OFF. The bench's VOUT of 0.955 V lies below the model's 1.000 V, since the slow gates shorten
 each switch's conduction within t_ON, so the bench's efficiency is not the loop's.
+
+Results on the extracted netlist
+--------------------------------
+
+These runs used the netlists that the sign-off command extracted from the layout of the
+driverlayout branch at 380d814 and of ``esk_phase``, in a clone of this branch with that
+branch merged, and built by ``eskerpump build``. The commands were
+
+.. code-block:: sh
+
+   signoff sim signoff/eskerpump.toml gdrv --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2,2.6 --at iload=1.5m -j 2 --out /work/helpers/drivebench/runs/xset2
+   signoff sim signoff/eskerpump.toml gdrv --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.4 --at iload=1m -j 2 --out /work/helpers/drivebench/runs/xset2m
+
+.. list-table:: Figures at tt, extracted
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - 2.2 V, 1.5 mA
+     - 2.6 V, 1.5 mA
+     - 2.4 V, 1 mA
+   * - delay S1 on, off (ns)
+     - 1.00, 3.29
+     - 0.59, 1.17
+     - 0.66, 1.40
+   * - delay S2 on, off (ns)
+     - 1.93, 2.26
+     - 0.96, 1.41
+     - 1.22, 1.69
+   * - delay S3 on, off (ns)
+     - 0.68, 1.09
+     - 0.77, 0.82
+     - 0.73, 0.90
+   * - delay S4 on, off (ns)
+     - 0.18, 0.23
+     - 0.18, 0.23
+     - 0.18, 0.23
+   * - rise, fall S1 (ns)
+     - 2.07, 2.51
+     - 1.30, 0.96
+     - 1.51, 1.18
+   * - rise, fall S2 (ns)
+     - 2.60, 2.01
+     - 1.80, 1.15
+     - 2.11, 1.38
+   * - rise, fall S3 (ns)
+     - 1.55, 1.19
+     - 1.26, 0.77
+     - 1.41, 0.82
+   * - rise, fall S4 (ns)
+     - 0.36, 0.23
+     - 0.39, 0.24
+     - 0.30, 0.24
+   * - skew A, B (ns)
+     - 2.22, 2.03
+     - 0.36, 1.18
+     - 0.51, 1.45
+   * - order A, B (ns)
+     - 1.79, 1.03
+     - -0.04, 0.18
+     - 0.11, 0.45
+   * - dead time S1 to S2, S3 to S4 (ns)
+     - -0.89, 0.15
+     - 6.18, 6.94
+     - 5.51, 6.42
+   * - overlap charge S1 and S2, S3 and S4 (pC)
+     - 2.06, 1.50
+     - 0, 0
+     - 0, 0
+   * - bootstrap S1, S3 (V)
+     - 1.24, 1.94
+     - 2.01, 2.49
+     - 1.78, 2.29
+   * - refill drop S1, S3 (mV)
+     - 263, 73
+     - 115, 4
+     - 139, 35
+   * - highest bootstrap (V)
+     - 2.17
+     - 2.68
+     - 2.45
+   * - supply and gate charge S1 (pC)
+     - 0.320, 0.267
+     - 0.329, 0.278
+     - 0.282, 0.236
+   * - supply and gate charge S2 (pC)
+     - 0.358, 0.307
+     - 0.272, 0.242
+     - 0.227, 0.199
+   * - supply and gate charge S3 (pC)
+     - 0.595, 0.473
+     - 0.380, 0.269
+     - 0.355, 0.247
+   * - supply and gate charge S4 (pC)
+     - 0.798, 0.711
+     - 0.265, 0.242
+     - 0.267, 0.241
+   * - overhead S1, S2, S3, S4 (%)
+     - 20, 17, 26, 12
+     - 19, 13, 41, 10
+     - 19, 14, 44, 10
+   * - VOUT (V), ripple (mV)
+     - 0.895, 13.5
+     - 0.967, 44.8
+     - 0.942, 29.1
+   * - input power, switching part (uW)
+     - 3339, 1689
+     - 2354, 404
+     - 1544, 344
+   * - efficiency, with the control's 0.10 mW (%)
+     - 40.2, 39.0
+     - 61.6, 59.1
+     - 61.0, 57.3
+   * - CT above VIN, lowest CB (V)
+     - 0.02, -0.12
+     - 0.11, -0.18
+     - 0.14, -0.20
+
+.. list-table:: The corners at a glance, extracted
+   :header-rows: 1
+   :widths: 16 10 12 12 14 14 11 11
+
+   * - Corner
+     - VIN (V)
+     - skew A (ns)
+     - skew B (ns)
+     - dead S1 to S2 (ns)
+     - CT above VIN (V)
+     - CB (V)
+     - VOUT (V)
+   * - ss_cold
+     - 2.2
+     - 2.10
+     - 1.72
+     - -0.90
+     - -0.04
+     - -0.09
+     - 0.798
+   * - ss_hot
+     - 2.2
+     - 2.48
+     - 2.11
+     - -1.92
+     - -0.45
+     - -0.10
+     - 0.726
+   * - ff_cold
+     - 2.2
+     - 1.47
+     - 1.77
+     - -0.84
+     - 0.21
+     - -0.07
+     - 0.987
+   * - ff_hot
+     - 2.2
+     - 2.19
+     - 2.35
+     - -1.10
+     - -0.01
+     - -0.13
+     - 0.950
+   * - ss_cold
+     - 2.6
+     - 0.36
+     - 1.12
+     - 6.20
+     - 0.13
+     - -0.18
+     - 0.949
+   * - ss_hot
+     - 2.6
+     - 0.54
+     - 1.41
+     - 6.07
+     - 0.01
+     - -0.24
+     - 0.842
+   * - ff_cold
+     - 2.6
+     - 0.22
+     - 0.93
+     - 6.34
+     - 0.11
+     - -0.15
+     - 1.027
+   * - ff_hot
+     - 2.6
+     - 0.38
+     - 1.28
+     - 6.15
+     - 0.05
+     - -0.18
+     - 0.956
+   * - ss_cold
+     - 2.4
+     - 0.54
+     - 1.38
+     - 5.57
+     - 0.14
+     - -0.23
+     - 0.915
+   * - ss_hot
+     - 2.4
+     - 0.76
+     - 1.70
+     - 5.43
+     - 0.02
+     - -0.26
+     - 0.824
+   * - ff_cold
+     - 2.4
+     - 0.31
+     - 1.17
+     - 5.67
+     - 0.15
+     - -0.16
+     - 1.009
+   * - ff_hot
+     - 2.4
+     - 0.51
+     - 1.57
+     - 5.46
+     - 0.10
+     - -0.18
+     - 0.941
+
+The extracted stage keeps the schematic's picture. At VIN 2.6 V and 2.4 V CT stays within
+0.16 V above VIN and CB above -0.27 V at every corner, and at 2.2 V S1 and S2 still overlap at
+every corner. The S3 overhead reads 25 % to 48 %, lower than on the schematic, and the S1
+overhead reaches 38 % at ss_hot and VIN 2.2 V.
 
 Cost
 ----
 
-ngspice alone on the schematic took 15.5 s at VIN 2.2 V (142 ns simulated), 14.0 s at 2.6 V
-(263 ns) and 15.2 s at 2.4 V (252 ns), one thread at tt. That is 109, 53 and 60 s of one
-core per simulated microsecond. The 2.2 V point costs the most per microsecond, since its
-period of 8.9 ns holds as many edges as the others' 21 ns.
+ngspice alone took these times on one thread at tt, in the run folders above.
+
+.. list-table:: Cost of one run
+   :header-rows: 1
+   :widths: 22 20 18 20 20
+
+   * - Point
+     - Simulated
+     - Netlist
+     - Time
+     - Per microsecond
+   * - 2.2 V, 1.5 mA
+     - 142 ns
+     - schematic
+     - 15.5 s
+     - 110 s
+   * - 2.6 V, 1.5 mA
+     - 263 ns
+     - schematic
+     - 13.7 s
+     - 52 s
+   * - 2.4 V, 1 mA
+     - 252 ns
+     - schematic
+     - 12.8 s
+     - 51 s
+   * - 2.2 V, 1.5 mA
+     - 142 ns
+     - extracted
+     - 40.7 s
+     - 287 s
+   * - 2.6 V, 1.5 mA
+     - 263 ns
+     - extracted
+     - 38.5 s
+     - 146 s
+   * - 2.4 V, 1 mA
+     - 252 ns
+     - extracted
+     - 38.5 s
+     - 153 s
+
+The 2.2 V point costs the most per microsecond, since its period of 8.9 ns holds as many
+edges as the others' 21 ns. The rows' 15 extracted runs take about 10 core-minutes, beside
+the extraction.
