@@ -98,43 +98,31 @@ S4 chain runs from VDRV on lv devices and turns off about 1.2 ns before the S2 c
 VIN 2.6 V, and the S3 chain about 0.3 ns before the S1 chain. A gate that falls long before
 its partner leaves the pair afloat while the other switch still conducts.
 
-.. list-table:: Delays of zero against the aligned delays, VIN 2.6 V and 1.5 mA
+With delays of zero the pair swings further and the stage delivers less. Set these runs
+beside the aligned runs of the same corners in section "Results on the schematic".
+
+.. list-table:: Delays of zero, VIN 2.6 V and 1.5 mA
    :header-rows: 1
-   :widths: 16 20 16 16 16 16
+   :widths: 20 20 20 20 20
 
    * - Corner
-     - Delays
      - CT above VIN (V)
      - Lowest CB (V)
      - VOUT (V)
      - Efficiency (%)
    * - tt
-     - zero
      - 0.18
      - -0.28
      - 0.939
      - 61.6
-   * - tt
-     - aligned
-     - 0.16
-     - -0.22
-     - 0.977
-     - 64.3
    * - ss_hot
-     - zero
      - 0.12
      - -0.33
      - 0.799
      - 51.7
-   * - ss_hot
-     - aligned
-     - 0.08
-     - -0.25
-     - 0.858
-     - 55.8
 
-The runs with delays of zero were the sign-off's decks of the aligned runs below, with
-delay_s3 and delay_s4 set to 0 and run by ngspice in a folder of their own.
+These were the sign-off's decks of the aligned runs, with delay_s3 and delay_s4 set to 0
+and run by ngspice in a folder of their own.
 
 .. list-table:: Timing parameters
    :header-rows: 1
@@ -189,8 +177,9 @@ their gates. ``.ic`` sets VOUT, CT1, CB1, CT2, CB2 and all four bootstrap tops.
 
 The droops are the model's charge sharing of each bootstrap with its gate, the S3 droop
 with S1's refill from VQ included. The run settles for 12 periods at point low and 10 at
-the others, and measures the next 4 and 2. VOUT settles within 0.2 mV and the input current
-within 0.1 % in that time. ngspice chooses the time step, up to t_ON / 10, with
+the others, and measures the next 4 and 2. Runs of 60 periods at tt with the drivers of
+807a9bf settled VOUT within 0.2 mV and the input current within 0.1 % by the 10th period at
+VIN 2.6 V and by the 8th at 2.2 V. ngspice chooses the time step, up to t_ON / 10, with
 breakpoints at the pulse edges, and keeps only the measured window.
 
 Printed figures
@@ -563,10 +552,10 @@ At VIN 2.2 V S1 and S2 conduct together at every corner. S1's turn-off delay les
 turn-on delay, added to S2's turn-off delay less S1's turn-on delay, comes to 1.17 ns at
 ff_cold and up to 3.25 ns at ss_hot, more than the 0.94 ns of two dead times. No delay of a
 whole domain's pulse can then part them, since delaying S2 to clear S1's turn-off makes
-S2's own turn-off overlap S1's next turn-on. At tt that passes 2.28 pC through S1 per period, and the
-input beyond the ideal converter's is 1.56 mW. ff_cold also takes CT 0.43 V above VIN. At tt
-S1's driver runs from a bootstrap of only 1.29 V, against the model's 1.54 V, because the
-refill leaves it 218 mV short of VQ.
+S2's own turn-off overlap S1's next turn-on. The overlap charge and the switching part of
+the input in the table at tt give its cost, and ff_cold also takes CT past VIN + 0.3 V.
+S1's driver runs from a bootstrap 0.25 V below the model's 1.54 V at tt, because the refill
+leaves it short of VQ.
 
 skew_b misses at every point and corner, at 0.97 ns to 2.60 ns, because the S2 chain is
 slower than the S4 chain by that much. The 1 ns S4 delay aligns their turn-offs within
@@ -581,9 +570,9 @@ Against the model
 -----------------
 
 At tt, VIN 2.4 V and 1 mA the model puts the gate, junction, bootstrap-well and bottom-plate
-terms at 215.5 uW, where the bench's input beyond the ideal converter is 280.9 uW at the same
-t_OFF. The bench's VOUT of 0.955 V lies below the model's 1.000 V, since the slow gates shorten
-each switch's conduction within t_ON, so the bench's efficiency is not the loop's.
+terms at 215.5 uW. The bench's switching part of the input is 30 % more at the same t_OFF,
+and its VOUT lies 45 mV below the model's 1.000 V. The loop would shorten t_OFF to lift VOUT,
+so the bench's efficiency is not the loop's.
 
 Results on the extracted netlist
 --------------------------------
