@@ -553,9 +553,12 @@ turn-on delay, added to S2's turn-off delay less S1's turn-on delay, comes to 1.
 ff_cold and up to 3.25 ns at ss_hot, more than the 0.94 ns of two dead times. No delay of a
 whole domain's pulse can then part them, since delaying S2 to clear S1's turn-off makes
 S2's own turn-off overlap S1's next turn-on. The overlap charge and the switching part of
-the input in the table at tt give its cost, and ff_cold also takes CT past VIN + 0.3 V.
-S1's driver runs from a bootstrap 0.25 V below the model's 1.54 V at tt, because the refill
-leaves it short of VQ.
+the input in the table at tt give its cost. S1's driver runs from a bootstrap 0.25 V below
+the model's 1.54 V at tt, because the refill leaves it short of VQ.
+
+At ff_cold and VIN 2.2 V CT passes VIN + 0.3 V on the schematic for under 0.1 ns, as S4's
+gate rises and lifts the pair through S4's gate-drain capacitance before S4 conducts. The
+extracted run keeps CT within the aim there.
 
 skew_b misses at every point and corner, at 0.97 ns to 2.60 ns, because the S2 chain is
 slower than the S4 chain by that much. The 1 ns S4 delay aligns their turn-offs within
