@@ -5,7 +5,7 @@ from dataclasses import replace
 
 import pytest
 
-from eskerpump import agreement, cli, design, devices, model, ngspice, openloop, target
+from eskerpump import agreement, cli, design, devices, model, netlist, ngspice, openloop, target
 from eskerpump.agreement import CompareError, Comparison, compare, worst
 from conftest import CASES
 
@@ -807,3 +807,88 @@ def test_narrow_sizing_gate_charges(tmp_path):
     charges = [comparison for comparison in comparisons if "gate charge" in comparison.what]
     assert [comparison.what[:2] for comparison in charges] == ["S1", "S2", "S3", "S4"]
     assert not any(comparison.missed for comparison in charges)
+
+
+# the design point with its real drivers
+
+def test_committed_driver_points():
+    print("agreement: the committed points with real drivers")
+    points = [point for point in agreement.read_points(POINTS) if point.drivers]
+    assert [(point.corner, point.vin, point.load) for point in points] == [("tt", 2.4, 1e-3), ("ss_hot", 2.4, 1e-3)]
+    assert all(point.sizing.resolve() == design.DEFAULT.resolve() for point in points)
+
+
+@pytest.mark.parametrize("key", ["returned", "gate_charge"])
+def test_driver_point_runs_its_sizing_alone(tmp_path, key):
+    print(f"agreement: a point with real drivers and {key} is refused")
+    path = edited_points(tmp_path, "drivers", "true")
+    text = path.read_text().replace("drivers = true\n", f"drivers = true\n{key} = true\n", 1)
+    path.write_text(text)
+    with pytest.raises(CompareError, match="runs its sizing alone"):
+        agreement.read_points(path)
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return design.load(design.DEFAULT, target.load())
+
+
+@pytest.mark.parametrize("wide_on", [False, True])
+def test_driver_bench_follows_the_cell(committed, wide_on):
+    print(f"agreement: esk_gdrv instances and inputs of the committed point, wide segments {'on' if wide_on else 'off'}")
+    lines, inputs = agreement.driver_bench(committed, wide_on)
+    ports = next(line.split()[2:] for line in netlist.render(committed, "esk_gdrv").splitlines()
+                 if line.startswith(".subckt"))
+    assert [line.split()[0] for line in lines] == ["XD1", "XD2"]
+    assert all(len(line.split()) == len(ports) + 2 for line in lines)
+    first = dict(zip(ports, lines[0].split()[1:-1]))
+    second = dict(zip(ports, lines[1].split()[1:-1]))
+    # Each phase's VQ is the other phase's S3 bootstrap
+    assert (first["VQ"], second["VQ"]) == ("R23", "R13")
+    assert (first["BS1"], first["BS3"], first["CT"], first["CB"]) == ("R11", "R13", "CT1", "CB1")
+    by_name = {name: (node, low, high, control) for name, node, low, high, control in inputs}
+    assert by_name["I11"] == ("I11", "CT1", "R11", "A") and by_name["I21"] == ("I21", "CT2", "R21", "B")
+    # S2 on VQ swings between VOUT and the other phase's bootstrap, in the other state
+    assert by_name["I12"] == ("I12", "VOUT", "R23", "B")
+    assert by_name["F13"] == ("F13", "CB1", "R13", "B") and by_name["F23"] == ("F23", "CB2", "R23", "A")
+    wide = [name for name in by_name if name.endswith("W")]
+    expected = sorted(f"I{phase}{name[1]}W" for phase in "12" for name, switch in committed.switches.items()
+                      if switch.segmented)
+    assert sorted(wide) == expected
+    assert all((by_name[name][3] is not None) == wide_on for name in wide)
+
+
+def test_driver_deck_has_no_ideal_gate_switch(committed, tt_tables):
+    print("agreement: the deck with real drivers holds no ideal switch or diode")
+    begin = agreement.Start(1.0, 1.0, 0.0, 2.4, 1.4, 3.4, 4.4, 2.4, 3.4)
+    text = agreement.deck("drivers", committed, "tt", 2.4, 1e-3, 6e-9, 0.0, begin, drivers=True)
+    assert "esk_gdrv" in text and "cornerMOSlv.lib" in text
+    assert not any(line.split()[0].upper().startswith(("SN", "SF", "BD")) for line in text.splitlines() if line.strip())
+    assert "VVQ" not in text
+    plain = agreement.deck("ideal", replace(committed, drivers=None, refills=None, bootstrap_units=None), "tt", 2.4,
+                           1e-3, 6e-9, 0.0, begin)
+    assert "esk_gdrv" not in plain and "SN11" in plain
+
+
+@pytest.mark.parametrize("vin_charge, vdrv_charge, refused", [(1e-11, 0.0, False), (1e-11, 2e-12, False),
+                                                               (0.0, 2e-12, True), (1e-11, -1e-15, True)])
+def test_measured_with_drivers(point, vin_charge, vdrv_charge, refused):
+    print(f"agreement: a driver run whose drivers drew {vin_charge:g} C from VIN and {vdrv_charge:g} C from VDRV")
+    t_off = 7.3e-9
+    values = figures(q_s1_c=0.0, q_s3_c=0.0, q_s2_c=vin_charge, q_s4_c=vdrv_charge,
+                     q_s1_first_c=0.0, q_s1_second_c=0.0, q_s3_first_c=0.0, q_s3_second_c=0.0,
+                     q_s2_first_c=vin_charge / 2, q_s2_second_c=vin_charge / 2,
+                     q_s4_first_c=vdrv_charge / 2, q_s4_second_c=vdrv_charge / 2)
+    # Hold the bootstraps still, as a settled run does
+    for pairs in agreement.BOOTSTRAPS.values():
+        for top, _ in pairs:
+            values[f"boot_{top}_end_v"] = values[f"boot_{top}_from_v"]
+    if refused:
+        with pytest.raises(CompareError, match="the drivers drew"):
+            agreement.measured(values, point, 2.4, 1e-3, t_off, "drivers", drivers=True)
+        return
+    found = agreement.measured(values, point, 2.4, 1e-3, t_off, "drivers", drivers=True)
+    window = 10 * 2 * (3e-9 + t_off)
+    drawn = 9.57265e-11 + vin_charge + vdrv_charge
+    assert found["efficiency_pct"] == pytest.approx(100 * 1.0036e-3 / (2.4 * drawn / window))
+    assert not any(name.startswith("q_s") for name in found)

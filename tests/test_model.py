@@ -218,6 +218,11 @@ def test_terms_against_hand_calculation(point):
         "v_s4_drive_v": 1.2,
         "droop_s1_mv": 0.0,
         "droop_s3_mv": 0.0,
+        # A point without drivers has no driver charge and no refill switch
+        **{f"q_driver_{name}_pc": 0.0 for name in charges},
+        **{f"p_driver_{name}_uw": 0.0 for name in charges},
+        "refill_drop_s1_mv": 0.0,
+        "refill_drop_s3_mv": 0.0,
         "wide_on": 0.0,
     }
     assert set(result.terms) == set(expected)

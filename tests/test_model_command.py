@@ -1,12 +1,12 @@
 """The model command"""
 
-from eskerpump import cli, design, devices, model, target
+from eskerpump import cli, design, devices, model, overhead, target
 
 
 def test_model_prints_every_term(tmp_path, capsys):
     print("model command: tt, tables made in a fresh folder")
     point = design.load(design.DEFAULT, target.load())
-    count = sum(len(part) for part in devices.sweeps_for(point, ["tt"]).values())
+    count = sum(len(part) for part in devices.sweeps_for(point, ["tt"]).values()) + len(overhead.sweeps(point, "tt"))
     status = cli.main(["model", "--corner", "tt", "--tables", str(tmp_path), "-j", "2"])
     output = capsys.readouterr().out
     assert status == 0, output

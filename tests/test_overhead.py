@@ -97,8 +97,11 @@ def test_decks_of_the_design_point(committed):
     decks = overhead.sweeps(committed, "tt")
     names = [deck.name for deck in decks]
     assert names == sorted(committed.drivers) + ["refill_s1", "refill_s3"]
-    s4 = next(deck for deck in decks if deck.name == "s4")
-    assert "sg13_lv_nmos" in s4.deck and s4.supplies == overhead.LV_SUPPLIES
+    for deck in decks:
+        chain = committed.drivers.get(deck.name)
+        lv = chain is not None and not chain.hv
+        assert ("sg13_lv_nmos" in deck.deck) == lv and deck.supplies == (overhead.LV_SUPPLIES if lv else
+                                                                           overhead.HV_SUPPLIES)
     wide = next(deck for deck in decks if deck.name == "s4w").deck
     assert f"w={committed.switches['s4'].wide_width_um:g}u" in wide
 
