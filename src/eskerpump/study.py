@@ -40,6 +40,8 @@ def study_figures(point, tables, rows, parasitics):
                                t_off=point.t_dead_ns * 1e-9, wide=True).terms
         found[f"vout {corner}"] = terms["vout_v"]
         found[f"r_dead {corner}"] = terms["r_eff_ohm"]
+        supply = min(terms[f"v_{name}_drive_v"] for name in sizing.DRIVEN)
+        found["driver supply"] = min(found.get("driver supply", supply), supply)
     vin, load = rows.ripple
     for corner in RIPPLE_CORNERS:
         found[f"ripple {corner}"] = model.evaluate(point, tables[corner], vin, load, rows.vout_v, parasitics,
@@ -58,6 +60,7 @@ def margins(found, rows):
         "efficiency": found["efficiency worst"] - SPECIFICATION_EFFICIENCY_PCT,
         "vout": 1e3 * (min(found[f"vout {corner}"] for corner in sizing.FLOOR_CORNERS) - SPECIFICATION_VOUT_MIN_V),
         "ripple": rows.ripple_max_mv - max(found[f"ripple {corner}"] for corner in RIPPLE_CORNERS),
+        "driver": 1e3 * (found["driver supply"] - sizing.DRIVER_SUPPLY_MIN_V),
     }
 
 
@@ -104,7 +107,7 @@ def widths_label(point, wide=False):
 
 
 HEADINGS = ("eff tt", "eff ff_cold", "eff ss_hot", "VOUT ss_cold", "VOUT ss_hot", "ripple ff_cold", "ripple tt",
-            "margin eff", "margin VOUT", "margin ripple")
+            "driver V", "margin eff", "margin VOUT", "margin ripple", "margin driver")
 
 
 def cells(found, margin):
@@ -112,8 +115,8 @@ def cells(found, margin):
         return ["unsolved"] + [""] * (len(HEADINGS) - 1)
     return [f"{found['efficiency tt']:.1f}", f"{found['efficiency ff_cold']:.1f}", f"{found['efficiency ss_hot']:.1f}",
             f"{found['vout ss_cold']:.3f}", f"{found['vout ss_hot']:.3f}", f"{found['ripple ff_cold']:.1f}",
-            f"{found['ripple tt']:.1f}", f"{margin['efficiency']:+.1f}", f"{margin['vout']:+.0f}",
-            f"{margin['ripple']:+.1f}"]
+            f"{found['ripple tt']:.1f}", f"{found['driver supply']:.2f}", f"{margin['efficiency']:+.1f}",
+            f"{margin['vout']:+.0f}", f"{margin['ripple']:+.1f}", f"{margin['driver']:+.0f}"]
 
 
 def grid(title, first, entries):
