@@ -181,7 +181,7 @@ widest item up and keeps the smallest outline that is at most twice as tall as w
    * - Ports
      - Layer
      - Place
-   * - VIN, VOUT, VSS, VDRV, VQ, CT, CB, BS1, BS3
+   * - VIN, VOUT, VSS, CT, CB, BS1, BS3, and VDRV and VQ where a rail of the design uses them
      - Metal3
      - the top end of the net's trunk, left of the rows
    * - IN1 to IN4W, R1, R3
@@ -231,6 +231,6 @@ inverter that drives the gate.
    * - Item
      - Value
    * - Outline
-     - 66.83 um wide, 113.67 um tall
+     - 88.13 um wide, 120.27 um tall, 10,599 um2
    * - ``signoff run signoff/eskerpump.toml --only drc,lvs,pex``
-     - PASS in DRC, LVS and extraction, 40 devices and 27 ports matched
+     - PASS in DRC, LVS and extraction, 36 devices and 24 ports matched, 461 fF of wiring, 102 devices once extracted
