@@ -332,7 +332,21 @@ swing from VOUT to VIN and CB's from 0 to VOUT. The model adds that charge at th
 voltage to the junction term as ``p_bootstrap_plate_uw``. A wide segment's junctions load CT
 and CB at every load, and its channel and gate charge count only while it is on.
 
-A drive function passed to ``evaluate`` stands for ideal rails in place of the design's, as the
+A design point with driver tables (``[driver.*]``, ``[refill.*]``) also pays for its drivers.
+``src/eskerpump/overhead.py`` runs each buffer chain of ``esk_gdrv`` into its switch segment, and
+each refill inverter into its refill switch's gate, in an ngspice transient at every corner and
+over the domain's supply, and tables the supply charge per period less the load's gate charge.
+The model adds each conducting chain's charge, and the whole refill driver's, to its switch's
+gate charge in the bootstrap's droop, and prices it at the switch's rail (``q_driver_*``,
+``p_driver_*``). The refill switch recovers its bootstrap's deficit with time constant R C over
+t_ON, which leaves the bootstrap short of its rail by the drop d that solves
+(d + D) exp(-t_ON / R C) = d for a droop D (``refill_drop_s1_mv``, ``refill_drop_s3_mv``). Each
+switch's on-resistance is read at the drive left after both.
+
+The search of ``eskerpump size`` runs before the drivers are sized, so it bounds them instead:
+each chain takes a fifth of its switch's gate charge, the budget that the sizing rule holds it
+to, and each refill switch the gate of a PMOS with three of its own time constants in t_ON. A
+drive function passed to ``evaluate`` stands for ideal rails in place of the design's, as the
 open-loop record's bench and the hand calculations of the tests use them.
 
 Equations

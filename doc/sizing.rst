@@ -2,11 +2,12 @@ Sizing study
 ============
 
 The committed design point ``designs/esk_conv.toml`` is the optimiser's. Each power switch has a
-narrow segment that switches at every load and, on S1 to S4, a wide segment that joins it only while
-the loop sits on its t_DEAD floor. S2 switches between VOUT and VIN, S1's bootstrap refills from VQ,
-the other phase's S3 bootstrap, and S4 switches to VDRV. This page gives the search, the decisions
-it supports with each row's margin, what the control must do for the segments, and the
-confirmation in ngspice.
+narrow segment that switches at every load and, on S2, S3 and S4, a wide segment that joins it only
+while the loop sits on its t_DEAD floor. S2 switches between VOUT and VQ, the other phase's S3
+bootstrap, S1's bootstrap refills from VQ too, and S4 switches between ground and VIN. This page
+gives the search, the decisions it supports with each row's margin, what the control must do for
+the segments, and the confirmation in ngspice. The drivers that ``eskerpump size`` sizes after
+the search are on the page "Gate drive".
 
 You write the design point with ``eskerpump size`` and the study's tables and plot with
 ``eskerpump study``. Both read the device tables from ``build/devices``, which ``make model`` fills.
@@ -59,6 +60,15 @@ two fingers or more, so a wide segment of one finger counts as none.
    * - every gate drive and bootstrap voltage
      - 3.3 V
      - VIN 2.6 V, VP released at VOUT 0.6 V
+   * - supply of each hv driver, S1's, S2's and S3's drive
+     - at least 1.6 V
+     - ss_cold and ss_hot, VIN 2.2 V, 1.5 mA, both segments on
+
+An hv driver below 1.6 V spends more than a fifth of its switch's gate charge on itself at ss_hot,
+and at 1.2 V it does not finish its edge in t_ON (page "Gate drive"). The search counts each
+driver at the sizing rule's bound, a fifth of its switch's gate charge, and each refill switch
+at the gate of a PMOS with three of its own time constants in t_ON, since the rule sizes the
+drivers only after the search.
 
 The ripple limit is the specification's 60 mV less the model's worst ripple error against ngspice,
 4.2 %, which lies within the 5 % that allows it in place of the 45 mV guard. The objective is the
@@ -92,23 +102,27 @@ geometries before the tests run in CI.
 Decisions
 ---------
 
-The tables below come from ``eskerpump study`` on commit 64fe85c. The study searches again with
+The tables below come from ``eskerpump study`` on commit b5c5fdf. The study searches again with
 one width per switch, then scales the committed point's narrow or wide segments and swaps its
 rails, with every bootstrap resized at the committed ratio. Efficiency is in %, VOUT in V at
 t_DEAD with both segments on, ripple in mV. The margins are the worst efficiency above 55 %, the
-lowest VOUT at the floor above 0.95 V in mV, and the sizing's ripple limit less the worst of the
-two ripple figures.
+lowest VOUT at the floor above 0.95 V in mV, the sizing's ripple limit less the worst of the
+two ripple figures, and the least hv driver supply (driver V) above 1.6 V in mV. Every figure
+counts the drivers at the search's bound.
 
 Two segments against one width
-   Both meet the three rows in the model. Two segments give the worst efficiency 3.4 points above
-   one width, since the narrow segments switch at 1 mA and the wide ones carry only the full-power
-   floor. The design point takes two segments.
+   Two segments give the worst efficiency 2.2 points above one width, since the narrow segments
+   switch at 1 mA and the wide ones carry only the full-power floor. One width misses the
+   efficiency row by 0.3 points. The design point takes two segments on S2, S3 and S4, and the
+   search left S1 without one.
 
 Rails
-   S2 on VIN and S1's refill on VQ lead every other pair by 2.5 points or more. VIN returns S2's
-   gate charge into VOUT and costs half a coulomb net, and its drive of VIN - VOUT is enough once
-   the wide segment adds width on the floor. Every pair with VP misses the efficiency row, since its
-   pump adds its well's charge and four switches to two coulombs.
+   S2 on VIN with S1's refill on VQ would lose 0.3 points against the design point's pair, but its
+   driver has only VIN - VOUT, 1.22 V, and misses the least driver supply by 384 mV. S2 on VQ with
+   S1's refill on VQ leads every pair that meets it. In the table the pair reads 1.57 V, 33 mV
+   short, because the study resizes its bootstraps at VIN 2.4 V. The design point itself holds
+   1.61 V. Every pair with VP misses the efficiency row, since its pump adds its well's charge and
+   four switches to two coulombs.
 
 Width
    Narrower segments trade ripple for VOUT, and wider ones lose efficiency to gate charge at every
@@ -120,39 +134,40 @@ Width
 
    Worst efficiency at 1 mA, VIN 2.4 V and lowest VOUT on the floor at VIN 2.2 V against the width
    switched at 1 mA, with the committed wide segments kept and with one width per switch. Drawn by
-   ``eskerpump study`` on commit 64fe85c.
+   ``eskerpump study`` on commit b5c5fdf.
 
 The control of the segments
 ---------------------------
 
 The control joins the wide segments when the OTA holds t_OFF on the t_DEAD floor, and releases
-them when t_OFF rises above ``wide_leave`` in ``[control]``, 3.34 ns. That value is 1.25 times
+them when t_OFF rises above ``wide_leave`` in ``[control]``, 1.98 ns. That value is 1.25 times
 the t_OFF at which, with both segments on, the narrow ones alone would just reach the floor, the
 model's largest over the five corners at VIN 2.2, 2.4 and 2.6 V and 1.5 mA. The margin is the
 hysteresis, so that the segments do not toggle from period to period at the load where they
-change. The VCO's t_OFF runs from t_DEAD to ``t_off_max``, 273 ns, one and a half times the
+change. The VCO's t_OFF runs from t_DEAD to ``t_off_max``, 253 ns, one and a half times the
 model's longest at 0.1 mA and VIN 2.6 V.
 
 At 1 mA and VIN 2.4 V the narrow segments regulate alone at every corner, with t_OFF at least
-4.03 ns at ss_hot, above ``wide_leave``. Across the step from 0.2 to 1.0 mA with 80 ns edges the
+4.49 ns at ss_hot, above ``wide_leave``. Across the step from 0.2 to 1.0 mA with 80 ns edges the
 wide segments therefore stay off once the loop settles. The droop comparator ends t_OFF early
 during the step, which is not the OTA's floor, so the control must take the join from the OTA's
 t_OFF alone, or the first droop would join the wide segments for no gain and cost their gate
 charge until t_OFF passes ``wide_leave``. At VIN 2.2 V and 1.5 mA the narrow segments alone sit
 on the floor at every corner, and with the wide ones on the loop regulates on the floor at tt,
-ss_cold and ss_hot and just above it at ff_cold and ff_hot, with t_OFF of 1.01 and 0.57 ns,
-below ``wide_leave``.
+ss_cold, ss_hot and ff_hot and just above it at ff_cold, with t_OFF of 0.69 ns, below
+``wide_leave``. These figures come from ``eskerpump model`` with the drivers' own tables on
+commit 63458c4.
 
 Confirmation in ngspice
 -----------------------
 
 ``make check-model`` runs the optimiser's point on the power stage's schematic with rail-switched
 gates, the bootstraps at the design's capacitance with the kit's well diode, VQ as a source on
-VOUT and S2 on VIN, at the t_OFF where the model puts the loop. The figures below come from a run
-by hand on commit 64fe85c with the pending list of this page's commit. Efficiency here leaves
-out the control allowance, as the bench has no control.
+VOUT, at the t_OFF where the model puts the loop. It also runs the point with its real drivers,
+the page "Gate drive" gives those runs. The figures below come from a run by hand on commit
+03390dd. Efficiency here leaves out the control allowance, as the bench has no control.
 
-.. list-table:: The design point in ngspice
+.. list-table:: The design point in ngspice, gates switched ideally
    :header-rows: 1
 
    * - Point
@@ -160,57 +175,52 @@ out the control allowance, as the bench has no control.
      - Model
      - ngspice
      - Deviation
-   * - 1 mA, VIN 2.4 V, tt, t_OFF 6.54 ns
+   * - 1 mA, VIN 2.4 V, tt, t_OFF 6.49 ns
      - efficiency
-     - 70.64 %
-     - 67.06 %
+     - 67.12 %
+     - 63.40 %
+     - +5.9 %
+   * - 1 mA, VIN 2.4 V, ff_cold, t_OFF 8.04 ns
+     - efficiency
+     - 68.51 %
+     - 65.05 %
      - +5.3 %
-   * - 1 mA, VIN 2.4 V, ff_cold, t_OFF 8.6 ns
+   * - 1 mA, VIN 2.4 V, ss_hot, t_OFF 4.49 ns
      - efficiency
-     - 72.18 %
-     - 69.04 %
-     - +4.5 %
-   * - 1 mA, VIN 2.4 V, ss_hot, t_OFF 4.03 ns
-     - efficiency
-     - 67.83 %
-     - 63.56 %
-     - +6.7 %
+     - 64.77 %
+     - 60.63 %
+     - +6.8 %
    * - 1.5 mA, VIN 2.2 V, ss_cold, t_DEAD
      - VOUT
-     - 0.9892 V
-     - 0.9822 V
-     - +7.0 mV, listed miss
+     - 0.9851 V
+     - 0.9809 V
+     - +4.1 mV
    * - 1.5 mA, VIN 2.2 V, ss_hot, t_DEAD
      - VOUT
-     - 0.976 V
-     - 0.9702 V
-     - +5.8 mV, listed miss
-   * - 1.5 mA, VIN 2.6 V, ff_cold, t_OFF 8.87 ns
+     - 0.9765 V
+     - 0.9753 V
+     - +1.3 mV
+   * - 1.5 mA, VIN 2.2 V, ss_hot, t_DEAD
+     - R_eff
+     - 82.30 ohm
+     - 83.15 ohm
+     - -1.0 %
+   * - 1.5 mA, VIN 2.6 V, ff_cold, t_OFF 8.15 ns
      - ripple
-     - 54.88 mV
-     - 56.0 mV
-     - -2.0 %
-   * - 1.5 mA, VIN 2.6 V, tt, t_OFF 7.01 ns
-     - ripple
-     - 46.73 mV
-     - 47.84 mV
-     - -2.3 %
+     - 52.24 mV
+     - 53.04 mV
+     - -1.5 %
 
-Efficiency lies within 15 % and ripple within 5 % at every corner, the worst -3.3 % at ss_hot.
-VOUT on the floor misses the 5 mV limit at both slow corners, the model reading high. In ngspice
-R_eff at t_DEAD is 86.55 ohm at ss_hot, 0.15 ohm under the sizing's 86.7 ohm, so the 20 mV
-margin of vout_heavy holds by a hair on the bench. The model reads it 4.5 % low, mainly because
-it lowers VQ by the S3 bootstrap's load, which the bench's ideal VQ does not, and reads S3's and
-S4's gate charge low where the flying pair floats. Both misses are ``tests:check-model:`` rows
-on the pending list.
+Efficiency lies within 15 % and ripple within 5 % at every corner, the worst -3.4 % at ss_hot.
+VOUT on the floor now holds the 5 mV limit at both slow corners, and the bench's R_eff at t_DEAD
+at ss_hot, 83.15 ohm, leaves 3.5 ohm under the sizing's 86.7 ohm.
 
 What is not in these figures
 ----------------------------
 
-The model counts no charge of the drivers' buffers or the level shifters, since ``esk_gdrv`` is
-not drawn, and the bench switches every gate through ideal switches. Both read efficiency high by
-that charge. The bench holds VP and VQ as ideal sources, so the pump's own cost and the droop of
-VQ are the model's alone. Ripple at 0.1 mA and VIN 2.6 V reaches 71.4 mV at ff_cold in the model,
-where no row of the specification applies, but its trough lies below the droop comparator's
-threshold, which the control's step must take into account. No row is out of reach in the model,
-so no attempts are recorded.
+These runs switch the gates ideally and hold VQ as an ideal source, so the pump's own cost and
+VQ's droop are the model's alone here. The drivers' charge and edges are on the page "Gate
+drive". Ripple at 0.1 mA and VIN 2.6 V reaches 65.9 mV at ss_cold in the model, where no row of
+the specification applies, but its trough lies below the droop comparator's threshold, which the
+control's step must take into account. No row is out of reach in the model, so no attempts are
+recorded.
