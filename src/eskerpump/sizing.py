@@ -42,8 +42,9 @@ RIPPLE_AGREED = 0.05
 RIPPLE_LIMIT_MV = 60.0
 FLOOR_CORNERS = ("ss_cold", "ss_hot")
 # Least supply of an hv driver's domain at the floor. Below it the taper-14 chain's overhead
-# passes a fifth of its switch's gate charge at ss_hot (0.194 at 1.6 V, 0.254 at 1.4 V) and at
-# 1.2 V the gate does not finish its edge in t_ON, by the chain bench of tests/cases/drivers.
+# passes a fifth of its switch's gate charge at ss_hot (0.199 at 1.6 V, 0.231 at 1.4 V) and at
+# 1.2 V the gate does not finish its fall in t_ON, by S2's chain in the chain bench
+# (tests/cases/drivers/taper.py --chain s2 --supply ...).
 DRIVER_SUPPLY_MIN_V = 1.6
 DRIVEN = ("s1", "s2", "s3")
 # Margin of the wide segment's release above the t_OFF where it would just rejoin

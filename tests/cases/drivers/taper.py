@@ -24,9 +24,12 @@ class BenchError(RuntimeError):
     pass
 
 
-def bench_volts(domain, vin):
-    """Supply and low side of one domain, with S1's low side at VIN where its NMOS pulls down slowest."""
-    return {"s1": (vin, vin), "s2": (vin - VOUT_V, VOUT_V), "s3": (vin, VOUT_V), "s4": (model.VDRV_V, 0.0)}[domain]
+def bench_volts(domain, vin, supply=None):
+    """Supply and low side of one domain, with S1's low side at VIN where its NMOS pulls down slowest.
+
+    supply, where given, replaces the domain's own, with the low side kept."""
+    found = {"s1": (vin, vin), "s2": (vin - VOUT_V, VOUT_V), "s3": (vin, VOUT_V), "s4": (model.VDRV_V, 0.0)}[domain]
+    return (supply, found[1]) if supply is not None else found
 
 
 def model_charge(point, corner_tables, name, vin):
@@ -39,8 +42,8 @@ def model_charge(point, corner_tables, name, vin):
     return corner_tables.switches[shape].gate_charge_c_per_um(*drive) * shape[0]
 
 
-def deck(name, stages, family, width_um, corner, vin):
-    supply, low = bench_volts(name[:2], vin)
+def deck(name, stages, family, width_um, corner, vin, supply=None):
+    supply, low = bench_volts(name[:2], vin, supply)
     switch_fingers = max(1, round(width_um / 20.0))
     template = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined,
                                   trim_blocks=True, lstrip_blocks=True).get_template("chain.sp.j2")
@@ -83,7 +86,12 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="corner (default tt, ss_hot, ss_cold)")
     parser.add_argument("--out", type=Path, required=True, help="run folder")
     parser.add_argument("-j", "--workers", type=int, default=2)
+    parser.add_argument("--chain", help="run this chain of the design point alone, e.g. s2")
+    parser.add_argument("--supply", type=float, action="append",
+                        help="with --chain, run it at this domain supply in V in place of its own")
     arguments = parser.parse_args(argv)
+    if arguments.supply and not arguments.chain:
+        parser.error("--supply needs --chain")
     tapers = arguments.taper or [drivers.TAPER]
     corner_names = arguments.corner or ["tt", "ss_hot", "ss_cold"]
 
@@ -96,6 +104,8 @@ def main(argv=None):
     domains = drivers.domains(point, corner_tables["tt"], buffers, rows.vin_nominal_v, VOUT_V, model.VDRV_V)
 
     jobs = []
+    if arguments.chain:
+        return supplies(arguments, point, corner_tables, corner_names)
     for taper in tapers:
         for name in design.CHAINS:
             switch = point.switches[name[:2]]
@@ -139,6 +149,39 @@ def main(argv=None):
         which = "S2" if s2 else "S1, S3, S4"
         print(f"taper {taper:g}, {which}: largest overhead {bench:.3f} of the bench's gate charge, "
               f"{modelled:.3f} of the model's")
+    return 0
+
+
+def supplies(arguments, point, corner_tables, corner_names):
+    """Edges and overhead of one chain of the design point as drawn, at each supply asked for."""
+    name = arguments.chain
+    if name not in point.drivers:
+        raise BenchError(f"the design point has no chain {name}")
+    chain = point.drivers[name]
+    switch = point.switches[name[:2]]
+    width = switch.wide_width_um if name.endswith("w") else switch.width_um
+    family = "hv" if chain.hv else "lv"
+    jobs = []
+    for corner_name in corner_names:
+        for supply in arguments.supply or [None]:
+            folder = arguments.out / f"{name}-{corner_name}-{supply}"
+            text = deck(name, chain.stages, family, width, devices.corner(corner_name), VIN_V[corner_name], supply)
+            jobs.append((corner_name, supply, folder, text))
+    print(f"taper: chain {name}, {len(jobs)} runs on {arguments.workers} workers", flush=True)
+
+    def work(job):
+        return job, run_one(job[2], job[3])
+
+    print("\n| Corner | Supply V | Overhead / Q gate | On delay ps | Off delay ps | Rise ps | Fall ps |")
+    print("|---|---|---|---|---|---|---|")
+    with ThreadPoolExecutor(arguments.workers) as pool:
+        for (corner_name, supply, _, _), found in pool.map(work, jobs):
+            gate = found["qgate"]
+            extra = -found["qsupply"] - gate - found["qinput"]
+            shown_supply = "own" if supply is None else f"{supply:g}"
+            print(f"| {corner_name} | {shown_supply} | {extra / gate:.3f} | {picoseconds(found['on_delay'])} | "
+                  f"{picoseconds(found['off_delay'])} | {picoseconds(found['rise'])} | {picoseconds(found['fall'])} |",
+                  flush=True)
     return 0
 
 
