@@ -579,6 +579,11 @@ The page "Power-stage layout" gives the device count of the extracted stage.
      - 41.3 s
      - 55 s
      - ``signoff sim signoff/eskerpump.toml phase --corner tt --at vdd=2.2 --at iload=1.5m --at drive=2 --at off_ratio=1 -j 1 --out /tmp/simc``
+   * - the optimiser's point with the least driver supply, 30 fingers per phase, drive 2
+     - 0.752 us
+     - 25.5 s
+     - 34 s
+     - the same command, ``--out /tmp/simc2``
 
 The signoff sim runs were timed with ``/usr/bin/time -v`` and include the extraction and
 matching. ngspice alone took 66.3 s for the drive-1 run.

@@ -1,0 +1,172 @@
+Gate drive
+==========
+
+``esk_gdrv`` drives the four switches of one phase. Each switch has its own domain, a buffer
+chain for each of its segments, and S1 and S3 each have a bootstrap capacitor with a refill
+switch. Two instances sit beside the two ``esk_phase`` instances. This page gives the cell, how
+``eskerpump size`` sizes it, what the model counts for it, how it agrees with ngspice, the
+gate-drive bench's figures and the stress check. The page "Gate-drive bench" gives the bench in
+full and the page "Power-stage layout" the drawing.
+
+The cell
+--------
+
+The committed design point puts S2 on VQ, S1's refill on VQ and S4 on VIN. S1 has one
+segment, S2, S3 and S4 two.
+
+.. list-table:: Domains of the committed design point
+   :header-rows: 1
+   :widths: 10 14 22 24 30
+
+   * - Switch
+     - Low side
+     - High side
+     - Devices
+     - Chains
+   * - S4
+     - VSS
+     - VIN
+     - ``sg13_hv_nmos``, ``sg13_hv_pmos``
+     - S4 and S4W
+   * - S3
+     - CB
+     - BS3, its bootstrap's top
+     - the same, hv PMOS bootstrap and refill
+     - S3 and S3W
+   * - S2
+     - VOUT
+     - VQ, the other phase's BS3
+     - the same
+     - S2 and S2W
+   * - S1
+     - CT
+     - BS1, its bootstrap's top
+     - the same, hv PMOS bootstrap and refill
+     - S1
+
+Every NMOS sits in the substrate. Every PMOS sits in an NWell tied to its domain's high side,
+so each domain has a well of its own. An S4 on VDRV would take ``sg13_lv`` devices, and the
+cell's template and layout draw that too.
+
+.. list-table:: Ports of ``esk_gdrv``
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Port
+     - Function
+   * - VIN, VOUT, VSS
+     - the converter's nets
+   * - VQ
+     - S2's supply and S1's refill rail, the other phase's BS3 at the level above
+   * - VDRV
+     - S4's supply where the design puts S4 on VDRV, else not a port
+   * - CT, CB
+     - this phase's flying pair
+   * - BS1, BS3
+     - the bootstraps' tops, so that a bench can start and probe them
+   * - IN1 to IN4, IN2W to IN4W
+     - chain inputs, high turns the switch on, each swinging over its domain
+   * - R1, R3
+     - refill inputs, high in this phase's state B, over S1's and S3's domains
+   * - G1 to G4, G2W to G4W
+     - the switches' gates
+
+Each refill switch is an hv PMOS between its rail (VIN for S3, VQ for S1) and the bootstrap's
+top, with its well on the top, driven by a small inverter of its own domain from R1 or R3. It
+conducts in state B only. A refill gated by the switch's own gate would conduct backwards in
+t_OFF after state A, when the gate sits on the domain's low side and the bootstrap's top lies a
+volt above the rail, and it would empty the bootstrap every period. The inverter's NMOS is the
+smallest that the kit draws, so the refill turns on slowly and off fast, and it does not come
+on before the lower plate has fallen.
+
+No bootstrap can pass the hv rating. S3's fills from VIN while CB sits at 0, so V_B3 stays under
+VIN plus CB's dip below ground. S1's fills from VQ while CT sits at VOUT, and VQ - VOUT is the
+other phase's V_B3. At start-up, with every node at 0 V, the refill PMOS's body diode charges
+BS3 to VIN less a diode before the first state B. The drivers helper's start-up run of the
+earlier point (VIN ramped to 2.6 V, tt and ff_cold) kept every bootstrap under 2.70 V.
+
+Sizing
+------
+
+``eskerpump size`` sizes the drivers from the switch widths after its search and writes them
+into ``[driver.*]``, ``[refill.*]`` and ``[bootstrap_units]`` of the design point
+(``src/eskerpump/drivers.py``).
+
+.. list-table:: The sizing rule
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Item
+     - Rule
+   * - stages
+     - two inverters, or four where the first NMOS would pass 2 um
+   * - taper
+     - 14 on the last stage, 6 on the stage before it
+   * - PMOS width
+     - twice the NMOS width
+   * - length
+     - 0.45 um hv, 0.13 um lv
+   * - fingers
+     - at most 10 um hv and 5 um lv, about 50 and 90 ohm of poly each
+   * - refill switch
+     - three of its own R C in t_ON at ss_hot and VIN 2.2 V, L 0.4 um
+   * - bootstrap units
+     - the design's capacitance in units of 40 um, 4 fingers of 2.5 um
+   * - budget
+     - a chain whose estimated overhead passes a fifth of its switch's gate charge is refused
+
+The plan leaves about a fifth of each switch's gate charge for its driver. The chain bench
+``tests/cases/drivers/taper.py`` runs one chain into its switch segment and gives its supply
+charge beyond the gate, its delays and its edges. On the earlier design point taper 14 kept the
+overhead of S1, S3 and S4 at 0.179, 0.175 and 0.197 of the bench's gate charge at their worst
+corners, with hv edges of 0.7 to 1.4 ns. Taper 12 reached 0.214 and taper 10 0.276.
+
+A driver needs enough supply. S2's chain of the committed point at other supplies gives the
+table below (``taper.py --chain s2 --supply 1.2 --supply 1.4 --supply 1.6 --supply 1.8 --supply
+2.2 --corner ss_hot --corner ss_cold --corner tt``).
+
+.. list-table:: S2's chain against its supply at ss_hot
+   :header-rows: 1
+
+   * - Supply
+     - Overhead of the gate charge
+     - On delay
+     - Off delay
+     - Rise
+     - Fall
+   * - 1.2 V
+     - 0.372
+     - 2.19 ns
+     - 3.86 ns
+     - 2.80 ns
+     - not finished
+   * - 1.4 V
+     - 0.231
+     - 1.44 ns
+     - 2.75 ns
+     - 2.22 ns
+     - 2.19 ns
+   * - 1.6 V
+     - 0.199
+     - 1.07 ns
+     - 2.10 ns
+     - 1.89 ns
+     - 1.60 ns
+   * - 2.2 V
+     - 0.175
+     - 0.72 ns
+     - 1.26 ns
+     - 1.42 ns
+     - 1.00 ns
+
+The search therefore keeps every hv driver's supply at 1.6 V or more on the floor. The earlier
+point put S2 on VIN, whose driver has VIN - VOUT, 1.2 V at VIN 2.2 V, and the search now takes
+VQ for S2. The page "Sizing study" gives the search with this rule.
+
+What the model counts
+---------------------
+
+The model tables each chain's and each refill driver's supply charge in ngspice at every corner
+(``src/eskerpump/overhead.py``), charges it at its switch's rail, droops the bootstraps by it,
+and leaves each bootstrap short of its rail by its refill switch's drop. The page "Converter
+model" gives the terms.
