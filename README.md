@@ -1,6 +1,6 @@
 # eskerpump
 
-eskerpump is a sizing tool and the converter it produces on IHP SG13G2: a fully integrated two-phase 2:1 switched-capacitor converter that feeds low-voltage SRAM from a 2.4 V rail. This release draws the power stage and models the converter. You get the hv power switch, the flying-capacitor bank and one phase of the stage, each as a SPICE netlist from Jinja2 templates and a layout from laygo2, an open-loop bench of two phases, and a model that predicts output resistance, losses, efficiency and ripple at every corner from device tables that ngspice makes, held to ngspice on six sizings.
+eskerpump is a sizing tool and the converter it produces on IHP SG13G2: a fully integrated two-phase 2:1 switched-capacitor converter that feeds low-voltage SRAM from a 2.4 V rail. This release draws the power stage and its gate drivers and models the converter. You get the hv power switch, the flying-capacitor bank, one phase of the stage and the drivers of one phase, each as a SPICE netlist from Jinja2 templates and a layout from laygo2, an open-loop bench of two phases, a bench of two phases with their drivers, a check of every device's voltages, and a model that predicts output resistance, losses, efficiency and ripple at every corner from device tables that ngspice makes, held to ngspice on six sizings.
 
 On a fresh machine these two commands set everything up. The first builds every netlist and layout from the embedded default target (`targets/default.toml`) and the committed design point (`designs/esk_conv.toml`). The second passes the tests.
 
@@ -25,6 +25,7 @@ On a fresh machine these two commands set everything up. The first builds every 
 | `esk_sw` | D G S VSS | one multi-finger `sg13_hv_nmos` switch with its substrate ring, at the sizes of S1 |
 | `esk_capbank` | TOP BOT | the flying capacitor of one phase, an array of `cap_cmim` units of at most 75 x 75 um, top plates on TopMetal2 and the Metal5 bottom plate shared |
 | `esk_phase` | VIN VOUT VSS CT CB G1 G2 G3 G4, then G1W to G4W of the wide segments | S1 to S4, their wide segments and Cf of one phase |
+| `esk_gdrv` | VIN VOUT VSS, VDRV and VQ where a rail uses them, CT CB BS1 BS3, IN1 to IN4 and the wide segments' inputs, R1 R3, G1 to G4 and the wide segments' gates | the buffer chains of one phase's four domains, S1's and S3's bootstraps and their refill switches |
 
 S1 joins VIN and CT, S2 joins CT and VOUT, S3 joins CB and VOUT, S4 joins CB and VSS, and Cf sits between CT (top plate) and CB (bottom plate). Every switch has its bulk on VSS.
 
@@ -59,7 +60,7 @@ You can also call the tool as `.venv/bin/eskerpump build --target T --design D -
 
 ## Sizing
 
-`eskerpump size` searches the widths of both segments of S1 to S4, the gate-drive rails, the bootstraps, Cf, t_ON and t_DEAD with the model, and writes the committed design point with a header that names the command. It uses SciPy's differential evolution, which the project already installs: it takes the integer finger counts and rail choices beside the continuous values, runs under a fixed seed and a fixed count of evaluations, and gives the same point on any number of processes. It holds R_eff at t_DEAD, the model's ripple, the MIM area and the hv rating as hard constraints and maximises the worst-corner efficiency at 1 mA. A target that no point meets ends with the binding constraint and its best value, and nothing is written. `doc/sizing.rst` gives the study, the decisions and the confirmation in ngspice.
+`eskerpump size` searches the widths of both segments of S1 to S4, the gate-drive rails, the bootstraps, Cf, t_ON and t_DEAD with the model, and writes the committed design point with a header that names the command. It uses SciPy's differential evolution, which the project already installs: it takes the integer finger counts and rail choices beside the continuous values, runs under a fixed seed and a fixed count of evaluations, and gives the same point on any number of processes. It holds R_eff at t_DEAD, the model's ripple, the MIM area, the hv rating and a supply of at least 1.6 V for every hv driver as hard constraints, counts each driver at the sizing rule's bound, and maximises the worst-corner efficiency at 1 mA. It then sizes the drivers, refill switches and bootstrap units from the switch widths and writes them into the design point too. A target that no point meets ends with the binding constraint and its best value, and nothing is written. `doc/sizing.rst` gives the study, the decisions and the confirmation in ngspice.
 
 ## Open-loop bench
 
@@ -75,6 +76,7 @@ You can also call the tool as `.venv/bin/eskerpump build --target T --design D -
 |---|---|
 | `doc/design_review.rst` | the project's review table, one row per finding with the test or run that covers it |
 | `doc/phase_bench.rst` | the open-loop bench and its recorded runs |
+| `doc/gate_drive.rst` | the gate drivers: their cell, sizing, the model's count of them, their agreement with ngspice and the stress check |
 | `doc/gdrv_bench.rst` | the gate-drive bench and its runs |
 | `doc/layout.rst` | the power-stage layout and the finger rule of every switch |
 | `doc/model.rst` | the device tables and the converter model, its equations, its agreement with ngspice and where it is known to be wrong |
