@@ -79,25 +79,27 @@ point meets ends with the binding constraint and its best value, and the command
 ``eskerpump size`` runs 24 generations of 85 points, 2,125 evaluations. ``tests/test_sizing.py``
 runs it again and requires the committed file back byte for byte.
 
-.. list-table:: ``taskset -c 0,1 eskerpump size -j 2``, runs by hand
+.. list-table:: ``taskset -c 0,1 eskerpump size -j 2``, runs by hand on commit f911c31, beside two ngspice runs of another bench
    :header-rows: 1
 
    * - Device tables
      - Tables
-     - Search and writing
+     - Search, drivers and writing
      - In all
+     - Process wall time
    * - in ``build/devices`` already
      - from the cache
-     - 41.8 s
-     - 46.0 s
+     - 41.9 s
+     - 45.5 s
+     - 47.5 s
    * - an empty folder (``--tables /tmp/coldtables``)
-     - 190 sweeps, 17.4 s
-     - 42.4 s after the tables
-     - 59.8 s
+     - 190 sweeps, 15.3 s
+     - 37.1 s after the tables
+     - 53.6 s
+     - 55.2 s
 
-From an empty folder the command ends just inside 60 s, and its process with Python's start
-took 61.4 s of wall time. ``make model`` fills the cache for the design point's own
-geometries before the tests run in CI.
+Both runs wrote the committed file again byte for byte. ``make model`` fills the cache for the
+design point's own geometries before the tests run in CI.
 
 Decisions
 ---------
