@@ -54,6 +54,12 @@ def parser():
     study_parser.add_argument("--out", type=Path, default=Path("doc/sizing_tables.rst"), help="tables to write")
     study_parser.add_argument("--plot", type=Path, default=Path("doc/sizing.png"), help="plot to write")
     study_parser.add_argument("-j", "--workers", type=int, default=None, help="processes at once (default one per core, at most 2)")
+    bench_parser = commands.add_parser("bench", help="write a bench deck from the design point")
+    bench_parser.add_argument("bench", choices=["gdrv"], help="the bench: gdrv, the gate-drive bench")
+    bench_parser.add_argument("--target", type=Path, default=target.DEFAULT, help="target file")
+    bench_parser.add_argument("--design", type=Path, default=design.DEFAULT, help="design point file")
+    bench_parser.add_argument("--tables", type=Path, default=devices.BUILD, help="device table folder (default build/devices)")
+    bench_parser.add_argument("--out", type=Path, default=None, help="deck to write (default benches/gdrv.sp)")
     stress_parser = commands.add_parser("stress", help="judge every device's terminal voltages in an ngspice run")
     stress_parser.add_argument("waves", type=Path, help="raw file that the deck wrote with write")
     stress_parser.add_argument("netlist", type=Path, nargs="?", default=None,
@@ -93,6 +99,23 @@ def stress(arguments):
     print(f"stress: {'judged' if arguments.post else 'PASS'}, {len(result.findings)} devices, "
           f"{len(over)} over their rating, {len(result.others)} other elements not judged")
     return 0
+
+
+def bench(arguments):
+    from eskerpump import drive_bench
+
+    converter_target = target.load(arguments.target)
+    point = design.load(arguments.design, converter_target)
+    print(f"bench gdrv: device tables at {drive_bench.CORNER} -> {arguments.tables}", flush=True)
+    tables, ran, count = devices.load(point, [drive_bench.CORNER], arguments.tables, workers=2)
+    print(f"bench gdrv: {ran} of {count} sweeps run in ngspice", flush=True)
+    found = drive_bench.starts(point, tables, converter_target.vout_v)
+    for name, start in found.items():
+        print(f"bench gdrv: {name} t_OFF {start.t_off_s * 1e9:.3f} ns, wide segments {'on' if start.wide else 'off'}",
+              flush=True)
+    out = arguments.out or drive_bench.DECK
+    drive_bench.write(point, found, out)
+    print(f"bench gdrv -> {shown(out)}", flush=True)
 
 
 def study(arguments):
@@ -225,6 +248,8 @@ def main(argv=None):
             size(arguments)
         elif arguments.command == "study":
             study(arguments)
+        elif arguments.command == "bench":
+            bench(arguments)
         elif arguments.command == "stress":
             return stress(arguments)
     except (TargetError, DesignError, UnitError, openloop.RecordError, devices.DeviceError, ModelError,

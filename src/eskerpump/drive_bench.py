@@ -1,58 +1,72 @@
-"""Gate-drive bench points"""
+"""Gate-drive bench deck"""
 
-import argparse
 import math
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from eskerpump import design, devices, model, target
+from eskerpump import model, netlist
+from eskerpump.design import DesignError
 from eskerpump.model import ModelError
+from eskerpump.target import shown
 
+REPOSITORY = Path(__file__).resolve().parents[2]
+DECK = REPOSITORY / "benches" / "gdrv.sp"
+COMMAND = "eskerpump bench gdrv"
 # Points of the bench's rows, named as the deck names them: VIN in V and load in A
 POINTS = {"low": (2.2, 1.5e-3), "high": (2.6, 1.5e-3), "middle": (2.4, 1.0e-3)}
 # The deck cannot tell ss from ff, so every corner runs the loop solution of this one
 CORNER = "tt"
-DECK = Path(__file__).resolve().parents[2] / "benches" / "gdrv.sp"
+DOMAINS = ("s1", "s2", "s3", "s4")
+STATES = {"a": ("s1", "s3"), "b": ("s2", "s4")}
+# Input edges of each domain after its state's edge, in ns: (rising, falling)
+TIMING = {"s1": (0.0, 0.0), "s2": (0.0, 0.0), "s3": (0.0, 0.0), "s4": (0.0, 0.0)}
+# Open the refill inputs this long after state B begins and close them this long before it ends, in ns
+REFILL = (1.5, 0.2)
+EDGE_PS = 50
+# Periods settled and measured at the dead-time floor and above it
+WINDOWS = {True: (12, 4), False: (10, 2)}
 # How far the deck's numbers may lie from the model's: t_OFF in ns, voltages in V
-TOLERANCES = {"t_off": 0.01, "wide": 0.0, "vout": 0.002, "series": 0.002, "parallel": 0.002,
-              "droop_s1": 0.002, "droop_s3": 0.002}
+TOLERANCES = {"t_off": 0.01, "wide": 0.0, "vout": 0.002, "ct1": 0.002, "cb1": 0.002, "ct2": 0.002, "cb2": 0.002,
+              "bs1_1": 0.002, "bs3_1": 0.002, "bs1_2": 0.002, "bs3_2": 0.002}
+NODES = ("vout", "ct1", "cb1", "ct2", "cb2", "bs1_1", "bs3_1", "bs1_2", "bs3_2")
 SCALES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*(.*?)\s*$", re.M)
 NUMBER = re.compile(r"([+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?)([munp]?)")
+PORT = re.compile(r"(IN|G)([1-4])(W?)")
 
 
 @dataclass(frozen=True)
 class Start:
-    """Timing and analytic steady state of one point, as the deck holds them."""
+    """Timing of one point and the stage's state as phase 1 enters state A."""
 
     t_off_s: float
     wide: bool
     vout_v: float
     series_v: float
     parallel_v: float
+    boot_s1_v: float
+    boot_s3_v: float
     droop_s1_v: float
     droop_s3_v: float
 
-    def parameters(self):
+    def initial(self, vin):
+        """Node voltages at t = 0. Phase 1 leaves state B with both bootstraps refilled, and
+        phase 2 leaves state A with both shared with their gates."""
+        cb2 = vin - self.parallel_v
+        return {"vout": self.vout_v, "ct1": self.series_v, "cb1": 0.0, "ct2": vin, "cb2": cb2,
+                "bs1_1": self.series_v + self.boot_s1_v, "bs3_1": self.boot_s3_v,
+                "bs1_2": vin + self.boot_s1_v - self.droop_s1_v, "bs3_2": cb2 + self.boot_s3_v - self.droop_s3_v}
+
+    def parameters(self, vin):
         """Deck parameters of the point, in the deck's units and rounding."""
-        return {
-            "t_off": round(self.t_off_s * 1e9, 4),
-            "wide": 1 if self.wide else 0,
-            "vout": round(self.vout_v, 4),
-            "series": round(self.series_v, 4),
-            "parallel": round(self.parallel_v, 4),
-            "droop_s1": round(self.droop_s1_v, 4),
-            "droop_s3": round(self.droop_s3_v, 4),
-        }
+        found = {"t_off": round(self.t_off_s * 1e9, 4), "wide": 1 if self.wide else 0}
+        found.update({node: round(value, 4) for node, value in self.initial(vin).items()})
+        return found
 
 
 def start(point, tables, vin, load, vout_target, parasitics=None, shapes=None):
-    """The loop's t_OFF and segments at one point, with the stage's state as a t_ON begins.
-
-    Phase 1 enters state A and phase 2 state B at that instant, each bootstrap refilled or
-    shared as its phase left the state before."""
+    """The loop's t_OFF and segments at one point, with the stage's state as a t_ON begins."""
     parasitics = parasitics or model.read_parasitics()
     shapes = shapes or model.outlines(point)
     terms = model.evaluate(point, tables, vin, load, vout_target, parasitics, shapes).terms
@@ -61,8 +75,11 @@ def start(point, tables, vin, load, vout_target, parasitics=None, shapes=None):
     vout = terms["vout_v"]
     stage = model.Stage(point, tables, vin, load, None, wide)
     output = stage.output(vout, t_off)
-    droop = stage.supply(vout).droop
-    found = Start(t_off, wide, output.low, output.series, output.parallel, droop["s1"], droop["s3"])
+    supply = stage.supply(vout)
+    # Take each bootstrap as its refill leaves it, its rail less the refill switch's drop
+    boot = {name: supply.refill[name] - supply.droop[f"refill_{name}"] for name in ("s1", "s3")}
+    found = Start(t_off, wide, output.low, output.series, output.parallel, boot["s1"], boot["s3"],
+                  supply.droop["s1"], supply.droop["s3"])
     return checked(found, f"{tables.corner}, VIN {vin:g} V, {load * 1e3:g} mA")
 
 
@@ -82,16 +99,127 @@ def starts(point, corner_tables, vout_target):
             for name, (vin, load) in POINTS.items()}
 
 
-def deck_lines(found):
-    """The deck's .param lines of every point."""
-    lines = []
-    for key in Start.__dataclass_fields__:
-        stem = key.removesuffix("_s").removesuffix("_v")
-        for name, point_start in found.items():
-            value = point_start.parameters()[stem]
-            unit = "n" if stem == "t_off" else ""
-            lines.append(f".param {stem}_{name} = {value:g}{unit}")
-    return lines
+def checked_timing(timing=TIMING, refill=REFILL):
+    """The timing table, or an error where a delay is negative, missing or no number."""
+    for domain in DOMAINS:
+        if domain not in timing:
+            raise ModelError(f"timing: no delays of domain {domain}")
+        for edge, value in zip(("rising", "falling"), timing[domain]):
+            if not (isinstance(value, (int, float)) and math.isfinite(value)) or value < 0:
+                raise ModelError(f"timing: {domain} {edge} delay {value!r} is not a delay of 0 ns or more")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value >= 0 for value in refill):
+        raise ModelError(f"timing: refill window {refill!r} is not two delays of 0 ns or more")
+    return timing
+
+
+def ports(point, cell):
+    text = netlist.render(point, cell)
+    return next(line.split()[2:] for line in text.splitlines() if line.startswith(".subckt"))
+
+
+def high_sides(point, phase):
+    """Bench node of each domain's high side in one phase."""
+    other = 3 - phase
+    return {"s1": f"BS1_{phase}",
+            "s2": {"VIN": "VIN", "VQ": f"BS3_{other}"}[point.rails["s2"]],
+            "s3": f"BS3_{phase}",
+            "s4": {"VIN": "VIN", "VDRV": "VDRV"}[point.rails["s4"]]}
+
+
+def instances(point):
+    """Instances, ammeters and input sources of both phases, each pin named from the rendered cells."""
+    phase_ports, driver_ports = ports(point, "esk_phase"), ports(point, "esk_gdrv")
+    found = []
+    for phase in (1, 2):
+        other = 3 - phase
+        low = {"s1": f"CT{phase}", "s2": "VOUT", "s3": f"CB{phase}", "s4": "0"}
+        high = high_sides(point, phase)
+        stage = {"VIN": f"PIN{phase}", "VOUT": f"POUT{phase}", "VSS": f"PSS{phase}", "CT": f"CT{phase}",
+                 "CB": f"CB{phase}"}
+        meters = [(f"VPIN{phase}", "VIN", f"PIN{phase}"), (f"VPOUT{phase}", f"POUT{phase}", "VOUT"),
+                  (f"VPSS{phase}", f"PSS{phase}", "0")]
+        for port in phase_ports:
+            found_port = PORT.fullmatch(port)
+            if found_port and found_port.group(1) == "G":
+                stage[port] = f"G{phase}{found_port.group(2)}{found_port.group(3)}"
+            elif port not in stage:
+                raise DesignError(f"esk_phase port {port} has no node in the gate-drive bench")
+        driver = {"VIN": f"DIN{phase}", "VOUT": f"DOUT{phase}", "VSS": f"DSS{phase}", "VDRV": f"DDRV{phase}",
+                  "VQ": f"DQ{phase}", "CT": f"DCT{phase}", "CB": f"DCB{phase}", "BS1": f"BS1_{phase}",
+                  "BS3": f"BS3_{phase}", "R1": f"R{phase}1", "R3": f"R{phase}3"}
+        rails = {"VIN": ("VIN", f"DIN{phase}"), "VOUT": (f"DOUT{phase}", "VOUT"), "VSS": (f"DSS{phase}", "0"),
+                 "VDRV": ("VDRV", f"DDRV{phase}"), "VQ": (f"BS3_{other}", f"DQ{phase}"),
+                 "CT": (f"DCT{phase}", f"CT{phase}"), "CB": (f"DCB{phase}", f"CB{phase}")}
+        inputs = []
+        for port in driver_ports:
+            found_port = PORT.fullmatch(port)
+            if port in rails:
+                meters.append((f"VD{port}{phase}", *rails[port]))
+            elif found_port:
+                kind, switch, wide = found_port.groups()
+                if kind == "G":
+                    driver[port] = f"D{phase}{switch}{wide}"
+                    meters.append((f"VG{phase}{switch}{wide}", driver[port], f"G{phase}{switch}{wide}"))
+                else:
+                    driver[port] = f"IN{phase}{switch}{wide}"
+                    domain = f"s{switch}"
+                    inputs.append((f"BIN{phase}{switch}{wide}", driver[port], low[domain], high[domain],
+                                   f"U{phase}{switch}", bool(wide)))
+            elif port not in driver:
+                raise DesignError(f"esk_gdrv port {port} has no node in the gate-drive bench")
+        for refill, domain in (("R1", "s1"), ("R3", "s3")):
+            inputs.append((f"BR{phase}{refill[1]}", driver[refill], low[domain], high[domain], f"UR{phase}", False))
+        found.append({
+            "phase": phase,
+            "stage": " ".join(stage[port] for port in phase_ports),
+            "driver": " ".join(driver[port] for port in driver_ports),
+            "meters": meters,
+            "inputs": inputs,
+            "low": low,
+            "high": high,
+        })
+    return found
+
+
+def spice(value):
+    return f"{value:.6g}"
+
+
+def render(point, found, timing=TIMING, refill=REFILL):
+    """Text of benches/gdrv.sp for a design point and the start of each point."""
+    timing = checked_timing(timing, refill)
+    missing = [name for name in POINTS if name not in found]
+    if missing:
+        raise ModelError(f"gdrv bench: no start of point {', '.join(missing)}")
+    segmented = [name for name in DOMAINS if point.switches[name].segmented]
+    chains = [(name, False) for name in DOMAINS] + [(name + "w", True) for name in segmented]
+    values = {
+        "command": COMMAND,
+        "source": shown(point.path),
+        "t_on": spice(point.t_on_ns * 1e-9),
+        "t_dead": spice(point.t_dead_ns * 1e-9),
+        "edge": f"{EDGE_PS}p",
+        "points": {name: {"vin": vin, "load": spice(load), "start": found[name].parameters(vin),
+                          "windows": WINDOWS[found[name].wide]} for name, (vin, load) in POINTS.items()},
+        "nodes": NODES,
+        "timing": {name: (spice(rising * 1e-9), spice(falling * 1e-9)) for name, (rising, falling) in timing.items()},
+        "refill": tuple(spice(value * 1e-9) for value in refill),
+        "output": point.output,
+        "rails": point.rails,
+        "vdrv": spice(model.VDRV_V),
+        "uses_vdrv": point.rails["s4"] == "VDRV",
+        "phases": instances(point),
+        "chains": chains,
+        "states": STATES,
+        "segmented": segmented,
+    }
+    return netlist.environment().get_template("gdrv.sp.j2").render(values)
+
+
+def write(point, found, path=DECK):
+    text = render(point, found)
+    Path(path).write_text(text)
+    return text
 
 
 def deck_numbers(text, where="deck"):
@@ -130,28 +258,9 @@ def mismatches(deck, model_starts):
     for name, point_start in model_starts.items():
         if name not in deck:
             raise ModelError(f"the deck holds no point {name}")
-        expected = point_start.parameters()
+        expected = point_start.parameters(POINTS[name][0])
         for key, tolerance in TOLERANCES.items():
             difference = deck[name][key] - expected[key]
             if not math.isfinite(difference) or abs(difference) > tolerance:
                 found.append(f"{key}_{name}: deck {deck[name][key]:g}, model {expected[key]:g}")
     return found
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m eskerpump.drive_bench",
-                                     description="print the gate-drive bench's points as .param lines")
-    parser.add_argument("--design", type=Path, default=design.DEFAULT, help="design point file")
-    parser.add_argument("--tables", type=Path, default=devices.BUILD, help="device table folder (default build/devices)")
-    arguments = parser.parse_args(argv)
-    converter_target = target.load(target.DEFAULT)
-    point = design.load(arguments.design, converter_target)
-    print(f"drive bench: device tables at {CORNER} -> {arguments.tables}", file=sys.stderr, flush=True)
-    tables, _, _ = devices.load(point, [CORNER], arguments.tables, workers=2)
-    for line in deck_lines(starts(point, tables, converter_target.vout_v)):
-        print(line)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
