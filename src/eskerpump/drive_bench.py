@@ -19,10 +19,11 @@ POINTS = {"low": (2.2, 1.5e-3), "high": (2.6, 1.5e-3), "middle": (2.4, 1.0e-3)}
 CORNER = "tt"
 DOMAINS = ("s1", "s2", "s3", "s4")
 STATES = {"a": ("s1", "s3"), "b": ("s2", "s4")}
-# Input edges of each domain after its state's edge, in ns: (rising, falling)
-TIMING = {"s1": (0.0, 0.0), "s2": (0.0, 0.0), "s3": (0.0, 0.0), "s4": (0.0, 0.0)}
-# Open the refill inputs this long after state B begins and close them this long before it ends, in ns
-REFILL = (1.5, 0.2)
+# Input edges of each domain after its state's edges, and of each refill input after state B's, in
+# ns: (rising, falling). A falling delay below zero ends the pulse before its state does.
+TIMING = {"s1": (0.91, 0.0), "s2": (0.9, 0.0), "s3": (1.1, 0.0), "s4": (1.4, 0.7), "refill_s1": (2.6, 0.5),
+          "refill_s3": (2.2, 0.8)}
+REFILLS = ("refill_s1", "refill_s3")
 EDGE_PS = 50
 # Periods settled and measured at the dead-time floor and above it
 WINDOWS = {True: (12, 4), False: (10, 2)}
@@ -99,16 +100,18 @@ def starts(point, corner_tables, vout_target):
             for name, (vin, load) in POINTS.items()}
 
 
-def checked_timing(timing=TIMING, refill=REFILL):
-    """The timing table, or an error where a delay is negative, missing or no number."""
-    for domain in DOMAINS:
-        if domain not in timing:
-            raise ModelError(f"timing: no delays of domain {domain}")
-        for edge, value in zip(("rising", "falling"), timing[domain]):
-            if not (isinstance(value, (int, float)) and math.isfinite(value)) or value < 0:
-                raise ModelError(f"timing: {domain} {edge} delay {value!r} is not a delay of 0 ns or more")
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value >= 0 for value in refill):
-        raise ModelError(f"timing: refill window {refill!r} is not two delays of 0 ns or more")
+def checked_timing(timing, t_on_ns):
+    """The timing table, or an error where an input would rise before its state's edge or not at all."""
+    for name in DOMAINS + REFILLS:
+        if name not in timing:
+            raise ModelError(f"timing: no delays of {name}")
+        rising, falling = timing[name]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (rising, falling)):
+            raise ModelError(f"timing: {name} delays {timing[name]!r} are not numbers")
+        if rising < 0:
+            raise ModelError(f"timing: {name} rises {rising:g} ns before its state's edge")
+        if t_on_ns + falling - rising <= 0:
+            raise ModelError(f"timing: {name} falls before it rises")
     return timing
 
 
@@ -168,7 +171,8 @@ def instances(point):
             elif port not in driver:
                 raise DesignError(f"esk_gdrv port {port} has no node in the gate-drive bench")
         for refill, domain in (("R1", "s1"), ("R3", "s3")):
-            inputs.append((f"BR{phase}{refill[1]}", driver[refill], low[domain], high[domain], f"UR{phase}", False))
+            inputs.append((f"BR{phase}{refill[1]}", driver[refill], low[domain], high[domain], f"UR{phase}{refill[1]}",
+                           False))
         found.append({
             "phase": phase,
             "stage": " ".join(stage[port] for port in phase_ports),
@@ -185,9 +189,9 @@ def spice(value):
     return f"{value:.6g}"
 
 
-def render(point, found, timing=TIMING, refill=REFILL):
+def render(point, found, timing=TIMING):
     """Text of benches/gdrv.sp for a design point and the start of each point."""
-    timing = checked_timing(timing, refill)
+    timing = checked_timing(timing, point.t_on_ns)
     missing = [name for name in POINTS if name not in found]
     if missing:
         raise ModelError(f"gdrv bench: no start of point {', '.join(missing)}")
@@ -202,8 +206,8 @@ def render(point, found, timing=TIMING, refill=REFILL):
         "points": {name: {"vin": vin, "load": spice(load), "start": found[name].parameters(vin),
                           "windows": WINDOWS[found[name].wide]} for name, (vin, load) in POINTS.items()},
         "nodes": NODES,
-        "timing": {name: (spice(rising * 1e-9), spice(falling * 1e-9)) for name, (rising, falling) in timing.items()},
-        "refill": tuple(spice(value * 1e-9) for value in refill),
+        "timing": {name: (spice(timing[name][0] * 1e-9), spice(timing[name][1] * 1e-9)) for name in DOMAINS},
+        "refills": {name: (spice(timing[name][0] * 1e-9), spice(timing[name][1] * 1e-9)) for name in REFILLS},
         "output": point.output,
         "rails": point.rails,
         "vdrv": spice(model.VDRV_V),
