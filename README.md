@@ -67,7 +67,7 @@ You can also call the tool as `.venv/bin/eskerpump build --target T --design D -
 
 ## Gate-drive bench
 
-`benches/gdrv.sp` runs the same two phases with an `esk_gdrv` each, from the model's loop solution at tt and the analytic steady state. Ideal pulses stand in for the level shifters. It prints each chain's delays and edges, the skew of each state, the bootstraps, each driver's charge beside its switch's gate charge, efficiency and how far the flying pair swings. `python -m eskerpump.drive_bench` prints the points that the deck holds. `doc/gdrv_bench.rst` gives its results over corners.
+`benches/gdrv.sp` runs the same two phases with an `esk_gdrv` each, from the model's loop solution at tt and the analytic steady state. Ideal pulses stand in for the level shifters. It prints each chain's delays and edges, the skew of each state, the bootstraps, each driver's charge beside its switch's gate charge, efficiency and how far the flying pair swings, and writes its waveforms for `eskerpump stress`. `eskerpump bench gdrv` writes the deck from the design point, and a test fails when the committed deck differs from a fresh one. `doc/gdrv_bench.rst` gives its results over corners.
 
 ## Documents
 
