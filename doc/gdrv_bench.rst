@@ -6,8 +6,24 @@ cells switch 180 degrees apart into a ``cap_cmim`` output bank at a fixed load, 
 phase has its own ``esk_gdrv`` with both bootstraps and their refill switches. Ideal pulses
 stand in for the level shifters, which do not exist yet. You use it to see how fast each
 driver switches its gate, what charge it draws beyond the gate's own, what its bootstraps
-hold, and how far the flying pair swings while it floats. The sign-off command runs it for
-the stretch rows ``gdrv_*``, which gate nothing.
+hold, how far the flying pair swings while it floats, and what stress each device sees.
+The sign-off command runs it for the stretch rows ``gdrv_*``, which gate nothing.
+
+Writing the deck
+----------------
+
+The deck follows the design point. You write it with
+
+.. code-block:: sh
+
+   PYTHONPATH=src .venv/bin/python -m eskerpump bench gdrv
+
+which renders ``src/eskerpump/templates/gdrv.sp.j2`` from ``designs/esk_conv.toml`` and the
+model at tt, and says so on the deck's first line. The ports of both instances come from the
+rendered ``esk_phase`` and ``esk_gdrv`` netlists, each domain's high side from the design's
+rails, and the wide inputs only from segmented switches. ``tests/test_gdrv_bench.py`` fails
+when the committed deck differs from a fresh render, so run the command again whenever you
+change the design point, the template or the timing table in ``src/eskerpump/drive_bench.py``.
 
 The circuit
 -----------
@@ -28,15 +44,15 @@ The circuit
    * - XCOUT
      - VOUT and ground
      - ``cap_cmim`` of the design point's output bank
-   * - VIN, VDRV
-     - VIN and VDRV to ground
-     - DC ``{vdd}`` and 1.2 V
+   * - VIN
+     - VIN to ground
+     - DC ``{vdd}``, also the S4 domain's supply in this design point
    * - ILOAD
      - VOUT to ground
      - DC ``{iload}``
-   * - VU11 to VUR2
+   * - VU11 to VUR23
      - timing nodes to ground
-     - unit pulses of each domain and of the refills
+     - unit pulses of each domain and of each refill input
    * - BIN11 to BR23
      - each driver input and its domain's low side
      - the unit pulse times the domain's supply
@@ -44,22 +60,39 @@ The circuit
      - in each pin of the phases and in each rail and gate pin of the drivers
      - ammeters for the charges below
 
-Each input source follows its domain's supply, so ``BIN11`` gives IN1 of phase 1 the
-voltage v(BS1_1, CT1) times its unit pulse. The level shifters' charge is not counted in
-any figure, since these sources deliver it.
+.. list-table:: Domains of the design point
+   :header-rows: 1
+   :widths: 16 28 56
 
-Timing and points
------------------
+   * - Domain
+     - Low side
+     - High side
+   * - S1
+     - CT
+     - its bootstrap BS1, refilled from VQ
+   * - S2
+     - VOUT
+     - VQ, the other phase's BS3
+   * - S3
+     - CB
+     - its bootstrap BS3, refilled from VIN
+   * - S4
+     - ground
+     - VIN
+
+The level shifters' charge counts in no figure, since the input sources deliver it. A VDRV
+source appears only in a design point whose S4 domain runs from VDRV.
+
+Points and start
+----------------
 
 Phase 1 runs state A (S1 and S3 on) for t_ON, floats for t_OFF, runs state B (S2 and S4
-on) for t_ON and floats for t_OFF. Phase 2 runs the other state. Each unit pulse lasts t_ON
-between its 50 % points and rises and falls in 50 ps. The deck holds the design point's
-t_ON of 3.96 ns and t_DEAD of 0.47 ns.
+on) for t_ON and floats for t_OFF. Phase 2 runs the other state. The deck holds the design
+point's t_ON of 3.8 ns and t_DEAD of 0.48 ns.
 
 t_OFF and the wide segments come from the model's loop solution at tt for each point of
-the rows (``python -m eskerpump model``). The deck cannot tell the ss corners from the ff
-corners, so it runs the tt solution at every corner. A point that the deck does not hold
-stops the run with an error.
+the rows. The deck cannot tell the ss corners from the ff corners, so it runs the tt
+solution at every corner. A point that the deck does not hold stops the run with an error.
 
 .. list-table:: Points of the bench
    :header-rows: 1
@@ -73,121 +106,92 @@ stops the run with an error.
    * - low
      - 2.2 V
      - 1.5 mA
-     - 0.47 ns, the t_DEAD floor
+     - 0.48 ns, the t_DEAD floor
      - on
    * - high
      - 2.6 V
      - 1.5 mA
-     - 7.01 ns
+     - 6.70 ns
      - off
    * - middle
      - 2.4 V
      - 1 mA
-     - 6.54 ns
+     - 6.49 ns
      - off
 
-``python -m eskerpump.drive_bench`` prints these numbers and the starting state below as
-``.param`` lines, and ``tests/test_gdrv_bench.py`` holds the deck's copy to the model.
+Each run starts from the model's periodic steady state as phase 1 enters state A. ``.ic``
+sets VOUT, CT1, CB1, CT2, CB2 and all four bootstrap tops. Phase 1 leaves state B with both
+bootstraps at their rails less the model's refill drop, and phase 2 leaves state A with both
+shared with their gates. The run settles for 12 periods at point low and 10 at the others,
+measures the next 4 and 2, and keeps only the measured window.
 
-Turn-off order and refill window
---------------------------------
+Input timing
+------------
 
-Each domain's unit pulse has its own delay, which moves both of its edges. The delays
-align the two gates of each state as they fall, because the drivers differ in speed. The
-S4 chain runs from VDRV on lv devices and turns off about 1.2 ns before the S2 chain at
-VIN 2.6 V, and the S3 chain about 0.3 ns before the S1 chain. A gate that falls long before
-its partner leaves the pair afloat while the other switch still conducts.
+Each domain's input rises a delay after its state begins and falls a delay after its state's
+t_ON ends, so you set its turn-on and its turn-off apart. The refill inputs follow state B in
+the same way. The control has to reproduce this table.
 
-With delays of zero the pair swings further and the stage delivers less. Set these runs
-beside the aligned runs of the same corners in section "Results on the schematic".
-
-.. list-table:: Delays of zero, VIN 2.6 V and 1.5 mA
+.. list-table:: Input edges after their state's edges, in ns
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 28 24 24 24
 
-   * - Corner
-     - CT above VIN (V)
-     - Lowest CB (V)
-     - VOUT (V)
-     - Efficiency (%)
-   * - tt
-     - 0.18
-     - -0.28
-     - 0.939
-     - 61.6
-   * - ss_hot
-     - 0.12
-     - -0.33
-     - 0.799
-     - 51.7
-
-These were the sign-off's decks of the aligned runs, with delay_s3 and delay_s4 set to 0
-and run by ngspice in a folder of their own.
-
-.. list-table:: Timing parameters
-   :header-rows: 1
-   :widths: 24 14 62
-
-   * - Parameter
-     - Value
-     - What it moves
-   * - delay_s1, delay_s2
+   * - Input
+     - Rising
+     - Falling
+     - What the falling edge does
+   * - S1
+     - 0.91
+     - 0.40
+     - S1 falls after S3
+   * - S2
+     - 0.90
      - 0
-     - S1 and S2 inputs
-   * - delay_s3
-     - 0.4 ns
-     - S3 inputs, so that S3 falls with S1
-   * - delay_s4
-     - 1 ns
-     - S4 inputs, so that S4 falls with S2
-   * - refill_after
-     - 1.5 ns
-     - start of R1 and R3 after the start of state B
-   * - refill_before
-     - 0.2 ns
-     - end of R1 and R3 before the end of state B
+     - S2 falls first, while VQ is still high
+   * - S3
+     - 0.80
+     - 0
+     - S3 falls with S2
+   * - S4
+     - 1.40
+     - 0.70
+     - S4 falls last of state B
+   * - R1 (S1 refill)
+     - 2.60
+     - 0.50
+     - closes before S2 leaves state B
+   * - R3 (S3 refill)
+     - 2.20
+     - 0.80
+     - closes before S4 leaves state B
 
-The refill inputs open only once CT sits at VOUT, CB at ground and the other phase's CB at
-VOUT. A refill switch that is open while its bootstrap top lies above its rail conducts
-backwards and empties the bootstrap.
+Three hazards set the order.
 
-Start and windows
------------------
+- S2's driver runs from VQ, which falls by VOUT when the other phase's S4 pulls its CB to
+  ground. Its supply then stands at VIN less the S3 droop less VOUT, 0.7 V at VIN 2.2 V, too
+  little for the hv chain to pull S2's gate down. So S2 turns off first, while VQ is still
+  high, and turns on after the other phase's S3 has lifted VQ again. With all delays at zero,
+  S2's gate stays about 1.0 V above VOUT through state A at VIN 2.2 V and S1 and S2 conduct
+  together.
+- S4 now swings 0 to VIN, and its gate moves the floating pair through S4's gate-drain
+  capacitance. S1 therefore stays on until S4's gate starts to rise, which holds CT at VIN,
+  and S3 turns on soon after S4 falls, which holds CB at VOUT.
+- A refill switch that is open while its bootstrap top lies above its rail conducts
+  backwards and empties the bootstrap. Each refill input therefore opens only after the
+  gates of state B have risen and closes before they fall. The refill inverters turn their
+  switches on through a 0.3 um NMOS, which takes about 1 ns, so the window also sets the
+  refill drop.
 
-Each run starts from the model's periodic steady state as a t_ON begins. Phase 1 leaves
-state B with both bootstraps refilled, and phase 2 leaves state A with both shared with
-their gates. ``.ic`` sets VOUT, CT1, CB1, CT2, CB2 and all four bootstrap tops.
-
-.. list-table:: Starting voltages
-   :header-rows: 1
-   :widths: 24 76
-
-   * - Node
-     - Value
-   * - VOUT
-     - the model's VOUT as t_ON begins
-   * - CT1, CB1
-     - the flying voltage that enters state A, and ground
-   * - CT2, CB2
-     - VIN, and VIN less the flying voltage that enters state B
-   * - BS1_1, BS3_1
-     - CT1 plus VIN less the S3 droop, and VIN
-   * - BS1_2, BS3_2
-     - CT2 plus VIN less both droops, and CB2 plus VIN less the S3 droop
-
-The droops are the model's charge sharing of each bootstrap with its gate, the S3 droop
-with S1's refill from VQ included. The run settles for 12 periods at point low and 10 at
-the others, and measures the next 4 and 2. Runs of 60 periods at tt with the drivers of
-807a9bf settled VOUT within 0.2 mV and the input current within 0.1 % by the 10th period at
-VIN 2.6 V and by the 8th at 2.2 V. ngspice chooses the time step, up to t_ON / 10, with
-breakpoints at the pulse edges, and keeps only the measured window.
+The falling delays shorten each pulse, so each switch conducts for up to 1.1 ns less than
+t_ON. At points high and middle, where t_OFF is long, this only costs output voltage.
 
 Printed figures
 ---------------
 
-Edge figures come from the first measured period of phase 1, or of phase 2 where noted.
-Each gate is read as a part of its domain's supply, so 50 % of S1's gate is halfway from CT
-to BS1.
+Edge figures come from the first measured period of phase 1, dead times and overlaps from
+both phases. Each gate is read as a part of its domain's supply, so 50 % of S1's gate is
+halfway from CT to BS1. Where the wide segments switch, a switch's rise is its earlier
+segment's and its fall its later segment's.
 
 .. list-table:: Printed figures
    :header-rows: 1
@@ -198,7 +202,7 @@ to BS1.
      - Meaning
    * - delay_sK_on_ns, delay_sK_off_ns
      - ns
-     - input 50 % to gate 50 % of chain K (s1 to s4, and s1w to s4w where the wide
+     - input 50 % to gate 50 % of chain K (s1 to s4, and s2w to s4w where the wide
        segments switch)
    * - rise_sK_ns, fall_sK_ns
      - ns
@@ -217,24 +221,24 @@ to BS1.
    * - overlap_top_pc, overlap_bottom_pc
      - pC
      - charge through S1 while S2's gate is above 10 %, and through S4 while S3's is, both
-       transitions together
+       transitions together, zero where that window is shorter than 0.1 ns
    * - boot_s1_v, boot_s3_v
      - V
-     - bootstrap voltage as state A ends, after charge sharing with the gate
+     - bootstrap voltage as its switch's input falls, after charge sharing with the gate
    * - refill_drop_s1_mv, refill_drop_s3_mv
      - mV
-     - rail less bootstrap top as the refill ends, VQ for S1 and VIN for S3
+     - rail less bootstrap top as the refill input falls, VQ for S1 and VIN for S3
    * - boot_max_v
      - V
      - highest voltage across any of the four bootstraps
    * - supply_sK_pc
      - pC
-     - driver K's supply charge per turn-on, from VQ (S1), back at VOUT (S2), back at CB
-       (S3) and from VDRV (S4)
+     - driver K's charge per turn-on, where its domain's current returns: CT (S1), VOUT
+       (S2), CB (S3) and ground (S4)
    * - gate_sK_pc
      - pC
-     - charge into switch K's gates during its turn-on, the wide gate included where it
-       switches
+     - charge into switch K's gates while its input is high, the wide gate included where
+       it switches
    * - overhead_sK_pct
      - %
      - supply charge beyond the gate charge, in parts of the gate charge
@@ -244,18 +248,12 @@ to BS1.
    * - vout_dead_v
      - V
      - mean VOUT, printed only where t_OFF is t_DEAD
-   * - p_in_uw
+   * - p_in_uw, p_switching_uw
      - uW
-     - VIN times the current of VIN and VDRV, since a VDRV coulomb costs one from VIN
-   * - p_switching_uw
-     - uW
-     - p_in_uw less VIN iload / 2, the input beyond an ideal 2:1 converter's
-   * - efficiency_pct
+     - input power, and the input power less VIN iload / 2
+   * - efficiency_pct, efficiency_control_pct
      - %
-     - VOUT iload over p_in_uw
-   * - efficiency_control_pct
-     - %
-     - the same with the plan's 0.10 mW for the control added to the input
+     - VOUT iload over p_in_uw, and the same with the plan's 0.10 mW for the control
    * - ct_above_vin_v, cb_min_v
      - V
      - highest CT of both phases less VIN, and lowest CB
@@ -266,18 +264,26 @@ to BS1.
    * - float_a_vin_pc to float_b_vss_pc
      - pC
      - charge from the pair into VIN, VOUT and ground through the phase's pins in those
-       windows, zero where there is no window
+       windows, zero where a window is shorter than 0.1 ns
+   * - stress_margin_v
+     - V
+     - least margin of any device to its rating, printed by ``eskerpump stress``
 
-VQ is internal, so it counts only through VIN, which refills the S3 bootstrap that feeds
-it. Supply charge is taken where the domain's current leaves the cell alone. Each S3
-bootstrap also refills the other phase's S1 bootstrap, so a driver's VIN pin carries S2's
-charge, S3's charge and the other phase's S1 charge.
+Each supply charge holds the driver's refill inverter too, since it returns to the same low
+side. The refill switches' gate charge therefore counts in S1's and S3's overhead, and the
+bench cannot part it from the chains'. Each bootstrap's own charge nets out over whole
+periods.
+
+The deck writes its waveforms to ``gdrv.raw`` in the run's folder at every point. The
+bench's post script, ``eskerpump stress --post gdrv.raw``, judges every device in them and
+prints ``stress_margin_v``.
 
 Rows
 ----
 
 Each row runs at every corner, once at VIN 2.2 V and 2.6 V with 1.5 mA, and once more
-(name ending in ``_1ma``) at VIN 2.4 V with 1 mA.
+(name ending in ``_1ma``) at VIN 2.4 V with 1 mA. gdrv_stress runs at VIN 2.6 V and 1.5 mA
+only.
 
 .. list-table:: Rows of the bench
    :header-rows: 1
@@ -301,31 +307,35 @@ Each row runs at every corner, once at VIN 2.2 V and 2.6 V with 1.5 mA, and once
    * - gdrv_overhead_s1 to gdrv_overhead_s4
      - overhead_sK_pct
      - at most 20 %, the plan's fifth of the gate charge
+   * - gdrv_stress
+     - stress_margin_v
+     - at least 0 V
 
-The lower limit of gdrv_ct_above_vin also catches a CT that never reaches VIN, and keeps
-the row from passing on a negative figure alone.
+The lower limit of gdrv_ct_above_vin also catches a CT that never reaches VIN.
 
 Running the bench
 -----------------
 
-Run from the project's root. For one point on the schematic:
+Run from the project's root, with the project's venv at ``.venv``, which the post script
+uses. For one point on the schematic:
 
 .. code-block:: sh
 
    signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt --at vdd=2.6 --at iload=1.5m
 
-At VIN 2.6 V the deck writes its waveforms to ``gdrv.raw`` in the run's folder, for the
-stress check. Give ``--out`` a folder of your own when you run several at once.
+Leave out ``--schematic`` for the extracted netlists, after
+``PYTHONPATH=src .venv/bin/python -m eskerpump build --out build``. Give ``--out`` a folder
+of your own when you run several at once.
 
 Results on the schematic
 ------------------------
 
-These runs used the drivers of commit aaa0bdb on the schematic. The commands were
+These runs used the deck of this page's timing table. The commands were
 
 .. code-block:: sh
 
-   signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2,2.6 --at iload=1.5m -j 2 --out /work/helpers/drivebench/runs/set2
-   signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.4 --at iload=1m -j 2 --out /work/helpers/drivebench/runs/set2m
+   signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2,2.6 --at iload=1.5m -j 2 --out ../runs/s2
+   signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.4 --at iload=1m -j 2 --out ../runs/s2m
 
 .. list-table:: Figures at tt
    :header-rows: 1
@@ -336,523 +346,268 @@ These runs used the drivers of commit aaa0bdb on the schematic. The commands wer
      - 2.6 V, 1.5 mA
      - 2.4 V, 1 mA
    * - delay S1 on, off (ns)
-     - 0.88, 2.95
-     - 0.54, 1.11
-     - 0.60, 1.31
+     - 1.20, 1.73
+     - 0.69, 1.08
+     - 0.78, 1.20
    * - delay S2 on, off (ns)
-     - 2.18, 2.53
-     - 0.93, 1.46
-     - 1.19, 1.76
+     - 1.24, 1.20
+     - 0.75, 0.79
+     - 0.87, 0.86
    * - delay S3 on, off (ns)
-     - 0.57, 1.04
-     - 0.64, 0.77
-     - 0.65, 0.85
+     - 0.71, 1.29
+     - 0.57, 0.82
+     - 0.61, 0.90
    * - delay S4 on, off (ns)
-     - 0.18, 0.23
-     - 0.19, 0.24
-     - 0.18, 0.24
+     - 0.59, 0.81
+     - 0.64, 0.68
+     - 0.66, 0.74
    * - rise, fall S1 (ns)
-     - 1.68, 2.09
-     - 1.10, 0.81
-     - 1.26, 0.94
+     - 1.33, 1.75
+     - 1.13, 0.81
+     - 1.24, 0.91
    * - rise, fall S2 (ns)
-     - 2.59, 2.18
-     - 1.71, 1.06
-     - 2.02, 1.30
-   * - rise, fall S3 (ns)
-     - 1.31, 1.01
-     - 1.03, 0.67
+     - 1.42, 0.87
+     - 1.12, 0.64
      - 1.17, 0.70
+   * - rise, fall S3 (ns)
+     - 1.34, 0.92
+     - 1.14, 0.68
+     - 1.23, 0.72
    * - rise, fall S4 (ns)
-     - 0.34, 0.21
-     - 0.37, 0.22
-     - 0.38, 0.22
+     - 1.28, 0.70
+     - 1.07, 0.64
+     - 1.17, 0.69
    * - skew A, B (ns)
-     - 1.91, 2.32
-     - 0.34, 1.22
-     - 0.46, 1.52
+     - 0.49, 0.74
+     - 0.26, 0.11
+     - 0.30, 0.21
    * - order A, B (ns)
-     - 1.51, 1.30
-     - -0.06, 0.22
-     - 0.06, 0.52
+     - 0.81, -0.30
+     - 0.66, -0.60
+     - 0.70, -0.58
    * - dead time S1 to S2, S3 to S4 (ns)
-     - -1.18, 0.21
-     - 6.08, 6.81
-     - 5.38, 6.36
+     - 0.49, 0.46
+     - 6.87, 6.69
+     - 6.67, 6.46
    * - overlap charge S1 and S2, S3 and S4 (pC)
-     - 2.28, 0.73
+     - 0.04, -0.14
      - 0, 0
      - 0, 0
    * - bootstrap S1, S3 (V)
-     - 1.29, 1.96
-     - 2.07, 2.51
-     - 1.84, 2.31
+     - 1.53, 1.76
+     - 2.11, 2.43
+     - 1.93, 2.23
    * - refill drop S1, S3 (mV)
-     - 218, 85
-     - 109, 10
-     - 128, 38
+     - 120, 179
+     - 82, 17
+     - 88, 33
    * - highest bootstrap (V)
-     - 2.15
-     - 2.67
-     - 2.44
+     - 2.05
+     - 2.60
+     - 2.38
    * - supply and gate charge S1 (pC)
-     - 0.285, 0.230
-     - 0.298, 0.243
-     - 0.254, 0.207
+     - 0.258, 0.196
+     - 0.414, 0.321
+     - 0.367, 0.285
    * - supply and gate charge S2 (pC)
-     - 0.310, 0.257
-     - 0.254, 0.222
-     - 0.210, 0.181
+     - 0.623, 0.550
+     - 0.226, 0.205
+     - 0.202, 0.183
    * - supply and gate charge S3 (pC)
-     - 0.551, 0.405
-     - 0.369, 0.223
-     - 0.341, 0.203
+     - 0.963, 0.759
+     - 0.517, 0.314
+     - 0.472, 0.285
    * - supply and gate charge S4 (pC)
-     - 0.764, 0.673
-     - 0.250, 0.224
-     - 0.251, 0.223
+     - 0.712, 0.629
+     - 0.257, 0.228
+     - 0.234, 0.208
    * - overhead S1, S2, S3, S4 (%)
-     - 24, 21, 36, 14
-     - 23, 14, 65, 12
-     - 23, 16, 67, 13
+     - 32, 13, 27, 13
+     - 29, 10, 65, 13
+     - 29, 10, 66, 13
    * - VOUT (V), ripple (mV)
-     - 0.941, 11.0
-     - 0.977, 44.0
-     - 0.955, 27.5
+     - 0.951, 14.1
+     - 0.954, 50.1
+     - 0.960, 33.3
    * - input power, switching part (uW)
-     - 3214, 1564
-     - 2276, 326
-     - 1481, 281
+     - 3100, 1450
+     - 2380, 430
+     - 1570, 369
    * - efficiency, with the control's 0.10 mW (%)
-     - 43.9, 42.6
-     - 64.3, 61.6
-     - 64.5, 60.4
+     - 46.0, 44.6
+     - 60.1, 57.7
+     - 61.1, 57.5
    * - CT above VIN, lowest CB (V)
-     - 0.14, -0.15
-     - 0.16, -0.22
-     - 0.22, -0.22
+     - 0.20, -0.17
+     - 0.19, -0.29
+     - 0.19, -0.16
 
-At VIN 2.6 V and 2.4 V every corner kept CT within 0.24 V above VIN and CB above -0.28 V,
-and the pair passed less than 0.02 pC through any pin while it floated. The bootstraps
-stayed below 2.70 V across their plates at every corner.
+The overlap charges at VIN 2.2 V stay below 0.15 pC in size at every corner but ss_hot. The
+negative bottom figure is charge back from ground through the VSS pin, which also carries
+every NMOS bulk's junction current.
 
 .. list-table:: The corners at a glance
    :header-rows: 1
-   :widths: 16 10 12 12 14 14 11 11
+   :widths: 14 9 11 11 12 12 11 10 10
 
    * - Corner
      - VIN (V)
-     - skew A (ns)
-     - skew B (ns)
      - dead S1 to S2 (ns)
+     - dead S3 to S4 (ns)
      - CT above VIN (V)
-     - CB (V)
+     - lowest CB (V)
      - VOUT (V)
+     - eff. (%)
+     - stress (V)
    * - ss_cold
      - 2.2
-     - 1.99
-     - 2.05
-     - -0.86
-     - 0.21
-     - -0.13
-     - 0.867
+     - 0.59
+     - 0.42
+     - 0.23
+     - -0.27
+     - 0.921
+     - 45.8
+     - -0.27
    * - ss_hot
      - 2.2
-     - 2.26
-     - 2.37
-     - -1.48
-     - -0.32
-     - -0.12
-     - 0.782
-   * - ff_cold
-     - 2.2
-     - 0.75
-     - 1.96
-     - -1.09
-     - 0.43
-     - -0.03
-     - 1.005
-   * - ff_hot
-     - 2.2
-     - 1.75
-     - 2.60
-     - -1.46
-     - 0.04
-     - -0.13
-     - 0.982
-   * - ss_cold
-     - 2.6
-     - 0.34
-     - 1.16
-     - 6.11
-     - 0.19
-     - -0.24
-     - 0.960
-   * - ss_hot
-     - 2.6
-     - 0.51
-     - 1.47
-     - 5.96
-     - 0.08
-     - -0.25
-     - 0.858
-   * - ff_cold
-     - 2.6
-     - 0.22
-     - 0.97
-     - 6.26
-     - 0.15
-     - -0.21
-     - 1.037
-   * - ff_hot
-     - 2.6
-     - 0.36
-     - 1.32
-     - 6.07
-     - 0.09
-     - -0.20
-     - 0.957
-   * - ss_cold
-     - 2.4
+     - -0.61
      - 0.49
-     - 1.45
-     - 5.42
-     - 0.24
+     - -0.80
+     - -0.11
+     - 0.421
+     - 40.3
+     - none
+   * - ff_cold
+     - 2.2
+     - 0.57
+     - 0.49
+     - 0.29
      - -0.26
-     - 0.932
+     - 0.994
+     - 45.9
+     - -0.19
+   * - ff_hot
+     - 2.2
+     - -0.13
+     - 0.50
+     - 0.12
+     - -0.05
+     - 0.951
+     - 45.0
+     - -0.20
+   * - ss_cold
+     - 2.6
+     - 6.90
+     - 6.68
+     - 0.19
+     - -0.28
+     - 0.947
+     - 60.1
+     - -0.65
+   * - ss_hot
+     - 2.6
+     - 6.65
+     - 6.59
+     - 0.17
+     - -0.30
+     - 0.822
+     - 52.5
+     - -0.63
+   * - ff_cold
+     - 2.6
+     - 6.99
+     - 6.74
+     - 0.18
+     - -0.37
+     - 1.02
+     - 63.4
+     - -0.51
+   * - ff_hot
+     - 2.6
+     - 6.80
+     - 6.68
+     - 0.16
+     - -0.29
+     - 0.931
+     - 58.4
+     - -0.63
+   * - ss_cold
+     - 2.4
+     - 6.71
+     - 6.45
+     - 0.21
+     - -0.16
+     - 0.957
+     - 61.7
+     - -0.46
    * - ss_hot
      - 2.4
-     - 0.72
-     - 1.79
-     - 5.27
-     - 0.12
-     - -0.28
-     - 0.850
+     - 6.40
+     - 6.36
+     - 0.17
+     - -0.18
+     - 0.844
+     - 55.2
+     - -0.46
    * - ff_cold
      - 2.4
-     - 0.28
-     - 1.23
-     - 5.58
-     - 0.20
-     - -0.21
-     - 1.016
+     - 6.77
+     - 6.52
+     - 0.19
+     - -0.17
+     - 1.01
+     - 63.7
+     - -0.40
    * - ff_hot
      - 2.4
-     - 0.48
-     - 1.64
-     - 5.34
-     - 0.15
-     - -0.19
-     - 0.952
+     - 6.56
+     - 6.45
+     - 0.16
+     - -0.17
+     - 0.940
+     - 59.3
+     - -0.44
 
-What stays outside
-------------------
+What stays outside the aim on the schematic:
 
-At VIN 2.2 V S1 and S2 conduct together at every corner. S1's turn-off delay less S2's
-turn-on delay, added to S2's turn-off delay less S1's turn-on delay, comes to 1.17 ns at
-ff_cold and up to 3.25 ns at ss_hot, more than the 0.94 ns of two dead times. No delay of a
-whole domain's pulse can then part them, since delaying S2 to clear S1's turn-off makes
-S2's own turn-off overlap S1's next turn-on. The overlap charge and the switching part of
-the input in the table at tt give its cost. S1's driver runs from a bootstrap 0.25 V below
-the model's 1.54 V at tt, because the refill leaves it short of VQ.
+.. list-table:: Misses on the schematic
+   :header-rows: 1
+   :widths: 22 78
 
-At ff_cold and VIN 2.2 V CT passes VIN + 0.3 V on the schematic for under 0.1 ns, as S4's
-gate rises and lifts the pair through S4's gate-drain capacitance before S4 conducts. The
-extracted run keeps CT within the aim there.
-
-skew_b misses at every point and corner, at 0.97 ns to 2.60 ns, because the S2 chain is
-slower than the S4 chain by that much. The 1 ns S4 delay aligns their turn-offs within
-0.47 ns at VIN 2.6 V and leaves S2 up to 1.59 ns late at 2.2 V. skew_a misses at VIN 2.2 V,
-at ss_hot at every VIN, and at ss_cold and ff_hot at 2.4 V.
-
-The S3 driver draws 34 % to 68 % more charge than S3's gate, and the S1 driver 19 % to 30 %.
-The S3 domain also drives the gate of the 24.9 um refill switch every period, which is the
-likely cause, but the bench does not part that charge from the chain's.
+   * - Corner and VIN
+     - What happens
+   * - ss_hot, 2.2 V
+     - The stage collapses to VOUT 0.42 V. S1's bootstrap holds 1.23 V after a refill
+       drop of 326 mV, and S3's refill leaves 408 mV, so S1 cannot pull CT to VIN. S1's gate
+       never reaches 90 %, the edge measures find nothing and the sign-off voids the run,
+       so its figures come from the run's log.
+   * - ff_hot, 2.2 V
+     - S1 still conducts as S2 turns on, for 0.10 pC, since the S1 chain turns off
+       0.7 ns later than at tt, from a bootstrap of 1.48 V.
+   * - ff_cold, 2.6 V
+     - CB reaches -0.37 V as S4's gate falls while the pair floats in the long t_OFF.
 
 Against the model
 -----------------
 
-At tt, VIN 2.4 V and 1 mA the model puts the gate, junction, bootstrap-well and bottom-plate
-terms at 215.5 uW. The bench's switching part of the input is 30 % more at the same t_OFF,
-and its VOUT lies 45 mV below the model's 1.000 V. The loop would shorten t_OFF to lift VOUT,
-so the bench's efficiency is not the loop's.
+At tt the model puts VOUT at 0.993 V and efficiency at 45.8 % at point low, and VOUT at 1.000 V
+at the other two. The bench reads 46.0 % at point low with VOUT 42 mV lower. Its bootstraps
+hold 1.53 V and 1.76 V there against the model's 1.63 V and 1.82 V, and the shortened pulses
+take up to 1.1 ns of each t_ON. The S3 overhead reads 65 % of its gate charge at VIN 2.4 V
+and 2.6 V and 27 % at 2.2 V, where the wide gate enlarges the gate charge and not the
+refill's share.
 
 Results on the extracted netlist
 --------------------------------
 
-These runs used the netlists that the sign-off command extracted from the layout of the
-driverlayout branch at 380d814 and of ``esk_phase``, in a clone of this branch with that
-branch merged, and built by ``eskerpump build``. The commands were
+EXTRACTED
 
-.. code-block:: sh
+Device stress
+-------------
 
-   signoff sim signoff/eskerpump.toml gdrv --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2,2.6 --at iload=1.5m -j 2 --out /work/helpers/drivebench/runs/xset2
-   signoff sim signoff/eskerpump.toml gdrv --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.4 --at iload=1m -j 2 --out /work/helpers/drivebench/runs/xset2m
-
-.. list-table:: Figures at tt, extracted
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - Figure
-     - 2.2 V, 1.5 mA
-     - 2.6 V, 1.5 mA
-     - 2.4 V, 1 mA
-   * - delay S1 on, off (ns)
-     - 1.00, 3.29
-     - 0.59, 1.17
-     - 0.66, 1.40
-   * - delay S2 on, off (ns)
-     - 1.93, 2.26
-     - 0.96, 1.41
-     - 1.22, 1.69
-   * - delay S3 on, off (ns)
-     - 0.68, 1.09
-     - 0.77, 0.82
-     - 0.73, 0.90
-   * - delay S4 on, off (ns)
-     - 0.18, 0.23
-     - 0.18, 0.23
-     - 0.18, 0.23
-   * - rise, fall S1 (ns)
-     - 2.07, 2.51
-     - 1.30, 0.96
-     - 1.51, 1.18
-   * - rise, fall S2 (ns)
-     - 2.60, 2.01
-     - 1.80, 1.15
-     - 2.11, 1.38
-   * - rise, fall S3 (ns)
-     - 1.55, 1.19
-     - 1.26, 0.77
-     - 1.41, 0.82
-   * - rise, fall S4 (ns)
-     - 0.36, 0.23
-     - 0.39, 0.24
-     - 0.30, 0.24
-   * - skew A, B (ns)
-     - 2.22, 2.03
-     - 0.36, 1.18
-     - 0.51, 1.45
-   * - order A, B (ns)
-     - 1.79, 1.03
-     - -0.04, 0.18
-     - 0.11, 0.45
-   * - dead time S1 to S2, S3 to S4 (ns)
-     - -0.89, 0.15
-     - 6.18, 6.94
-     - 5.51, 6.42
-   * - overlap charge S1 and S2, S3 and S4 (pC)
-     - 2.06, 1.50
-     - 0, 0
-     - 0, 0
-   * - bootstrap S1, S3 (V)
-     - 1.24, 1.94
-     - 2.01, 2.49
-     - 1.78, 2.29
-   * - refill drop S1, S3 (mV)
-     - 263, 73
-     - 115, 4
-     - 139, 35
-   * - highest bootstrap (V)
-     - 2.17
-     - 2.68
-     - 2.45
-   * - supply and gate charge S1 (pC)
-     - 0.320, 0.267
-     - 0.329, 0.278
-     - 0.282, 0.236
-   * - supply and gate charge S2 (pC)
-     - 0.358, 0.307
-     - 0.272, 0.242
-     - 0.227, 0.199
-   * - supply and gate charge S3 (pC)
-     - 0.595, 0.473
-     - 0.380, 0.269
-     - 0.355, 0.247
-   * - supply and gate charge S4 (pC)
-     - 0.798, 0.711
-     - 0.265, 0.242
-     - 0.267, 0.241
-   * - overhead S1, S2, S3, S4 (%)
-     - 20, 17, 26, 12
-     - 19, 13, 41, 10
-     - 19, 14, 44, 10
-   * - VOUT (V), ripple (mV)
-     - 0.895, 13.5
-     - 0.967, 44.8
-     - 0.942, 29.1
-   * - input power, switching part (uW)
-     - 3339, 1689
-     - 2354, 404
-     - 1544, 344
-   * - efficiency, with the control's 0.10 mW (%)
-     - 40.2, 39.0
-     - 61.6, 59.1
-     - 61.0, 57.3
-   * - CT above VIN, lowest CB (V)
-     - 0.02, -0.12
-     - 0.11, -0.18
-     - 0.14, -0.20
-
-.. list-table:: The corners at a glance, extracted
-   :header-rows: 1
-   :widths: 16 10 12 12 14 14 11 11
-
-   * - Corner
-     - VIN (V)
-     - skew A (ns)
-     - skew B (ns)
-     - dead S1 to S2 (ns)
-     - CT above VIN (V)
-     - CB (V)
-     - VOUT (V)
-   * - ss_cold
-     - 2.2
-     - 2.10
-     - 1.72
-     - -0.90
-     - -0.04
-     - -0.09
-     - 0.798
-   * - ss_hot
-     - 2.2
-     - 2.48
-     - 2.11
-     - -1.92
-     - -0.45
-     - -0.10
-     - 0.726
-   * - ff_cold
-     - 2.2
-     - 1.47
-     - 1.77
-     - -0.84
-     - 0.21
-     - -0.07
-     - 0.987
-   * - ff_hot
-     - 2.2
-     - 2.19
-     - 2.35
-     - -1.10
-     - -0.01
-     - -0.13
-     - 0.950
-   * - ss_cold
-     - 2.6
-     - 0.36
-     - 1.12
-     - 6.20
-     - 0.13
-     - -0.18
-     - 0.949
-   * - ss_hot
-     - 2.6
-     - 0.54
-     - 1.41
-     - 6.07
-     - 0.01
-     - -0.24
-     - 0.842
-   * - ff_cold
-     - 2.6
-     - 0.22
-     - 0.93
-     - 6.34
-     - 0.11
-     - -0.15
-     - 1.027
-   * - ff_hot
-     - 2.6
-     - 0.38
-     - 1.28
-     - 6.15
-     - 0.05
-     - -0.18
-     - 0.956
-   * - ss_cold
-     - 2.4
-     - 0.54
-     - 1.38
-     - 5.57
-     - 0.14
-     - -0.23
-     - 0.915
-   * - ss_hot
-     - 2.4
-     - 0.76
-     - 1.70
-     - 5.43
-     - 0.02
-     - -0.26
-     - 0.824
-   * - ff_cold
-     - 2.4
-     - 0.31
-     - 1.17
-     - 5.67
-     - 0.15
-     - -0.16
-     - 1.009
-   * - ff_hot
-     - 2.4
-     - 0.51
-     - 1.57
-     - 5.46
-     - 0.10
-     - -0.18
-     - 0.941
-
-The extracted stage keeps the schematic's picture. At VIN 2.6 V and 2.4 V CT stays within
-0.16 V above VIN and CB above -0.27 V at every corner, and at 2.2 V S1 and S2 still overlap at
-every corner. The S3 overhead reads 25 % to 48 %, lower than on the schematic, and the S1
-overhead reaches 38 % at ss_hot and VIN 2.2 V.
+STRESS
 
 Cost
 ----
 
-ngspice alone took these times on one thread at tt, in the run folders above.
-
-.. list-table:: Cost of one run
-   :header-rows: 1
-   :widths: 22 20 18 20 20
-
-   * - Point
-     - Simulated
-     - Netlist
-     - Time
-     - Per microsecond
-   * - 2.2 V, 1.5 mA
-     - 142 ns
-     - schematic
-     - 15.5 s
-     - 110 s
-   * - 2.6 V, 1.5 mA
-     - 263 ns
-     - schematic
-     - 13.7 s
-     - 52 s
-   * - 2.4 V, 1 mA
-     - 252 ns
-     - schematic
-     - 12.8 s
-     - 51 s
-   * - 2.2 V, 1.5 mA
-     - 142 ns
-     - extracted
-     - 40.7 s
-     - 287 s
-   * - 2.6 V, 1.5 mA
-     - 263 ns
-     - extracted
-     - 38.5 s
-     - 146 s
-   * - 2.4 V, 1 mA
-     - 252 ns
-     - extracted
-     - 38.5 s
-     - 153 s
-
-The 2.2 V point costs the most per microsecond, since its period of 8.9 ns holds as many
-edges as the others' 21 ns. The rows' 15 extracted runs take about 10 core-minutes, beside
-the extraction.
+COST
