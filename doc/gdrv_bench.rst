@@ -182,8 +182,9 @@ Three hazards set the order.
   switches on through a 0.3 um NMOS, which takes about 1 ns, so the window also sets the
   refill drop.
 
-The falling delays shorten each pulse, so each switch conducts for up to 1.1 ns less than
-t_ON. At points high and middle, where t_OFF is long, this only costs output voltage.
+Each pulse is shorter than t_ON by its rising less its falling delay, so each switch
+conducts for up to 0.9 ns less than t_ON. At points high and middle, where t_OFF is long,
+this only costs output voltage.
 
 Printed figures
 ---------------
@@ -330,12 +331,18 @@ of your own when you run several at once.
 Results on the schematic
 ------------------------
 
-These runs used the deck of this page's timing table. The commands were
+These runs used the deck of this page's timing table, in a clone of the project whose
+``../runs`` is ``/work/helpers/drivebench2/runs``. The commands were
 
 .. code-block:: sh
 
+   signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2 --at iload=1.5m -j 2 --out ../runs/s3
    signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2,2.6 --at iload=1.5m -j 2 --out ../runs/s2
    signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.4 --at iload=1m -j 2 --out ../runs/s2m
+
+The VIN 2.2 V figures come from ``s3``, the others from ``s2`` and ``s2m``, whose deck still
+integrated the charges over windows shorter than 0.1 ns. No such window occurs at VIN 2.4 V
+or 2.6 V.
 
 .. list-table:: Figures at tt
    :header-rows: 1
@@ -442,9 +449,9 @@ These runs used the deck of this page's timing table. The commands were
      - 0.19, -0.29
      - 0.19, -0.16
 
-The overlap charges at VIN 2.2 V stay below 0.15 pC in size at every corner but ss_hot. The
-negative bottom figure is charge back from ground through the VSS pin, which also carries
-every NMOS bulk's junction current.
+The overlap charges at VIN 2.2 V stay within 0.15 pC of zero at every corner. The negative
+bottom figure is charge back from ground through the VSS pin, which also carries every NMOS
+bulk's junction current.
 
 .. list-table:: The corners at a glance
    :header-rows: 1
@@ -593,21 +600,323 @@ Against the model
 At tt the model puts VOUT at 0.993 V and efficiency at 45.8 % at point low, and VOUT at 1.000 V
 at the other two. The bench reads 46.0 % at point low with VOUT 42 mV lower. Its bootstraps
 hold 1.53 V and 1.76 V there against the model's 1.63 V and 1.82 V, and the shortened pulses
-take up to 1.1 ns of each t_ON. The S3 overhead reads 65 % of its gate charge at VIN 2.4 V
+take up to 0.9 ns of each t_ON. The S3 overhead reads 65 % of its gate charge at VIN 2.4 V
 and 2.6 V and 27 % at 2.2 V, where the wide gate enlarges the gate charge and not the
 refill's share.
 
 Results on the extracted netlist
 --------------------------------
 
-EXTRACTED
+These runs used the netlists that the sign-off command extracted from the layout that
+``eskerpump build --out build`` wrote from this design point. The commands were
+
+.. code-block:: sh
+
+   signoff sim signoff/eskerpump.toml gdrv --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2 --at iload=1.5m -j 2 --out ../runs/x3
+   signoff sim signoff/eskerpump.toml gdrv --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2,2.6 --at iload=1.5m -j 2 --out ../runs/x1
+   signoff sim signoff/eskerpump.toml gdrv --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.4 --at iload=1m -j 2 --out ../runs/x1m
+
+The VIN 2.2 V figures come from ``x3``, the others from ``x1`` and ``x1m``.
+
+.. list-table:: Figures at tt, extracted
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - 2.2 V, 1.5 mA
+     - 2.6 V, 1.5 mA
+     - 2.4 V, 1 mA
+   * - delay S1 on, off (ns)
+     - 1.25, 1.67
+     - 0.73, 1.08
+     - 0.82, 1.21
+   * - delay S2 on, off (ns)
+     - 1.31, 1.22
+     - 0.86, 0.82
+     - 1.01, 0.90
+   * - delay S3 on, off (ns)
+     - 0.79, 1.27
+     - 0.60, 0.82
+     - 0.64, 0.91
+   * - delay S4 on, off (ns)
+     - 0.67, 0.84
+     - 0.67, 0.72
+     - 0.62, 0.78
+   * - rise, fall S1 (ns)
+     - 1.52, 2.01
+     - 1.29, 0.91
+     - 1.41, 1.02
+   * - rise, fall S2 (ns)
+     - 1.59, 0.99
+     - 1.28, 0.76
+     - 1.35, 0.80
+   * - rise, fall S3 (ns)
+     - 1.49, 1.02
+     - 1.27, 0.75
+     - 1.37, 0.79
+   * - rise, fall S4 (ns)
+     - 1.43, 0.83
+     - 1.21, 0.73
+     - 1.31, 0.79
+   * - skew A, B (ns)
+     - 0.48, 0.65
+     - 0.25, 0.18
+     - 0.30, 0.40
+   * - order A, B (ns)
+     - 0.80, -0.33
+     - 0.65, -0.60
+     - 0.70, -0.58
+   * - dead time S1 to S2, S3 to S4 (ns)
+     - 0.62, 0.51
+     - 6.98, 6.68
+     - 6.80, 6.46
+   * - overlap charge S1 and S2, S3 and S4 (pC)
+     - 0.05, -0.06
+     - 0, 0
+     - 0, 0
+   * - bootstrap S1, S3 (V)
+     - 1.53, 1.77
+     - 2.08, 2.43
+     - 1.91, 2.23
+   * - refill drop S1, S3 (mV)
+     - 107, 123
+     - 80, 3
+     - 86, 16
+   * - highest bootstrap (V)
+     - 2.09
+     - 2.63
+     - 2.41
+   * - supply and gate charge S1 (pC)
+     - 0.280, 0.224
+     - 0.437, 0.358
+     - 0.389, 0.317
+   * - supply and gate charge S2 (pC)
+     - 0.667, 0.599
+     - 0.254, 0.232
+     - 0.227, 0.207
+   * - supply and gate charge S3 (pC)
+     - 1.03, 0.847
+     - 0.520, 0.358
+     - 0.475, 0.326
+   * - supply and gate charge S4 (pC)
+     - 0.765, 0.686
+     - 0.286, 0.257
+     - 0.261, 0.234
+   * - overhead S1, S2, S3, S4 (%)
+     - 25, 11, 21, 12
+     - 22, 9, 45, 12
+     - 23, 9, 46, 12
+   * - VOUT (V), ripple (mV)
+     - 0.931, 15.8
+     - 0.941, 51.6
+     - 0.945, 34.9
+   * - input power, switching part (uW)
+     - 3300, 1650
+     - 2450, 500
+     - 1640, 436
+   * - efficiency, with the control's 0.10 mW (%)
+     - 42.3, 41.1
+     - 57.6, 55.4
+     - 57.8, 54.4
+   * - CT above VIN, lowest CB (V)
+     - 0.15, -0.11
+     - 0.13, -0.26
+     - 0.13, -0.15
+
+.. list-table:: The corners at a glance, extracted
+   :header-rows: 1
+   :widths: 14 9 11 11 12 12 11 10 10
+
+   * - Corner
+     - VIN (V)
+     - dead S1 to S2 (ns)
+     - dead S3 to S4 (ns)
+     - CT above VIN (V)
+     - lowest CB (V)
+     - VOUT (V)
+     - eff. (%)
+     - stress (V)
+   * - ss_cold
+     - 2.2
+     - 0.74
+     - 0.46
+     - 0.19
+     - -0.18
+     - 0.884
+     - 41.2
+     - -0.22
+   * - ss_hot
+     - 2.2
+     - -0.44
+     - 0.49
+     - -0.66
+     - -0.08
+     - 0.490
+     - 31.7
+     - 0.44
+   * - ff_cold
+     - 2.2
+     - 0.68
+     - 0.56
+     - 0.18
+     - -0.19
+     - 0.985
+     - 43.2
+     - -0.27
+   * - ff_hot
+     - 2.2
+     - 0.49
+     - 0.55
+     - 0.13
+     - -0.05
+     - 0.935
+     - 41.6
+     - -0.16
+   * - ss_cold
+     - 2.6
+     - 7.02
+     - 6.67
+     - 0.13
+     - -0.24
+     - 0.934
+     - 57.4
+     - -0.64
+   * - ss_hot
+     - 2.6
+     - 6.78
+     - 6.59
+     - 0.12
+     - -0.28
+     - 0.790
+     - 49.1
+     - -0.57
+   * - ff_cold
+     - 2.6
+     - 7.07
+     - 6.74
+     - 0.13
+     - -0.26
+     - 1.01
+     - 61.4
+     - -0.65
+   * - ff_hot
+     - 2.6
+     - 6.90
+     - 6.67
+     - 0.12
+     - -0.27
+     - 0.916
+     - 55.6
+     - -0.62
+   * - ss_cold
+     - 2.4
+     - 6.86
+     - 6.45
+     - 0.14
+     - -0.15
+     - 0.942
+     - 58.1
+     - -0.45
+   * - ss_hot
+     - 2.4
+     - 6.56
+     - 6.35
+     - 0.12
+     - -0.17
+     - 0.807
+     - 50.9
+     - -0.36
+   * - ff_cold
+     - 2.4
+     - 6.89
+     - 6.52
+     - 0.13
+     - -0.15
+     - 1.00
+     - 60.9
+     - -0.42
+   * - ff_hot
+     - 2.4
+     - 6.70
+     - 6.44
+     - 0.12
+     - -0.16
+     - 0.924
+     - 56.2
+     - -0.43
+
+The extracted stage keeps CT within 0.2 V above VIN and CB above -0.3 V at every corner and
+point but ss_hot at VIN 2.2 V, where it collapses as on the schematic, to VOUT 0.49 V. There S1
+and S2 also conduct together for 0.12 pC. At ff_hot and VIN 2.2 V S1 and S2 overlap for
+0.09 pC. Extraction lowers efficiency against the schematic by 2 to 5 points, and by 9 at
+ss_hot and VIN 2.2 V.
 
 Device stress
 -------------
 
-STRESS
+The post script judged every run of both sets. At VIN 2.6 V every corner fails the plan's
+rule of VGB while off, on the same four devices. At tt the S1 chain's input NMOS keeps 0.10 V
+of VGB while off, and every other judged pair at least 0.57 V.
+
+.. list-table:: Least margins at tt and VIN 2.6 V
+   :header-rows: 1
+   :widths: 24 26 16 17 17
+
+   * - Device
+     - What it is
+     - Pair
+     - Schematic (V)
+     - Extracted (V)
+   * - XD1_2N, XD2_2N
+     - S1 chain's output NMOS
+     - VGB off
+     - 3.943
+     - 3.935
+   * - XS1 of X1, X2
+     - S1
+     - VGB off
+     - 3.842
+     - 3.873
+
+Both devices have their source on CT, which sits at VIN while S1's gate falls at the end of
+state A. The check counts a device as off once its VGS is below the highest threshold of the
+five corners, 1.372 V for the hv NMOS, so VGB reaches VIN plus that threshold while it still
+calls the channel off. A bootstrapped high-side NMOS meets this at any gate speed. The
+extracted run of the row's point alone came from
+
+.. code-block:: sh
+
+   signoff sim signoff/eskerpump.toml gdrv --corner tt --at vdd=2.6 --at iload=1.5m -j 1 --out ../runs/xstress
 
 Cost
 ----
 
-COST
+ngspice alone took these times on one thread at tt, on the extracted decks of the runs
+above, run one after another in a folder of their own with ``/usr/bin/time``.
+
+.. list-table:: Cost of one extracted run
+   :header-rows: 1
+   :widths: 22 20 20 20
+
+   * - Point
+     - Simulated
+     - Time
+     - Per microsecond
+   * - 2.2 V, 1.5 mA
+     - 137 ns
+     - 38.4 s
+     - 280 s
+   * - 2.6 V, 1.5 mA
+     - 252 ns
+     - 36.9 s
+     - 147 s
+   * - 2.4 V, 1 mA
+     - 247 ns
+     - 35.1 s
+     - 142 s
+
+The 2.2 V point costs the most per microsecond, since its period of 8.6 ns holds as many
+edges as the others' 21 ns. Inside the sign-off command, with two runs at once and the
+waveforms written, the same runs took 50 s to 56 s each, and the stress check runs after
+each. The commands of ``x1`` and ``x1m`` took 284 s and 150 s of wall time with ``-j 2``,
+extraction included.
