@@ -170,12 +170,16 @@ Three hazards set the order.
 - S2's driver runs from VQ, which falls by VOUT when the other phase's S4 pulls its CB to
   ground. Its supply then stands at VIN less the S3 droop less VOUT, 0.7 V at VIN 2.2 V, too
   little for the hv chain to pull S2's gate down. So S2 turns off first, while VQ is still
-  high, and turns on after the other phase's S3 has lifted VQ again. With all delays at zero,
-  S2's gate stays about 1.0 V above VOUT through state A at VIN 2.2 V and S1 and S2 conduct
-  together.
+  high, and turns on after the other phase's S3 has lifted VQ again. With all delays at zero
+  (the deck of commit 893ed18, ``signoff sim ... --schematic --corner tt --at vdd=2.2``),
+  S2's gate stays about 1.0 V above VOUT through state A and S1 and S2 conduct together.
 - S4 now swings 0 to VIN, and its gate moves the floating pair through S4's gate-drain
   capacitance. S1 therefore stays on until S4's gate starts to rise, which holds CT at VIN,
-  and S3 turns on soon after S4 falls, which holds CB at VOUT.
+  and S3 turns on soon after S4 falls, which holds CB at VOUT. At tt and VIN 2.2 V on the
+  schematic, S1's falling delay of 0.4 ns in place of 0 took CT from 0.32 V to 0.15 V above
+  VIN, and S3's rising delay of 0.8 ns in place of 1.1 ns took CB from -0.32 V to -0.16 V.
+  These runs were the sign-off's deck with the delays edited, run by ngspice in a folder of
+  their own.
 - A refill switch that is open while its bootstrap top lies above its rail conducts
   backwards and empties the bootstrap. Each refill input therefore opens only after the
   gates of state B have risen and closes before they fall. The refill inverters turn their
@@ -850,6 +854,44 @@ point but ss_hot at VIN 2.2 V, where it collapses as on the schematic, to VOUT 0
 and S2 also conduct together for 0.12 pC. At ff_hot and VIN 2.2 V S1 and S2 overlap for
 0.09 pC. Extraction lowers efficiency against the schematic by 2 to 5 points, and by 9 at
 ss_hot and VIN 2.2 V.
+
+.. list-table:: Rows on the extracted runs
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Row
+     - Verdict
+     - Worst, where
+   * - gdrv_skew_a
+     - missed
+     - 1.36 ns at ss_hot and VIN 2.2 V, 0.62 ns at ss_cold, 0.49 ns at ss_hot and 2.4 V
+   * - gdrv_skew_b
+     - missed
+     - 0.29 ns to 0.80 ns at VIN 2.2 V, met at 2.4 V and 2.6 V
+   * - gdrv_cb_min
+     - met
+     - -0.28 V at ss_hot and VIN 2.6 V
+   * - gdrv_ct_above_vin
+     - missed
+     - -0.66 V at ss_hot and VIN 2.2 V, within 0.2 V above VIN elsewhere
+   * - gdrv_boot_max
+     - met
+     - 2.66 V at ss_hot and VIN 2.6 V
+   * - gdrv_overhead_s1
+     - missed
+     - 21 % to 27 %, and 50 % at ss_hot and VIN 2.2 V
+   * - gdrv_overhead_s2
+     - missed
+     - 22 % at ss_hot and VIN 2.2 V, at most 14 % elsewhere
+   * - gdrv_overhead_s3
+     - missed
+     - 21 % to 24 % at VIN 2.2 V, 45 % to 49 % at 2.4 V and 2.6 V
+   * - gdrv_overhead_s4
+     - met
+     - 12.9 % at ss_hot and VIN 2.2 V
+   * - gdrv_stress
+     - missed
+     - -0.63 V at tt, -0.65 V at ff_cold
 
 Device stress
 -------------
