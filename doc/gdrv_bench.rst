@@ -594,9 +594,11 @@ What stays outside the aim on the schematic:
        so its figures come from the run's log.
    * - ff_hot, 2.2 V
      - S1 still conducts as S2 turns on, for 0.10 pC, since the S1 chain turns off
-       0.7 ns later than at tt, from a bootstrap of 1.48 V.
+       0.7 ns later than at tt, from a bootstrap of 1.48 V. At VIN and 117 MHz that costs
+       about 26 uW.
    * - ff_cold, 2.6 V
-     - CB reaches -0.37 V as S4's gate falls while the pair floats in the long t_OFF.
+     - CB reaches -0.37 V as S4's gate falls while the pair floats in the long t_OFF. The
+       pair then draws 0.016 pC per period from ground, a loss under 1 uW.
 
 Against the model
 -----------------
