@@ -123,6 +123,17 @@ def test_inputs_swing_over_their_domains(point):
                     if point.switches[name].segmented}
 
 
+def test_render_follows_other_rails(point, starts):
+    other = replace(point, rails=dict(point.rails, s2="VIN", s4="VDRV"))
+    text = drive_bench.render(other, starts)
+    print("gdrv bench: a design point with S2 on VIN and S4 on VDRV")
+    assert "\nVDRV VDRV 0 DC {vdrv}\n" in text
+    assert "\nVDVDRV1 VDRV DDRV1 0\n" in text and "\nVDVQ1 BS3_2 DQ1 0\n" in text
+    assert "\nBIN12 IN12 VOUT V = (v(VIN) - v(VOUT))*v(U12)\n" in text
+    assert "\nBIN14 IN14 0 V = v(VDRV)*v(U14)\n" in text
+    assert "let i_input = i_vin + i_vdrv" in text
+
+
 def test_render_refuses_a_missing_point(point, starts):
     partial = {name: found for name, found in starts.items() if name != "middle"}
     with pytest.raises(ModelError, match="no start of point middle"):
