@@ -275,9 +275,9 @@ segment's and its fall its later segment's.
      - least margin of any device to its rating, printed by ``eskerpump stress``
 
 Each supply charge holds the driver's refill inverter too, since it returns to the same low
-side. The refill switches' gate charge therefore counts in S1's and S3's overhead, and the
-bench cannot part it from the chains'. Each bootstrap's own charge nets out over whole
-periods.
+side. The refill switches' gate charge therefore counts in S1's and S3's overhead. The deck
+cannot part it from the chains', since the extracted netlist renumbers the devices whose
+currents would tell them apart. Each bootstrap's own charge nets out over whole periods.
 
 The deck writes its waveforms to ``gdrv.raw`` in the run's folder at every point. The
 bench's post script, ``eskerpump stress --post gdrv.raw``, judges every device in them and
@@ -599,6 +599,38 @@ What stays outside the aim on the schematic:
    * - ff_cold, 2.6 V
      - CB reaches -0.37 V as S4's gate falls while the pair floats in the long t_OFF. The
        pair then draws 0.016 pC per period from ground, a loss under 1 uW.
+
+On the schematic you can part them. These runs added the drain current of each refill
+inverter's PMOS, ``@n.xd1.xr3ip.nsg13_hv_pmos[ids]`` and its S1 twin, to the decks of the tt
+runs above and integrated it over the measured window, run by ngspice in a folder of its own.
+
+.. list-table:: Overhead parted, schematic at tt, in parts of the gate charge
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Share
+     - 2.2 V, 1.5 mA
+     - 2.6 V, 1.5 mA
+     - 2.4 V, 1 mA
+   * - S1 refill inverter (%)
+     - 21
+     - 19
+     - 20
+   * - S1 chain (%)
+     - 11
+     - 10
+     - 9
+   * - S3 refill inverter (%)
+     - 17
+     - 66
+     - 66
+   * - S3 chain (%)
+     - 9
+     - -2
+     - 0
+
+The S3 overhead is the 37.4 um refill switch's gate, which its inverter charges from BS3
+every period. The S3 chain itself stays within the plan's fifth.
 
 Against the model
 -----------------
