@@ -625,7 +625,7 @@ runs above and integrated it over the measured window, run by ngspice in a folde
      - 66
      - 66
    * - S3 chain (%)
-     - 9
+     - 10
      - -2
      - 0
 
