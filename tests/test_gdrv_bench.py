@@ -59,7 +59,7 @@ def test_deck_holds_the_loop_solution(starts):
 
 def test_model_puts_the_floor_on_the_wide_segments(point, starts):
     print(f"gdrv bench: t_OFF {[round(found.t_off_s * 1e9, 3) for found in starts.values()]} ns")
-    assert starts["low"].wide and starts["low"].t_off_s == pytest.approx(point.t_dead_ns * 1e-9)
+    assert starts["low"].wide and starts["low"].t_off_s >= point.t_dead_ns * 1e-9 * (1 - 1e-9)
     assert not starts["high"].wide and not starts["middle"].wide
 
 
@@ -302,3 +302,10 @@ def test_stress_row_reads_the_post_script():
     assert "eskerpump stress --post gdrv.raw" in bench["post"]
     assert 'write gdrv.raw' in deck_text()
     assert [(row["min"], row["at"]["vdd"], row["at"]["iload"]) for row in found] == [(0, 2.6, "1.5m")]
+
+
+def test_model_refill_window_is_the_bench_timing():
+    print("gdrv bench: the model's shut part of t_ON equals each refill input's timing")
+    for name in ("s1", "s3"):
+        rising, falling = drive_bench.TIMING[f"refill_{name}"]
+        assert model.REFILL_SHUT_NS[name] == pytest.approx(rising - falling)

@@ -1,6 +1,5 @@
 """Gate driver sizing"""
 
-import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -114,11 +113,10 @@ def size(switches, domains, bootstrap_pf, unit_pf, refill_ohm_um, refill_gate_f_
         width = refill_ohm_um * capacitance * REFILL_TIME_CONSTANTS / (t_on_ns * 1e-9)
         width, fingers = fingers_of(width, "hv")
         gate = width * refill_gate_f_per_um
-        # Turn the refill off fast and on slowly. It must be off before the bootstrap's lower plate
-        # rises and must not come on before that plate has fallen, or the bootstrap empties back
-        # into its rail. The inverter's NMOS, which turns the refill on, is therefore the smallest.
+        # Leave the refill's order to its input's timing. An inverter that turned the refill on
+        # through the smallest NMOS took about 1 ns to open it, which left the bootstraps short by
+        # up to 0.4 V on the gate-drive bench.
         driver = inverter(gate / FRONT_TAPER, domains[name])
-        driver = dataclasses.replace(driver, nmos_width_um=WIDTH_MINIMUM_UM["hv"], nmos_fingers=1)
         refills[name] = Refill(RefillSwitch(width, fingers, REFILL_LENGTH_UM), driver)
     units = {name: max(1, math.ceil(bootstrap_pf[name] / unit_pf - 1e-9)) for name in REFILLS}
     return drivers, refills, units

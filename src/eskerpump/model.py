@@ -44,6 +44,9 @@ TURN_ON_SHARE = 0.5
 SWITCHES = ("s1", "s2", "s3", "s4")
 # Switches whose bootstraps a refill switch tops up, each with a driver of its own
 REFILLED = ("s1", "s3")
+# Part of t_ON, in ns, in which each refill stays shut: it opens once the state's switches have
+# moved CT and CB and shuts before they let go, by the gate-drive bench's input timing
+REFILL_SHUT_NS = {"s1": 2.1, "s3": 1.4}
 # Rounds of the bootstraps' charge sharing, each reading the gate charge at the last droop, and
 # how close two rounds must come
 DROOP_ROUNDS = 30
@@ -498,16 +501,20 @@ class Stage:
     def refill_drop(self, name, vgs, deficit):
         """Voltage that a bootstrap stays short of its rail after its refill switch has had t_ON.
 
-        The switch recovers the deficit d + D of each turn-on with time constant R C, so the
-        drop d that it leaves solves (d + D) exp(-t_ON / R C) = d."""
+        The switch is open for t_ON less REFILL_SHUT_NS and recovers the deficit d + D of each
+        turn-on with time constant R C, so the drop d that it leaves solves
+        (d + D) exp(-t_open / R C) = d."""
+        t_open = self.t_on - REFILL_SHUT_NS[name] * 1e-9
+        if t_open <= 0:
+            raise ModelError(f"t_ON {self.t_on * 1e9:.3g} ns leaves {name.upper()}'s refill no time open")
         if self.estimate is not None:
-            decay = math.exp(-self.estimate.time_constants)
+            decay = math.exp(-self.estimate.time_constants * t_open / self.t_on)
         else:
             refill = self.design.refills[name]
             tables = self.tables.others["sg13_hv_pmos"]
             resistance = tables.on_resistance_ohm_um(vgs, 0.0) / refill.switch.width_um
             boot = self.design.bootstraps_pf[name] * 1e-12
-            decay = math.exp(-self.t_on / (resistance * boot))
+            decay = math.exp(-t_open / (resistance * boot))
         return deficit * decay / (1 - decay)
 
     def junction(self, name, terminal, low, high):
