@@ -438,5 +438,17 @@ run that covers the finding in this release, or else the step of the plan (secti
        5.2 V.
      - medium
      - Check all six terminal pairs, VGB only while the device is off.
-     - Not covered yet. Step 4 brings the stress check, held open by
-       release:check:stress.
+     - ``eskerpump stress`` (``src/eskerpump/stress.py``) reads an ngspice raw file and the
+       deck that made it, and gives every MOS device's largest VGS, VGD, VDS, VGB, VDB and
+       VSB with their times, beside the kit's model-card SOA values. It judges VGS, VGD and VDS
+       always and VGB while the channel is off, against 3.3 V hv and 1.5 V lv, and calls a
+       device off below its highest threshold over the five corners, lengths and body biases.
+       ``tests/test_stress.py`` holds it to hand-built cases just past and just inside each
+       rating, a bootstrapped switch over the rating only while it conducts (passes) and
+       while off (fails), two devices in both orders, broken or missing files and an unknown
+       device. It runs as the gate-drive bench's post script at every corner on the extracted
+       netlist (stretch row ``gdrv_stress``). There S1 and its chain's output NMOS fail at
+       VIN 2.6 V, VGB while off near 3.9 V: as an NMOS whose source sits on CT = VIN turns
+       off, its gate passes VIN plus its threshold while the channel still forms. The page
+       "Gate drive" gives the figures. release:check:stress holds the benches that do not
+       exist yet and this miss.

@@ -33,7 +33,7 @@ sizing = "design_point.toml"
 corner = "tt"
 vin = "2.4 V"
 load = "1 mA"
-t_off = "6.49 ns"
+t_off = "6.59 ns"
 wide = 4
 large = 50
 gate_charge = true
@@ -46,7 +46,7 @@ sizing = "design_point.toml"
 corner = "ff_cold"
 vin = "2.4 V"
 load = "1 mA"
-t_off = "8.04 ns"
+t_off = "8.46 ns"
 speed = true
 
 [[point]]
@@ -55,7 +55,7 @@ sizing = "design_point.toml"
 corner = "ss_hot"
 vin = "2.4 V"
 load = "1 mA"
-t_off = "4.49 ns"
+t_off = "4.22 ns"
 speed = true
 
 [[point]]
@@ -64,7 +64,7 @@ sizing = "design_point.toml"
 corner = "tt"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "6.7 ns"
+t_off = "6.9 ns"
 ripple = true
 
 [[point]]
@@ -73,7 +73,7 @@ sizing = "design_point.toml"
 corner = "ss_cold"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "6.12 ns"
+t_off = "6.51 ns"
 ripple = true
 
 [[point]]
@@ -82,7 +82,7 @@ sizing = "design_point.toml"
 corner = "ss_hot"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "4.83 ns"
+t_off = "4.65 ns"
 ripple = true
 
 [[point]]
@@ -91,7 +91,7 @@ sizing = "design_point.toml"
 corner = "ff_cold"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "8.15 ns"
+t_off = "8.65 ns"
 ripple = true
 
 [[point]]
@@ -100,7 +100,7 @@ sizing = "design_point.toml"
 corner = "ff_hot"
 vin = "2.6 V"
 load = "1.5 mA"
-t_off = "6.54 ns"
+t_off = "6.36 ns"
 ripple = true
 
 [[point]]
@@ -171,7 +171,7 @@ sizing = "design_point.toml"
 corner = "tt"
 vin = "2.4 V"
 load = "1 mA"
-t_off = "6.49 ns"
+t_off = "6.59 ns"
 drivers = true
 
 [[point]]
@@ -180,5 +180,5 @@ sizing = "design_point.toml"
 corner = "ss_hot"
 vin = "2.4 V"
 load = "1 mA"
-t_off = "4.49 ns"
+t_off = "4.22 ns"
 drivers = true
