@@ -11,8 +11,8 @@ full and the page "Power-stage layout" the drawing.
 The cell
 --------
 
-The committed design point puts S2 on VQ, S1's refill on VQ and S4 on VIN. S1 has one
-segment, S2, S3 and S4 two.
+The committed design point puts S2 on VQ, S1's refill on VQ and S4 on VIN, and every switch
+has two segments.
 
 .. list-table:: Domains of the committed design point
    :header-rows: 1
@@ -42,7 +42,7 @@ segment, S2, S3 and S4 two.
      - CT
      - BS1, its bootstrap's top
      - the same, hv PMOS bootstrap and refill
-     - S1
+     - S1 and S1W
 
 Every NMOS sits in the substrate. Every PMOS sits in an NWell tied to its domain's high side,
 so each domain has a well of its own. An S4 on VDRV would take ``sg13_lv`` devices, and the
@@ -64,20 +64,23 @@ cell's template and layout draw that too.
      - this phase's flying pair
    * - BS1, BS3
      - the bootstraps' tops, so that a bench can start and probe them
-   * - IN1 to IN4, IN2W to IN4W
-     - chain inputs, high turns the switch on, each swinging over its domain
+   * - IN1 to IN4, IN1W to IN4W
+     - chain inputs, high turns the switch on, each swinging over its domain, a W input only
+       for a switch with a wide segment
    * - R1, R3
      - refill inputs, high in this phase's state B, over S1's and S3's domains
-   * - G1 to G4, G2W to G4W
+   * - G1 to G4, G1W to G4W
      - the switches' gates
 
 Each refill switch is an hv PMOS between its rail (VIN for S3, VQ for S1) and the bootstrap's
-top, with its well on the top, driven by a small inverter of its own domain from R1 or R3. It
-conducts in state B only. A refill gated by the switch's own gate would conduct backwards in
-t_OFF after state A, when the gate sits on the domain's low side and the bootstrap's top lies a
-volt above the rail, and it would empty the bootstrap every period. The inverter's NMOS is the
-smallest that the kit draws, so the refill turns on slowly and off fast, and it does not come
-on before the lower plate has fallen.
+top, with its well on the top, driven by an inverter of its own domain from R1 or R3. It
+conducts in state B only, from when the state's switches have moved CT and CB until just before
+they let go. A refill gated by the switch's own gate would conduct backwards in t_OFF after
+state A, when the gate sits on the domain's low side and the bootstrap's top lies a volt above
+the rail, and it would empty the bootstrap every period. An earlier inverter that turned the
+refill on through the smallest NMOS took about 1 ns to open it, which left the bootstraps up to
+0.4 V short and collapsed the stage at ss_hot and VIN 2.2 V on the gate-drive bench. The order
+now comes from the refill inputs' timing alone.
 
 No bootstrap can pass the hv rating. S3's fills from VIN while CB sits at 0, so V_B3 stays under
 VIN plus CB's dip below ground. S1's fills from VQ while CT sits at VOUT, and VQ - VOUT is the
@@ -109,7 +112,8 @@ into ``[driver.*]``, ``[refill.*]`` and ``[bootstrap_units]`` of the design poin
    * - fingers
      - at most 10 um hv and 5 um lv, about 50 and 90 ohm of poly each
    * - refill switch
-     - three of its own R C in t_ON at ss_hot and VIN 2.2 V, L 0.4 um
+     - three of its own R C in t_ON at ss_hot and VIN 2.2 V, L 0.4 um, driven by an inverter at
+       taper 6
    * - bootstrap units
      - the design's capacitance in units of 40 um, 4 fingers of 2.5 um
    * - budget
@@ -121,8 +125,8 @@ charge beyond the gate, its delays and its edges. On the earlier design point ta
 overhead of S1, S3 and S4 at 0.179, 0.175 and 0.197 of the bench's gate charge at their worst
 corners, with hv edges of 0.7 to 1.4 ns. Taper 12 reached 0.214 and taper 10 0.276.
 
-A driver needs enough supply. S2's chain of the committed point at other supplies gives the
-table below (``taper.py --chain s2 --supply 1.2 --supply 1.4 --supply 1.6 --supply 1.8 --supply
+A driver needs enough supply. S2's chain of the design point of commit 80fb3f3 at other
+supplies gives the table below (``taper.py --chain s2 --supply 1.2 --supply 1.4 --supply 1.6 --supply 1.8 --supply
 2.2 --corner ss_hot --corner ss_cold --corner tt``).
 
 .. list-table:: S2's chain against its supply at ss_hot

@@ -167,7 +167,7 @@ Confirmation in ngspice
 gates, the bootstraps at the design's capacitance with the kit's well diode, VQ as a source on
 VOUT, at the t_OFF where the model puts the loop. It also runs the point with its real drivers,
 the page "Gate drive" gives those runs. The figures below come from a run by hand on commit
-03390dd. Efficiency here leaves out the control allowance, as the bench has no control.
+edfe406. Efficiency here leaves out the control allowance, as the bench has no control.
 
 .. list-table:: The design point in ngspice, gates switched ideally
    :header-rows: 1
@@ -177,45 +177,45 @@ the page "Gate drive" gives those runs. The figures below come from a run by han
      - Model
      - ngspice
      - Deviation
-   * - 1 mA, VIN 2.4 V, tt, t_OFF 6.49 ns
+   * - 1 mA, VIN 2.4 V, tt, t_OFF 6.59 ns
      - efficiency
-     - 67.12 %
-     - 63.40 %
-     - +5.9 %
-   * - 1 mA, VIN 2.4 V, ff_cold, t_OFF 8.04 ns
+     - 68.33 %
+     - 65.31 %
+     - +4.6 %
+   * - 1 mA, VIN 2.4 V, ff_cold, t_OFF 8.46 ns
      - efficiency
-     - 68.51 %
-     - 65.05 %
-     - +5.3 %
-   * - 1 mA, VIN 2.4 V, ss_hot, t_OFF 4.49 ns
+     - 69.95 %
+     - 67.13 %
+     - +4.2 %
+   * - 1 mA, VIN 2.4 V, ss_hot, t_OFF 4.22 ns
      - efficiency
-     - 64.77 %
-     - 60.63 %
-     - +6.8 %
+     - 65.66 %
+     - 62.23 %
+     - +5.5 %
    * - 1.5 mA, VIN 2.2 V, ss_cold, t_DEAD
      - VOUT
-     - 0.9851 V
-     - 0.9809 V
-     - +4.1 mV
+     - 0.9947 V
+     - 0.9916 V
+     - +3.1 mV
    * - 1.5 mA, VIN 2.2 V, ss_hot, t_DEAD
      - VOUT
-     - 0.9765 V
-     - 0.9753 V
-     - +1.3 mV
+     - 0.9872 V
+     - 0.9844 V
+     - +2.8 mV
    * - 1.5 mA, VIN 2.2 V, ss_hot, t_DEAD
      - R_eff
-     - 82.30 ohm
-     - 83.15 ohm
-     - -1.0 %
-   * - 1.5 mA, VIN 2.6 V, ff_cold, t_OFF 8.15 ns
+     - 75.21 ohm
+     - 77.05 ohm
+     - -2.4 %
+   * - 1.5 mA, VIN 2.6 V, ff_cold, t_OFF 8.65 ns
      - ripple
-     - 52.24 mV
-     - 53.04 mV
-     - -1.5 %
+     - 54.31 mV
+     - 55.42 mV
+     - -2.0 %
 
 Efficiency lies within 15 % and ripple within 5 % at every corner, the worst -3.4 % at ss_hot.
-VOUT on the floor now holds the 5 mV limit at both slow corners, and the bench's R_eff at t_DEAD
-at ss_hot, 83.15 ohm, leaves 3.5 ohm under the sizing's 86.7 ohm.
+VOUT on the floor holds the 5 mV limit at both slow corners, and the bench's R_eff at t_DEAD at
+ss_hot, 77.05 ohm, leaves 9.6 ohm under the sizing's 86.7 ohm.
 
 What is not in these figures
 ----------------------------
