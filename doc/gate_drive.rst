@@ -172,5 +172,78 @@ What the model counts
 
 The model tables each chain's and each refill driver's supply charge in ngspice at every corner
 (``src/eskerpump/overhead.py``), charges it at its switch's rail, droops the bootstraps by it,
-and leaves each bootstrap short of its rail by its refill switch's drop. The page "Converter
-model" gives the terms.
+and leaves each bootstrap short of its rail by its refill switch's drop. Each refill is open for
+t_ON less the part in which its input keeps it shut, 2.1 ns for S1's and 1.4 ns for S3's
+(``model.REFILL_SHUT_NS``, which a test holds equal to the bench's input timing). The page
+"Converter model" gives the terms. The table below comes from ``eskerpump model`` on commit
+6b03642, at the efficiency row's point, 1 mA and VIN 2.4 V, with the 0.10 mW control allowance.
+
+.. list-table:: The drivers in the model at 1 mA and VIN 2.4 V
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_hot, the worst
+   * - gates of S1 to S4
+     - 182.6 uW
+     - 223.2 uW
+   * - drivers of S1 to S4, refills included
+     - 76.9 uW
+     - 96.4 uW
+   * - of which S1's and S3's, with their refill switches' gates
+     - 65.6 uW
+     - 82.0 uW
+   * - S1's and S3's refill drops
+     - 15.1 and 10.3 mV
+     - 29.4 and 26.4 mV
+   * - efficiency
+     - 61.04 %
+     - 58.18 %
+
+The refill switches, sized to three of their own time constants in t_ON, hold most of the
+drivers' charge. A smaller refill would trade that charge for a deeper refill drop, which this
+issue has not studied.
+
+Agreement with ngspice
+----------------------
+
+``make check-model`` runs the design point with its real drivers at tt and ss_hot, 1 mA, VIN
+2.4 V and the model's t_OFF, each input an ideal pulse over its domain, each refill input high
+in state B, and the bootstraps' wells as the kit's diode. Both figures leave out the control
+allowance. The figures come from a run by hand on commit edfe406.
+
+.. list-table:: The design point with its drivers in ngspice
+   :header-rows: 1
+
+   * - Point
+     - Figure
+     - Model
+     - ngspice
+     - Deviation
+   * - tt, t_OFF 6.59 ns
+     - efficiency
+     - 65.01 %
+     - 61.70 %
+     - +5.4 %
+   * - tt, t_OFF 6.59 ns
+     - output resistance
+     - 199.9 ohm
+     - 213.8 ohm
+     - -6.5 %
+   * - ss_hot, t_OFF 4.22 ns
+     - efficiency
+     - 61.77 %
+     - 57.32 %
+     - +7.8 %
+   * - ss_hot, t_OFF 4.22 ns
+     - output resistance
+     - 200.1 ohm
+     - 226.5 ohm
+     - -11.7 %
+
+Both lie within 15 %. The model reads efficiency high by 5 to 8 % and output resistance low by
+7 to 12 %. The drivers' edges of 1 to 1.4 ns shorten each switch's full conduction inside t_ON,
+which the model does not count, and the model leaves out the charge of the drivers' wells as
+they ride on CT, CB and VQ. With the 0.10 mW control allowance the bench's 57.32 % at ss_hot
+stands for about 54.2 %, under the efficiency row's 55 %. The row is the converter's and stays
+open on the pending list until the converter's own load bench runs.
