@@ -2,8 +2,8 @@ Sizing study
 ============
 
 The committed design point ``designs/esk_conv.toml`` is the optimiser's. Each power switch has a
-narrow segment that switches at every load and, on S2, S3 and S4, a wide segment that joins it only
-while the loop sits on its t_DEAD floor. S2 switches between VOUT and VQ, the other phase's S3
+narrow segment that switches at every load and a wide segment that joins it only while the loop
+sits on its t_DEAD floor. S2 switches between VOUT and VQ, the other phase's S3
 bootstrap, S1's bootstrap refills from VQ too, and S4 switches between ground and VIN. This page
 gives the search, the decisions it supports with each row's margin, what the control must do for
 the segments, and the confirmation in ngspice. The drivers that ``eskerpump size`` sizes after
@@ -104,7 +104,7 @@ design point's own geometries before the tests run in CI.
 Decisions
 ---------
 
-The tables below come from ``eskerpump study`` on commit b5c5fdf. The study searches again with
+The tables below come from ``eskerpump study`` on commit 6b03642. The study searches again with
 one width per switch, then scales the committed point's narrow or wide segments and swaps its
 rails, with every bootstrap resized at the committed ratio. Efficiency is in %, VOUT in V at
 t_DEAD with both segments on, ripple in mV. The margins are the worst efficiency above 55 %, the
@@ -113,18 +113,15 @@ two ripple figures, and the least hv driver supply (driver V) above 1.6 V in mV.
 counts the drivers at the search's bound.
 
 Two segments against one width
-   Two segments give the worst efficiency 2.2 points above one width, since the narrow segments
+   Two segments give the worst efficiency 3.3 points above one width, since the narrow segments
    switch at 1 mA and the wide ones carry only the full-power floor. One width misses the
-   efficiency row by 0.3 points. The design point takes two segments on S2, S3 and S4, and the
-   search left S1 without one.
+   efficiency row by 1.2 points. The design point takes two segments.
 
 Rails
-   S2 on VIN with S1's refill on VQ would lose 0.3 points against the design point's pair, but its
-   driver has only VIN - VOUT, 1.22 V, and misses the least driver supply by 384 mV. S2 on VQ with
-   S1's refill on VQ leads every pair that meets it. In the table the pair reads 1.57 V, 33 mV
-   short, because the study resizes its bootstraps at VIN 2.4 V. The design point itself holds
-   1.61 V. Every pair with VP misses the efficiency row, since its pump adds its well's charge and
-   four switches to two coulombs.
+   S2 on VIN with S1's refill on VQ would lose 0.2 points against the design point's pair, but its
+   driver has only VIN - VOUT, 1.21 V, and misses the least driver supply by 391 mV. S2 on VQ with
+   S1's refill on VQ leads every pair that meets it by 7.2 points or more. Every pair with VP misses
+   the efficiency row, since its pump adds its well's charge and four switches to two coulombs.
 
 Width
    Narrower segments trade ripple for VOUT, and wider ones lose efficiency to gate charge at every
@@ -136,29 +133,29 @@ Width
 
    Worst efficiency at 1 mA, VIN 2.4 V and lowest VOUT on the floor at VIN 2.2 V against the width
    switched at 1 mA, with the committed wide segments kept and with one width per switch. Drawn by
-   ``eskerpump study`` on commit b5c5fdf.
+   ``eskerpump study`` on commit 6b03642.
 
 The control of the segments
 ---------------------------
 
 The control joins the wide segments when the OTA holds t_OFF on the t_DEAD floor, and releases
-them when t_OFF rises above ``wide_leave`` in ``[control]``, 1.98 ns. That value is 1.25 times
+them when t_OFF rises above ``wide_leave`` in ``[control]``, 2.74 ns. That value is 1.25 times
 the t_OFF at which, with both segments on, the narrow ones alone would just reach the floor, the
 model's largest over the five corners at VIN 2.2, 2.4 and 2.6 V and 1.5 mA. The margin is the
 hysteresis, so that the segments do not toggle from period to period at the load where they
-change. The VCO's t_OFF runs from t_DEAD to ``t_off_max``, 253 ns, one and a half times the
+change. The VCO's t_OFF runs from t_DEAD to ``t_off_max``, 267 ns, one and a half times the
 model's longest at 0.1 mA and VIN 2.6 V.
 
 At 1 mA and VIN 2.4 V the narrow segments regulate alone at every corner, with t_OFF at least
-4.49 ns at ss_hot, above ``wide_leave``. Across the step from 0.2 to 1.0 mA with 80 ns edges the
+4.22 ns at ss_hot, above ``wide_leave``. Across the step from 0.2 to 1.0 mA with 80 ns edges the
 wide segments therefore stay off once the loop settles. The droop comparator ends t_OFF early
 during the step, which is not the OTA's floor, so the control must take the join from the OTA's
 t_OFF alone, or the first droop would join the wide segments for no gain and cost their gate
 charge until t_OFF passes ``wide_leave``. At VIN 2.2 V and 1.5 mA the narrow segments alone sit
-on the floor at every corner, and with the wide ones on the loop regulates on the floor at tt,
-ss_cold, ss_hot and ff_hot and just above it at ff_cold, with t_OFF of 0.69 ns, below
-``wide_leave``. These figures come from ``eskerpump model`` with the drivers' own tables on
-commit 63458c4.
+on the floor at every corner, and with the wide ones on the loop regulates on the floor at
+ss_cold and ss_hot and just above it at tt, ff_cold and ff_hot, with t_OFF of 0.43, 0.92 and
+0.59 ns, below ``wide_leave``. These figures come from ``eskerpump model`` with the drivers' own
+tables on commit 6b03642.
 
 Confirmation in ngspice
 -----------------------
@@ -222,7 +219,7 @@ What is not in these figures
 
 These runs switch the gates ideally and hold VQ as an ideal source, so the pump's own cost and
 VQ's droop are the model's alone here. The drivers' charge and edges are on the page "Gate
-drive". Ripple at 0.1 mA and VIN 2.6 V reaches 65.9 mV at ss_cold in the model, where no row of
+drive". Ripple at 0.1 mA and VIN 2.6 V reaches 70.6 mV at ss_cold in the model, where no row of
 the specification applies, but its trough lies below the droop comparator's threshold, which the
 control's step must take into account. No row is out of reach in the model, so no attempts are
 recorded.
