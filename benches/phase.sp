@@ -40,8 +40,8 @@ ILOAD VOUT 0 DC {iload}
 XCOUT VOUT 0 cap_cmim w=74.54u l=74.54u m=24
 
 * two phases, 180 degrees apart, each wide segment switched with its narrow one
-X1 VIN VOUT 0 CT1 CB1 G11 G12 G13 G14 G12 G13 G14 esk_phase
-X2 VIN VOUT 0 CT2 CB2 G21 G22 G23 G24 G22 G23 G24 esk_phase
+X1 VIN VOUT 0 CT1 CB1 G11 G12 G13 G14 G11 G12 G13 G14 esk_phase
+X2 VIN VOUT 0 CT2 CB2 G21 G22 G23 G24 G21 G22 G23 G24 esk_phase
 
 * gate timing, phase 1 in A and phase 2 in B from t = 0
 VA A 0 PULSE(0 1 0 {edge} {edge} {t_on - 2*edge} {period})

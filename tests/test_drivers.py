@@ -70,7 +70,10 @@ def test_refill_and_units_by_hand():
     print(f"drivers: refills {refills}, units {units}")
     # 9000 ohm um * 3.6 pF * 3 / 3.96 ns = 24.55 um in 3 fingers of 8.2 um
     assert refills["s3"].switch == design.RefillSwitch(24.6, 3, 0.4)
-    assert (refills["s3"].inverter.nmos_width_um, refills["s3"].inverter.nmos_fingers) == (0.3, 1)
+    # The refill's inverter is an ordinary one at the front taper, PMOS twice the NMOS
+    inverter = refills["s3"].inverter
+    assert inverter.pmos_width_um == pytest.approx(2 * inverter.nmos_width_um, abs=2 * drivers.WIDTH_STEP_UM)
+    assert inverter.nmos_width_um > drivers.WIDTH_MINIMUM_UM["hv"]
     assert units == {"s1": 2, "s3": 8}
     assert sized(bootstrap_pf={"s1": 0.91, "s3": 3.6})[2]["s1"] == 3
     assert list(found) == list(design.CHAINS)

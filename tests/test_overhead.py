@@ -116,7 +116,8 @@ def test_refill_drop_against_hand(committed):
     resistance = (tables["tt"].others["sg13_hv_pmos"].on_resistance_ohm_um(2.4, 0.0)
                   / committed.refills["s3"].switch.width_um)
     boot = committed.bootstraps_pf["s3"] * 1e-12
-    decay = math.exp(-committed.t_on_ns * 1e-9 / (resistance * boot))
+    t_open = committed.t_on_ns * 1e-9 - model.REFILL_SHUT_NS["s3"] * 1e-9
+    decay = math.exp(-t_open / (resistance * boot))
     fixed = deficit
     for _ in range(200):
         fixed = (fixed + deficit) * decay

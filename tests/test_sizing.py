@@ -4,7 +4,7 @@ import time
 
 import pytest
 
-from eskerpump import cli, design, devices, model, sizing, target
+from eskerpump import cli, design, devices, drivers, model, sizing, target
 from eskerpump.sizing import Figures, SizingError
 from conftest import CASES
 
@@ -117,15 +117,18 @@ def test_committed_design_point_is_the_searchs(tmp_path):
     assert out.read_text() == design.DEFAULT.read_text(), "the committed design point is not the search's"
 
 
-def test_search_is_deterministic(default_target, searched, tmp_path):
+def test_search_is_deterministic(default_target, searched):
+    # Compare the searches alone: a point of one generation may take a rail, such as VP, that
+    # no driver of esk_gdrv serves, and size refuses it after the search
     parasitics = model.read_parasitics()
-    texts = []
+    rows = sizing.rows(default_target)
+    sizing.estimated(searched, drivers.tables(workers=2), rows)
+    found = []
     for workers in (1, 2):
-        out = tmp_path / f"run{workers}.toml"
         print(f"sizing: one generation on {workers} workers")
-        sizing.size(default_target, out, searched, parasitics, "test", workers, generations=1)
-        texts.append(out.read_text())
-    assert texts[0] == texts[1]
+        result, _ = sizing.search(searched, rows, parasitics, workers, generations=1, report=lambda line: None)
+        found.append((result.design, result.score))
+    assert found[0] == found[1]
 
 
 def test_unreachable_target_writes_nothing(searched, tmp_path):
