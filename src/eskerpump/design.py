@@ -286,13 +286,7 @@ def read_chain(data, name, rails, where):
     if not isinstance(found, dict):
         raise DesignError(f"{where}: missing table [{dotted}] with keys {', '.join(STAGE_FIELDS)}, length "
                           f"(run eskerpump size)")
-    keys = STAGE_FIELDS + ("length",)
-    for key in found:
-        if key not in keys:
-            raise DesignError(f"{where}: unknown key {dotted}.{key}")
-    for key in keys:
-        if key not in found:
-            raise DesignError(f"{where}: missing key {dotted}.{key}")
+    exact_keys(found, STAGE_FIELDS + ("length",), dotted, where)
     length = quantity_of(found["length"], f"{dotted}.length", "um", where)
     counts = set()
     for key in STAGE_FIELDS:
@@ -308,18 +302,23 @@ def read_chain(data, name, rails, where):
     return Chain(chain_domain(name), hv_domain(chain_domain(name), rails), stages)
 
 
+def exact_keys(found, keys, dotted, where):
+    """Refuse a table with a key that is unknown or missing."""
+    for key in found:
+        if key not in keys:
+            raise DesignError(f"{where}: unknown key {dotted}.{key}")
+    for key in keys:
+        if key not in found:
+            raise DesignError(f"{where}: missing key {dotted}.{key}")
+
+
 def read_refill(data, name, where):
     dotted = f"refill.{name}"
     found = data["refill"].get(name)
     if not isinstance(found, dict):
         raise DesignError(f"{where}: missing table [{dotted}] with keys {', '.join(REFILL_FIELDS)} "
                           f"(run eskerpump size)")
-    for key in found:
-        if key not in REFILL_FIELDS:
-            raise DesignError(f"{where}: unknown key {dotted}.{key}")
-    for key in REFILL_FIELDS:
-        if key not in found:
-            raise DesignError(f"{where}: missing key {dotted}.{key}")
+    exact_keys(found, REFILL_FIELDS, dotted, where)
     switch = RefillSwitch(quantity_of(found["width"], f"{dotted}.width", "um", where),
                           whole_number(found["fingers"], f"{dotted}.fingers", where),
                           quantity_of(found["length"], f"{dotted}.length", "um", where))
