@@ -247,3 +247,79 @@ which the model does not count, and the model leaves out the charge of the drive
 they ride on CT, CB and VQ. With the 0.10 mW control allowance the bench's 57.32 % at ss_hot
 stands for about 54.2 %, under the efficiency row's 55 %. The row is the converter's and stays
 open on the pending list until the converter's own load bench runs.
+
+Device stress
+-------------
+
+``eskerpump stress`` holds every MOS device of a run to the plan's ratings, 3.3 V for
+``sg13_hv`` devices and 1.5 V for ``sg13_lv`` devices. You run it on the raw file that a bench
+writes and on the deck that made it. The gate-drive bench writes ``gdrv.raw`` at every point,
+and the sign-off runs the check as the bench's post script on the extracted netlist.
+
+.. code-block:: console
+
+   $ .venv/bin/eskerpump stress build/signoff/eskerpump/spec/gdrv/RUN/gdrv.raw
+
+The deck defaults to ``run.sp`` beside the raw file, which is the deck that the sign-off writes
+in each run folder. You can name another deck as a second argument. The check follows the deck's
+``.include`` lines, leaves out the kit's own files and flattens the subcircuits, so extracted and
+schematic netlists read alike. A ``.save`` line that leaves out a device's node makes it fail.
+
+The command prints one row for each device and terminal pair.
+
+.. list-table:: Columns of the stress table
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Column
+     - Meaning
+   * - device
+     - instance path as ngspice names it, such as ``x1.xm3``
+   * - model
+     - ``sg13_hv_nmos``, ``sg13_hv_pmos``, ``sg13_lv_nmos`` or ``sg13_lv_pmos``
+   * - pair
+     - VGS, VGD, VDS, VGB any, VGB off, VDB or VSB
+   * - peak V
+     - largest magnitude of the pair over the run
+   * - at ns
+     - time of the peak
+   * - rating V
+     - the plan's rating, on judged pairs only
+   * - margin V
+     - rating less peak
+   * - kit V
+     - the kit's SOA warning value from its model card, marked ``over`` when exceeded
+   * - verdict
+     - pass, FAIL, printed or never off
+
+Peaks are magnitudes, so a PMOS's negative VGS reads positive. The check judges VGS, VGD and VDS
+at every instant and VGB only while the channel is off, which is when the larger of VGS and VGD
+(VSG and VDG for a PMOS) lies below the device's threshold. It prints VDB and VSB for the
+datasheet. The kit's values judge nothing.
+
+Each threshold is the highest over the five corners, at the shortest length and at 2.5 um, with
+the bulk at the source and at the rating, at a drain current of 100 nA W/L. A high threshold
+counts more of the gate swing as off, so the check errs on the strict side. A test measures them
+again with the kit.
+
+.. list-table:: Thresholds held by the check
+   :header-rows: 1
+
+   * - Device
+     - Threshold
+   * - ``sg13_hv_nmos``
+     - 1.372 V
+   * - ``sg13_hv_pmos``
+     - 1.958 V
+   * - ``sg13_lv_nmos``
+     - 0.688 V
+   * - ``sg13_lv_pmos``
+     - 0.750 V
+
+After the table the command prints the device and pair with the least margin, the devices over
+their rating, and ``stress_margin_v``, the least margin over every judged pair. It exits 0 when
+every judged pair holds, 1 when a device is over its rating, and 2 when it cannot judge the run
+(a missing, empty or garbled raw file, an unsaved node, an unknown device model, or no model
+cards in the kit). As the sign-off's post script (``--post``) it exits 0 once it has judged the
+run, and the stretch row ``gdrv_stress`` on ``stress_margin_v`` with ``min = 0`` gives the
+verdict.
