@@ -224,13 +224,13 @@ with 8.3 um at L = 0.4 um, has 145 ohm of poly end to end at 7.0 ohm/sq, 48 ohm 
 against 12 ohm in the model. That resistance lies in series with the output of the small
 inverter that drives the gate.
 
-.. list-table:: ``esk_gdrv`` of ``designs/esk_conv.toml``
+.. list-table:: ``esk_gdrv`` of ``designs/esk_conv.toml``, ``signoff run signoff/eskerpump.toml`` on commit a616fd1
    :header-rows: 1
    :widths: 40 60
 
    * - Item
      - Value
    * - Outline
-     - 88.13 um wide, 120.27 um tall, 10,599 um2
+     - 109.37 um wide, 119.37 um tall, 13,055 um2
    * - ``signoff run signoff/eskerpump.toml --only drc,lvs,pex``
-     - PASS in DRC, LVS and extraction, 36 devices and 24 ports matched, 461 fF of wiring, 102 devices once extracted
+     - PASS in DRC, LVS and extraction, 40 devices and 26 ports matched, 566 fF of wiring, 124 devices once extracted
