@@ -42,6 +42,7 @@ A switch whose `[switch.sN]` table has the key `wide` gets a second device, XS1W
 | `make check-model` | the model against ngspice on the sizings of `tests/cases/sizings/`, runs kept in `build/compare/` |
 | `.venv/bin/eskerpump size` | searches for the design point and writes `designs/esk_conv.toml` |
 | `.venv/bin/eskerpump study` | writes the sizing study's tables `doc/sizing_tables.rst` and plot `doc/sizing.png` |
+| `.venv/bin/eskerpump bench gdrv` | writes the gate-drive bench `benches/gdrv.sp` from the design point |
 | `.venv/bin/eskerpump stress RAW [DECK]` | judges every MOS device's terminal voltages in an ngspice raw file against the plan's ratings, `doc/gate_drive.rst` |
 | `make test` | the tests (pytest) |
 | `make signoff` | build, then `signoff run signoff/eskerpump.toml` |
@@ -54,7 +55,7 @@ You can also call the tool as `.venv/bin/eskerpump build --target T --design D -
 
 `make model` runs `eskerpump model`. It makes operating-point sweeps of the kit's devices in ngspice at the five corners of the specification, keeps them in `build/devices/` under a key of the kit's model files and the deck, and prints the model's terms for the committed design point at each corner and at the operating points of the specification's rows. `doc/model.rst` gives the equations and what the model leaves out.
 
-`make check-model` runs the power stage's schematic in ngspice on the six sizings of `tests/cases/sizings/`, among them one dominated by the slow limit, one dominated by the fast limit, the committed design point and a narrow one, with each gate switched between its low side and its planned rail. It compares efficiency, output resistance, each limit term alone, gate charge, ripple at every corner and the gate current returned into VOUT with the model, each within 15 %, and VOUT at the t_DEAD floor within 5 mV. A run counts only once VOUT, every rail's charge and every bootstrap have settled. The check fails on a miss that no `tests:check-model:` row of `signoff/pending` names. It also prints the model beside the extracted open-loop record. The sign-off's fault swap_ssl_fsl runs it on a copy with the two limit terms swapped.
+`make check-model` runs the power stage's schematic in ngspice on the six sizings of `tests/cases/sizings/`, among them one dominated by the slow limit, one dominated by the fast limit, the committed design point and a narrow one, with each gate switched between its low side and its planned rail. It compares efficiency, output resistance, each limit term alone, gate charge, ripple at every corner and the gate current returned into VOUT with the model, each within 15 %, and VOUT at the t_DEAD floor within 5 mV. Two more runs put the design point's own drivers, `esk_gdrv` from its schematic, in place of the ideal gate switches and compare efficiency and output resistance. A run counts only once VOUT, every rail's charge and every bootstrap have settled. The check fails on a miss that no `tests:check-model:` row of `signoff/pending` names. It also prints the model beside the extracted open-loop record. The sign-off's fault swap_ssl_fsl runs it on a copy with the two limit terms swapped.
 
 `src/eskerpump/ngspice.py` runs every ngspice deck of the tool, in a fresh folder with one thread, a time limit and its own processor time.
 
