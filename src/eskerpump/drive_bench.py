@@ -21,7 +21,7 @@ DOMAINS = ("s1", "s2", "s3", "s4")
 STATES = {"a": ("s1", "s3"), "b": ("s2", "s4")}
 # Input edges of each domain after its state's edges, and of each refill input after state B's, in
 # ns: (rising, falling). A falling delay below zero ends the pulse before its state does.
-TIMING = {"s1": (0.91, 0.4), "s2": (0.9, 0.0), "s3": (0.8, 0.0), "s4": (1.4, 0.7), "refill_s1": (2.6, 0.5),
+TIMING = {"s1": (0.91, 0.3), "s2": (1.6, 0.0), "s3": (0.8, -0.4), "s4": (0.95, 0.6), "refill_s1": (2.6, 0.5),
           "refill_s3": (2.2, 0.8)}
 REFILLS = ("refill_s1", "refill_s3")
 EDGE_PS = 50
