@@ -88,7 +88,7 @@ Points and start
 
 Phase 1 runs state A (S1 and S3 on) for t_ON, floats for t_OFF, runs state B (S2 and S4
 on) for t_ON and floats for t_OFF. Phase 2 runs the other state. The deck holds the design
-point's t_ON of 3.8 ns and t_DEAD of 0.48 ns.
+point's t_ON of 3.97 ns and t_DEAD of 0.36 ns.
 
 t_OFF and the wide segments come from the model's loop solution at tt for each point of
 the rows. The deck cannot tell the ss corners from the ff corners, so it runs the tt
@@ -106,17 +106,17 @@ solution at every corner. A point that the deck does not hold stops the run with
    * - low
      - 2.2 V
      - 1.5 mA
-     - 0.48 ns, the t_DEAD floor
+     - 0.433 ns
      - on
    * - high
      - 2.6 V
      - 1.5 mA
-     - 6.70 ns
+     - 6.899 ns
      - off
    * - middle
      - 2.4 V
      - 1 mA
-     - 6.49 ns
+     - 6.594 ns
      - off
 
 Each run starts from the model's periodic steady state as phase 1 enters state A. ``.ic``
@@ -130,7 +130,8 @@ Input timing
 
 Each domain's input rises a delay after its state begins and falls a delay after its state's
 t_ON ends, so you set its turn-on and its turn-off apart. The refill inputs follow state B in
-the same way. The control has to reproduce this table.
+the same way. The control has to reproduce this table. One table serves every corner and
+point.
 
 .. list-table:: Input edges after their state's edges, in ns
    :header-rows: 1
@@ -139,23 +140,23 @@ the same way. The control has to reproduce this table.
    * - Input
      - Rising
      - Falling
-     - What the falling edge does
+     - What the edges do
    * - S1
      - 0.91
-     - 0.40
-     - S1 falls after S3
+     - 0.30
+     - S1 holds CT at VIN while S4's gate starts to rise
    * - S2
-     - 0.90
+     - 1.60
      - 0
-     - S2 falls first, while VQ is still high
+     - S2 turns on after S4 has pulled the pair down, and falls first
    * - S3
      - 0.80
-     - 0
-     - S3 falls with S2
+     - -0.40
+     - S3 falls first of state A
    * - S4
-     - 1.40
-     - 0.70
-     - S4 falls last of state B
+     - 0.95
+     - 0.60
+     - S4 turns on first of state B and falls last
    * - R1 (S1 refill)
      - 2.60
      - 0.50
@@ -165,30 +166,30 @@ the same way. The control has to reproduce this table.
      - 0.80
      - closes before S4 leaves state B
 
+The model takes each refill's rising less falling delay, 2.1 ns for R1 and 1.4 ns for R3, as
+the part of t_ON in which the refill is shut (``model.REFILL_SHUT_NS``). Change both together.
+
 Three hazards set the order.
 
 - S2's driver runs from VQ, which falls by VOUT when the other phase's S4 pulls its CB to
-  ground. Its supply then stands at VIN less the S3 droop less VOUT, 0.7 V at VIN 2.2 V, too
-  little for the hv chain to pull S2's gate down. So S2 turns off first, while VQ is still
-  high, and turns on after the other phase's S3 has lifted VQ again. With all delays at zero
-  (the deck of commit 893ed18, ``signoff sim ... --schematic --corner tt --at vdd=2.2``),
-  S2's gate stays about 1.0 V above VOUT through state A and S1 and S2 conduct together.
-- S4 now swings 0 to VIN, and its gate moves the floating pair through S4's gate-drain
-  capacitance. S1 therefore stays on until S4's gate starts to rise, which holds CT at VIN,
-  and S3 turns on soon after S4 falls, which holds CB at VOUT. At tt and VIN 2.2 V on the
-  schematic, S1's falling delay of 0.4 ns in place of 0 took CT from 0.32 V to 0.15 V above
-  VIN, and S3's rising delay of 0.8 ns in place of 1.1 ns took CB from -0.32 V to -0.16 V.
-  These runs were the sign-off's deck with the delays edited, run by ngspice in a folder of
-  their own.
+  ground. Its supply then stands at VIN less the S3 droop less VOUT, too little for the hv
+  chain to pull S2's gate down. So S2 turns off first, while VQ is still high, and turns on
+  after the other phase's S3 has lifted VQ again.
+- S4 swings 0 to VIN, and S2 swings from VOUT, so both gates lift the floating pair through
+  their gate-drain capacitance before they conduct. S4 therefore turns on before S2, and S1
+  stays on until S4's gate starts to rise, which holds CT at VIN. S3 falls 0.4 ns before
+  its state ends, so that S4 never turns on into it at ss_hot. At tt and VIN 2.2 V on the
+  schematic, CT passed VIN by 0.358 V with the previous table, where S2 turned on before S4.
+  With S1 falling at 0.1 ns and S4 rising at 1.6 ns, S1 let go before S4's gate moved and
+  CT passed VIN by 0.394 V. These runs were the sign-off's deck with the delays edited, run
+  by ngspice in a folder of their own.
 - A refill switch that is open while its bootstrap top lies above its rail conducts
   backwards and empties the bootstrap. Each refill input therefore opens only after the
-  gates of state B have risen and closes before they fall. The refill inverters turn their
-  switches on through a 0.3 um NMOS, which takes about 1 ns, so the window also sets the
-  refill drop.
+  gates of state B have risen and closes before they fall.
 
-Each pulse is shorter than t_ON by its rising less its falling delay, so each switch
-conducts for up to 0.9 ns less than t_ON. At points high and middle, where t_OFF is long,
-this only costs output voltage.
+Each pulse is shorter than t_ON by its rising less its falling delay, S2's by 1.6 ns and
+S3's by 1.2 ns. At points high and middle, where t_OFF is long, this only costs output
+voltage.
 
 Printed figures
 ---------------
@@ -332,23 +333,35 @@ Leave out ``--schematic`` for the extracted netlists, after
 ``PYTHONPATH=src .venv/bin/python -m eskerpump build --out build``. Give ``--out`` a folder
 of your own when you run several at once.
 
-Results on the schematic
-------------------------
+Results
+-------
 
 These runs used the deck of this page's timing table, in a clone of the project whose
-``../runs`` is ``/work/helpers/drivebench2/runs``. The commands were
+``../runs`` is ``/work/helpers/drivebench3/runs``. The extracted runs used the netlists that
+the sign-off command extracted from the layout that
+``PYTHONPATH=src .venv/bin/python -m eskerpump build --out build`` wrote from this design point.
 
-.. code-block:: sh
+.. list-table:: Runs behind the figures
+   :header-rows: 1
+   :widths: 12 88
 
-   signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2 --at iload=1.5m -j 2 --out ../runs/s3
-   signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2,2.6 --at iload=1.5m -j 2 --out ../runs/s2
-   signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.4 --at iload=1m -j 2 --out ../runs/s2m
+   * - Folder
+     - Command
+   * - ``s1``
+     - ``signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2,2.6 --at iload=1.5m -j 2 --out ../runs/s1``
+   * - ``s1m``
+     - ``signoff sim signoff/eskerpump.toml gdrv --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.4 --at iload=1m -j 2 --out ../runs/s1m``
+   * - ``x1``
+     - ``signoff sim signoff/eskerpump.toml gdrv --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2,2.6 --at iload=1.5m -j 2 --out ../runs/x1``
+   * - ``x1m``
+     - ``signoff sim signoff/eskerpump.toml gdrv --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.4 --at iload=1m -j 2 --out ../runs/x1m``
 
-The VIN 2.2 V figures come from ``s3``, the others from ``s2`` and ``s2m``, whose deck still
-integrated the charges over windows shorter than 0.1 ns. No such window occurs at VIN 2.4 V
-or 2.6 V.
+Each cell gives the figure at tt, then the worst of the five corners and its name where
+that differs. The worst is the lowest VOUT, efficiency, bootstrap, dead time, CB and stress
+margin, and the highest of the others. An overlap charge below zero is charge back from
+ground through the VSS pin, which also carries every NMOS bulk's junction current.
 
-.. list-table:: Figures at tt
+.. list-table:: Figures on the schematic, tt and the worst corner
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -356,307 +369,92 @@ or 2.6 V.
      - 2.2 V, 1.5 mA
      - 2.6 V, 1.5 mA
      - 2.4 V, 1 mA
-   * - delay S1 on, off (ns)
-     - 1.20, 1.73
-     - 0.69, 1.08
-     - 0.78, 1.20
-   * - delay S2 on, off (ns)
-     - 1.24, 1.20
-     - 0.75, 0.79
-     - 0.87, 0.86
-   * - delay S3 on, off (ns)
-     - 0.71, 1.29
-     - 0.57, 0.82
-     - 0.61, 0.90
-   * - delay S4 on, off (ns)
-     - 0.59, 0.81
-     - 0.64, 0.68
-     - 0.66, 0.74
-   * - rise, fall S1 (ns)
-     - 1.33, 1.75
-     - 1.13, 0.81
-     - 1.24, 0.91
-   * - rise, fall S2 (ns)
-     - 1.42, 0.87
-     - 1.12, 0.64
-     - 1.17, 0.70
-   * - rise, fall S3 (ns)
-     - 1.34, 0.92
-     - 1.14, 0.68
-     - 1.23, 0.72
-   * - rise, fall S4 (ns)
-     - 1.28, 0.70
-     - 1.07, 0.64
-     - 1.17, 0.69
-   * - skew A, B (ns)
-     - 0.49, 0.74
-     - 0.26, 0.11
-     - 0.30, 0.21
-   * - order A, B (ns)
-     - 0.81, -0.30
-     - 0.66, -0.60
-     - 0.70, -0.58
-   * - dead time S1 to S2, S3 to S4 (ns)
-     - 0.49, 0.46
-     - 6.87, 6.69
-     - 6.67, 6.46
-   * - overlap charge S1 and S2, S3 and S4 (pC)
-     - 0.04, -0.14
-     - 0, 0
-     - 0, 0
-   * - bootstrap S1, S3 (V)
-     - 1.53, 1.76
-     - 2.11, 2.43
-     - 1.93, 2.23
-   * - refill drop S1, S3 (mV)
-     - 120, 179
-     - 82, 17
-     - 88, 33
+   * - VOUT (V)
+     - 0.983, 0.938 ss_hot
+     - 0.929, 0.790 ss_hot
+     - 0.945, 0.838 ss_hot
+   * - efficiency (%)
+     - 44.7, 41.6 ss_hot
+     - 59.7, 51.0 ss_hot
+     - 61.2, 48.1 ff_hot
+   * - efficiency with the control's 0.10 mW (%)
+     - 43.3, 40.4 ss_hot
+     - 57.2, 48.9 ss_hot
+     - 57.4, 45.5 ff_hot
+   * - bootstrap S1 (V)
+     - 1.76, 1.73 ss_hot
+     - 2.34, 2.32 ff_cold
+     - 2.15, 2.14 ff_cold
+   * - bootstrap S3 (V)
+     - 1.90, 1.89 ff_cold
+     - 2.48, 2.45 ff_cold
+     - 2.28, 2.26 ff_cold
    * - highest bootstrap (V)
-     - 2.05
-     - 2.60
-     - 2.38
-   * - supply and gate charge S1 (pC)
-     - 0.258, 0.196
-     - 0.414, 0.321
-     - 0.367, 0.285
-   * - supply and gate charge S2 (pC)
-     - 0.623, 0.550
-     - 0.226, 0.205
-     - 0.202, 0.183
-   * - supply and gate charge S3 (pC)
-     - 0.963, 0.759
-     - 0.517, 0.314
-     - 0.472, 0.285
-   * - supply and gate charge S4 (pC)
-     - 0.712, 0.629
-     - 0.257, 0.228
-     - 0.234, 0.208
-   * - overhead S1, S2, S3, S4 (%)
-     - 32, 13, 27, 13
-     - 29, 10, 65, 13
-     - 29, 10, 66, 13
-   * - VOUT (V), ripple (mV)
-     - 0.951, 14.1
-     - 0.954, 50.1
-     - 0.960, 33.3
-   * - input power, switching part (uW)
-     - 3100, 1450
-     - 2380, 430
-     - 1570, 369
-   * - efficiency, with the control's 0.10 mW (%)
-     - 46.0, 44.6
-     - 60.1, 57.7
-     - 61.1, 57.5
-   * - CT above VIN, lowest CB (V)
-     - 0.20, -0.17
-     - 0.19, -0.29
-     - 0.19, -0.16
-
-The overlap charges at VIN 2.2 V stay within 0.15 pC of zero at every corner. The negative
-bottom figure is charge back from ground through the VSS pin, which also carries every NMOS
-bulk's junction current.
-
-.. list-table:: The corners at a glance
-   :header-rows: 1
-   :widths: 14 9 11 11 12 12 11 10 10
-
-   * - Corner
-     - VIN (V)
-     - dead S1 to S2 (ns)
-     - dead S3 to S4 (ns)
-     - CT above VIN (V)
-     - lowest CB (V)
-     - VOUT (V)
-     - eff. (%)
-     - stress (V)
-   * - ss_cold
-     - 2.2
-     - 0.59
-     - 0.42
-     - 0.23
-     - -0.27
-     - 0.921
-     - 45.8
-     - -0.27
-   * - ss_hot
-     - 2.2
-     - -0.61
-     - 0.49
-     - -0.80
-     - -0.11
-     - 0.421
-     - 40.3
-     - none
-   * - ff_cold
-     - 2.2
-     - 0.57
-     - 0.49
-     - 0.29
-     - -0.26
-     - 0.994
-     - 45.9
-     - -0.19
-   * - ff_hot
-     - 2.2
-     - -0.13
-     - 0.50
-     - 0.12
-     - -0.05
-     - 0.951
-     - 45.0
-     - -0.20
-   * - ss_cold
-     - 2.6
-     - 6.90
-     - 6.68
-     - 0.19
+     - 2.17, 2.18 ff_cold
+     - 2.67, 2.71 ss_hot
+     - 2.44, 2.49 ff_hot
+   * - refill drop S1 (mV)
+     - 26, 71 ss_hot
+     - 37, 61 ss_hot
+     - 32, 55 ss_hot
+   * - refill drop S3 (mV)
+     - 35, 68 ss_hot
+     - -26, -19 ff_cold
+     - -11, 4 ss_hot
+   * - overhead S1 (%)
+     - 41, 44 ss_hot
+     - 57, 62 ss_hot
+     - 58, 64 ss_hot
+   * - overhead S2 (%)
+     - 8, 14 ss_hot
+     - 12, 14 ff_cold
+     - 10, 13 ff_cold
+   * - overhead S3 (%)
+     - 39, 40 ss_hot
+     - 84, 88 ss_hot
+     - 86, 90 ss_hot
+   * - overhead S4 (%)
+     - 13, 14 ss_hot
+     - 12, 13 ss_cold
+     - 13
+   * - skew A (ns)
+     - 0.30, 0.76 ss_hot
+     - 0.13, 0.18 ss_hot
+     - 0.15, 0.22 ss_hot
+   * - skew B (ns)
+     - 0.31, 0.36 ss_hot
+     - 0.09, 0.11 ff_hot
+     - 0.08, 0.09 ff_hot
+   * - dead time S1 to S2 (ns)
+     - 0.86, 0.22 ss_hot
+     - 7.66, 7.55 ss_hot
+     - 7.34, 7.18 ss_hot
+   * - dead time S3 to S4 (ns)
+     - 0.38, 0.27 ss_hot
+     - 6.92, 6.80 ss_hot
+     - 6.59, 6.45 ss_hot
+   * - overlap charge S1 and S2 (pC)
+     - 0.000, 0.035 ss_hot
+     - 0.000
+     - 0.000
+   * - overlap charge S3 and S4 (pC)
+     - -0.312, 0.000 ff_cold
+     - 0.000
+     - 0.000
+   * - CT above VIN (V)
+     - 0.178, 0.296 ff_cold
+     - 0.150, 0.162 ff_cold
+     - 0.143, 0.152 ff_cold
+   * - lowest CB (V)
+     - -0.141, -0.258 ff_cold
+     - -0.174, -0.216 ss_hot
+     - -0.106, -0.151 ff_hot
+   * - stress margin (V)
      - -0.28
-     - 0.947
-     - 60.1
-     - -0.65
-   * - ss_hot
-     - 2.6
-     - 6.65
-     - 6.59
-     - 0.17
-     - -0.30
-     - 0.822
-     - 52.5
-     - -0.63
-   * - ff_cold
-     - 2.6
-     - 6.99
-     - 6.74
-     - 0.18
-     - -0.37
-     - 1.02
-     - 63.4
-     - -0.51
-   * - ff_hot
-     - 2.6
-     - 6.80
-     - 6.68
-     - 0.16
-     - -0.29
-     - 0.931
-     - 58.4
-     - -0.63
-   * - ss_cold
-     - 2.4
-     - 6.71
-     - 6.45
-     - 0.21
-     - -0.16
-     - 0.957
-     - 61.7
+     - -0.62, -0.65 ff_hot
      - -0.46
-   * - ss_hot
-     - 2.4
-     - 6.40
-     - 6.36
-     - 0.17
-     - -0.18
-     - 0.844
-     - 55.2
-     - -0.46
-   * - ff_cold
-     - 2.4
-     - 6.77
-     - 6.52
-     - 0.19
-     - -0.17
-     - 1.01
-     - 63.7
-     - -0.40
-   * - ff_hot
-     - 2.4
-     - 6.56
-     - 6.45
-     - 0.16
-     - -0.17
-     - 0.940
-     - 59.3
-     - -0.44
 
-What stays outside the aim on the schematic:
-
-.. list-table:: Misses on the schematic
-   :header-rows: 1
-   :widths: 22 78
-
-   * - Corner and VIN
-     - What happens
-   * - ss_hot, 2.2 V
-     - The stage collapses to VOUT 0.42 V. S1's bootstrap holds 1.23 V after a refill
-       drop of 326 mV, and S3's refill leaves 408 mV, so S1 cannot pull CT to VIN. S1's gate
-       never reaches 90 %, the edge measures find nothing and the sign-off voids the run,
-       so its figures come from the run's log.
-   * - ff_hot, 2.2 V
-     - S1 still conducts as S2 turns on, for 0.10 pC, since the S1 chain turns off
-       0.7 ns later than at tt, from a bootstrap of 1.48 V. At VIN and 117 MHz that costs
-       about 26 uW.
-   * - ff_cold, 2.6 V
-     - CB reaches -0.37 V as S4's gate falls while the pair floats in the long t_OFF. The
-       pair then draws 0.016 pC per period from ground, a loss under 1 uW.
-
-On the schematic you can part them. These runs added the drain current of each refill
-inverter's PMOS, ``@n.xd1.xr3ip.nsg13_hv_pmos[ids]`` and its S1 twin, to the decks of the tt
-runs above and integrated it over the measured window, run by ngspice in a folder of its own.
-
-.. list-table:: Overhead parted, schematic at tt, in parts of the gate charge
-   :header-rows: 1
-   :widths: 28 24 24 24
-
-   * - Share
-     - 2.2 V, 1.5 mA
-     - 2.6 V, 1.5 mA
-     - 2.4 V, 1 mA
-   * - S1 refill inverter (%)
-     - 21
-     - 19
-     - 20
-   * - S1 chain (%)
-     - 11
-     - 10
-     - 9
-   * - S3 refill inverter (%)
-     - 17
-     - 66
-     - 66
-   * - S3 chain (%)
-     - 10
-     - -2
-     - 0
-
-The S3 overhead is the 37.4 um refill switch's gate, which its inverter charges from BS3
-every period. The S3 chain itself stays within the plan's fifth.
-
-Against the model
------------------
-
-At tt the model puts VOUT at 0.993 V and efficiency at 45.8 % at point low, and VOUT at 1.000 V
-at the other two. The bench reads 46.0 % at point low with VOUT 42 mV lower. Its bootstraps
-hold 1.53 V and 1.76 V there against the model's 1.63 V and 1.82 V, and the shortened pulses
-take up to 0.9 ns of each t_ON. The S3 overhead reads 65 % of its gate charge at VIN 2.4 V
-and 2.6 V and 27 % at 2.2 V, where the wide gate enlarges the gate charge and not the
-refill's share.
-
-Results on the extracted netlist
---------------------------------
-
-These runs used the netlists that the sign-off command extracted from the layout that
-``eskerpump build --out build`` wrote from this design point. The commands were
-
-.. code-block:: sh
-
-   signoff sim signoff/eskerpump.toml gdrv --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2 --at iload=1.5m -j 2 --out ../runs/x3
-   signoff sim signoff/eskerpump.toml gdrv --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.2,2.6 --at iload=1.5m -j 2 --out ../runs/x1
-   signoff sim signoff/eskerpump.toml gdrv --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.4 --at iload=1m -j 2 --out ../runs/x1m
-
-The VIN 2.2 V figures come from ``x3``, the others from ``x1`` and ``x1m``.
-
-.. list-table:: Figures at tt, extracted
+.. list-table:: Figures on the extracted netlist, tt and the worst corner
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -664,230 +462,104 @@ The VIN 2.2 V figures come from ``x3``, the others from ``x1`` and ``x1m``.
      - 2.2 V, 1.5 mA
      - 2.6 V, 1.5 mA
      - 2.4 V, 1 mA
-   * - delay S1 on, off (ns)
-     - 1.25, 1.67
-     - 0.73, 1.08
-     - 0.82, 1.21
-   * - delay S2 on, off (ns)
-     - 1.31, 1.22
-     - 0.86, 0.82
-     - 1.01, 0.90
-   * - delay S3 on, off (ns)
-     - 0.79, 1.27
-     - 0.60, 0.82
-     - 0.64, 0.91
-   * - delay S4 on, off (ns)
-     - 0.67, 0.84
-     - 0.67, 0.72
-     - 0.62, 0.78
-   * - rise, fall S1 (ns)
-     - 1.52, 2.01
-     - 1.29, 0.91
-     - 1.41, 1.02
-   * - rise, fall S2 (ns)
-     - 1.59, 0.99
-     - 1.28, 0.76
-     - 1.35, 0.80
-   * - rise, fall S3 (ns)
-     - 1.49, 1.02
-     - 1.27, 0.75
-     - 1.37, 0.79
-   * - rise, fall S4 (ns)
-     - 1.43, 0.83
-     - 1.21, 0.73
-     - 1.31, 0.79
-   * - skew A, B (ns)
-     - 0.48, 0.65
-     - 0.25, 0.18
-     - 0.30, 0.40
-   * - order A, B (ns)
-     - 0.80, -0.33
-     - 0.65, -0.60
-     - 0.70, -0.58
-   * - dead time S1 to S2, S3 to S4 (ns)
-     - 0.62, 0.51
-     - 6.98, 6.68
-     - 6.80, 6.46
-   * - overlap charge S1 and S2, S3 and S4 (pC)
-     - 0.05, -0.06
-     - 0, 0
-     - 0, 0
-   * - bootstrap S1, S3 (V)
-     - 1.53, 1.77
-     - 2.08, 2.43
-     - 1.91, 2.23
-   * - refill drop S1, S3 (mV)
-     - 107, 123
-     - 80, 3
-     - 86, 16
+   * - VOUT (V)
+     - 0.969, 0.904 ss_hot
+     - 0.912, 0.750 ss_hot
+     - 0.927, 0.793 ss_hot
+   * - efficiency (%)
+     - 41.5, 38.6 ss_hot
+     - 56.5, 47.0 ss_hot
+     - 57.4, 50.3 ss_hot
+   * - efficiency with the control's 0.10 mW (%)
+     - 40.3, 37.5 ss_hot
+     - 54.3, 45.1 ss_hot
+     - 54.1, 47.3 ss_hot
+   * - bootstrap S1 (V)
+     - 1.72, 1.67 ss_hot
+     - 2.31, 2.29 ff_cold
+     - 2.13, 2.11 ss_hot
+   * - bootstrap S3 (V)
+     - 1.87, 1.86 ff_cold
+     - 2.47, 2.43 ff_cold
+     - 2.27, 2.24 ff_cold
    * - highest bootstrap (V)
-     - 2.09
-     - 2.63
-     - 2.41
-   * - supply and gate charge S1 (pC)
-     - 0.280, 0.224
-     - 0.437, 0.358
-     - 0.389, 0.317
-   * - supply and gate charge S2 (pC)
-     - 0.667, 0.599
-     - 0.254, 0.232
-     - 0.227, 0.207
-   * - supply and gate charge S3 (pC)
-     - 1.03, 0.847
-     - 0.520, 0.358
-     - 0.475, 0.326
-   * - supply and gate charge S4 (pC)
-     - 0.765, 0.686
-     - 0.286, 0.257
-     - 0.261, 0.234
-   * - overhead S1, S2, S3, S4 (%)
-     - 25, 11, 21, 12
-     - 22, 9, 45, 12
-     - 23, 9, 46, 12
-   * - VOUT (V), ripple (mV)
-     - 0.931, 15.8
-     - 0.941, 51.6
-     - 0.945, 34.9
-   * - input power, switching part (uW)
-     - 3300, 1650
-     - 2450, 500
-     - 1640, 436
-   * - efficiency, with the control's 0.10 mW (%)
-     - 42.3, 41.1
-     - 57.6, 55.4
-     - 57.8, 54.4
-   * - CT above VIN, lowest CB (V)
-     - 0.15, -0.11
-     - 0.13, -0.26
-     - 0.13, -0.15
+     - 2.17, 2.19 ff_cold
+     - 2.68, 2.73 ss_hot
+     - 2.45, 2.48 ss_hot
+   * - refill drop S1 (mV)
+     - 29, 98 ss_hot
+     - 37, 73 ss_hot
+     - 33, 70 ss_hot
+   * - refill drop S3 (mV)
+     - 32, 66 ss_hot
+     - -29, -21 ss_hot
+     - -14, 6 ss_hot
+   * - overhead S1 (%)
+     - 29, 35 ss_hot
+     - 40, 45 ss_hot
+     - 40, 46 ss_hot
+   * - overhead S2 (%)
+     - 7, 15 ss_hot
+     - 10, 12 ss_hot
+     - 10, 13 ss_hot
+   * - overhead S3 (%)
+     - 27, 31 ss_hot
+     - 56, 58 ss_hot
+     - 56, 61 ss_hot
+   * - overhead S4 (%)
+     - 11, 12 ss_hot
+     - 11, 12 ff_hot
+     - 11, 12 ss_hot
+   * - skew A (ns)
+     - 0.74, 1.10 ss_hot
+     - 0.10, 0.14 ss_hot
+     - 0.13, 0.21 ss_hot
+   * - skew B (ns)
+     - 0.37, 0.42 ff_hot
+     - 0.06, 0.08 ss_cold
+     - 0.08, 0.09 ss_cold
+   * - dead time S1 to S2 (ns)
+     - 0.49, 0.14 ss_hot
+     - 7.69, 7.67 ss_hot
+     - 7.37, 7.33 ss_hot
+   * - dead time S3 to S4 (ns)
+     - 0.49, 0.38 ss_hot
+     - 6.95, 6.84 ss_hot
+     - 6.63, 6.50 ss_hot
+   * - overlap charge S1 and S2 (pC)
+     - 0.012, 0.070 ss_hot
+     - 0.000
+     - 0.000
+   * - overlap charge S3 and S4 (pC)
+     - -0.222, 1.323 ss_hot
+     - 0.000
+     - 0.000
+   * - CT above VIN (V)
+     - 0.080, 0.162 ff_cold
+     - 0.094, 0.097 ss_cold
+     - 0.091, 0.095 ss_cold
+   * - lowest CB (V)
+     - -0.134, -0.192 ff_cold
+     - -0.169, -0.226 ss_hot
+     - -0.108, -0.153 ss_hot
+   * - stress margin (V)
+     - -0.27, -0.28 ss_cold
+     - -0.64, -0.66 ff_cold
+     - -0.46, -0.47 ff_cold
 
-.. list-table:: The corners at a glance, extracted
-   :header-rows: 1
-   :widths: 14 9 11 11 12 12 11 10 10
+The extracted stage keeps CT within 0.3 V above VIN and CB above -0.3 V at every corner and
+point, and its dead times stay positive. Against the schematic, extraction lowers
+efficiency by 3 to 4 points at tt and ss_hot.
 
-   * - Corner
-     - VIN (V)
-     - dead S1 to S2 (ns)
-     - dead S3 to S4 (ns)
-     - CT above VIN (V)
-     - lowest CB (V)
-     - VOUT (V)
-     - eff. (%)
-     - stress (V)
-   * - ss_cold
-     - 2.2
-     - 0.74
-     - 0.46
-     - 0.19
-     - -0.18
-     - 0.884
-     - 41.2
-     - -0.22
-   * - ss_hot
-     - 2.2
-     - -0.44
-     - 0.49
-     - -0.66
-     - -0.08
-     - 0.490
-     - 31.7
-     - 0.44
-   * - ff_cold
-     - 2.2
-     - 0.68
-     - 0.56
-     - 0.18
-     - -0.19
-     - 0.985
-     - 43.2
-     - -0.27
-   * - ff_hot
-     - 2.2
-     - 0.49
-     - 0.55
-     - 0.13
-     - -0.05
-     - 0.935
-     - 41.6
-     - -0.16
-   * - ss_cold
-     - 2.6
-     - 7.02
-     - 6.67
-     - 0.13
-     - -0.24
-     - 0.934
-     - 57.4
-     - -0.64
-   * - ss_hot
-     - 2.6
-     - 6.78
-     - 6.59
-     - 0.12
-     - -0.28
-     - 0.790
-     - 49.1
-     - -0.57
-   * - ff_cold
-     - 2.6
-     - 7.07
-     - 6.74
-     - 0.13
-     - -0.26
-     - 1.01
-     - 61.4
-     - -0.65
-   * - ff_hot
-     - 2.6
-     - 6.90
-     - 6.67
-     - 0.12
-     - -0.27
-     - 0.916
-     - 55.6
-     - -0.62
-   * - ss_cold
-     - 2.4
-     - 6.86
-     - 6.45
-     - 0.14
-     - -0.15
-     - 0.942
-     - 58.1
-     - -0.45
-   * - ss_hot
-     - 2.4
-     - 6.56
-     - 6.35
-     - 0.12
-     - -0.17
-     - 0.807
-     - 50.9
-     - -0.36
-   * - ff_cold
-     - 2.4
-     - 6.89
-     - 6.52
-     - 0.13
-     - -0.15
-     - 1.00
-     - 60.9
-     - -0.42
-   * - ff_hot
-     - 2.4
-     - 6.70
-     - 6.44
-     - 0.12
-     - -0.16
-     - 0.924
-     - 56.2
-     - -0.43
+Two readings need care.
 
-The extracted stage keeps CT within 0.2 V above VIN and CB above -0.3 V at every corner and
-point but ss_hot at VIN 2.2 V, where it collapses as on the schematic, to VOUT 0.49 V. There S1
-and S2 also conduct together for 0.12 pC. At ff_hot and VIN 2.2 V S1 and S2 overlap for
-0.09 pC. Extraction lowers efficiency against the schematic by 2 to 5 points, and by 9 at
-ss_hot and VIN 2.2 V.
+- The overlap charge of S3 and S4 at ss_hot and VIN 2.2 V, extracted, is S4's own current
+  as it pulls the pair down. S3's gate lingers above 10 % of its supply while CB falls, but
+  its VGS stays at or below 0.49 V in the waveforms of that run, below the hv NMOS
+  threshold, so S3 does not conduct.
+- At ff_hot and VIN 2.4 V VOUT still rises by 16 mV from the first half of the measured
+  period to the second on the schematic, so that run's efficiency counts charge that
+  still fills the output bank.
 
 .. list-table:: Rows on the extracted runs
    :header-rows: 1
@@ -895,44 +567,79 @@ ss_hot and VIN 2.2 V.
 
    * - Row
      - Verdict
-     - Worst, where
+     - Where it misses
    * - gdrv_skew_a
      - missed
-     - 1.36 ns at ss_hot and VIN 2.2 V, 0.62 ns at ss_cold, 0.49 ns at ss_hot and 2.4 V
+     - at VIN 2.2 V at every corner but ff_cold, met at 2.6 V
    * - gdrv_skew_b
      - missed
-     - 0.29 ns to 0.80 ns at VIN 2.2 V, met at 2.4 V and 2.6 V
-   * - gdrv_cb_min
+     - at VIN 2.2 V at tt, ff_hot and ss_hot, met at 2.6 V
+   * - gdrv_skew_a_1ma, gdrv_skew_b_1ma
      - met
-     - -0.28 V at ss_hot and VIN 2.6 V
-   * - gdrv_ct_above_vin
-     - missed
-     - -0.66 V at ss_hot and VIN 2.2 V, within 0.2 V above VIN elsewhere
-   * - gdrv_boot_max
+     - nowhere
+   * - gdrv_cb_min, gdrv_cb_min_1ma
      - met
-     - 2.66 V at ss_hot and VIN 2.6 V
-   * - gdrv_overhead_s1
-     - missed
-     - 21 % to 27 %, and 50 % at ss_hot and VIN 2.2 V
-   * - gdrv_overhead_s2
-     - missed
-     - 22 % at ss_hot and VIN 2.2 V, at most 14 % elsewhere
-   * - gdrv_overhead_s3
-     - missed
-     - 21 % to 24 % at VIN 2.2 V, 45 % to 49 % at 2.4 V and 2.6 V
-   * - gdrv_overhead_s4
+     - nowhere
+   * - gdrv_ct_above_vin, gdrv_ct_above_vin_1ma
      - met
-     - 12.9 % at ss_hot and VIN 2.2 V
+     - nowhere
+   * - gdrv_boot_max, gdrv_boot_max_1ma
+     - met
+     - nowhere
+   * - gdrv_overhead_s1, gdrv_overhead_s1_1ma
+     - missed
+     - every corner and point
+   * - gdrv_overhead_s2, gdrv_overhead_s2_1ma
+     - met
+     - nowhere
+   * - gdrv_overhead_s3, gdrv_overhead_s3_1ma
+     - missed
+     - every corner and point
+   * - gdrv_overhead_s4, gdrv_overhead_s4_1ma
+     - met
+     - nowhere
    * - gdrv_stress
      - missed
-     - -0.63 V at tt, -0.65 V at ff_cold
+     - every corner
+
+What the misses cost:
+
+.. list-table:: Misses on the extracted netlist
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Miss
+     - Cost
+   * - gdrv_skew_a, gdrv_skew_b
+     - Nothing by themselves. The rows compare the chains' own spread with t_DEAD, and the
+       input timing takes it up, so both dead times stay positive. The control has to
+       reproduce the timing table.
+   * - gdrv_overhead_s1, gdrv_overhead_s3
+     - The S1 and S3 drivers draw 129 uW beyond their gates' charge at tt and VIN 2.2 V,
+       66 uW at 2.6 V and 57 uW at 2.4 V, taken at VIN per coulomb for both phases. Of this,
+       38 uW, 38 uW and 33 uW lie beyond the plan's fifth.
+   * - gdrv_stress
+     - See the next section.
+   * - S1 and S2 at ss_hot, 2.2 V
+     - The overlap charge would cost 35 uW, 1 % of the input power, if all of it crossed
+       from VIN to VOUT.
+   * - shortened pulses
+     - S2's later turn-on and S3's earlier turn-off cost output voltage where t_OFF is long.
+       At tt and VIN 2.6 V on the schematic, the previous table gave VOUT 0.953 V and
+       61.1 % efficiency, and took CB to -0.33 V. That run was the sign-off's deck with
+       the previous delays, run by ngspice in a folder of its own.
 
 Device stress
 -------------
 
-The post script judged every run of both sets. At VIN 2.6 V every corner fails the plan's
-rule of VGB while off, on the same four devices. At tt the S1 chain's input NMOS keeps 0.10 V
-of VGB while off, and every other judged pair at least 0.57 V.
+The post script judged every run. Every run fails the plan's rule of VGB while off, on S1
+and its wide segment and on the S1 chains' output NMOS (``XD1_2N``, ``XD1W_2N`` and their
+phase 2 twins). On the schematic 12 devices fail at VIN 2.2 V and 4 at 2.4 V and 2.6 V. The
+extracted netlist counts S1's fingers apart, so 14 to 18 devices fail at 2.2 V and 8 at the
+others. Their sources sit on CT, which sits at VIN while S1's gate falls at the end of
+state A. The check counts a device as off once its VGS is below the highest threshold of the
+five corners, 1.372 V for the hv NMOS, so VGB reaches VIN plus that threshold while it still
+calls the channel off. A bootstrapped high-side NMOS meets this at any gate speed.
 
 .. list-table:: Least margins at tt and VIN 2.6 V
    :header-rows: 1
@@ -944,31 +651,21 @@ of VGB while off, and every other judged pair at least 0.57 V.
      - Schematic (V)
      - Extracted (V)
    * - XD1_2N, XD2_2N
-     - S1 chain's output NMOS
+     - S1 chain's output NMOS, ``XD1.X48`` and ``XD2.X48`` extracted
      - VGB off
-     - 3.943
-     - 3.935
+     - -0.623
+     - -0.621
    * - XS1 of X1, X2
-     - S1
+     - S1, its three fingers ``X12``, ``X17`` and ``X28`` extracted
      - VGB off
-     - 3.842
-     - 3.873
-
-Both devices have their source on CT, which sits at VIN while S1's gate falls at the end of
-state A. The check counts a device as off once its VGS is below the highest threshold of the
-five corners, 1.372 V for the hv NMOS, so VGB reaches VIN plus that threshold while it still
-calls the channel off. A bootstrapped high-side NMOS meets this at any gate speed. The
-extracted run of the row's point alone came from
-
-.. code-block:: sh
-
-   signoff sim signoff/eskerpump.toml gdrv --corner tt --at vdd=2.6 --at iload=1.5m -j 1 --out ../runs/xstress
+     - -0.516
+     - -0.644
 
 Cost
 ----
 
-ngspice alone took these times on one thread at tt, on the extracted decks of the runs
-above, run one after another in a folder of their own with ``/usr/bin/time``.
+ngspice alone took these times on one thread at tt, on the extracted decks of ``x1`` and
+``x1m``, run one after another in a folder of their own with ``/usr/bin/time``.
 
 .. list-table:: Cost of one extracted run
    :header-rows: 1
@@ -979,20 +676,20 @@ above, run one after another in a folder of their own with ``/usr/bin/time``.
      - Time
      - Per microsecond
    * - 2.2 V, 1.5 mA
-     - 137 ns
-     - 38.4 s
-     - 280 s
+     - 140.9 ns
+     - 51.5 s
+     - 366 s
    * - 2.6 V, 1.5 mA
-     - 252 ns
-     - 36.9 s
-     - 147 s
+     - 260.9 ns
+     - 41.5 s
+     - 159 s
    * - 2.4 V, 1 mA
-     - 247 ns
-     - 35.1 s
-     - 142 s
+     - 253.5 ns
+     - 41.4 s
+     - 163 s
 
-The 2.2 V point costs the most per microsecond, since its period of 8.6 ns holds as many
-edges as the others' 21 ns. Inside the sign-off command, with two runs at once and the
-waveforms written, the same runs took 50 s to 56 s each, and the stress check runs after
-each. The commands of ``x1`` and ``x1m`` took 284 s and 150 s of wall time with ``-j 2``,
-extraction included.
+The 2.2 V point costs the most per microsecond, since its period of 8.8 ns holds as many
+edges as the others' 21 ns.
+
+Inside the sign-off command, with two runs at once, the stress check after each and
+extraction, the commands of ``x1`` and ``x1m`` took 317 s and 122 s of wall time.
