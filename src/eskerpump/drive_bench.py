@@ -21,8 +21,8 @@ DOMAINS = ("s1", "s2", "s3", "s4")
 STATES = {"a": ("s1", "s3"), "b": ("s2", "s4")}
 # Input edges of each domain after its state's edges, and of each refill input after state B's, in
 # ns: (rising, falling). A falling delay below zero ends the pulse before its state does.
-TIMING = {"s1": (0.91, 0.3), "s2": (1.6, 0.0), "s3": (0.8, -0.4), "s4": (0.95, 0.6), "refill_s1": (2.3, 0.5),
-          "refill_s3": (1.6, 0.8)}
+TIMING = {"s1": (0.91, 0.3), "s2": (1.6, 0.0), "s3": (0.8, -0.4), "s4": (0.95, 0.6), "refill_s1": (2.6, 0.5),
+          "refill_s3": (2.2, 0.8)}
 REFILLS = ("refill_s1", "refill_s3")
 EDGE_PS = 50
 # Periods settled and measured at the dead-time floor and above it

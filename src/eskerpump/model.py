@@ -46,7 +46,7 @@ SWITCHES = ("s1", "s2", "s3", "s4")
 REFILLED = ("s1", "s3")
 # Part of t_ON, in ns, in which each refill stays shut: it opens once the state's switches have
 # moved CT and CB and shuts before they let go, by the gate-drive bench's input timing
-REFILL_SHUT_NS = {"s1": 1.8, "s3": 0.8}
+REFILL_SHUT_NS = {"s1": 2.1, "s3": 1.4}
 # Rounds of the bootstraps' charge sharing, each reading the gate charge at the last droop, and
 # how close two rounds must come
 DROOP_ROUNDS = 30
