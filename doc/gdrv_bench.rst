@@ -160,11 +160,11 @@ point.
    * - R1 (S1 refill)
      - 2.60
      - 0.50
-     - closes before S2 leaves state B
+     - opens as S2 turns on, closes before S2 leaves state B
    * - R3 (S3 refill)
      - 2.20
      - 0.80
-     - closes before S4 leaves state B
+     - opens after S4 has pulled CB down, closes before S4 leaves state B
 
 The model takes each refill's rising less falling delay, 2.1 ns for R1 and 1.4 ns for R3, as
 the part of t_ON in which the refill is shut (``model.REFILL_SHUT_NS``). Change both together.
@@ -184,8 +184,14 @@ Three hazards set the order.
   CT passed VIN by 0.394 V. These runs were the sign-off's deck with the delays edited, run
   by ngspice in a folder of their own.
 - A refill switch that is open while its bootstrap top lies above its rail conducts
-  backwards and empties the bootstrap. Each refill input therefore opens only after the
-  gates of state B have risen and closes before they fall.
+  backwards and empties the bootstrap. Each refill input therefore opens only once state B
+  has pulled its domain's low side down and closes before the gates of state B fall. At
+  ss_hot and VIN 2.2 V on the schematic, opening R1 at 3.0 ns in place of 2.6 ns raised its
+  drop by 21 mV, from the same edited deck. Opening R1 at 2.3 ns and R3 at 1.6 ns lowered
+  both drops at VIN 2.2 V, but at ss_hot VOUT was still rising through the measured window
+  and efficiency fell to 43.9 % at VIN 2.6 V and 44.2 % at 2.4 V, so the table keeps 2.6 ns
+  and 2.2 ns. Those runs were the commands of ``s1`` and ``s1m`` below on commit 0200c69,
+  into ``s2`` and ``s2m``.
 
 Each pulse is shorter than t_ON by its rising less its falling delay, S2's by 1.6 ns and
 S3's by 1.2 ns. At points high and middle, where t_OFF is long, this only costs output
