@@ -179,10 +179,10 @@ Three hazards set the order.
   their gate-drain capacitance before they conduct. S4 therefore turns on before S2, and S1
   stays on until S4's gate starts to rise, which holds CT at VIN. S3 falls 0.4 ns before
   its state ends, so that S4 never turns on into it at ss_hot. At tt and VIN 2.2 V on the
-  schematic, CT passed VIN by 0.358 V with the previous table, where S2 turned on before S4.
-  With S1 falling at 0.1 ns and S4 rising at 1.6 ns, S1 let go before S4's gate moved and
-  CT passed VIN by 0.394 V. These runs were the sign-off's deck with the delays edited, run
-  by ngspice in a folder of their own.
+  schematic, CT passed VIN by 0.358 V with the previous table, where S2 turned on before S4,
+  in the sign-off command's own run. With S1 falling at 0.1 ns and S4 rising at 1.6 ns, S1
+  let go before S4's gate moved and CT passed VIN by 0.394 V. That run was the sign-off's
+  deck with the delays edited, run by ngspice in a folder of its own.
 - A refill switch that is open while its bootstrap top lies above its rail conducts
   backwards and empties the bootstrap. Each refill input therefore opens only once state B
   has pulled its domain's low side down and closes before the gates of state B fall. At
@@ -626,6 +626,10 @@ What the misses cost:
        38 uW, 38 uW and 33 uW lie beyond the plan's fifth.
    * - gdrv_stress
      - See the next section.
+   * - S1 and S4 at ss_hot, 2.2 V
+     - Not measured. S1's gate stays above 10 % for 2.2 ns after S4's rises above 10 %
+       (``float_a_ns`` of ``x1``), and the bench integrates no charge through S1 and S4 in
+       that window.
    * - S1 and S2 at ss_hot, 2.2 V
      - The overlap charge would cost 35 uW, 1 % of the input power, if all of it crossed
        from VIN to VOUT.
