@@ -248,6 +248,116 @@ they ride on CT, CB and VQ. With the 0.10 mW control allowance the bench's 57.32
 stands for about 54.2 %, under the efficiency row's 55 %. The row is the converter's and stays
 open on the pending list until the converter's own load bench runs.
 
+The gate-drive bench
+--------------------
+
+``benches/gdrv.sp`` runs both phases with their ``esk_gdrv`` at the model's t_OFF for tt, each
+input an ideal pulse over its domain on the timing table below, and the sign-off runs it on the
+extracted netlist at every corner for the stretch rows ``gdrv_*``. You write the deck from the
+design point with ``eskerpump bench gdrv``. The page "Gate-drive bench" gives it in full.
+
+.. list-table:: Input timing, ns after the state's edges
+   :header-rows: 1
+
+   * - Input
+     - Rising
+     - Falling
+   * - S1
+     - 0.91
+     - 0.30
+   * - S2
+     - 1.60
+     - 0
+   * - S3
+     - 0.80
+     - -0.40
+   * - S4
+     - 0.95
+     - 0.60
+   * - R1
+     - 2.60
+     - 0.50
+   * - R3
+     - 2.20
+     - 0.80
+
+The control must give its level shifters' outputs this timing. S4 turns on before S2, S1 holds
+CT at VIN until S4's gate starts to rise, and S3 falls early so that S4 never turns on into it.
+The table below comes from ``signoff sim signoff/eskerpump.toml gdrv --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot`` at ``--at vdd=2.2,2.6 --at iload=1.5m`` and at ``--at vdd=2.4
+--at iload=1m`` on commit 4ef0e36, extracted. Each cell gives tt, then the worst corner, which is
+ss_hot where none is named.
+
+.. list-table:: The gate-drive bench, extracted
+   :header-rows: 1
+
+   * - Figure
+     - 2.2 V, 1.5 mA
+     - 2.6 V, 1.5 mA
+     - 2.4 V, 1 mA
+   * - VOUT
+     - 0.969, 0.904 V
+     - 0.912, 0.750 V
+     - 0.927, 0.793 V
+   * - efficiency with the 0.10 mW control allowance
+     - 40.3, 37.5 %
+     - 54.3, 45.1 %
+     - 54.1, 47.3 %
+   * - S1 and S3 bootstraps at turn-on
+     - 1.72 and 1.87 V
+     - 2.31 and 2.47 V
+     - 2.13 and 2.27 V
+   * - highest bootstrap
+     - 2.19 V ff_cold
+     - 2.73 V
+     - 2.48 V
+   * - refill drop of S1 and of S3
+     - 29, 98 and 32, 66 mV
+     - 37, 73 and -29, -21 mV
+     - 33, 70 and -14, 6 mV
+   * - driver overhead of S1, S2, S3, S4
+     - 29, 7, 27, 11 %
+     - 40, 10, 56, 11 %
+     - 40, 10, 56, 11 %
+   * - skew of state A and of state B
+     - 0.74, 1.10 and 0.37, 0.42 ns
+     - 0.10, 0.14 and 0.06, 0.08 ns
+     - 0.13, 0.21 and 0.08, 0.09 ns
+   * - CT above VIN
+     - 0.162 V ff_cold
+     - 0.097 V ss_cold
+     - 0.095 V ss_cold
+   * - lowest CB
+     - -0.192 V ff_cold
+     - -0.226 V
+     - -0.153 V
+   * - stress margin
+     - -0.28 V ss_cold
+     - -0.66 V ff_cold
+     - -0.47 V ff_cold
+
+The flying pair stays within 0.3 V of its rails and every dead time stays positive at every
+corner. The bootstraps stay under 2.73 V. The cost per simulated microsecond of the extracted
+bench at tt on one thread is 366 s at VIN 2.2 V, 159 s at 2.6 V and 163 s at 2.4 V.
+
+What is not met
+~~~~~~~~~~~~~~~
+
+- The skew rows miss at VIN 2.2 V. The timing table absorbs the spread, so the dead times stay
+  positive, and the control must reproduce it.
+- S1's and S3's drivers take 27 to 61 % of their switches' gate charge, against the plan's
+  fifth. Their refill switches' gates hold most of it. At tt S1's and S3's drivers draw 57 uW
+  beyond their gates at 2.4 V and 1 mA, 33 uW of it beyond the fifth.
+- The stress row misses at every corner, at VIN 2.6 V by 0.66 V (section "Device stress").
+- The bench runs tt's t_OFF at every corner, and the timing table cuts 0.9 to 1.6 ns from each
+  state's conduction, so its output resistance reads 259 ohm at tt, VIN 2.6 V, where the model
+  with the ideally timed drivers of ``make check-model`` reads 200 ohm. At ss_hot VOUT falls to
+  0.75 V, where the loop would shorten t_OFF. The efficiency at 1 mA and VIN 2.4 V with real
+  drivers therefore reads 54.1 % at tt here, and the row of 55 % is not met by this drive. It
+  is decided with the converter's own load bench, once the control sets t_OFF.
+- Between S1 and S4 at ss_hot and VIN 2.2 V, S1's gate stays above a tenth of its swing for
+  2.2 ns after S4's rises, and the bench measures no charge through that pair.
+
 Device stress
 -------------
 
