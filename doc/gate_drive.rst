@@ -303,26 +303,50 @@ ss_hot where none is named.
      - 40.3, 37.5 %
      - 54.3, 45.1 %
      - 54.1, 47.3 %
-   * - S1 and S3 bootstraps at turn-on
-     - 1.72 and 1.87 V
-     - 2.31 and 2.47 V
-     - 2.13 and 2.27 V
+   * - S1's bootstrap at turn-on
+     - 1.72, 1.67 V
+     - 2.31, 2.29 V ff_cold
+     - 2.13, 2.11 V
+   * - S3's bootstrap at turn-on
+     - 1.87, 1.86 V ff_cold
+     - 2.47, 2.43 V ff_cold
+     - 2.27, 2.24 V ff_cold
    * - highest bootstrap
      - 2.19 V ff_cold
      - 2.73 V
      - 2.48 V
-   * - refill drop of S1 and of S3
-     - 29, 98 and 32, 66 mV
-     - 37, 73 and -29, -21 mV
-     - 33, 70 and -14, 6 mV
-   * - driver overhead of S1, S2, S3, S4
-     - 29, 7, 27, 11 %
-     - 40, 10, 56, 11 %
-     - 40, 10, 56, 11 %
-   * - skew of state A and of state B
-     - 0.74, 1.10 and 0.37, 0.42 ns
-     - 0.10, 0.14 and 0.06, 0.08 ns
-     - 0.13, 0.21 and 0.08, 0.09 ns
+   * - S1's refill drop
+     - 29, 98 mV
+     - 37, 73 mV
+     - 33, 70 mV
+   * - S3's refill drop
+     - 32, 66 mV
+     - -29, -21 mV
+     - -14, 6 mV
+   * - S1's driver beyond its gate charge
+     - 29, 35 %
+     - 40, 45 %
+     - 40, 46 %
+   * - S2's driver
+     - 7, 15 %
+     - 10, 12 %
+     - 10, 13 %
+   * - S3's driver
+     - 27, 31 %
+     - 56, 58 %
+     - 56, 61 %
+   * - S4's driver
+     - 11, 12 %
+     - 11, 12 % ff_hot
+     - 11, 12 %
+   * - skew of state A
+     - 0.74, 1.10 ns
+     - 0.10, 0.14 ns
+     - 0.13, 0.21 ns
+   * - skew of state B
+     - 0.37, 0.42 ns ff_hot
+     - 0.06, 0.08 ns ss_cold
+     - 0.08, 0.09 ns ss_cold
    * - CT above VIN
      - 0.162 V ff_cold
      - 0.097 V ss_cold
