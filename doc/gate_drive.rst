@@ -312,9 +312,9 @@ ss_hot where none is named.
      - 2.47, 2.43 V ff_cold
      - 2.27, 2.24 V ff_cold
    * - highest bootstrap
-     - 2.19 V ff_cold
-     - 2.73 V
-     - 2.48 V
+     - 2.17, 2.19 V ff_cold
+     - 2.68, 2.73 V
+     - 2.45, 2.48 V
    * - S1's refill drop
      - 29, 98 mV
      - 37, 73 mV
@@ -348,17 +348,17 @@ ss_hot where none is named.
      - 0.06, 0.08 ns ss_cold
      - 0.08, 0.09 ns ss_cold
    * - CT above VIN
-     - 0.162 V ff_cold
-     - 0.097 V ss_cold
-     - 0.095 V ss_cold
+     - 0.080, 0.162 V ff_cold
+     - 0.094, 0.097 V ss_cold
+     - 0.091, 0.095 V ss_cold
    * - lowest CB
-     - -0.192 V ff_cold
-     - -0.226 V
-     - -0.153 V
+     - -0.134, -0.192 V ff_cold
+     - -0.169, -0.226 V
+     - -0.108, -0.153 V
    * - stress margin
-     - -0.28 V ss_cold
-     - -0.66 V ff_cold
-     - -0.47 V ff_cold
+     - -0.27, -0.28 V ss_cold
+     - -0.64, -0.66 V ff_cold
+     - -0.46, -0.47 V ff_cold
 
 The flying pair stays within 0.3 V of its rails and every dead time stays positive at every
 corner. The bootstraps stay under 2.73 V. The cost per simulated microsecond of the extracted
