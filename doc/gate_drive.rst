@@ -6,7 +6,7 @@ chain for each of its segments, and S1 and S3 each have a bootstrap capacitor wi
 switch. Two instances sit beside the two ``esk_phase`` instances. This page gives the cell, how
 ``eskerpump size`` sizes it, what the model counts for it, how it agrees with ngspice, the
 gate-drive bench's figures and the stress check. The page "Gate-drive bench" gives the bench in
-full and the page "Power-stage layout" the drawing.
+full and the page "Layout" the drawing.
 
 The cell
 --------

@@ -1306,4 +1306,4 @@ Where the model is known to be wrong
   the OTA sets t_OFF, which the model does not follow. The control's issue takes it.
 * The output capacitor has no series resistance, and no wiring is counted but the
   flying capacitor's bottom plate. The extracted ``esk_phase`` carries 301.5 fF of
-  wiring capacitance, which "Power-stage layout" gives.
+  wiring capacitance, which the page "Layout" gives.

@@ -528,7 +528,7 @@ kept.
 Simulation cost
 ---------------
 
-The page "Power-stage layout" gives the device count of the extracted stage.
+The page "Layout" gives the device count of the extracted stage.
 
 .. list-table:: One run on one thread, extracted, tt, VIN 2.2 V
    :header-rows: 1
