@@ -499,7 +499,7 @@ class Stage:
         return found
 
     def refill_drop(self, name, vgs, deficit):
-        """Voltage that a bootstrap stays short of its rail after its refill switch has had t_ON.
+        """Voltage that a bootstrap stays short of its rail after its refill switch has been open.
 
         The switch is open for t_ON less REFILL_SHUT_NS and recovers the deficit d + D of each
         turn-on with time constant R C, so the drop d that it leaves solves
