@@ -457,3 +457,33 @@ every judged pair holds, 1 when a device is over its rating, and 2 when it canno
 cards in the kit). As the sign-off's post script (``--post``) it exits 0 once it has judged the
 run, and the stretch row ``gdrv_stress`` on ``stress_margin_v`` with ``min = 0`` gives the
 verdict.
+
+CI's wall time
+--------------
+
+Each row is ``bash .ci/run`` on a clean clone of main with an empty HOME, timed with
+``/usr/bin/time -v``, the 2-core run under ``taskset -c 0,1``, with nothing else on the machine.
+
+.. list-table:: CI before and after the drivers
+   :header-rows: 1
+
+   * - Commit and cores
+     - Wall time
+     - Core time
+     - Spec check
+   * - ba90c59, before the drivers, 8 cores
+     - 5 min 58 s
+     - 948 s
+     - recorded when ba90c59 landed
+   * - be95f53, 8 cores
+     - 8 min 22 s
+     - 1,811 s
+     - 128 s
+   * - 7152f56, 2 cores
+     - 22 min 37 s
+     - 2,383 s
+     - 688 s
+
+Against ba90c59 the 8-core run takes 40 % longer and the 2-core run 141 % longer than its
+9 min 23 s. The growth comes from the gate-drive bench's 15 extracted runs in the spec check, the
+driver tables of every corner, two agreement runs with the real drivers, and the new tests.
