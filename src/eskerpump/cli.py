@@ -233,27 +233,16 @@ def check_model(arguments):
     return 0
 
 
+# Commands that return an exit status give it, the others end with 0
+COMMANDS = {"build": build, "record": record, "model": model, "check-model": check_model, "size": size,
+            "study": study, "bench": bench, "stress": stress}
+
+
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
-        if arguments.command == "build":
-            build(arguments)
-        elif arguments.command == "record":
-            record(arguments)
-        elif arguments.command == "model":
-            model(arguments)
-        elif arguments.command == "check-model":
-            return check_model(arguments)
-        elif arguments.command == "size":
-            size(arguments)
-        elif arguments.command == "study":
-            study(arguments)
-        elif arguments.command == "bench":
-            bench(arguments)
-        elif arguments.command == "stress":
-            return stress(arguments)
+        return COMMANDS[arguments.command](arguments) or 0
     except (TargetError, DesignError, UnitError, openloop.RecordError, devices.DeviceError, ModelError,
             CompareError, SizingError, OverheadError, StressError) as exception:
         print(f"eskerpump: error: {exception}", file=sys.stderr)
         return 2
-    return 0
