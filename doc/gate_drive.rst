@@ -85,8 +85,9 @@ now comes from the refill inputs' timing alone.
 No bootstrap can pass the hv rating. S3's fills from VIN while CB sits at 0, so V_B3 stays under
 VIN plus CB's dip below ground. S1's fills from VQ while CT sits at VOUT, and VQ - VOUT is the
 other phase's V_B3. At start-up, with every node at 0 V, the refill PMOS's body diode charges
-BS3 to VIN less a diode before the first state B. The drivers helper's start-up run of the
-earlier point (VIN ramped to 2.6 V, tt and ff_cold) kept every bootstrap under 2.70 V.
+BS3 to VIN less a diode before the first state B. A start-up run by hand of the earlier point's
+drivers (VIN ramped to 2.6 V, tt and ff_cold, a scratch deck that the project does not keep)
+kept every bootstrap under 2.70 V. No start-up run of the committed point was made.
 
 Sizing
 ------
@@ -121,7 +122,8 @@ into ``[driver.*]``, ``[refill.*]`` and ``[bootstrap_units]`` of the design poin
 
 The plan leaves about a fifth of each switch's gate charge for its driver. The chain bench
 ``tests/cases/drivers/taper.py`` runs one chain into its switch segment and gives its supply
-charge beyond the gate, its delays and its edges. On the earlier design point taper 14 kept the
+charge beyond the gate, its delays and its edges. On the earlier design point of commit b4b8010
+(``taper.py --taper 14 --corner tt --corner ss_hot --corner ss_cold --corner ff_hot``) taper 14 kept the
 overhead of S1, S3 and S4 at 0.179, 0.175 and 0.197 of the bench's gate charge at their worst
 corners, with hv edges of 0.7 to 1.4 ns. Taper 12 reached 0.214 and taper 10 0.276.
 

@@ -342,8 +342,8 @@ of your own when you run several at once.
 Results
 -------
 
-These runs used the deck of this page's timing table, in a clone of the project whose
-``../runs`` is ``/work/helpers/drivebench3/runs``. The extracted runs used the netlists that
+These runs used the deck of this page's timing table, with ``../runs`` a folder beside the
+project's clone, whose run folders the project does not keep. The extracted runs used the netlists that
 the sign-off command extracted from the layout that
 ``PYTHONPATH=src .venv/bin/python -m eskerpump build --out build`` wrote from this design point.
 
