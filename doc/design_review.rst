@@ -7,7 +7,8 @@ found cases S1 and S2 by reading the plan and simulated nothing. The third is "R
 the second plan", with findings T1 to T5. The fourth, "Review of the model's output
 solution", looked at a change to the converter model before it was built, with findings
 M1 to M6. The fifth is "Review of the third plan", with findings H1 to H3 from sizings
-that the project had not seen and a second bench, and V1 to V4. For each finding you get the case that fails, its severity and the fix that
+that the project had not seen and a second bench, and V1 to V4. V5 is a later finding on the
+pages. For each finding you get the case that fails, its severity and the fix that
 the plan or the model now carries. The last column names the test or
 run that covers the finding in this release, or else the step of the plan (section
 "Order of work") that will cover it.
@@ -452,3 +453,9 @@ run that covers the finding in this release, or else the step of the plan (secti
        off, its gate passes VIN plus its threshold while the channel still forms. The page
        "Gate drive" gives the figures. release:check:stress holds the benches that do not
        exist yet and this miss.
+   * - V5 Pages overstated the drive
+     - With drawn drivers, VOUT misses at ss_hot on the floor at VIN 2.2 V and 1.5 mA, the
+       segment rule fails at ss_hot, and S1 overlaps S4 when hot.
+     - medium
+     - State them as misses.
+     - Pending rows and pages.

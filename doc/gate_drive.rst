@@ -362,15 +362,16 @@ ss_hot where none is named.
      - -0.64, -0.66 V ff_cold
      - -0.46, -0.47 V ff_cold
 
-The flying pair stays within 0.3 V of its rails and every dead time stays positive at every
-corner. The bootstraps stay under 2.73 V. The cost per simulated microsecond of the extracted
-bench at tt on one thread is 366 s at VIN 2.2 V, 159 s at 2.6 V and 163 s at 2.4 V.
+The flying pair stays within 0.3 V of its rails and the S1 to S2 and S3 to S4 dead times stay
+positive at every corner. The bootstraps stay under 2.73 V. The cost per simulated microsecond
+of the extracted bench at tt on one thread is 366 s at VIN 2.2 V, 159 s at 2.6 V and 163 s at
+2.4 V.
 
 What is not met
 ~~~~~~~~~~~~~~~
 
-- The skew rows miss at VIN 2.2 V. The timing table absorbs the spread, so the dead times stay
-  positive, and the control must reproduce it.
+- The skew rows miss at VIN 2.2 V. The timing table absorbs the spread, so the S1 to S2 and S3
+  to S4 dead times stay positive, and the control must reproduce it.
 - S1's and S3's drivers take 27 to 61 % of their switches' gate charge, against the plan's
   fifth. Their refill switches' gates hold most of it. At tt S1's and S3's drivers draw 57 uW
   beyond their gates at 2.4 V and 1 mA, 33 uW of it beyond the fifth.
@@ -381,8 +382,11 @@ What is not met
   0.75 V, where the loop would shorten t_OFF. The efficiency at 1 mA and VIN 2.4 V with real
   drivers therefore reads 54.1 % at tt here, and the row of 55 % is not met by this drive. It
   is decided with the converter's own load bench, once the control sets t_OFF.
-- Between S1 and S4 at ss_hot and VIN 2.2 V, S1's gate stays above a tenth of its swing for
-  2.2 ns after S4's rises, and the bench measures no charge through that pair.
+- Between S1 and S4 at VIN 2.2 V and 1.5 mA, S1 still conducts after S4 turns on at the hot
+  corners, so the dead time between states A and B is negative there.
+- On the t_DEAD floor at VIN 2.2 V and 1.5 mA, VOUT stays below the specification's 0.95 V at
+  ss_hot. The bench reads it in the table above with t_OFF 0.433 ns, just above the floor. This
+  drive does not meet the VOUT row there.
 
 Device stress
 -------------

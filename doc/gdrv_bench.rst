@@ -554,8 +554,8 @@ ground through the VSS pin, which also carries every NMOS bulk's junction curren
      - -0.46, -0.47 ff_cold
 
 The extracted stage keeps CT within 0.3 V above VIN and CB above -0.3 V at every corner and
-point, and its dead times stay positive. Against the schematic, extraction lowers
-efficiency by 3 to 4 points at tt and ss_hot.
+point, and its S1 to S2 and S3 to S4 dead times stay positive. Against the schematic,
+extraction lowers efficiency by 3 to 4 points at tt and ss_hot.
 
 Two readings need care.
 
@@ -618,18 +618,18 @@ What the misses cost:
      - Cost
    * - gdrv_skew_a, gdrv_skew_b
      - Nothing by themselves. The rows compare the chains' own spread with t_DEAD, and the
-       input timing takes it up, so both dead times stay positive. The control has to
-       reproduce the timing table.
+       input timing takes it up, so the S1 to S2 and S3 to S4 dead times stay positive. The
+       control has to reproduce the timing table.
    * - gdrv_overhead_s1, gdrv_overhead_s3
      - The S1 and S3 drivers draw 129 uW beyond their gates' charge at tt and VIN 2.2 V,
        66 uW at 2.6 V and 57 uW at 2.4 V, taken at VIN per coulomb for both phases. Of this,
        38 uW, 38 uW and 33 uW lie beyond the plan's fifth.
    * - gdrv_stress
      - See the next section.
-   * - S1 and S4 at ss_hot, 2.2 V
-     - Not measured. S1's gate stays above 10 % for 2.2 ns after S4's rises above 10 %
-       (``float_a_ns`` of ``x1``), and the bench integrates no charge through S1 and S4 in
-       that window.
+   * - S1 and S4 at VIN 2.2 V, 1.5 mA
+     - Between S1 and S4 at VIN 2.2 V and 1.5 mA, S1 still conducts after S4 turns on at
+       the hot corners, so the dead time between states A and B is negative there. The charge
+       that crosses runs from VIN through the flying capacitor to ground.
    * - S1 and S2 at ss_hot, 2.2 V
      - The overlap charge would cost 35 uW, 1 % of the input power, if all of it crossed
        from VIN to VOUT.
