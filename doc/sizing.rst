@@ -146,21 +146,22 @@ hysteresis, so that the segments do not toggle from period to period at the load
 change. The VCO's t_OFF runs from t_DEAD to ``t_off_max``, 267 ns, one and a half times the
 model's longest at 0.1 mA and VIN 2.6 V.
 
-In the model, which switches the gates ideally and gives each switch the whole of t_ON, the
-narrow segments regulate alone at 1 mA and VIN 2.4 V at every corner, with t_OFF at least
-4.22 ns at ss_hot, above ``wide_leave``. With the drawn drivers and the input timing, t_OFF at
-this point lies below ``wide_leave`` at ss_hot, so this rule does not keep the wide segments off
-there. The droop comparator ends t_OFF early during a load step, which is not the OTA's floor, so
-the control must take the join from the OTA's t_OFF alone, or the first droop would join the
-wide segments for no gain and cost their gate charge until t_OFF passes ``wide_leave``.
+In the model, which counts the drivers' charge but switches each gate ideally for the whole
+of t_ON, the narrow segments regulate alone at 1 mA and VIN 2.4 V at every corner, with t_OFF
+at least 4.22 ns at ss_hot, above ``wide_leave``. With the drawn drivers and the input timing,
+t_OFF at this point lies below ``wide_leave`` at ss_hot, so this rule does not keep the wide
+segments off there. The droop comparator ends t_OFF early during a load step, which is not the
+OTA's floor, so the control must take the join from the OTA's t_OFF alone, or the first droop
+would join the wide segments for no gain and cost their gate charge until t_OFF passes
+``wide_leave``.
 
-In the model, with the gates switched ideally, the narrow segments alone sit on the floor at
-VIN 2.2 V and 1.5 mA at every corner, and with the wide ones on the loop regulates on the floor
-at ss_cold and ss_hot and just above it at tt, ff_cold and ff_hot, with t_OFF of 0.43, 0.92
-and 0.59 ns, below ``wide_leave``. With the drawn drivers and the input timing, the loop sits on
-the floor at every corner at this point, and VOUT there falls below the specification's 0.95 V
-at ss_hot. The model's figures in this section come from ``eskerpump model`` with the drivers'
-own tables on commit 6b03642.
+In the model the narrow segments alone sit on the floor at VIN 2.2 V and 1.5 mA at every
+corner, and with the wide ones on the loop regulates on the floor at ss_cold and ss_hot and
+just above it at tt, ff_cold and ff_hot, with t_OFF of 0.43, 0.92 and 0.59 ns, below
+``wide_leave``. With the drawn drivers and the input timing, the loop sits on the floor at
+every corner at this point, and VOUT there falls below the specification's 0.95 V at ss_hot.
+The model's figures in this section come from ``eskerpump model`` with the drivers' own tables
+on commit 6b03642.
 
 Confirmation in ngspice
 -----------------------
