@@ -8,10 +8,9 @@ the second plan", with findings T1 to T5. The fourth, "Review of the model's out
 solution", looked at a change to the converter model before it was built, with findings
 M1 to M6. The fifth is "Review of the third plan", with findings H1 to H3 from sizings
 that the project had not seen and a second bench, and V1 to V4. V5 is a later finding on the
-pages. For each finding you get the case that fails, its severity and the fix that
-the plan or the model now carries. The last column names the test or
-run that covers the finding in this release, or else the step of the plan (section
-"Order of work") that will cover it.
+pages. For each finding you get the case that fails, its severity and the fix that the plan or
+the model now carries. The last column names the test or run that covers the finding in this
+release, or else the step of the plan (section "Order of work") that will cover it.
 
 .. list-table:: Findings of the design review
    :header-rows: 1

@@ -627,9 +627,9 @@ What the misses cost:
    * - gdrv_stress
      - See the next section.
    * - S1 and S4 at VIN 2.2 V, 1.5 mA
-     - Between S1 and S4 at VIN 2.2 V and 1.5 mA, S1 still conducts after S4 turns on at
-       the hot corners, so the dead time between states A and B is negative there. The charge
-       that crosses runs from VIN through the flying capacitor to ground.
+     - S1 still conducts after S4 turns on at the hot corners, so the dead time between
+       states A and B is negative there. The charge that crosses runs from VIN through the
+       flying capacitor to ground.
    * - S1 and S2 at ss_hot, 2.2 V
      - The overlap charge would cost 35 uW, 1 % of the input power, if all of it crossed
        from VIN to VOUT.
