@@ -10,7 +10,7 @@ from laygo2.object.database import Design
 
 from eskerpump import design, devices, layout, netlist
 from eskerpump.design import DesignError
-from eskerpump.layout import gdrv, gds, phase, tech
+from eskerpump.layout import gdrv, gds, phase, spacing, tech
 from conftest import CASES
 
 MIM = tech.LAYERS["MIM"]["drawing"]
@@ -95,6 +95,17 @@ def test_capbank_capacitance_matches_drawn_area(built):
     drawn_ff = area_um2 * DENSITY_FF_PER_UM2
     print(f"netlist {netlist_ff:.1f} fF, drawn {drawn_ff:.1f} fF")
     assert drawn_ff == pytest.approx(netlist_ff, rel=1e-4)
+
+
+@pytest.mark.parametrize("cell", layout.CELLS)
+def test_wide_top_metal_keeps_its_space(built, cell):
+    _, _, layouts = built
+    metal, _ = spacing.top_metal(layouts[cell])
+    found = spacing.wide_space_errors(layouts[cell])
+    print(f"{cell}: {metal.area() * 1e-6:.1f} um2 of TopMetal2, TM2.bR places {found}")
+    if cell in ("esk_capbank", "esk_phase"):
+        assert not metal.is_empty()
+    assert found == []
 
 
 SEGMENTED = CASES / "designs" / "segmented.toml"

@@ -13,7 +13,9 @@ PLATE_MARGIN = 600
 TAB = 4000
 # TopMetal2 wider than 30 um needs slits, so the top plates are joined by a comb
 STRIP = 20000
-STRIP_GAP = 2500
+# Keep the comb's slots 5 um wide. Rule TM2.bR asks 5 um beside TopMetal2 wider than 5 um
+# over a run of more than 50 um, and the kit's deck does not flag a slot inside one shape.
+STRIP_GAP = 5000
 
 
 @dataclass
