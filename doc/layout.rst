@@ -82,14 +82,33 @@ and 14.5 ps, three times the limit, and it did not match the model's ngcon = 2.
 
 Every cell that draws transistors uses the same rule for its own fingers.
 
+Capacitor bank
+--------------
+
+The top plates of ``esk_capbank`` join on TopMetal2 in a comb, because TopMetal2 wider
+than 30 um needs slits. A bar 20 um tall runs along the bottom of the array, and fingers
+of at most 20 um rise from it with 5 um slots between them. In the design point's bank
+the seven fingers are 17.06 um wide and run 53.71 um past the bar. Each finger lands on
+the units under it through a TopVia2 array.
+
+The slots are 5 um because rule TM2.bR asks 5 um beside TopMetal2 wider than 5 um over a
+run of more than 50 um. The kit's KLayout deck checks that rule only between separate
+shapes, so it does not flag a slot inside the comb, and the sign-off's DRC passed the
+comb with 2.5 um slots. The test ``test_wide_top_metal_keeps_its_space`` in
+``tests/test_layout.py`` stands in for it on every built cell. It reads the cell's
+TopMetal2 with ``src/eskerpump/layout/spacing.py``, which counts a slot as a space, and
+fails on any place closer than 5 um to a part wider than 5 um over more than 50 um. The
+sign-off's fault narrow_comb_slot puts the 2.5 um slots back in a copy of the project,
+where the test must fail.
+
 Extracted size and cost
 -----------------------
 
 The sign-off's extraction gives each finger its own PSP device, so the two phases of
-the open-loop bench hold 48 switch devices where 5 um fingers gave 192. The page
+the open-loop bench hold 64 switch devices where 5 um fingers would give 256. The page
 "Open-loop phase bench" gives the cost per simulated microsecond.
 
-.. list-table:: Drawn cells, from ``signoff run signoff/eskerpump.toml --only drc,lvs,pex`` after ``make build``
+.. list-table:: Drawn cells, from the sign-off in ``.ci/run`` on commit e920930
    :header-rows: 1
    :widths: 25 25 25 25
 
@@ -102,17 +121,17 @@ the open-loop bench hold 48 switch devices where 5 um fingers gave 192. The page
      - 29.6 fF
      - 3
    * - ``esk_capbank``
-     - 11,956 um2
-     - 116.7 fF
+     - 11,885 um2
+     - 117.4 fF
      - 2
    * - ``esk_phase``
-     - 19,636 um2
-     - 458.5 fF
-     - 37
+     - 19,543 um2
+     - 448.6 fF
+     - 34
    * - ``esk_gdrv``
-     - 7,597 um2
-     - 320.7 fF
-     - 83
+     - 13,055 um2
+     - 565.8 fF
+     - 124
 
 The extracted devices are the PSP devices and MIM units of the netlist that the sign-off
 wrote to ``build/signoff/eskerpump/netlists/``. Each MIM unit is its own device.

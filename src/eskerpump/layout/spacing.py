@@ -25,8 +25,8 @@ def top_metal(path):
 def wide_space_errors(path, space=SPACE_NM, width=WIDTH_NM, run=RUN_NM):
     """Places in um where TopMetal2 lies closer than space to a part wider than width, over a run longer than run.
 
-    A slot inside one shape counts as a space, as rule TM2.bR's text reads. The kit's deck
-    checks the rule only between separate shapes."""
+    A slot inside one shape counts as a space. The kit's deck checks rule TM2.bR only
+    between separate shapes."""
     metal, dbu = top_metal(path)
     half = width // 2
     wide_edges = metal.sized(-half).sized(half).edges()
