@@ -10,10 +10,10 @@ TOP_METAL = tech.LAYERS["TopMetal2"]["drawing"]
 LONG = 60000
 
 
-def draw(path, boxes, cells=("top",)):
-    """Write TopMetal2 boxes in nm into the first of the named cells."""
+def draw(path, boxes, cells=("top",), dbu=0.001):
+    """Write TopMetal2 boxes in database units into the first of the named cells."""
     drawn = db.Layout()
-    drawn.dbu = 0.001
+    drawn.dbu = dbu
     layer = drawn.layer(*TOP_METAL)
     first = drawn.create_cell(cells[0])
     for name in cells[1:]:
@@ -89,6 +89,12 @@ def test_garbled_file_fails(tmp_path):
 def test_two_top_cells_fail(tmp_path):
     path = draw(tmp_path / "two.gds", [(0, 0, 10000, LONG)], cells=("one", "two"))
     with pytest.raises(ValueError, match="2 top cells"):
+        spacing.wide_space_errors(path)
+
+
+def test_other_database_unit_fails(tmp_path):
+    path = draw(tmp_path / "coarse.gds", [(0, 0, 2000, 12000)], dbu=0.005)
+    with pytest.raises(ValueError, match="database unit of 0.005 um"):
         spacing.wide_space_errors(path)
 
 
