@@ -87,9 +87,10 @@ Capacitor bank
 
 The top plates of ``esk_capbank`` join on TopMetal2 in a comb, because TopMetal2 wider
 than 30 um needs slits. A bar 20 um tall runs along the bottom of the array, and fingers
-of at most 20 um rise from it with 5 um slots between them. In the design point's bank
-the seven fingers are 17.06 um wide and run 53.71 um past the bar. Each finger lands on
-the units under it through a TopVia2 array.
+of at most 20 um rise from it with 5 um slots between them. In the bank that
+``make build`` draws on commit e920930 from ``designs/esk_conv.toml``, the seven fingers
+are 17.06 um wide and run 53.71 um past the bar. Each finger lands on the units under it
+through a TopVia2 array.
 
 The slots are 5 um because rule TM2.bR asks 5 um beside TopMetal2 wider than 5 um over a
 run of more than 50 um. The kit's KLayout deck checks that rule only between separate
